@@ -1,0 +1,104 @@
+"""Draw a cell and write its views: CELL.gds, CELL.lef, CELL.cdl and CELL.v.
+
+Before anything is written the drawing is checked: every coordinate on the 5 nm grid, the width
+whole sites, every signal pin over a vertical track, and the drawn devices equal to the schematic's
+(names, kinds, W and L). Views are written into a temporary folder beside the output and renamed at
+the end, so a failure leaves no half-written view that looks finished.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import tempfile
+from pathlib import Path
+
+from . import cells, spice, views
+from .draw import Canvas, DrawError
+from .rules import RuleTable
+
+GRID = 5
+
+
+def check_schematic(sch: spice.Subckt, t: RuleTable) -> None:
+    w_min = t.nm("nfet_w_min_used")
+    L = t.nm("gate_length")
+    for d in sch.devices:
+        if d.kind == "n" and d.w_nm < w_min:
+            raise DrawError(f"{sch.path}: {d.name} W = {d.w_um} um is under nfet_w_min_used "
+                            f"= {w_min / 1000} um (design review F14)")
+        if d.l_nm != L:
+            raise DrawError(f"{sch.path}: {d.name} L = {d.l_um} um; the template draws L = {L / 1000} um")
+
+
+def check_drawing(c: Canvas, sch: spice.Subckt, pins: dict[str, str]) -> None:
+    t = c.t
+    for layer, r in c.shapes:
+        if any(v % GRID for v in r):
+            raise DrawError(f"{c.name}: {layer} {r} is off the {GRID} nm grid")
+    for layer, text, x, y in c.labels:
+        if x % GRID or y % GRID:
+            raise DrawError(f"{c.name}: label {text} at {x},{y} is off the {GRID} nm grid")
+    site = t.nm("site_width")
+    if c.width <= 0 or c.width % site:
+        raise DrawError(f"{c.name}: width {c.width} nm is not a whole number of {site} nm sites")
+    pitch, off, half = t.nm("vtrack_pitch"), t.nm("vtrack_offset"), t.nm("li.1") // 2
+    for net in pins:
+        shapes = c.pins.get(net)
+        if not shapes:
+            raise DrawError(f"{c.name}: signal pin {net} is not drawn")
+        on_track = any(x0 <= x - half and x + half <= x1
+                       for _, (x0, _, x1, _) in shapes for x in range(off, c.width, pitch))
+        if not on_track:
+            raise DrawError(f"{c.name}: pin {net} covers no vertical track")
+    for net in c.pins:
+        if net not in sch.ports:
+            raise DrawError(f"{c.name}: pin {net} is not a port of {sch.path}")
+    for p in sch.ports:
+        if p not in c.pins:
+            raise DrawError(f"{c.name}: port {p} of {sch.path} has no pin in the drawing")
+    drawn = {d.name: d for d in c.devices}
+    want = {d.name: d for d in sch.devices}
+    if set(drawn) != set(want):
+        raise DrawError(f"{c.name}: drawn devices {sorted(drawn)} differ from the schematic's {sorted(want)}")
+    for n, d in want.items():
+        g = drawn[n]
+        if g.kind != d.kind or g.w_nm != d.w_nm or g.l_nm != d.l_nm:
+            raise DrawError(f"{c.name}: {n} drawn {g.kind} W={g.w_nm} L={g.l_nm} nm, schematic "
+                            f"{d.kind} W={d.w_nm} L={d.l_nm} nm")
+
+
+def draw_cell(name: str, t: RuleTable, root: Path) -> tuple[Canvas, spice.Subckt, object]:
+    mod = cells.module(name)
+    sch = spice.read(root / mod.SCHEMATIC)
+    if sch.name != name:
+        raise DrawError(f"{mod.SCHEMATIC}: the subckt is {sch.name}, not {name}")
+    check_schematic(sch, t)
+    c = Canvas(name, t)
+    mod.draw(c, sch)
+    check_drawing(c, sch, mod.PINS)
+    return c, sch, mod
+
+
+def write_views(name: str, t: RuleTable, root: Path, out: Path) -> list[Path]:
+    c, sch, mod = draw_cell(name, t, root)
+    out.mkdir(parents=True, exist_ok=True)
+    tmp = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
+    try:
+        files = {
+            f"{name}.gds": None,
+            f"{name}.lef": views.lef_text(c, mod.PINS, tap=getattr(mod, "WELLTAP", False)),
+            f"{name}.cdl": views.cdl_text(sch, mod.PINS, mod.SCHEMATIC),
+            f"{name}.v": views.verilog_text(name, sch.ports, mod.PINS, getattr(mod, "VERILOG", [])),
+        }
+        for fn, text in files.items():
+            if text is None:
+                views.write_gds(c, tmp / fn)
+            else:
+                (tmp / fn).write_text(text)
+        done = []
+        for fn in files:
+            os.replace(tmp / fn, out / fn)
+            done.append(out / fn)
+        return done
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
