@@ -79,22 +79,21 @@ def draw_cell(name: str, t: RuleTable, root: Path) -> tuple[Canvas, spice.Subckt
     return c, sch, mod
 
 
-def write_views(name: str, t: RuleTable, root: Path, out: Path) -> list[Path]:
-    c, sch, mod = draw_cell(name, t, root)
+def write_views(names: list[str], t: RuleTable, root: Path, out: Path) -> list[Path]:
+    """Draw and check every named cell first, then write all views into a temporary folder and
+    rename them into `out`: one failing cell leaves no new view of any cell."""
+    drawn = [draw_cell(n, t, root) for n in names]
     out.mkdir(parents=True, exist_ok=True)
-    tmp = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
+    tmp = Path(tempfile.mkdtemp(prefix=".views.", dir=out))
     try:
-        files = {
-            f"{name}.gds": None,
-            f"{name}.lef": views.lef_text(c, mod.PINS, tap=getattr(mod, "WELLTAP", False)),
-            f"{name}.cdl": views.cdl_text(sch, mod.PINS, mod.SCHEMATIC),
-            f"{name}.v": views.verilog_text(name, sch.ports, mod.PINS, getattr(mod, "VERILOG", [])),
-        }
-        for fn, text in files.items():
-            if text is None:
-                views.write_gds(c, tmp / fn)
-            else:
-                (tmp / fn).write_text(text)
+        files = []
+        for c, sch, mod in drawn:
+            n = c.name
+            views.write_gds(c, tmp / f"{n}.gds")
+            (tmp / f"{n}.lef").write_text(views.lef_text(c, mod.PINS, tap=getattr(mod, "WELLTAP", False)))
+            (tmp / f"{n}.cdl").write_text(views.cdl_text(sch, mod.PINS, mod.SCHEMATIC))
+            (tmp / f"{n}.v").write_text(views.verilog_text(n, sch.ports, mod.PINS, getattr(mod, "VERILOG", [])))
+            files += [f"{n}.{e}" for e in ("gds", "lef", "cdl", "v")]
         done = []
         for fn in files:
             os.replace(tmp / fn, out / fn)

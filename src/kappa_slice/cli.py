@@ -29,9 +29,8 @@ def cmd_cell(a) -> None:
     names = cells.names() if a.name == "all" else [a.name]
     for n in names:
         cells.module(n)  # an unknown name fails before anything is drawn
-    for n in names:
-        for p in build.write_views(n, t, _root(), Path(a.out)):
-            print(p)
+    for p in build.write_views(names, t, _root(), Path(a.out)):
+        print(p)
 
 
 def cmd_techlef(a) -> None:

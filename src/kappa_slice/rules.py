@@ -12,9 +12,12 @@ from __future__ import annotations
 
 import importlib.util
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
+# 'keyword layers [more fields] (rule name)': two words or more, then the name in the last parentheses
+MAGIC_LOCATOR = re.compile(r"(\S+\s+\S.*?)\s+\(([^()]*\S[^()]*)\)")
 KINDS = ("width", "spacing", "enclosure", "extension", "overhang", "area", "length", "exact")
 GRID_NM = 5
 
@@ -31,9 +34,12 @@ class Rule:
     layer     the kit layer (or 'a/b' for a rule between two layers)
     kind      one of KINDS; 'area' is in um^2, every other kind in um
     um        the value the generator draws to
-    magic     locator of the rule in sky130A.tech's drc section: the statement keyword and its
-              first layer field, as 'width *li'; None where Magic has no such rule
-    klayout   the name in sky130A_mr.drc's .output("NAME", ...); None where KLayout has none
+    magic     locator of the rule in sky130A.tech's drc section: the statement's leading words (keyword,
+              first layer field, optionally further fields) and the rule name in parentheses at the end
+              of its message, as 'width *li (li.1)'; several locators are separated by ';'. None where
+              Magic has no such rule
+    klayout   the name in sky130A_mr.drc's .output("NAME", ...); several names are separated by ';'.
+              None where KLayout has none
     stricter  the table holds a stricter value than the decks, for `reason`
     reason    why stricter, or why the rule stands in one deck only
     """
@@ -56,11 +62,15 @@ class Rule:
 
 @dataclass(frozen=True)
 class Layer:
-    """A GDS layer/datatype pair by the kit's name (li1.drawing, areaid.sc)."""
+    """A GDS layer/datatype pair by the kit's name (li1.drawing, areaid.sc).
+
+    lyp       the name in sky130A.lyp where it differs from `name` (81/4 is areaid.standardc there)
+    """
 
     name: str
     layer: int
     datatype: int
+    lyp: str | None = None
 
 
 @dataclass(frozen=True)
@@ -142,12 +152,23 @@ def _check(path: Path, rules, layers, constants) -> None:
             raise RuleError(f"{path}: rule {r.name} names neither deck")
         if (r.stricter or r.magic is None or r.klayout is None) and not r.reason:
             raise RuleError(f"{path}: rule {r.name} is stricter or in one deck only, and gives no reason")
+        if r.stricter and r.kind == "exact":
+            raise RuleError(f"{path}: rule {r.name} is exact and cannot be stricter")
+        for loc in (r.magic.split(";") if r.magic is not None else []):
+            if not MAGIC_LOCATOR.fullmatch(loc.strip()):
+                raise RuleError(f"{path}: rule {r.name} has magic locator {loc.strip()!r}, not "
+                                "'keyword layers (name)'")
+        for name in (r.klayout.split(";") if r.klayout is not None else []):
+            if not name.strip():
+                raise RuleError(f"{path}: rule {r.name} has an empty klayout name")
     names = set()
     for l in layers:
         if not isinstance(l, Layer):
             raise RuleError(f"{path}: LAYERS holds {l!r}, not a Layer")
         if l.name in names:
             raise RuleError(f"{path}: layer {l.name} is listed twice")
+        if not all(isinstance(v, int) and v >= 0 for v in (l.layer, l.datatype)):
+            raise RuleError(f"{path}: layer {l.name} has {l.layer}/{l.datatype}, not two whole numbers")
         names.add(l.name)
     for c in constants:
         if not isinstance(c, Const):

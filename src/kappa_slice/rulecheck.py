@@ -1,0 +1,261 @@
+"""Check a rule table against the kit's own decks, read from $PDK_ROOT at run time.
+
+Magic, $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech: a Rule's `magic` field holds one locator or
+several separated by ';'. A locator is the leading words of a statement of the drc section (keyword,
+first layer field, optionally more fields) and the rule name in parentheses that ends the statement's
+message: 'width *li (li.1)' finds `width *li 170 "Local interconnect width < %d (li.1)"`. The value
+is the statement's number field. Its unit is the cifoutput lambda ('scalefactor 10 nanometers') over
+the drc section's 'scalefactor 10', 1 nm; areas are in that unit squared.
+
+KLayout, $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc: `klayout` holds one .output("NAME",
+...) name or several separated by ';'. The value is the one at the end of that output's message text
+(': 0.17um', ': 0.0561um²'), not the argument of the check.
+
+Where several statements or outputs match one entry, the largest value (the strictest: every kind in
+the table is a minimum) is the deck's. A table value must equal it, or exceed it where the entry says
+stricter=True. A missing file or section, a matched line whose value does not parse, or an entry whose
+statement is not found is a failure, never a pass.
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+from kappa_slice.rules import MAGIC_LOCATOR, Layer, Rule
+
+KIT = "sky130A"
+FILES = {
+    "magic": "libs.tech/magic/{kit}.tech",
+    "klayout": "libs.tech/klayout/drc/{kit}_mr.drc",
+    "lyp": "libs.tech/klayout/tech/{kit}.lyp",
+    "models": "libs.tech/combined/continuous/models_fet.spice",
+}
+
+# number field of each Magic drc keyword that the table uses (0 is the keyword)
+VALUE_FIELD = {"width": 2, "area": 2, "spacing": 3, "surround": 3, "overhang": 3, "extend": 3, "edge4way": 3}
+# Magic keywords that can hold each kind; edge4way is a general edge rule and may hold any length kind
+MAGIC_KIND = {"width": {"width"}, "exact": {"width"}, "spacing": {"spacing"}, "enclosure": {"surround"},
+              "extension": {"overhang", "extend"}, "overhang": {"overhang"}, "length": {"extend"},
+              "area": {"area"}}
+# words that a KLayout message of each kind holds
+KLAYOUT_KIND = {"width": ("width",), "exact": ("width", "length"), "spacing": ("spacing",),
+                "enclosure": ("enclosure",), "extension": ("extension",), "overhang": ("overhang",),
+                "length": ("length",), "area": ("area",)}
+
+OUTPUT = re.compile(r"""\.output\(\s*(["'])(.*?)\1\s*,\s*(["'])(.*?)\3\s*\)""")
+MESSAGE_VALUE = re.compile(r":\s*(\d*\.?\d+)\s*um(²|\^2)?\s*$")
+
+
+class DeckError(Exception):
+    """A deck that is missing, or a line that the check needs and cannot read."""
+
+
+def pdk_file(key: str, kit: str = KIT, root: str | os.PathLike | None = None) -> Path:
+    """Path of one kit file (magic, klayout, lyp, models) under $PDK_ROOT/KIT; it must exist."""
+    if root is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise DeckError("PDK_ROOT is not set")
+    path = Path(root) / kit / FILES[key].format(kit=kit)
+    if not path.is_file():
+        raise DeckError(f"{key} file {path} does not exist")
+    return path
+
+
+def _read(path: Path) -> str:
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except OSError as e:
+        raise DeckError(f"{path}: {e.strerror or e}") from None
+
+
+def _section(lines: list[str], name: str, path) -> list[tuple[int, str]]:
+    """The numbered lines of a top-level section of a Magic tech file (header and 'end' unindented)."""
+    try:
+        start = [l.rstrip() for l in lines].index(name)
+    except ValueError:
+        raise DeckError(f"{path}: no {name} section") from None
+    for i in range(start + 1, len(lines)):
+        if lines[i].rstrip() == "end":
+            return list(enumerate(lines[start + 1:i], start + 2))
+    raise DeckError(f"{path}: {name} section has no end")
+
+
+def _statements(numbered: list[tuple[int, str]]) -> list[tuple[int, tuple[str, ...], str, str]]:
+    """Logical statements (backslash continuations joined, comments dropped):
+    (first line number, words before the message, rule name in the message's last parentheses, text)."""
+    out, buf, first = [], "", None
+    for n, line in numbered:
+        s = line.strip()
+        if not buf and (not s or s.startswith("#")):
+            continue
+        first = n if first is None else first
+        buf += " " + s
+        if buf.endswith("\\"):
+            buf = buf[:-1]
+            continue
+        head, _, message = buf.partition('"')
+        m = re.search(r"\(([^()]*)\)\s*\"?\s*$", message)
+        out.append((first, tuple(head.split()), m.group(1).strip() if m else "", buf.strip()))
+        buf, first = "", None
+    return out
+
+
+class Decks:
+    """The two DRC decks, read once: Magic's drc section and KLayout's runset text."""
+
+    def __init__(self, magic, klayout):
+        self.magic_path, self.klayout_path = Path(magic), Path(klayout)
+        lines = _read(self.magic_path).splitlines()
+        lam = [w for _, l in _section(lines, "cifoutput", magic) if (w := l.split())[:1] == ["scalefactor"]]
+        drc = _section(lines, "drc", magic)
+        sf = [w for _, l in drc if (w := l.split())[:1] == ["scalefactor"]]
+        if not lam or len(lam[0]) < 3 or lam[0][2] != "nanometers" or not sf or len(sf[0]) < 2:
+            raise DeckError(f"{magic}: no 'scalefactor N nanometers' in cifoutput or no scalefactor in drc")
+        try:
+            self.unit_nm = float(lam[0][1]) / float(sf[0][1])
+        except ValueError:
+            raise DeckError(f"{magic}: scalefactor lines {lam[0]} {sf[0]} do not parse") from None
+        self.statements = _statements(drc)
+        self.klayout = _read(self.klayout_path).splitlines()
+
+    @classmethod
+    def from_pdk(cls, kit: str = KIT, root=None) -> "Decks":
+        return cls(pdk_file("magic", kit, root), pdk_file("klayout", kit, root))
+
+    def magic_values(self, locator: str, area: bool = False) -> list[tuple[float, int, str]]:
+        """(value in nm or nm², line, keyword) of every drc statement the locator finds."""
+        m = MAGIC_LOCATOR.fullmatch(locator.strip())
+        if not m:
+            raise DeckError(f"magic locator {locator!r} is not 'keyword layers (name)'")
+        words, name = tuple(m.group(1).split()), m.group(2).strip()
+        hits = []
+        for line, stwords, stname, text in self.statements:
+            if stwords[:len(words)] != words or stname != name:
+                continue
+            i = VALUE_FIELD.get(stwords[0])
+            if i is None or len(stwords) <= i or not stwords[i].isdigit():
+                raise DeckError(f"{self.magic_path}:{line}: no value field in {text!r}")
+            hits.append((int(stwords[i]) * self.unit_nm ** (2 if area else 1), line, stwords[0]))
+        return hits
+
+    def klayout_values(self, name: str, area: bool = False) -> list[tuple[float, int, str]]:
+        """(value in nm or nm², line, message) of every .output("name", ...) in the runset."""
+        named = re.compile(r"""\.output\(\s*["']%s["']""" % re.escape(name))
+        hits = []
+        for n, line in enumerate(self.klayout, 1):
+            s = line.strip()
+            if s.startswith("#") or not named.search(s):
+                continue
+            found = [m for m in OUTPUT.finditer(s) if m.group(2) == name]
+            if not found:
+                raise DeckError(f"{self.klayout_path}:{n}: .output of {name} does not parse")
+            for m in found:
+                v = MESSAGE_VALUE.search(m.group(4))
+                if not v or bool(v.group(2)) != area:
+                    raise DeckError(f"{self.klayout_path}:{n}: no {'area' if area else 'length'} value "
+                                    f"at the end of {m.group(4)!r}")
+                hits.append((float(v.group(1)) * (1e6 if area else 1e3), n, m.group(4)))
+        return hits
+
+
+def check_rule(rule: Rule, decks: Decks) -> list[str]:
+    """What is wrong with one table entry against the decks it names; [] when nothing is."""
+    area = rule.kind == "area"
+    unit = "um^2" if area else "um"
+    scale = 1e6 if area else 1e3
+    want = round(rule.um * scale)
+    problems = [] if (rule.magic or rule.klayout) else [f"{rule.name}: names neither deck"]
+    for deck, field in (("magic", rule.magic), ("klayout", rule.klayout)):
+        if field is None:
+            continue
+        path = decks.magic_path if deck == "magic" else decks.klayout_path
+        hits = []
+        for loc in (l.strip() for l in field.split(";")):
+            found = decks.magic_values(loc, area) if deck == "magic" else decks.klayout_values(loc, area)
+            if not found:
+                problems.append(f"{rule.name}: {path.name} has no {loc!r}")
+            for _, line, what in found:
+                ok = (what in MAGIC_KIND[rule.kind] or (what == "edge4way" and not area)) if deck == "magic" \
+                    else any(w in what.lower() for w in KLAYOUT_KIND[rule.kind])
+                if not ok:
+                    problems.append(f"{rule.name}: {path.name}:{line} ({what!r}) is not a {rule.kind} rule")
+            hits += found
+        if not hits:
+            continue
+        value, line, _ = max(hits)
+        have = round(value)
+        where = f"{path.name}:{line}"
+        if rule.stricter and rule.kind == "exact":
+            problems.append(f"{rule.name}: stricter=True on an exact rule")
+        elif rule.stricter and want <= have:
+            problems.append(f"{rule.name}: stricter=True, but table {rule.um} {unit} is not above "
+                            f"{have / scale} {unit} ({where})")
+        if not rule.stricter and want != have:
+            problems.append(f"{rule.name}: table {rule.um} {unit}, deck {have / scale} {unit} ({where})")
+    return problems
+
+
+def magic_calma(path) -> tuple[set[tuple[int, int]], set[tuple[int, int]]]:
+    """GDS pairs of the `calma` lines of the cifoutput section ('calma L D') and of the cifinput
+    section ('calma NAME L D') of a Magic tech file."""
+    lines = _read(path).splitlines()
+    out, inp = set(), set()
+    for pairs, section, nwords in ((out, "cifoutput", 3), (inp, "cifinput", 4)):
+        for n, line in _section(lines, section, path):
+            w = line.split()
+            if w[:1] != ["calma"]:
+                continue
+            if len(w) != nwords or not (w[-2].isdigit() and w[-1].isdigit()):
+                raise DeckError(f"{path}:{n}: calma line {line.strip()!r} does not parse")
+            pairs.add((int(w[-2]), int(w[-1])))
+        if not pairs:
+            raise DeckError(f"{path}: no calma lines in {section}")
+    return out, inp
+
+
+def lyp_layers(path) -> dict[str, tuple[int, int]]:
+    """KLayout layer properties: '<name>li1.drawing - 67/20</name>' as {'li1.drawing': (67, 20)}."""
+    found = re.findall(r"<name>\s*(\S+)\s+-\s+(\d+)/(\d+)\s*</name>", _read(path))
+    if not found:
+        raise DeckError(f"{path}: no '<name>NAME - L/D</name>' entries")
+    return {name: (int(l), int(d)) for name, l, d in found}
+
+
+def check_layer(layer: Layer, calma_out, calma_in, lyp: dict) -> list[str]:
+    """What is wrong with one GDS pair against the tech file's calma lines and the .lyp; [] when nothing."""
+    pair = (layer.layer, layer.datatype)
+    problems = [f"{layer.name}: {pair[0]}/{pair[1]} is in no calma line of {s}"
+                for s, pairs in (("cifoutput", calma_out), ("cifinput", calma_in)) if pair not in pairs]
+    kname = layer.lyp or layer.name
+    if lyp.get(kname) != pair:
+        problems.append(f"{layer.name}: the .lyp has {kname} = {lyp.get(kname)}, the table {pair}")
+    return problems
+
+
+def magic_devices(path, model: str) -> list[tuple[int, str]]:
+    """(line, text) of every 'device ... MODEL ...' statement of a Magic tech file."""
+    st = _statements(list(enumerate(_read(path).splitlines(), 1)))
+    return [(n, text) for n, w, _, text in st if w[:1] == ("device",) and len(w) > 2 and w[2] == model]
+
+
+def least_bin_width(path, subckt: str, l_um: float) -> tuple[float, str]:
+    """Least wmin (um) among the .model bins inside `.subckt SUBCKT` whose lmin..lmax holds l_um,
+    and that bin's name."""
+    text = _read(path)
+    m = re.search(r"^\.subckt\s+%s\s.*?^\.ends\s+%s\b" % ((re.escape(subckt),) * 2), text, re.S | re.M)
+    if not m:
+        raise DeckError(f"{path}: no .subckt {subckt} ... .ends {subckt}")
+    bins = []
+    for block in re.split(r"^\.model\s+", m.group(0), flags=re.M)[1:]:
+        p = re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", block)
+        if sorted(k for k, _ in p) != ["lmax", "lmin", "wmax", "wmin"]:
+            raise DeckError(f"{path}: bin {block.split()[0]} of {subckt} has not one each of lmin, lmax, "
+                            "wmin, wmax")
+        p = {k: round(float(v) * 1e9) for k, v in p}  # nm
+        if p["lmin"] <= round(l_um * 1e3) <= p["lmax"]:
+            bins.append((p["wmin"] / 1e3, block.split()[0]))
+    if not bins:
+        raise DeckError(f"{path}: {subckt} has no bin at L = {l_um} um")
+    return min(bins)

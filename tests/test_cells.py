@@ -1,0 +1,225 @@
+"""Drawing: determinism, the generator's own checks, and bad input to the command line."""
+from __future__ import annotations
+
+import dataclasses
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kappa_slice import build, cells, cli, rules, spice
+from kappa_slice.draw import Canvas, DrawError
+from kappa_slice.tools import ToolError, require
+
+ROOT = Path(__file__).resolve().parents[1]
+RULES = ROOT / "rules/t16.py"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load(RULES)
+
+
+def draw(name, table):
+    return build.draw_cell(name, table, ROOT)
+
+
+# --- determinism ---------------------------------------------------------------------------
+
+def test_same_sources_same_bytes(tmp_path):
+    a, b = tmp_path / "a", tmp_path / "b"
+    assert cli.main(["cell", "all", "--rules", str(RULES), "-o", str(a)]) == 0
+    assert cli.main(["cell", "all", "--rules", str(RULES), "-o", str(b)]) == 0
+    files = sorted(p.name for p in a.iterdir())
+    assert files == sorted(p.name for p in b.iterdir())
+    assert {f"{n}.{e}" for n in cells.names() for e in ("gds", "lef", "cdl", "v")} == set(files)
+    for f in files:
+        assert (a / f).read_bytes() == (b / f).read_bytes(), f
+
+
+# --- geometry of the drawn cells -----------------------------------------------------------
+
+@pytest.mark.parametrize("name", cells.names())
+def test_grid_sites_tracks(name, table):
+    c, sch, mod = draw(name, table)
+    assert c.width == mod.SITES * table.nm("site_width")
+    assert all(v % 5 == 0 for _, r in c.shapes for v in r)
+    half = table.nm("li.1") // 2
+    tracks = range(table.nm("vtrack_offset"), c.width, table.nm("vtrack_pitch"))
+    for net in mod.PINS:
+        assert any(r[0] <= x - half and x + half <= r[2] for _, r in c.pins[net] for x in tracks), net
+
+
+def test_rails_on_edges(table):
+    c, _, _ = draw("ks_inv_2", table)
+    H, hw = table.nm("height"), table.nm("rail_width") // 2
+    assert c.pins["VGND"] == [("met1", (0, -hw, c.width, hw))]
+    assert c.pins["VPWR"] == [("met1", (0, H - hw, c.width, H + hw))]
+    # nwell over the upper half, past the top edge
+    (nw,) = c.on("nwell.drawing")
+    assert nw[1] == H // 2 and nw[3] > H
+
+
+def test_inv_2_devices_as_schematic(table):
+    c, sch, _ = draw("ks_inv_2", table)
+    got = {d.name: (d.kind, d.w_nm, d.l_nm) for d in c.devices}
+    assert got == {"MN": ("n", 1300, 150), "MP": ("p", 2000, 150)}
+
+
+# --- the generator's checks refuse what they guard -------------------------------------------
+
+def _drawn(table):
+    return draw("ks_inv_2", table)
+
+
+def test_off_grid_shape_refused(table):
+    c, sch, mod = _drawn(table)
+    c.shapes.append(("li1.drawing", (0, 1000, 172, 1170)))
+    with pytest.raises(DrawError, match="off the 5 nm grid"):
+        build.check_drawing(c, sch, mod.PINS)
+
+
+def test_part_site_width_refused(table):
+    c, sch, mod = _drawn(table)
+    c.width += 5
+    with pytest.raises(DrawError, match="whole number"):
+        build.check_drawing(c, sch, mod.PINS)
+
+
+def test_pin_off_track_refused(table):
+    c, sch, mod = _drawn(table)
+    # A moved 5 nm right: its left edge no longer reaches li.1/2 left of the 0.23 um track
+    c.pins["A"] = [(m, (r[0] + 5, r[1], r[2] + 5, r[3])) for m, r in c.pins["A"]]
+    with pytest.raises(DrawError, match="pin A covers no vertical track"):
+        build.check_drawing(c, sch, mod.PINS)
+
+
+def test_drawn_width_differs_from_schematic(table):
+    c, sch, mod = _drawn(table)
+    d = c.devices[0]
+    g = d.gate
+    c.devices[0] = dataclasses.replace(d, gate=(g[0], g[1], g[2], g[3] - 5))
+    with pytest.raises(DrawError, match="schematic"):
+        build.check_drawing(c, sch, mod.PINS)
+
+
+@pytest.mark.parametrize("w_um, ok", [(0.42, True), (0.415, False)])
+def test_nfet_width_floor(table, tmp_path, w_um, ok):
+    """F14: every nfet at least nfet_w_min_used = 0.42 um; 5 nm under it is refused."""
+    p = tmp_path / "x.spice"
+    p.write_text(".subckt x A Y VGND VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=%g l=0.15\n.ends\n" % w_um)
+    sch = spice.read(p)
+    if ok:
+        build.check_schematic(sch, table)
+    else:
+        with pytest.raises(DrawError, match="nfet_w_min_used"):
+            build.check_schematic(sch, table)
+
+
+# --- bad input: one line, non-zero exit, nothing written -------------------------------------
+
+def run_cli(args, capsys):
+    code = cli.main(args)
+    err = capsys.readouterr().err.strip().splitlines()
+    return code, err
+
+
+def test_unknown_cell(tmp_path, capsys):
+    out = tmp_path / "o"
+    code, err = run_cli(["cell", "ks_nosuch", "--rules", str(RULES), "-o", str(out)], capsys)
+    assert code == 2 and len(err) == 1 and "unknown cell ks_nosuch" in err[0]
+    assert not out.exists()
+
+
+def test_missing_rule_table(tmp_path, capsys):
+    out = tmp_path / "o"
+    code, err = run_cli(["cell", "ks_inv_2", "--rules", str(tmp_path / "none.py"), "-o", str(out)], capsys)
+    assert code == 2 and len(err) == 1 and "does not exist" in err[0]
+    assert not out.exists()
+
+
+def test_broken_rule_table(tmp_path, capsys):
+    bad = tmp_path / "t16.py"
+    bad.write_text(RULES.read_text().replace("RULES = [", "RULES = [[", 1))
+    out = tmp_path / "o"
+    code, err = run_cli(["cell", "ks_inv_2", "--rules", str(bad), "-o", str(out)], capsys)
+    assert code == 2 and len(err) == 1 and "does not load" in err[0]
+    assert not out.exists()
+
+
+def test_rule_missing_from_table(tmp_path, capsys):
+    bad = tmp_path / "t16.py"
+    text = RULES.read_text()
+    line = next(l for l in text.splitlines() if l.strip().startswith('R("licon.11"'))
+    start = text.index(line)
+    end = text.index("\n    R(", start + 1)
+    bad.write_text(text[:start] + text[end + 1:])
+    out = tmp_path / "o"
+    code, err = run_cli(["cell", "ks_inv_2", "--rules", str(bad), "-o", str(out)], capsys)
+    assert code == 2 and len(err) == 1 and "licon.11" in err[0]
+    assert not any(out.glob("*.gds")) if out.exists() else True
+
+
+def test_failed_draw_leaves_nothing(tmp_path, capsys, monkeypatch):
+    """A schematic under the nfet floor: the draw fails and no view of any cell is written."""
+    root = tmp_path / "proj"
+    shutil.copytree(ROOT / "cells", root / "cells")
+    sch = root / "cells/ks_inv_2.spice"
+    sch.write_text(sch.read_text().replace("w=1.3", "w=0.36"))
+    monkeypatch.chdir(root)
+    out = root / "o"
+    code, err = run_cli(["cell", "all", "--rules", str(RULES), "-o", str(out)], capsys)
+    assert code == 2 and len(err) == 1 and "nfet_w_min_used" in err[0]
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_pdk_root_unset(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    out = tmp_path / "o"
+    code, err = run_cli(["techlef", "--rules", str(RULES), "-o", str(out)], capsys)
+    assert code == 2 and err == ["kappa-slice: PDK_ROOT is not set"]
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_pdk_root_wrong(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    code, err = run_cli(["techlef", "--rules", str(RULES), "-o", str(tmp_path / "o")], capsys)
+    assert code == 2 and len(err) == 1 and "holds no sky130A" in err[0]
+
+
+def test_tool_not_on_path(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(ToolError, match="magic is not on PATH"):
+        require("magic")
+
+
+def test_techlef_adds_site(tmp_path):
+    assert cli.main(["techlef", "--rules", str(RULES), "-o", str(tmp_path)]) == 0
+    tlef = (tmp_path / "ks_t16.tlef").read_text()
+    assert tlef.splitlines()[0].startswith("# Generated by kappa-slice techlef")
+    assert "SITE ks_t16" in tlef and "SIZE 0.460 BY 5.440 ;" in tlef
+    assert tlef.index("SITE ks_t16") < tlef.index("LAYER nwell")
+    assert "SITE unithd" in tlef  # the kit's own sites stay
+
+
+# --- schematics ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", cells.names())
+def test_schematic_parses(name):
+    mod = cells.module(name)
+    sch = spice.read(ROOT / mod.SCHEMATIC)
+    assert sch.name == name
+
+
+def test_schematic_garbled_line(tmp_path):
+    p = tmp_path / "g.spice"
+    p.write_text(".subckt g A Y\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1..3 l=0.15\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="cannot read the value"):
+        spice.read(p)
+
+
+def test_schematic_without_ends(tmp_path):
+    p = tmp_path / "g.spice"
+    p.write_text(".subckt g A Y\n")
+    with pytest.raises(spice.SpiceError, match="no .ends"):
+        spice.read(p)
