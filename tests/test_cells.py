@@ -223,3 +223,10 @@ def test_schematic_without_ends(tmp_path):
     p.write_text(".subckt g A Y\n")
     with pytest.raises(spice.SpiceError, match="no .ends"):
         spice.read(p)
+
+
+def test_constant_listed_twice(tmp_path):
+    bad = tmp_path / "t16.py"
+    bad.write_text(RULES.read_text() + '\nCONSTANTS = CONSTANTS + [C("height", 2.72, "um", "twice")]\n')
+    with pytest.raises(rules.RuleError, match="constant height is listed twice"):
+        rules.load(bad)

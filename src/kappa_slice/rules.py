@@ -170,9 +170,13 @@ def _check(path: Path, rules, layers, constants) -> None:
         if not all(isinstance(v, int) and v >= 0 for v in (l.layer, l.datatype)):
             raise RuleError(f"{path}: layer {l.name} has {l.layer}/{l.datatype}, not two whole numbers")
         names.add(l.name)
+    consts = set()
     for c in constants:
         if not isinstance(c, Const):
             raise RuleError(f"{path}: CONSTANTS holds {c!r}, not a Const")
+        if c.name in consts:
+            raise RuleError(f"{path}: constant {c.name} is listed twice")
+        consts.add(c.name)
         if not c.source:
             raise RuleError(f"{path}: constant {c.name} names no source")
 
