@@ -4,7 +4,7 @@
 PYTHON ?= python3
 RULES  := rules/t16.py
 BUILD  := build
-KS     := $(PYTHON) -m kappa_slice.cli
+KS     := PYTHONPATH=src $(PYTHON) -m kappa_slice.cli
 
 .PHONY: all setup gds views test clean
 
