@@ -202,6 +202,26 @@ def test_techlef_adds_site(tmp_path):
     assert "SITE unithd" in tlef  # the kit's own sites stay
 
 
+def test_openroad_reads_the_views(tmp_path):
+    """OpenROAD reads the technology LEF and every cell LEF; each cell sits on SITE ks_t16."""
+    import subprocess
+    openroad = require("openroad")
+    assert cli.main(["techlef", "--rules", str(RULES), "-o", str(tmp_path)]) == 0
+    assert cli.main(["cell", "all", "--rules", str(RULES), "-o", str(tmp_path)]) == 0
+    script = tmp_path / "read.tcl"
+    lines = [f"read_lef {tmp_path / 'ks_t16.tlef'}"]
+    lines += [f"read_lef {tmp_path / (n + '.lef')}" for n in cells.names()]
+    lines += ["foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] {",
+              '  puts "MASTER [$m getName] [$m getWidth] [$m getHeight] [[$m getSite] getName]" } }']
+    script.write_text("\n".join(lines) + "\n")
+    r = subprocess.run([openroad, "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                       timeout=300, cwd=tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "ERROR" not in r.stdout + r.stderr and "WARNING" not in r.stdout + r.stderr, r.stdout + r.stderr
+    got = {l.split()[1]: l.split()[2:] for l in r.stdout.splitlines() if l.startswith("MASTER ")}
+    assert got == {"ks_inv_2": ["1380", "5440", "ks_t16"], "ks_tap": ["460", "5440", "ks_t16"]}
+
+
 # --- schematics ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", cells.names())
