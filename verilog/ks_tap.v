@@ -2,7 +2,6 @@
 `timescale 1ns / 1ps
 `celldefine
 module ks_tap (
-    
 `ifdef USE_POWER_PINS
     VGND, VPWR
 `endif
