@@ -14,9 +14,8 @@ from pathlib import Path
 
 from . import cells, spice, views
 from .draw import Canvas, DrawError
-from .rules import RuleTable
-
-GRID = 5
+from .rules import GRID_NM as GRID, RuleTable
+from .template import T16
 
 
 def check_schematic(sch: spice.Subckt, t: RuleTable) -> None:
@@ -41,13 +40,13 @@ def check_drawing(c: Canvas, sch: spice.Subckt, pins: dict[str, str]) -> None:
     site = t.nm("site_width")
     if c.width <= 0 or c.width % site:
         raise DrawError(f"{c.name}: width {c.width} nm is not a whole number of {site} nm sites")
-    pitch, off, half = t.nm("vtrack_pitch"), t.nm("vtrack_offset"), t.nm("li.1") // 2
+    tracks, half = T16.of(t).tracks(c.width), t.nm("li.1") // 2
     for net in pins:
         shapes = c.pins.get(net)
         if not shapes:
             raise DrawError(f"{c.name}: signal pin {net} is not drawn")
         on_track = any(x0 <= x - half and x + half <= x1
-                       for _, (x0, _, x1, _) in shapes for x in range(off, c.width, pitch))
+                       for _, (x0, _, x1, _) in shapes for x in tracks)
         if not on_track:
             raise DrawError(f"{c.name}: pin {net} covers no vertical track")
     for net in c.pins:

@@ -27,8 +27,6 @@ def _root() -> Path:
 def cmd_cell(a) -> None:
     t = rules.load(a.rules)
     names = cells.names() if a.name == "all" else [a.name]
-    for n in names:
-        cells.module(n)  # an unknown name fails before anything is drawn
     for p in build.write_views(names, t, _root(), Path(a.out)):
         print(p)
 

@@ -9,7 +9,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .rules import RuleTable
+from .rules import GRID_NM, RuleTable
 
 Rect = tuple[int, int, int, int]
 
@@ -79,12 +79,8 @@ class Canvas:
         return [r for l, r in self.shapes if l == layer]
 
 
-def snap_down(v: int, grid: int = 5) -> int:
+def snap_down(v: int, grid: int = GRID_NM) -> int:
     return v - v % grid
-
-
-def snap_up(v: int, grid: int = 5) -> int:
-    return -(-v // grid) * grid
 
 
 def contact_column(c: Canvas, xc: int, y0: int, y1: int, end_enc: int) -> list[Rect]:

@@ -11,7 +11,6 @@ from ..draw import Canvas, diffusion_row, li1_over_column, poly_contact
 from ..spice import Subckt
 from ..template import frame
 
-NAME = "ks_inv_2"
 SCHEMATIC = "cells/ks_inv_2.spice"
 SITES = 3
 PINS = {"A": "INPUT", "Y": "OUTPUT"}

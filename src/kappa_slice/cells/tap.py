@@ -9,7 +9,6 @@ from ..draw import Canvas, contact_column, li1_over_column
 from ..spice import Subckt
 from ..template import frame
 
-NAME = "ks_tap"
 SCHEMATIC = "cells/ks_tap.spice"
 SITES = 1
 PINS: dict[str, str] = {}
