@@ -1,14 +1,21 @@
 # kslib: standard cells for SKY130 drawn by kappa-slice from the rule table rules/t16.py.
-#   make        install the package and draw every cell built so far (GDS, LEF, CDL, Verilog)
-#   make test   pytest, `make gds`, `signoff run signoff/kslib.toml`, then signoff/pending
-PYTHON ?= python3
-RULES  := rules/t16.py
-BUILD  := build
-KS     := PYTHONPATH=src $(PYTHON) -m kappa_slice.cli
+#   make        install the package, draw every cell, and bring lib/ up to date (a cell is
+#               characterised again only when its schematic, drawing or the characteriser changed)
+#   make test   `make gds`, pytest, `signoff run signoff/kslib.toml`, then signoff/pending
+PYTHON  ?= python3
+RULES   := rules/t16.py
+BUILD   := build
+KS      := PYTHONPATH=src $(PYTHON) -m kappa_slice.cli
+NPROC   := $(shell nproc)
+CORNERS := tt ss
+CELLS    = $(shell $(KS) cells)
+FRAGS    = $(foreach c,$(CORNERS),$(foreach n,$(CELLS),$(BUILD)/lib/$(c)/$(n).lbg))
+comma   := ,
+space   := $(subst ,, )
 
-.PHONY: all setup gds views test clean
+.PHONY: all setup gds views extract lib frags test clean FORCE
 
-all: setup gds
+all: setup gds lib
 
 # The package and its test runner, from the registry (gdstk, numpy, pytest).
 setup: $(BUILD)/.setup
@@ -28,9 +35,28 @@ views: gds
 	cp $(BUILD)/cells/ks_*.lef lef/
 	cp $(BUILD)/cells/*.v verilog/
 
+# Magic extraction of every cell, the netlists that characterisation and signoff simulate.
+extract: gds
+	signoff extract signoff/kslib.toml $(CELLS)
+
+# Liberty, lib/kslib__tt_025C_1v80.lib and lib/kslib__ss_100C_1v60.lib: one fragment a cell and
+# corner, `make -j` over them (one ngspice session an arc, one thread, one run folder a fragment),
+# then the files, then the Verilog views whose specify blocks read them. CI never runs this (F11).
+lib: gds
+	$(MAKE) -j$(NPROC) frags
+	$(KS) lib --corner $(subst $(space),$(comma),$(CORNERS)) -o $(BUILD)/lib
+	$(MAKE) views
+
+frags: $(FRAGS)
+
+$(BUILD)/lib/%.lbg: FORCE
+	$(KS) char $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -o $(BUILD)/lib
+
+FORCE:
+
 test: setup
-	$(PYTHON) -m pytest -q
 	$(MAKE) gds
+	$(PYTHON) -m pytest -q
 	signoff run signoff/kslib.toml; status=$$?; \
 	  echo; echo "signoff/pending (open items):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	  exit $$status

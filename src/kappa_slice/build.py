@@ -12,7 +12,7 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from . import cells, spice, views
+from . import cells, libcmd, logic, spice, views
 from .draw import Canvas, DrawError
 from .rules import GRID_NM as GRID, RuleTable
 from .template import T16
@@ -78,6 +78,17 @@ def draw_cell(name: str, t: RuleTable, root: Path) -> tuple[Canvas, spice.Subckt
     return c, sch, mod
 
 
+def verilog(name: str, sch: spice.Subckt, mod, root: Path) -> str:
+    """The behavioural model: the cell module's VERILOG lines, or one assign an output from its
+    FUNCTION; the specify block from the committed Liberty (libcmd.specify)."""
+    body = list(getattr(mod, "VERILOG", []))
+    if not body:
+        for out, f in getattr(mod, "FUNCTION", {}).items():
+            body.append(f"assign {out} = {logic.parse(f).verilog()};")
+    lines, note = libcmd.specify(name, root)
+    return views.verilog_text(name, sch.ports, mod.PINS, body, lines, note)
+
+
 def write_views(names: list[str], t: RuleTable, root: Path, out: Path) -> list[Path]:
     """Draw and check every named cell first, then write all views into a temporary folder and
     rename them into `out`: one failing cell leaves no new view of any cell."""
@@ -91,7 +102,7 @@ def write_views(names: list[str], t: RuleTable, root: Path, out: Path) -> list[P
             views.write_gds(c, tmp / f"{n}.gds")
             (tmp / f"{n}.lef").write_text(views.lef_text(c, mod.PINS, tap=getattr(mod, "WELLTAP", False)))
             (tmp / f"{n}.cdl").write_text(views.cdl_text(sch, mod.PINS, mod.SCHEMATIC))
-            (tmp / f"{n}.v").write_text(views.verilog_text(n, sch.ports, mod.PINS, getattr(mod, "VERILOG", [])))
+            (tmp / f"{n}.v").write_text(verilog(n, sch, mod, root))
             files += [f"{n}.{e}" for e in ("gds", "lef", "cdl", "v")]
         done = []
         for fn in files:

@@ -3,6 +3,9 @@
     kappa-slice cell ks_inv_2 --rules rules/t16.py -o build/cells
     kappa-slice cell all --rules rules/t16.py -o build/cells
     kappa-slice techlef --rules rules/t16.py -o build/cells
+    kappa-slice char ks_inv_2 --corner tt -o build/lib
+    kappa-slice lib --corner tt,ss -j 8
+    kappa-slice datasheet ks_inv_2 -o doc/datasheets
 
 Every failure is one line on stderr naming what is missing or wrong, and exit status 2.
 """
@@ -14,10 +17,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import build, cells, rules, spice, tools, views
+from . import build, cells, characterise, datasheet, libcmd, libread, logic, rules, spice, tools, views
 from .draw import DrawError
 
-ERRORS = (rules.RuleError, cells.UnknownCell, DrawError, spice.SpiceError, tools.ToolError, OSError)
+ERRORS = (rules.RuleError, cells.UnknownCell, DrawError, spice.SpiceError, tools.ToolError, OSError,
+          characterise.CharError, logic.LogicError, libread.LibertyError, datasheet.DatasheetError)
 
 
 def _root() -> Path:
@@ -56,6 +60,53 @@ def cmd_techlef(a) -> None:
         print(out / fn)
 
 
+def cmd_cells(a) -> None:
+    print(" ".join(cells.names()))
+
+
+def cmd_char(a) -> None:
+    """One cell at one corner: BUILD/CORNER/CELL.lbg, kept or characterised afresh."""
+    root = _root()
+    (corner,) = characterise.load_corners(root, [a.corner])
+    cells.module(a.name)
+    libcmd.fragment(a.name, corner, root, Path(a.out), force=a.force)
+
+
+def _char_job(job) -> str | None:
+    name, corner, out, force = job
+    try:
+        libcmd.fragment(name, corner, _root(), Path(out), force=force)
+    except ERRORS as e:
+        return f"{name} at {corner.name}: {e}"
+    return None
+
+
+def cmd_lib(a) -> None:
+    """Every cell at every named corner (fragments made where missing or stale, -j at a time), then
+    one Liberty file a corner in lib/."""
+    from concurrent.futures import ProcessPoolExecutor
+    root = _root()
+    corners = characterise.load_corners(root, a.corner.split(","))
+    names = cells.names()
+    out = Path(a.out)
+    jobs = [(n, c, a.out, a.force) for c in corners for n in names
+            if a.force or not libcmd.fresh(n, c, root, out)]
+    if jobs:
+        with ProcessPoolExecutor(max_workers=max(1, min(a.jobs, len(jobs)))) as ex:
+            errors = [e for e in ex.map(_char_job, jobs) if e]
+        if errors:
+            raise characterise.CharError("; ".join(errors))
+    command = f"kappa-slice lib --corner {a.corner}"
+    for c in corners:
+        print(libcmd.write_library(c, names, root, out, command))
+
+
+def cmd_datasheet(a) -> None:
+    """doc/datasheets/CELL.md: the cell beside its nearest sky130_fd_sc_hd cell, from the Liberty."""
+    cells.module(a.name)
+    print(datasheet.write(a.name, _root(), Path(a.out)))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="kappa-slice", description=__doc__.split("\n\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -68,6 +119,24 @@ def main(argv=None) -> int:
     p.add_argument("--rules", default="rules/t16.py")
     p.add_argument("-o", "--out", default="build/cells")
     p.set_defaults(fn=cmd_techlef)
+    p = sub.add_parser("cells", help="print the names of every cell")
+    p.set_defaults(fn=cmd_cells)
+    p = sub.add_parser("char", help="characterise one cell at one corner (kept when its inputs are unchanged)")
+    p.add_argument("name")
+    p.add_argument("--corner", required=True)
+    p.add_argument("-o", "--out", default="build/lib")
+    p.add_argument("--force", action="store_true", help="characterise even when the inputs are unchanged")
+    p.set_defaults(fn=cmd_char)
+    p = sub.add_parser("lib", help="Liberty of every cell at each corner, into lib/")
+    p.add_argument("--corner", default="tt,ss")
+    p.add_argument("-o", "--out", default="build/lib")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    p.add_argument("--force", action="store_true")
+    p.set_defaults(fn=cmd_lib)
+    p = sub.add_parser("datasheet", help="write doc/datasheets/CELL.md beside the nearest kit cell")
+    p.add_argument("name")
+    p.add_argument("-o", "--out", default="doc/datasheets")
+    p.set_defaults(fn=cmd_datasheet)
     a = ap.parse_args(argv)
     try:
         a.fn(a)

@@ -14,6 +14,7 @@ from ..template import frame
 SCHEMATIC = "cells/ks_inv_2.spice"
 SITES = 3
 PINS = {"A": "INPUT", "Y": "OUTPUT"}
+FUNCTION = {"Y": "!A"}   # Liberty syntax; the Verilog model and the characteriser read it
 
 N_BOTTOM = 500    # nm: bottom of the n row
 P_TOP = 4960      # nm: top of the p row (H - N_BOTTOM - rail clearance kept equal)
@@ -54,5 +55,3 @@ def draw(c: Canvas, sch: Subckt) -> None:
     src_bot = min(r[1] for r in p.contacts[xs]) - enc
     a = (g.track_off - lw, src_top + t.nm("li.3"), cut[2] + enc, src_bot - t.nm("li.3"))
     c.pin("A", "li1", a, at=(g.track_off, yc))
-
-VERILOG = ["assign Y = ~A;"]

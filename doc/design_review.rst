@@ -1,0 +1,190 @@
+==================================================
+Design review: findings and what shows each fix
+==================================================
+
+This table follows the design review of the plan (design-review.md beside architecture.md): findings
+F1 to F15 of the first review, cases S1 to S3 of the second review, and R1 to R3 of the review of
+revision 3. For each: the finding in a line, and the test or run that shows the fix holds, or the step
+of the plan (architecture section 14, revision 3) that will bring it. A test is named by its pytest
+path and name. "Step 1" is the rule table, the template, ks_tap and ks_inv_2.
+
+First review
+============
+
+.. list-table:: First review: findings F1 to F15
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - id
+     - finding
+     - test or run that shows the fix, or the step that brings it
+   * - F1
+     - A fault's copy rebuilt nothing that its check reads: no ``gds`` target, benches read
+       ``build/extracted``.
+     - ``make gds`` draws GDS, LEF, CDL and Verilog of every cell and the site and technology LEF, and
+       nothing else (Makefile, target ``gds``). ``tests/test_spec_names.py::test_gds_target_serves_a_closed_fault``
+       reads the Makefile's targets and finds ``gds`` for the fault ``sablxor2_no_balance``.
+       Benches take their devices from signoff (cells by name in a deck, ``$SIGNOFF_NETLIST`` in a
+       command bench), never from ``build/extracted``: from the first bench on (``state_c2``, step 3).
+       The first fault, with ``signoff run signoff/kslib.toml --only faults``: step 5.
+   * - F2
+     - The state test could not see a cut feedback.
+     - Step 3 (ks_c2) and step 11 (ks_c2p). S1 below moves the held node from Y to the internal net
+       ``state``. The state bench runs on a schematic copy with the keeper cut and must give
+       ``held = 0`` before the cell is drawn.
+   * - F3
+     - Removing the balancing transistor might not move NSD.
+     - Step 4 (the energy method): schematic runs of ks_sablxor2 with and without MBAL at tt and ss,
+       before drawing. Step 5: the no-balance fault on the drawn cell.
+   * - F4
+     - ``access`` could not count pins on special nets.
+     - Step 14: ``access`` counts on placed databases where every signal net is regular, on both sides
+       of ``compare``; a test checks that the SABL data pins are among those counted. Step 13 writes
+       the slice's signal nets as regular ROUTED nets.
+   * - F5
+     - SABL's ``legal`` forbade the spacer.
+     - Step 5: ``legal = "!(A & A_N) & !(B & B_N)"`` in ``signoff/kslib.toml`` with ks_sablxor2;
+       step 8: the same with ks_sablnand2. Liberty for both is characterised with the same protocol.
+   * - F6
+     - A locked figure that no bench printed.
+     - ``tests/test_spec_names.py::test_project_names_every_figure_and_target``: every figure of the
+       locked limits has its ``[[bench]]`` or its spec row open; every fault's ``make`` target exists or
+       the fault is open. A misspelt figure and a misspelt target each fail:
+       ``tests/test_spec_names.py::test_misspelt_figure_fails``,
+       ``tests/test_spec_names.py::test_misspelt_target_fails``.
+   * - F7
+     - One pending pattern covered two cells.
+     - ``signoff/pending`` keeps the locked rows ``ks_c2`` and ``ks_c2/*`` for drc, lvs, pex, lef,
+       original, logic, liberty and arcs, and ``ks_c2`` for abutment. Item ``lock:pending`` passes in
+       the last ``signoff run`` report (``build/signoff/kslib/report.json``: 0 pending rows are not on
+       the locked list). Step 3 narrows them.
+   * - F8
+     - Benches holding cells from later steps voided their own figures.
+     - One bench per SABL cell: ``energy_sablxor2_dc`` with ks_sablxor2 (steps 4 and 5), the ``_pc``
+       benches with powerclock mode and ``energy_sablnand2_dc`` with ks_sablnand2 (step 8).
+       ``energy_xor_*`` and ``energy_nand_*`` wait for all their cells: steps 9 and 10.
+   * - F9
+     - The first steps were several issues each.
+     - The sixteen steps of architecture section 14, one issue each. Step 1 landed alone; this landing
+       is step 2 (the characteriser) alone.
+   * - F10
+     - The slice's default routing stalls the router.
+     - Step 13: the slice routes every net itself and writes regular ROUTED nets (no SPECIALNETS, no
+       FIXED); count limits and time-outs on every openroad, magic and klayout call. Step 15: drt's
+       ``check_drc`` counts violations on both sides of ``compare``.
+   * - F11
+     - Liberty was costed ten times low, and CI re-made it.
+     - Step 2 (the characteriser, this landing): Liberty committed and named by the corners
+       (``lib/kslib__tt_025C_1v80.lib``, ``lib/kslib__ss_100C_1v60.lib``); CI never re-characterises,
+       and signoff's arcs check judges the committed tables against fresh runs; ``destroy all`` in every
+       loop; the cost of ks_inv_2 in ``runs/ci-time.md``.
+
+       Measured figure: see runs/ci-time.md, section Characterisation.
+
+       .. to be filled by the characteriser landing: runs/ci-time.md characterisation time
+   * - F12
+     - Fault rebuilds were unbounded.
+     - ``make gds`` draws only (no Liberty, no extraction): 1.1 s for ks_tap and ks_inv_2 on 8 cores at
+       commit a8aa941 (``runs/ci-time.md``). ``allcells`` (step 7) and ``slice`` (step 13) need only
+       GDS and LEF. One fault copy is timed when the first fault lands (step 5).
+   * - F13
+     - The abutment check's cost was unknown.
+     - ``runs/ci-time.md``: the abutment check with two row cells (ks_tap, ks_inv_2), from its report:
+       10 side-by-side junctions in 6 rows (item ``rows_5.44um``), 9 s on 8 cores, 14 s on 2 cores.
+       Twelve row cells, extrapolated and not measured: about 360 junctions, at most about 6 minutes on
+       8 cores. The real figure is measured at each landing that adds a row cell.
+   * - F14
+     - The 0.36 um nfet: legal under areaid.sc but extracted as special_nfet_01v8, and no nfet_01v8
+       bin.
+     - ``rules/t16.py`` holds ``nfet_w_min_sc = 0.36`` and ``nfet_w_min_used = 0.42`` with their
+       sources, checked by ``tests/test_rules.py::test_nfet_w_min_sc_source`` (sky130A.tech) and
+       ``tests/test_rules.py::test_nfet_w_min_used_source`` (libs.tech/combined).
+       ``tests/test_cells.py::test_nfet_width_floor``: the generator refuses W = 0.415 um and takes
+       0.42 um. ``tests/test_bins.py::test_every_cell_size_has_a_bin``: every size of every schematic
+       simulates at tt and ss. ``tests/test_bins.py::test_under_floor_nfet_has_no_bin``: nfet_01v8 at
+       W = 0.36 um reports no bin at both.
+   * - F15
+     - Smaller corrections.
+     - li1.pin 67/16 and li1.label 67/5: ``rules/t16.py`` ``LAYERS``, checked against sky130A.tech's
+       calma lines by ``tests/test_rules.py::test_layer_pair`` (``[li1.pin]``, ``[li1.label]``).
+       ks_c2p's function (Y rises on A and B, falls on not B): step 11. Pair match on
+       ``$SIGNOFF_NETLIST``: step 14. ``TMPDIR=/tmp`` for ``compare``: step 15.
+
+Second review
+=============
+
+Cases found by reading the plan, filed as an issue after the first landing. Each holds for revision 2;
+revision 3 takes the fix. The reviewer simulated none of them. No simulation of these cases was run in
+this project, because no part they name is built yet; the S1 figures below come from the schematic
+probe in architecture section 10. Each is a rule for the step that builds the part. The locked open
+rows of those parts (the ks_c2 and ks_c2p rows, ``kslib:spec:c2_state``, ``kslib:spec:c2p_state``,
+the xorkey4 rows and ``kslib:spec:xorkey4_pairs``) stay on ``signoff/pending`` until then.
+
+.. list-table:: Second review: cases S1 to S3
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - id
+     - finding
+     - test or run that shows the fix, or the step that brings it
+   * - S1
+     - A C-element whose held node is its output Y: a routed neighbour with 6 fF of coupling to DONE
+       (2 fF to ground, about 1.1 fF of the cell's own) kicks DONE by 1.8 V x 6/9.1 = 1.2 V, past the
+       keeper's trip point, while the 2 fF state rows still pass.
+     - Step 3 (ks_c2) and step 11 (ks_c2p): the state is held on the internal net ``state``, labelled
+       in the top cell, by a keeper loop wholly inside the cell, and buffered to Y by its own inverter.
+       The state bench kicks ``state`` in the extracted netlist (signoff keeps the names of nets
+       labelled in the top cell), so a cut feedback still shows; a second row kicks Y through the 6 fF
+       neighbour, and ``state`` must not move by more than 10% of the supply. Schematic probe: the 6 fF
+       kick on Y moves ``state`` by 0.02 V.
+   * - S2
+     - With DONE_IN tied high, DONE sticks at 1 after the first evaluation: in precharge each C-element
+       sees (0, 1) and holds. Tied low, DONE never rises.
+     - Step 13: DONE_IN returns to 0 in every precharge; a lone or first slice takes it from CLK,
+       joined outside the slice (R2). A two-cycle slice test with different data: DONE falls in each
+       precharge and rises only after every X/Y pair is valid.
+   * - S3
+     - The slice has no metal joining its VPWR rails (or its VGND rails) and no supply pins: abutment
+       shares a rail between two rows but joins no rail to the next of its net, and the block LEF had
+       pins only on met3 and met2. Extraction that joins by label name passes LVS on a block that
+       cannot be powered.
+     - Step 13: vertical met4 VPWR and VGND straps, at least two of each, with via stacks (mcon, via,
+       via2, via3) to every rail, written as power and ground pins in the DEF and the block LEF. A
+       project check extracts the slice's GDS with labels only on the strap pins and requires one VPWR
+       and one VGND net touching every rail: a supply joined only by name fails.
+
+Review of revision 3
+====================
+
+One reader, on what revision 3 changed (the C-element's held node, DONE_IN, supplies, the order of
+work). Three serious faults; revision 3 takes each fix.
+
+.. list-table:: Review of revision 3: R1 to R3
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - id
+     - finding
+     - test or run that shows the fix, or the step that brings it
+   * - R1
+     - The probed keepers are 0.42/1.0 um (W/L), but the generator drew every gate at L = 0.15 um on
+       the 0.46 um poly pitch; a 0.42/0.15 um keeper wins against the 0.84/0.15 um series pfets.
+     - Step 3 (ks_c2) and step 11 (ks_c2p): keepers W = 0.42 um, L = 1.0 um, drawn by a long-gate
+       piece on the contacted pitch it needs (at least 1.28 um, whole sites), or series stacks of
+       minimum devices if smaller. Each C-element keeps a switching test beside its state test. The
+       review's switching probe with 0.42/1.0 um keepers at tt and ss: Y rises 0.07 ns after the second
+       input rises and falls 0.25 ns after the second input falls.
+   * - R2
+     - DONE_IN joined to CLK inside the slice breaks logic or LVS: signoff's logic check drives every
+       port of xorkey4 freely.
+     - Step 13: DONE_IN stays a true port in layout, schematic and Verilog; benches and a parent tie it
+       to CLK. xorkey4's entry in ``signoff/kslib.toml`` carries ``precharge = "!CLK"`` and
+       ``legal = "!(DONE_IN ^ CLK) & !(D[0] & D_N[0]) & !(K[0] & K_N[0]) & ..."`` over all eight pairs.
+   * - R3
+     - Equal length on adjacent tracks does not match a pair within 2%: met3 sidewall coupling is about
+       0.1 fF/um at the 0.38 um gap, so about 1 um of one-sided neighbour is 2% of a pair net of a few
+       fF.
+     - Step 13 routes both rails of a pair with the same surroundings over their whole run (shield, D,
+       D_N, shield, K, K_N, shield; the same for X, Y), the same crossings, and pin pairs alike on their
+       outer li1 sides. Step 14: ``pairs.py`` names the neighbour nets behind each difference, and the
+       clean slice passes ``pairs_xorkey4`` before the long-false-rail fault lands.

@@ -1,0 +1,575 @@
+"""Characterise a kslib cell at one corner in ngspice: NLDM delay, slew and internal energy tables,
+pin capacitance and leakage per state, from the netlist that `signoff extract` writes.
+
+Conventions, as the kit's sky130_fd_sc_hd Liberty has them:
+- delay from 50% of the input to 50% of the output; slew is the 20% to 80% time (slew_derate 1.0);
+- the input is a straight ramp from rail to rail whose 20-80% time is the table's slew, so the whole
+  ramp takes slew / 0.6;
+- units: ns, pF, V, pJ (internal energy), nW (leakage).
+
+Energy: E_sup is the energy that VPWR and VPB deliver over the window, less the leakage of the states
+before and after the edge over that time. rise_power (output rising) is E_sup less C V^2 of the load,
+which the supply charges; fall_power is E_sup. Their sum is the cell's own energy for one cycle.
+Pin capacitance is charge over swing: the input source's charge over a whole settled edge, over VDD.
+Leakage is the power of every source (supplies and inputs) at DC in each input state.
+
+One ngspice session an arc (input pin to output pin): every side state, slew, load and edge of the
+arc runs there in turn (`alter`, `tran`, `meas`, `destroy all`), one thread. The run folder is
+build/lib/CORNER/CELL/. Each point echoes one record line; a missing record, a value that is not a
+number, an output that has not settled at the end of its window, an ngspice error or a session that
+stops before its last line each fail the characterisation with one line naming what.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells, logic, spice, tools
+
+# The grid of each corner: input slew (ns) by output load (pF), the index_1 and index_2 of the
+# sky130_fd_sc_hd__inv_2 timing tables in the kit's Liberty of that corner
+# (sky130_fd_sc_hd__tt_025C_1v80.lib, sky130_fd_sc_hd__ss_100C_1v60.lib); tests/test_characterise.py
+# reads them there and compares.
+GRIDS = {
+    "tt": ((0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5),
+           (0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431)),
+    "ss": ((0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5.0),
+           (0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966)),
+}
+
+DELAY_PCT = 50.0
+SLEW_LO_PCT, SLEW_HI_PCT = 20.0, 80.0
+SETTLE_PCT = 2.0          # the output must be within 2% of its rail at the end of each window
+T_START_NS = 0.05         # DC before the input edge
+SETTLE_BASE_NS = 1.0      # window after the input ramp: base + per pF of load
+SETTLE_NS_PER_PF = 40.0
+TIMEOUT_S = 1800          # far above a normal session (seconds); a time-out is a failure
+
+POWER_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+SUPPLIES = ("VPWR", "VPB")  # the sources whose energy is booked; VGND and VNB sit at 0 V
+
+SOURCES = ("src/kappa_slice/characterise.py", "src/kappa_slice/liberty.py", "src/kappa_slice/logic.py")
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def grid(self) -> tuple[tuple, tuple]:
+        """(slews in ns, loads in pF) of this corner."""
+        if self.name not in GRIDS:
+            raise CharError(f"corner {self.name} has no grid; characterise.GRIDS has {', '.join(GRIDS)}")
+        return GRIDS[self.name]
+
+    @property
+    def lib_name(self) -> str:
+        """kslib__tt_025C_1v80, as the kit names its corners."""
+        t = int(round(self.temp))
+        temp = f"n{abs(t):02d}C" if t < 0 else f"{t:03d}C"
+        v = f"{self.vdd:.2f}".replace(".", "v")
+        return f"kslib__{self.process}_{temp}_{v}"
+
+
+def load_corners(root: Path, names: list[str] | None = None) -> list[Corner]:
+    """Corners from the locked limits, signoff/kslib.limits.toml; names pick and order them."""
+    path = root / "signoff/kslib.limits.toml"
+    try:
+        lim = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise CharError(f"{path}: {e}") from None
+    have = {c["name"]: Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+            for c in lim.get("corner", [])}
+    if not have:
+        raise CharError(f"{path} names no corner")
+    if names is None:
+        return list(have.values())
+    out = []
+    for n in names:
+        if n not in have:
+            raise CharError(f"unknown corner {n}; {path} has {', '.join(have)}")
+        out.append(have[n])
+    return out
+
+
+# --- the cell ----------------------------------------------------------------------------------
+
+@dataclass
+class Arc:
+    pin: str                       # input
+    out: str                       # output
+    sense: str                     # positive_unate or negative_unate
+    sides: list[dict[str, int]]    # side states of the other inputs under which pin moves out
+
+
+@dataclass
+class CellSpec:
+    name: str
+    ports: list[str]               # schematic order
+    inputs: list[str]
+    outputs: list[str]
+    functions: dict[str, logic.Expr]
+    arcs: list[Arc] = field(default_factory=list)
+    settle_ns_per_pf: float = SETTLE_NS_PER_PF
+
+    @property
+    def signal(self) -> list[str]:
+        return self.inputs + self.outputs
+
+
+def cell_spec(name: str, root: Path) -> CellSpec | None:
+    """The cell as the characteriser sees it: None for a cell with no output (a tap)."""
+    mod = cells.module(name)
+    sch = spice.read(root / mod.SCHEMATIC)
+    pins = getattr(mod, "PINS", {})
+    outputs = [p for p in sch.ports if pins.get(p) == "OUTPUT"]
+    inputs = [p for p in sch.ports if pins.get(p) == "INPUT"]
+    for p in sch.ports:
+        if p not in pins and p not in POWER_PORTS:
+            raise CharError(f"{name}: port {p} is neither a signal pin of the cell module nor a supply")
+    if not outputs:
+        return None
+    funcs = getattr(mod, "FUNCTION", None)
+    if not funcs:
+        raise CharError(f"{name}: the cell module gives no FUNCTION")
+    spec = CellSpec(name, sch.ports, inputs, outputs, {o: logic.parse(funcs[o]) for o in outputs},
+                    settle_ns_per_pf=getattr(mod, "SETTLE_NS_PER_PF", SETTLE_NS_PER_PF))
+    for o in outputs:
+        f = spec.functions[o]
+        extra = f.pins() - set(inputs)
+        if extra:
+            raise CharError(f"{name}: the function of {o} reads {sorted(extra)}, which are not inputs")
+        spec.arcs += arcs_of(f, inputs, o, name)
+    return spec
+
+
+def arcs_of(f: logic.Expr, inputs: list[str], out: str, cell: str = "") -> list[Arc]:
+    """One arc for each input that moves the output: the side states under which it does, and its
+    sense. An input that moves the output both ways (xor) is refused here: such arcs need `when`
+    groups, which come with the dynamic differential characteriser."""
+    arcs = []
+    for p in inputs:
+        others = [q for q in inputs if q != p]
+        sides, senses = [], set()
+        for s in logic.states(others):
+            lo, hi = f.eval({**s, p: 0}), f.eval({**s, p: 1})
+            if lo != hi:
+                sides.append(s)
+                senses.add("positive_unate" if hi > lo else "negative_unate")
+        if not sides:
+            continue
+        if len(senses) > 1:
+            raise CharError(f"{cell}: {p} to {out} is not unate; non-unate arcs are not characterised yet")
+        arcs.append(Arc(p, out, senses.pop(), sides))
+    return arcs
+
+
+# --- decks -------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    k: int          # record number
+    side: int       # index into the arc's side states
+    i: int          # slew index
+    j: int          # load index
+    rise: bool      # the input rises
+    t0: float       # s: the input ramp starts
+    ramp: float     # s: whole ramp, 0 to 100%
+    tstop: float    # s
+
+
+def points(spec: CellSpec, arc: Arc, slews, loads) -> list[Point]:
+    out, k = [], 0
+    for side in range(len(arc.sides)):
+        for i, s in enumerate(slews):
+            ramp = s * 1e-9 / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
+            for j, c in enumerate(loads):
+                settle = (SETTLE_BASE_NS + spec.settle_ns_per_pf * c) * 1e-9
+                for rise in (True, False):
+                    t0 = T_START_NS * 1e-9
+                    out.append(Point(k, side, i, j, rise, t0, ramp, t0 + ramp + settle))
+                    k += 1
+    return out
+
+
+def _g(v: float) -> str:
+    return f"{v:.6g}"
+
+
+def header(corner: Corner, netlist: Path) -> list[str]:
+    lib = tools.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not lib.is_file():
+        raise CharError(f"{lib} does not exist")
+    return [f'.lib "{lib}" {corner.process}', f".temp {_g(corner.temp)}", f".param vdd={_g(corner.vdd)}",
+            f'.include "{netlist}"',
+            ".option method=gear reltol=1e-4 chgtol=1e-16"]
+
+
+def _supplies(spec: CellSpec, vdd: float) -> list[str]:
+    out = []
+    for p in spec.ports:
+        if p in POWER_PORTS:
+            v = vdd if POWER_PORTS[p] == "vdd" else 0.0
+            out.append(f"v{p.lower()} {p} 0 {_g(v)}")
+    return out
+
+
+def _pwl(rise: bool, t0: float, ramp: float, vdd: float) -> str:
+    a, b = (0.0, vdd) if rise else (vdd, 0.0)
+    return f"[ 0 {_g(a)} {_g(t0)} {_g(a)} {_g(t0 + ramp)} {_g(b)} 1 {_g(b)} ]"
+
+
+def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, pts: list[Point],
+             loads) -> str:
+    vdd = corner.vdd
+    lines = [f"* {spec.name}: arc {arc.pin} to {arc.out} at {corner.name} ({corner.process}, "
+             f"{vdd:.2f} V, {_g(corner.temp)} C): {len(pts)} transients",
+             *header(corner, netlist),
+             f"xdut {' '.join(spec.ports)} {spec.name}",
+             *_supplies(spec, vdd)]
+    for p in spec.inputs:
+        lines.append(f"v{p.lower()} {p} 0 pwl(0 0 1 0)")
+    for o in spec.outputs:
+        lines.append(f"cload_{o.lower()} {o} 0 1f")
+    lines += [".control", "set num_threads=1", "set noaskquit"]
+    half, lo, hi = vdd * DELAY_PCT / 100, vdd * SLEW_LO_PCT / 100, vdd * SLEW_HI_PCT / 100
+    out, vin = arc.out, arc.pin
+    for pt in pts:
+        side = arc.sides[pt.side]
+        out_rises = pt.rise == (arc.sense == "positive_unate")
+        for q in spec.inputs:
+            if q == vin:
+                lines.append(f"alter @v{q.lower()}[pwl] = {_pwl(pt.rise, pt.t0, pt.ramp, vdd)}")
+            else:
+                level = vdd if side[q] else 0.0
+                lines.append(f"alter @v{q.lower()}[pwl] = [ 0 {_g(level)} 1 {_g(level)} ]")
+        lines.append(f"alter cload_{out.lower()} = {_g(loads[pt.j] * 1e-12)}")
+        tmax = max(min(pt.ramp / 10, pt.tstop / 2000), 0.2e-12)
+        lines.append(f"tran {_g(tmax)} {_g(pt.tstop)} 0 {_g(tmax)}")
+        ein = "rise" if pt.rise else "fall"
+        oe = "rise" if out_rises else "fall"
+        first, second = (lo, hi) if out_rises else (hi, lo)
+        lines += [
+            f"meas tran tin when v({vin})={_g(half)} {ein}=1",
+            f"meas tran tout when v({out})={_g(half)} {oe}=1",
+            f"meas tran ts1 when v({out})={_g(first)} {oe}=1",
+            f"meas tran ts2 when v({out})={_g(second)} {oe}=1",
+            f"let vend = v({out})[length(v({out})) - 1]",
+            f"meas tran qin integ i(v{vin.lower()}) from=0 to={_g(pt.tstop)}",
+        ]
+        sup = []
+        for s in SUPPLIES:
+            if s in spec.ports:
+                lines.append(f"meas tran q{s.lower()} integ i(v{s.lower()}) from=0 to={_g(pt.tstop)}")
+                sup.append(f"q{s.lower()}=$&q{s.lower()}")
+        lines.append(f'echo "KS {pt.k} tin=$&tin tout=$&tout ts1=$&ts1 ts2=$&ts2 vend=$&vend '
+                     f'qin=$&qin {" ".join(sup)}"')
+        lines.append("destroy all")
+    lines += [f'echo "KS end {len(pts)}"', "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck(spec: CellSpec, corner: Corner, netlist: Path) -> tuple[str, list[dict[str, int]]]:
+    vdd = corner.vdd
+    sts = list(logic.states(spec.inputs))
+    lines = [f"* {spec.name}: leakage in each input state at {corner.name} ({corner.process}, "
+             f"{vdd:.2f} V, {_g(corner.temp)} C)",
+             *header(corner, netlist),
+             f"xdut {' '.join(spec.ports)} {spec.name}",
+             *_supplies(spec, vdd)]
+    for p in spec.inputs:
+        lines.append(f"v{p.lower()} {p} 0 0")
+    lines += [".control", "set num_threads=1", "set noaskquit"]
+    for k, s in enumerate(sts):
+        for p in spec.inputs:
+            lines.append(f"alter v{p.lower()} dc = {_g(vdd if s[p] else 0.0)}")
+        lines.append("op")
+        terms = []
+        for p in spec.ports:
+            if p in POWER_PORTS and POWER_PORTS[p] == "vdd":
+                terms.append(f"{_g(vdd)}*i(v{p.lower()})")
+        for p in spec.inputs:
+            if s[p]:
+                terms.append(f"{_g(vdd)}*i(v{p.lower()})")
+        lines.append(f"let pleak = -({' + '.join(terms)})")
+        outs = " ".join(f"v_{o}=$&v({o})" for o in spec.outputs)
+        lines.append(f'echo "KS {k} pleak=$&pleak {outs}"')
+        lines.append("destroy all")
+    lines += [f'echo "KS end {len(sts)}"', "quit", ".endc", ".end", ""]
+    return "\n".join(lines), sts
+
+
+# --- running and reading -----------------------------------------------------------------------
+
+RECORD = re.compile(r"^KS (\d+|end) ?(.*)$")
+FATAL = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|timestep too small|"
+                   r"singular matrix|no such vector|meas\S* failed|\bfailed\b",
+                   re.I | re.M)
+
+
+def run_ngspice(deck: str, folder: Path, stem: str) -> str:
+    """Write FOLDER/STEM.sp, run ngspice in batch mode there, keep STEM.log; return the log."""
+    ngspice = tools.require("ngspice")
+    folder.mkdir(parents=True, exist_ok=True)
+    sp, log = folder / f"{stem}.sp", folder / f"{stem}.log"
+    sp.write_text(deck)
+    try:
+        r = subprocess.run([ngspice, "-b", sp.name], cwd=folder, capture_output=True, text=True,
+                           timeout=TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{sp}: ngspice timed out after {TIMEOUT_S} s") from None
+    text = r.stdout + r.stderr
+    log.write_text(text)
+    if r.returncode != 0:
+        raise CharError(f"{sp}: ngspice exited {r.returncode}; see {log}")
+    return text
+
+
+def read_records(text: str, n: int, keys: list[str], where: str) -> dict[int, dict[str, float]]:
+    """Records 0..n-1, each with every key a number, and the end line: or a CharError."""
+    m = FATAL.search(text)
+    if m:
+        line = text[text.rfind("\n", 0, m.start()) + 1:text.find("\n", m.end())].strip()
+        raise CharError(f"{where}: ngspice says {line!r}")
+    recs: dict[int, dict[str, float]] = {}
+    ended = None
+    for line in text.splitlines():
+        mm = RECORD.match(line.strip())
+        if not mm:
+            continue
+        if mm.group(1) == "end":
+            ended = mm.group(2).strip()
+            continue
+        k = int(mm.group(1))
+        if k in recs:
+            raise CharError(f"{where}: record {k} appears twice")
+        vals = {}
+        for item in mm.group(2).split():
+            name, eq, v = item.partition("=")
+            if not eq:
+                raise CharError(f"{where}: record {k}: cannot read {item!r}")
+            try:
+                x = float(v)
+            except ValueError:
+                raise CharError(f"{where}: record {k}: {name} is {v!r}, not a number") from None
+            if not math.isfinite(x):
+                raise CharError(f"{where}: record {k}: {name} is {v}")
+            vals[name] = x
+        missing = [key for key in keys if key not in vals]
+        if missing:
+            raise CharError(f"{where}: record {k} lacks {', '.join(missing)}")
+        recs[k] = vals
+    if ended != str(n):
+        raise CharError(f"{where}: the session stopped early ({len(recs)} of {n} records, "
+                        f"{'no end line' if ended is None else 'end line ' + ended})")
+    absent = [k for k in range(n) if k not in recs]
+    if absent:
+        raise CharError(f"{where}: records {absent[:5]} are missing")
+    return recs
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    # [side][i][j] for the input rising (True) and falling (False)
+    delay: dict[bool, list] = field(default_factory=dict)       # ns
+    slew: dict[bool, list] = field(default_factory=dict)        # ns
+    energy: dict[bool, list] = field(default_factory=dict)      # pJ supplied, leakage taken off
+    cin: dict[bool, list] = field(default_factory=dict)         # pF, charge over swing
+
+
+def measure_arc(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, folder: Path,
+                leak_nw: dict[str, float], slews=None, loads=None) -> ArcResult:
+    """One session for the arc; slews and loads default to the corner's grid."""
+    slews, loads = slews or corner.grid[0], loads or corner.grid[1]
+    pts = points(spec, arc, slews, loads)
+    stem = f"arc_{arc.pin}_{arc.out}"
+    text = run_ngspice(arc_deck(spec, arc, corner, netlist, pts, loads), folder, stem)
+    keys = ["tin", "tout", "ts1", "ts2", "vend", "qin"] + [f"q{s.lower()}" for s in SUPPLIES
+                                                         if s in spec.ports]
+    recs = read_records(text, len(pts), keys, str(folder / f"{stem}.sp"))
+    return reduce_arc(spec, arc, corner, pts, recs, leak_nw, slews, loads)
+
+
+def reduce_arc(spec, arc, corner, pts, recs, leak_nw, slews, loads) -> ArcResult:
+    vdd = corner.vdd
+    res = ArcResult(arc)
+    ns, ni, nj = len(arc.sides), len(slews), len(loads)
+    for rise in (True, False):
+        for d in (res.delay, res.slew, res.energy, res.cin):
+            d[rise] = [[[None] * nj for _ in range(ni)] for _ in range(ns)]
+    for pt in pts:
+        r = recs[pt.k]
+        out_rises = pt.rise == (arc.sense == "positive_unate")
+        target = vdd if out_rises else 0.0
+        if abs(r["vend"] - target) > vdd * SETTLE_PCT / 100:
+            raise CharError(f"{spec.name} {arc.pin}->{arc.out} at {corner.name}: the output is at "
+                            f"{r['vend']:.3f} V, not within {SETTLE_PCT}% of {target} V, at the end of "
+                            f"the window of slew {slews[pt.i]} ns, load {loads[pt.j]} pF")
+        side = arc.sides[pt.side]
+        before = {**side, arc.pin: 0 if pt.rise else 1}
+        after = {**side, arc.pin: 1 if pt.rise else 0}
+        p_leak = 0.5 * (leak_nw[logic.when(before)] + leak_nw[logic.when(after)]) * 1e-9   # W
+        e_sup = -vdd * sum(r[f"q{s.lower()}"] for s in SUPPLIES if s in spec.ports)      # J
+        e_sup -= p_leak * pt.tstop
+        q_in = -r["qin"] if pt.rise else r["qin"]                                        # C
+        res.delay[pt.rise][pt.side][pt.i][pt.j] = (r["tout"] - r["tin"]) * 1e9
+        res.slew[pt.rise][pt.side][pt.i][pt.j] = (r["ts2"] - r["ts1"]) * 1e9   # 20-80%, derate 1.0
+        res.energy[pt.rise][pt.side][pt.i][pt.j] = e_sup * 1e12
+        res.cin[pt.rise][pt.side][pt.i][pt.j] = q_in / vdd * 1e12
+    return res
+
+
+def measure_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder: Path) -> dict[str, float]:
+    """Leakage in nW by `when` string."""
+    deck, sts = leakage_deck(spec, corner, netlist)
+    text = run_ngspice(deck, folder, "leakage")
+    keys = ["pleak"] + [f"v_{o}" for o in spec.outputs]
+    recs = read_records(text, len(sts), keys, str(folder / "leakage.sp"))
+    out = {}
+    for k, s in enumerate(sts):
+        r = recs[k]
+        for o in spec.outputs:
+            want = spec.functions[o].eval(s) * corner.vdd
+            if abs(r[f"v_{o}"] - want) > corner.vdd * SETTLE_PCT / 100:
+                raise CharError(f"{spec.name} at {corner.name}: in state {logic.when(s)} {o} is at "
+                                f"{r[f'v_{o}']:.3f} V; its function gives {want} V")
+        out[logic.when(s)] = r["pleak"] * 1e9
+    return out
+
+
+# --- worst and mean over side states ----------------------------------------------------------
+
+def worst(delays: list, slews: list) -> tuple[list, list]:
+    """Elementwise over side states: the largest delay, and the slew of the state that gave it.
+    delays and slews are [side][i][j]."""
+    ni, nj = len(delays[0]), len(delays[0][0])
+    d = [[None] * nj for _ in range(ni)]
+    s = [[None] * nj for _ in range(ni)]
+    for i in range(ni):
+        for j in range(nj):
+            k = max(range(len(delays)), key=lambda n: delays[n][i][j])
+            d[i][j], s[i][j] = delays[k][i][j], slews[k][i][j]
+    return d, s
+
+
+def mean(tables: list) -> list:
+    ni, nj = len(tables[0]), len(tables[0][0])
+    return [[sum(t[i][j] for t in tables) / len(tables) for j in range(nj)] for i in range(ni)]
+
+
+def median(values: list[float]) -> float:
+    v = sorted(values)
+    n = len(v)
+    return v[n // 2] if n % 2 else 0.5 * (v[n // 2 - 1] + v[n // 2])
+
+
+# --- one cell at one corner --------------------------------------------------------------------
+
+@dataclass
+class CellResult:
+    name: str
+    corner: Corner
+    spec: CellSpec | None
+    leakage: dict[str, float]                  # nW by when
+    slews: tuple = ()                          # ns, index_1 of the tables
+    loads: tuple = ()                          # pF, index_2
+    timing: list = field(default_factory=list)  # dicts: pin, out, sense, cell_rise, rise_transition, ...
+    cap: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> (rise, fall) pF
+    cap_spread: dict[str, float] = field(default_factory=dict)          # pin -> (max - min) / median
+
+
+def characterise(spec: CellSpec, corner: Corner, netlist: Path, folder: Path,
+                 slews=None, loads=None) -> CellResult:
+    slews, loads = slews or corner.grid[0], loads or corner.grid[1]
+    leak = measure_leakage(spec, corner, netlist, folder)
+    res = CellResult(spec.name, corner, spec, leak, tuple(slews), tuple(loads))
+    cins: dict[str, dict[bool, list[float]]] = {p: {True: [], False: []} for p in spec.inputs}
+    for arc in spec.arcs:
+        a = measure_arc(spec, arc, corner, netlist, folder, leak, slews, loads)
+        in_for_out_rise = arc.sense == "positive_unate"
+        cr, rt = worst(a.delay[in_for_out_rise], a.slew[in_for_out_rise])
+        cf, ft = worst(a.delay[not in_for_out_rise], a.slew[not in_for_out_rise])
+        e_rise = mean(a.energy[in_for_out_rise])
+        e_fall = mean(a.energy[not in_for_out_rise])
+        cv2 = [[c * corner.vdd ** 2 for c in loads] for _ in slews]        # pF V^2 = pJ
+        rp = [[e_rise[i][j] - cv2[i][j] for j in range(len(loads))] for i in range(len(slews))]
+        res.timing.append({"pin": arc.pin, "out": arc.out, "sense": arc.sense,
+                           "cell_rise": cr, "rise_transition": rt, "cell_fall": cf,
+                           "fall_transition": ft, "rise_power": rp, "fall_power": e_fall})
+        for rise in (True, False):
+            for side in a.cin[rise]:
+                cins[arc.pin][rise] += [v for row in side for v in row]
+    for p in spec.inputs:
+        if not cins[p][True]:
+            raise CharError(f"{spec.name}: input {p} moves no output; its capacitance is not measured")
+        rise, fall = median(cins[p][True]), median(cins[p][False])
+        every = cins[p][True] + cins[p][False]
+        res.cap[p] = (rise, fall)
+        res.cap_spread[p] = (max(every) - min(every)) / median(every)
+    return res
+
+
+# --- inputs, extraction and provenance ---------------------------------------------------------
+
+def input_hash(name: str, corner: Corner, root: Path, gds: Path) -> str:
+    """sha256 over what the tables follow: the schematic, the drawing (GDS bytes), the cell module,
+    the characteriser's sources, the corner and the grid. 16 hex digits."""
+    mod = cells.module(name)
+    h = hashlib.sha256()
+    files = [root / mod.SCHEMATIC, gds, Path(mod.__file__)] + [root / s for s in SOURCES]
+    for f in files:
+        if not f.is_file():
+            raise CharError(f"{f} does not exist")
+        h.update(f.name.encode() + b"\0" + f.read_bytes() + b"\0")
+    h.update(json.dumps([corner.name, corner.process, corner.vdd, corner.temp, corner.grid]).encode())
+    return h.hexdigest()[:16]
+
+
+def extract(name: str, root: Path) -> Path:
+    """build/extracted/CELL.spice from `signoff extract signoff/kslib.toml CELL`, made again when it
+    is missing or older than the cell's GDS. One extraction at a time (a lock file), as make -j may
+    ask for the same cell at two corners."""
+    import fcntl
+    gds = root / "build/cells" / f"{name}.gds"
+    if not gds.is_file():
+        raise CharError(f"{gds} does not exist: run `make gds` first")
+    out = root / "build/extracted" / f"{name}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(out.parent / f".{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not out.is_file() or out.stat().st_mtime < gds.stat().st_mtime:
+            signoff = tools.require("signoff")
+            r = subprocess.run([signoff, "extract", "signoff/kslib.toml", name], cwd=root,
+                               capture_output=True, text=True, timeout=TIMEOUT_S)
+            if r.returncode != 0 or not out.is_file():
+                tail = (r.stdout + r.stderr).strip().splitlines()[-1:] or ["no output"]
+                raise CharError(f"signoff extract signoff/kslib.toml {name} failed: {tail[0]}")
+    return out
+
+
+def git_commit(root: Path, files: list[Path]) -> str:
+    """The short commit, with '+changes' when any of the files differs from it."""
+    try:
+        c = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True,
+                           text=True, check=True).stdout.strip()
+        rel = [str(f.relative_to(root)) for f in files if f.is_relative_to(root)]
+        d = subprocess.run(["git", "status", "--porcelain", "--", *rel], cwd=root,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as e:
+        raise CharError(f"git cannot name the commit: {e}") from None
+    return c + ("+changes" if d else "")

@@ -1,0 +1,132 @@
+"""`kappa-slice lib`: the Liberty files of kslib, one a corner, from a fragment a cell and corner
+(BUILD/CORNER/CELL.lbg), each kept from the committed Liberty while its inputs are unchanged or
+characterised afresh; and the Verilog specify lines that `kappa-slice cell` takes from them.
+
+Only characterise.py, liberty.py and logic.py decide the tables (characterise.SOURCES): a change in
+this file does not make a cell stale.
+"""
+from __future__ import annotations
+
+import datetime
+from pathlib import Path
+
+from . import characterise as ch
+from .liberty import HASH, MIDDLE, SPECIFY_CORNER, cell_group, committed_group, assemble, lib_path, provenance
+
+
+# --- one cell at one corner, and the library files ----------------------------------------------
+
+def area_um2(name: str, root: Path) -> float:
+    from . import cells, rules
+    t = rules.load(root / "rules/t16.py")
+    return cells.module(name).SITES * t.nm("site_width") * t.nm("height") / 1e6
+
+
+def _write(path: Path, text: str) -> None:
+    """Write beside and rename: no half-written file."""
+    import os
+    import tempfile
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.chmod(tmp, 0o644)
+    os.replace(tmp, path)
+
+
+def fragment_path(build: Path, corner: ch.Corner, name: str) -> Path:
+    return build / corner.name / f"{name}.lbg"
+
+
+def fresh(name: str, corner: ch.Corner, root: Path, build: Path) -> bool:
+    """BUILD/CORNER/CELL.lbg exists and was made from the cell's inputs as they are now."""
+    frag = fragment_path(build, corner, name)
+    if not frag.is_file():
+        return False
+    lines = frag.read_text().splitlines()
+    m = HASH.search(lines[1]) if len(lines) > 1 else None
+    return bool(m) and m.group(1) == ch.input_hash(name, corner, root, root / "build/cells" / f"{name}.gds")
+
+
+def fragment(name: str, corner: ch.Corner, root: Path, build: Path, force: bool = False,
+             log=print) -> Path:
+    """BUILD/CORNER/CELL.lbg: the cell's group, kept from the committed Liberty when its inputs
+    hash is unchanged (and force is not set), else characterised afresh in BUILD/CORNER/CELL/."""
+    from . import cells, spice
+    gds = root / "build/cells" / f"{name}.gds"
+    digest = ch.input_hash(name, corner, root, gds)
+    frag = fragment_path(build, corner, name)
+    if not force and fresh(name, corner, root, build):
+        log(f"{name} at {corner.name}: {frag} is up to date (sha256 {digest})")
+        return frag
+    if not force:
+        got = committed_group(lib_path(root, corner), name)
+        if got and got[1] == digest:
+            _write(frag, got[0])
+            log(f"{name} at {corner.name}: inputs unchanged (sha256 {digest}), group kept from "
+                f"{lib_path(root, corner).relative_to(root)}")
+            return frag
+    mod = cells.module(name)
+    sch = spice.read(root / mod.SCHEMATIC)
+    spec = ch.cell_spec(name, root)
+    res = None
+    if spec is not None:
+        netlist = ch.extract(name, root)
+        log(f"{name} at {corner.name}: characterising {len(spec.arcs)} arcs of "
+            f"{len(corner.grid[0])} x {len(corner.grid[1])} points in {build / corner.name / name}")
+        res = ch.characterise(spec, corner, netlist.resolve(), (build / corner.name / name).resolve())
+    files = [root / mod.SCHEMATIC, Path(mod.__file__)] + [root / s for s in ch.SOURCES]
+    prov = provenance(ch.git_commit(root, files), datetime.date.today(), digest)
+    _write(frag, cell_group(name, area_um2(name, root), sch.ports, getattr(mod, "PINS", {}), res, prov))
+    log(f"{name} at {corner.name}: characterised (sha256 {digest})")
+    return frag
+
+
+def write_library(corner: ch.Corner, names: list[str], root: Path, build: Path, command: str) -> Path:
+    """lib/LIBNAME.lib from the fragments of every named cell, in that order. A fragment that is
+    missing or whose inputs hash is not the cell's now is an error: nothing stale is assembled."""
+    groups = []
+    for n in names:
+        frag = fragment_path(build, corner, n)
+        if not fresh(n, corner, root, build):
+            raise ch.CharError(f"{frag} is missing or stale: run `kappa-slice char {n} --corner {corner.name}`")
+        groups.append(frag.read_text())
+    path = lib_path(root, corner)
+    _write(path, assemble(corner, groups, command))
+    return path
+
+
+# --- Verilog specify from the committed Liberty --------------------------------------------------
+
+def specify(name: str, root: Path) -> tuple[list[str], str | None]:
+    """The specify lines of cell NAME from the committed Liberty of the SPECIFY_CORNER: for each
+    arc, (PIN => OUT) = (rise, fall) in ns, the tables' values at the middle grid point; and a note
+    naming the file, the point and the characterisation. ([], None) where the file or the cell is
+    not there yet; a file that does not read is an error."""
+    from . import libread
+    (corner,) = ch.load_corners(root, [SPECIFY_CORNER])
+    path = lib_path(root, corner)
+    if not path.is_file():
+        return [], None
+    try:
+        lib = libread.read(path)
+    except libread.LibertyError as e:
+        raise ch.CharError(str(e)) from None
+    cell = lib.cells.get(name)
+    if cell is None:
+        return [], None
+    lines, point = [], None
+    for pin in cell.pins.values():
+        for t in pin.timings:
+            rise, fall = t.tables["cell_rise"], t.tables["cell_fall"]
+            point = (rise.index_1[MIDDLE], rise.index_2[MIDDLE])
+            lines.append(f"({t.related_pin} => {pin.name}) = ({rise.at(MIDDLE, MIDDLE):.3f}, "
+                         f"{fall.at(MIDDLE, MIDDLE):.3f});")
+    if not lines:
+        return [], None
+    prov = next((c for c in cell.comments if c.startswith("characterised by")), None)
+    if prov is None:
+        raise ch.CharError(f"{path}: cell {name} has no 'characterised by' comment")
+    note = (f"specify: delays (ns) at the middle grid point (slew {point[0]:g} ns, load {point[1]:g} pF) "
+            f"of {path.relative_to(root)}, {prov}")
+    return lines, note
