@@ -3,13 +3,18 @@
 kappa-slice is a Python tool and a standard-cell library, kslib, for SKY130 (sky130A, sky130_fd_pr
 devices). It draws SABL, DCVSL, dynamic and C-element cells from a design-rule table with gdstk, and will
 build from them a 4-bit dual-rail key-addition slice whose energy per transition is flatter than the same
-function from sky130_fd_sc_hd. This is the first step: the rule table, the t16 template, ks_tap and
-ks_inv_2.
+function from sky130_fd_sc_hd. Built so far: the rule table, the t16 template, ks_tap and ks_inv_2
+(step 1), and the characteriser with the Liberty of both cells at tt and ss (step 2).
 
 ## Two commands on a fresh machine
 
-    make          # installs the package (gdstk, numpy, pytest from the registry) and draws every cell
-    make test     # pytest, `make gds`, `signoff run signoff/kslib.toml`, then the open items
+    make          # installs the package (gdstk, numpy, pytest from the registry), draws every cell,
+                  # and brings lib/ up to date: a cell is characterised again only when its schematic,
+                  # drawing or the characteriser changed
+    make test     # `make gds`, pytest, `signoff run signoff/kslib.toml`, then the open items
+
+The last line of `make test` before the open items is signoff's verdict. Only `SIGNOFF PASS` is signed
+off; today it ends `SIGNOFF OPEN`, with every failing item on signoff/pending.
 
 ## What it needs
 
@@ -27,9 +32,46 @@ ks_inv_2.
     kappa-slice cell all --rules rules/t16.py -o build/cells        # every cell
     kappa-slice techlef --rules rules/t16.py -o build/cells         # SITE ks_t16 LEF, and the kit's
                                                                     # sky130_fd_sc_hd__nom.tlef with it added
+    kappa-slice char ks_inv_2 --corner tt -o build/lib              # one cell at one corner
+    kappa-slice lib --corner tt,ss -j 8                             # lib/kslib__tt_025C_1v80.lib and
+                                                                    # lib/kslib__ss_100C_1v60.lib
+    kappa-slice datasheet ks_inv_2 -o doc/datasheets                # the cell beside sky130_fd_sc_hd__inv_2
 
 Each exits 2 with one line naming what is missing or wrong (an unknown cell, a rule table that does not
-load, PDK_ROOT unset) and leaves no half-written view.
+load, PDK_ROOT unset, a tool not on PATH, an ngspice session that fails or stops early, a measure that
+fails) and leaves no half-written view.
+
+`make lib` runs `kappa-slice char` for every cell and corner under `make -j$(nproc)`, then
+`kappa-slice lib`, then `make views`. What `char` prints:
+
+    ks_inv_2 at tt: characterising 1 arcs of 7 x 7 points in build/lib/tt/ks_inv_2
+    ks_inv_2 at tt: characterised (sha256 538b616d3369d28e)
+
+or, when the cell's inputs are those that the committed Liberty names,
+
+    ks_inv_2 at tt: inputs unchanged (sha256 538b616d3369d28e), group kept from lib/kslib__tt_025C_1v80.lib
+
+## Characterisation
+
+- The netlist is the one that `signoff extract signoff/kslib.toml CELL` writes (build/extracted/CELL.spice),
+  with libs.tech/combined models, at the corners of signoff/kslib.limits.toml: tt (tt, 1.80 V, 25 C) and
+  ss (ss, 1.60 V, 100 C).
+- Tables are 7 input slews by 7 loads, on the kit's sky130_fd_sc_hd__inv_2 grid of each corner: 0.01 to
+  1.5 ns and 0.5 to 331 fF at tt, 0.01 to 5 ns and 0.5 to 705 fF at ss.
+- Thresholds as the kit's: delay at 50%, slew 20% to 80%, slew_derate_from_library 1.0. The input is a
+  straight ramp rail to rail; its whole length is slew / 0.6.
+- Internal energy: rise_power is the energy that VPWR and VPB deliver over an output-rising edge less
+  C V^2 of the load; fall_power is the supply energy over an output-falling edge. Leakage of both states
+  over the window is taken off. Pin capacitance is charge over swing of the input source. Leakage is the
+  power of every source at DC, per input state.
+- One ngspice session an arc (`alter`, `tran`, `meas`, `destroy all`), one thread, one run folder a cell
+  and corner (build/lib/CORNER/CELL/). Where an output depends on other inputs, the delay table holds the
+  slowest side state, with that state's slew; energy is the mean over side states.
+- Each cell group in lib/ opens with a comment naming the commit and date of its characterisation and
+  the sha256 of its inputs (schematic, GDS, cell module, characterise.py, liberty.py, logic.py, corner
+  and grid). `make` keeps a group whose inputs are unchanged. CI never characterises: signoff's arcs
+  check simulates the committed tables again on a fresh extraction.
+- verilog/CELL.v carries a specify block with the tt tables' middle point (slew 0.122 ns, load 12.9 fF).
 
 ## The template t16
 
@@ -46,10 +88,12 @@ load, PDK_ROOT unset) and leaves no half-written view.
 
     rules/t16.py          the rule table: kit rules with their deck locators, GDS layers, template constants
     cells/*.spice         schematics, written from the circuit
-    src/kappa_slice/      cli, rules, rulecheck, spice, draw, template, build, views, bins, tools, cells/
+    src/kappa_slice/      cli, rules, rulecheck, spice, draw, template, build, views, bins, tools, cells/,
+                          characterise, liberty, libcmd, libread, logic, datasheet
     signoff/              kslib.toml (ours), kslib.limits.toml and pending (locked copies)
     lef/ verilog/         committed small views, generated by `make views`; signoff checks that they equal
                           a fresh drawing
+    lib/                  committed Liberty, generated by `make lib`; signoff's arcs check simulates it
     tests/                pytest; tests/misses.md lists cases that fail and stay in
     doc/design_review.rst design-review findings and the test or run that shows each fix
     doc/datasheets/       datasheets of each cell beside its nearest sky130_fd_sc_hd cell (steps 6 and 16)
