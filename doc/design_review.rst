@@ -74,14 +74,17 @@ First review
        ``check_drc`` counts violations on both sides of ``compare``.
    * - F11
      - Liberty was costed ten times low, and CI re-made it.
-     - Step 2 (the characteriser, this landing): Liberty committed and named by the corners
-       (``lib/kslib__tt_025C_1v80.lib``, ``lib/kslib__ss_100C_1v60.lib``); CI never re-characterises,
-       and signoff's arcs check judges the committed tables against fresh runs; ``destroy all`` in every
-       loop; the cost of ks_inv_2 in ``runs/ci-time.md``.
-
-       Measured figure: see runs/ci-time.md, section Characterisation.
-
-       .. to be filled by the characteriser landing: runs/ci-time.md characterisation time
+     - Step 2 (the characteriser, this landing). ``make lib`` writes ``lib/kslib__tt_025C_1v80.lib``
+       and ``lib/kslib__ss_100C_1v60.lib``, which are committed and named by the corners in
+       ``signoff/kslib.toml``; ``make test`` and ``.ci/run`` call ``make gds`` and never ``make lib``
+       (Makefile). signoff's arcs check simulates the committed tables again on a fresh extraction in
+       every run: 30 items pass for ks_inv_2 at tt and ss (``runs/ci-time.md``). Each arc's grid runs in
+       one ngspice session with ``destroy all`` after every transient (``characterise.arc_deck``).
+       ``tests/test_characterise.py::test_unchanged_cell_is_kept``: a cell whose schematic, drawing and
+       characteriser are unchanged is kept from the committed Liberty without a simulation, and a
+       changed schematic makes it stale. Measured: ks_inv_2 takes 24.4 s at tt and 21.3 s at ss, of
+       which about 6.6 s a session is the model load; extrapolated to twelve cells, 30 to 80 CPU
+       minutes (``runs/ci-time.md``, section Characterisation).
    * - F12
      - Fault rebuilds were unbounded.
      - ``make gds`` draws only (no Liberty, no extraction): 1.1 s for ks_tap and ks_inv_2 on 8 cores at

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import tools
+from .characterise import Corner  # one corner type for the bin check and the characteriser
 
 TIMEOUT_S = 300  # a model load takes about 7 s here; a run this long has hung
 CURRENT = re.compile(r"^i\(vd\)\s*=\s*(\S+)", re.M | re.I)
@@ -25,14 +26,6 @@ class Size:
     model: str
     w_um: float
     l_um: float
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 def deck(size: Size, corner: Corner, lib: Path) -> str:
