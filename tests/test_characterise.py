@@ -303,3 +303,33 @@ def test_hash_follows_inputs(tmp_path):
     gds.unlink()
     with pytest.raises(ch.CharError, match="does not exist"):
         ch.input_hash("ks_inv_2", TT, root, gds)
+
+
+# --- the commands: one line and exit 2 on bad input ----------------------------------------------
+
+def _cli(args, capsys, monkeypatch):
+    from kappa_slice import cli
+    monkeypatch.chdir(ROOT)
+    code = cli.main(args)
+    return code, capsys.readouterr().err.strip().splitlines()
+
+
+@pytest.mark.parametrize("args, why", [
+    (["char", "ks_nosuch", "--corner", "tt"], "unknown cell ks_nosuch"),
+    (["char", "ks_inv_2", "--corner", "nokit"], "unknown corner nokit"),
+    (["lib", "--corner", "tt,nokit"], "unknown corner nokit"),
+    (["datasheet", "ks_tap"], "no kit peer for ks_tap"),
+])
+def test_commands_refuse(args, why, capsys, monkeypatch, tmp_path):
+    code, err = _cli(args + (["-o", str(tmp_path / "o")]), capsys, monkeypatch)
+    assert code == 2 and len(err) == 1 and why in err[0], err
+    assert not (tmp_path / "o").exists()
+
+
+def test_char_without_pdk(capsys, monkeypatch, tmp_path):
+    """A cell that must be simulated (--force) with PDK_ROOT unset: one line, exit 2, no fragment."""
+    monkeypatch.delenv("PDK_ROOT")
+    code, err = _cli(["char", "ks_inv_2", "--corner", "tt", "--force", "-o", str(tmp_path / "o")],
+                     capsys, monkeypatch)
+    assert code == 2 and len(err) == 1 and "PDK_ROOT is not set" in err[0], err
+    assert not (tmp_path / "o/tt/ks_inv_2.lbg").exists()

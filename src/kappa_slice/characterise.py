@@ -21,6 +21,7 @@ stops before its last line each fail the characterisation with one line naming w
 """
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import json
 import math
@@ -544,7 +545,6 @@ def extract(name: str, root: Path) -> Path:
     """build/extracted/CELL.spice from `signoff extract signoff/kslib.toml CELL`, made again when it
     is missing or older than the cell's GDS. One extraction at a time (a lock file), as make -j may
     ask for the same cell at two corners."""
-    import fcntl
     gds = root / "build/cells" / f"{name}.gds"
     if not gds.is_file():
         raise CharError(f"{gds} does not exist: run `make gds` first")

@@ -8,8 +8,11 @@ this file does not make a cell stale.
 from __future__ import annotations
 
 import datetime
+import os
+import tempfile
 from pathlib import Path
 
+from . import cells, libread, rules, spice
 from . import characterise as ch
 from .liberty import HASH, MIDDLE, SPECIFY_CORNER, cell_group, committed_group, assemble, lib_path, provenance
 
@@ -17,15 +20,12 @@ from .liberty import HASH, MIDDLE, SPECIFY_CORNER, cell_group, committed_group, 
 # --- one cell at one corner, and the library files ----------------------------------------------
 
 def area_um2(name: str, root: Path) -> float:
-    from . import cells, rules
     t = rules.load(root / "rules/t16.py")
     return cells.module(name).SITES * t.nm("site_width") * t.nm("height") / 1e6
 
 
 def _write(path: Path, text: str) -> None:
     """Write beside and rename: no half-written file."""
-    import os
-    import tempfile
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     with os.fdopen(fd, "w") as f:
@@ -52,7 +52,6 @@ def fragment(name: str, corner: ch.Corner, root: Path, build: Path, force: bool 
              log=print) -> Path:
     """BUILD/CORNER/CELL.lbg: the cell's group, kept from the committed Liberty when its inputs
     hash is unchanged (and force is not set), else characterised afresh in BUILD/CORNER/CELL/."""
-    from . import cells, spice
     gds = root / "build/cells" / f"{name}.gds"
     digest = ch.input_hash(name, corner, root, gds)
     frag = fragment_path(build, corner, name)
@@ -103,7 +102,6 @@ def specify(name: str, root: Path) -> tuple[list[str], str | None]:
     arc, (PIN => OUT) = (rise, fall) in ns, the tables' values at the middle grid point; and a note
     naming the file, the point and the characterisation. ([], None) where the file or the cell is
     not there yet; a file that does not read is an error."""
-    from . import libread
     (corner,) = ch.load_corners(root, [SPECIFY_CORNER])
     path = lib_path(root, corner)
     if not path.is_file():
