@@ -45,11 +45,11 @@ fails) and leaves no half-written view.
 `kappa-slice lib`, then `make views`. What `char` prints:
 
     ks_inv_2 at tt: characterising 1 arcs of 7 x 7 points in build/lib/tt/ks_inv_2
-    ks_inv_2 at tt: characterised (sha256 538b616d3369d28e)
+    ks_inv_2 at tt: characterised (sha256 c989418ff337695d)
 
 or, when the cell's inputs are those that the committed Liberty names,
 
-    ks_inv_2 at tt: inputs unchanged (sha256 538b616d3369d28e), group kept from lib/kslib__tt_025C_1v80.lib
+    ks_inv_2 at tt: inputs unchanged (sha256 c989418ff337695d), group kept from lib/kslib__tt_025C_1v80.lib
 
 ## Characterisation
 

@@ -15,7 +15,7 @@ The sum rise_power + fall_power is the internal energy of one output cycle, and 
 
 ## tt: 1.80 V, 25 C
 
-- Our figures: lib/kslib__tt_025C_1v80.lib, cell ks_inv_2. The run that made them: "characterised by kappa-slice lib at commit 93b7309 on 2026-12-20; inputs sha256 538b616d3369d28e".
+- Our figures: lib/kslib__tt_025C_1v80.lib, cell ks_inv_2. The run that made them: "characterised by kappa-slice lib at commit e320cd6 on 2026-12-20; inputs sha256 c989418ff337695d".
 - The kit's figures: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, cell sky130_fd_sc_hd__inv_2.
 - Both files: nom_voltage 1.8 V, nom_temperature 25 C.
 - Both files: delay at 50% of the input and 50% of the output; slew from 20% to 80%; slew_derate_from_library 1.
@@ -40,7 +40,7 @@ The sum rise_power + fall_power is the internal energy of one output cycle, and 
 
 ## ss: 1.60 V, 100 C
 
-- Our figures: lib/kslib__ss_100C_1v60.lib, cell ks_inv_2. The run that made them: "characterised by kappa-slice lib at commit 93b7309 on 2026-12-20; inputs sha256 1f17dc196c35adf5".
+- Our figures: lib/kslib__ss_100C_1v60.lib, cell ks_inv_2. The run that made them: "characterised by kappa-slice lib at commit e320cd6 on 2026-12-20; inputs sha256 fcf02b56fccb4850".
 - The kit's figures: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, cell sky130_fd_sc_hd__inv_2.
 - Both files: nom_voltage 1.6 V, nom_temperature 100 C.
 - Both files: delay at 50% of the input and 50% of the output; slew from 20% to 80%; slew_derate_from_library 1.
