@@ -13,6 +13,9 @@ seconds that `signoff run signoff/kslib.toml` printed for each check. The step-1
 | whole `.ci/run` (pip install, `make gds`, pytest, signoff, pending) | 95 s | 103 s | 52 s |
 | pytest | 64 s: 277 passed, 1 xfailed | 68 s: 277 passed, 1 xfailed | 19.5 s: 188 passed, 1 xfailed |
 
+The same command at e5c9c17, the last commit of this landing (five more tests: the commands' refusals),
+on 8 cores: 106 s in all, pytest 68 s with 282 passed and 1 xfailed, the same signoff verdict.
+
 pytest now runs ngspice in tests/test_bins.py (10 runs), tests/test_characterise.py (2 sessions),
 tests/test_lib_crosscheck.py (2 decks) and reads the kit's 12.8 MB Liberty files in
 tests/test_libread.py and tests/test_datasheet.py. The slowest items, from `pytest --durations=8` in
