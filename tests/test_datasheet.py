@@ -14,6 +14,8 @@ import pytest
 from kappa_slice import datasheet, libread, tools
 from kappa_slice.datasheet import DatasheetError
 
+ROOT = Path(__file__).resolve().parents[1]
+
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CELL, PEER = "ks_inv_2", "sky130_fd_sc_hd__inv_2"
 RUN = "characterised by kappa-slice lib at 0123abc, 2026-12-20 (stand-in, not kslib figures)"
@@ -74,6 +76,8 @@ def project(tmp_path: Path, kit_texts, **per_corner) -> Path:
     (None: the file is left out)."""
     root = tmp_path / "proj"
     (root / "lib").mkdir(parents=True)
+    (root / "signoff").mkdir()
+    (root / "signoff/kslib.limits.toml").write_text((ROOT / "signoff/kslib.limits.toml").read_text())
     for corner, lib in CORNER_LIBS.items():
         text = per_corner.get(corner, stand_in(kit_texts, corner, edits=TT_EDITS if corner == "tt" else ()))
         if text is not None:

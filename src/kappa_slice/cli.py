@@ -14,7 +14,6 @@ from __future__ import annotations
 import argparse
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 from . import build, cells, characterise, datasheet, libcmd, libread, logic, rules, spice, tools, views
@@ -51,13 +50,8 @@ def cmd_techlef(a) -> None:
             f"# with SITE {views.SITE} from rules/t16.py added before its first LAYER. Do not edit.\n"
             + text.replace(marker, f"\n{views.site_block(t)}{marker}", 1))
     out = Path(a.out)
-    out.mkdir(parents=True, exist_ok=True)
     for fn, s in ((f"{views.SITE}_site.lef", site), (f"{views.SITE}.tlef", tlef)):
-        fd, tmp = tempfile.mkstemp(dir=out, prefix=f".{fn}.")
-        with os.fdopen(fd, "w") as f:
-            f.write(s)
-        os.replace(tmp, out / fn)
-        print(out / fn)
+        print(tools.write_atomic(out / fn, s))
 
 
 def cmd_cells(a) -> None:

@@ -8,13 +8,11 @@ this file does not make a cell stale.
 from __future__ import annotations
 
 import datetime
-import os
-import tempfile
 from pathlib import Path
 
-from . import cells, libread, rules, spice
+from . import cells, libread, rules, spice, tools
 from . import characterise as ch
-from .liberty import HASH, MIDDLE, SPECIFY_CORNER, cell_group, committed_group, assemble, lib_path, provenance
+from .liberty import MIDDLE, SPECIFY_CORNER, assemble, cell_group, committed_group, lib_path, provenance
 
 
 # --- one cell at one corner, and the library files ----------------------------------------------
@@ -24,28 +22,22 @@ def area_um2(name: str, root: Path) -> float:
     return cells.module(name).SITES * t.nm("site_width") * t.nm("height") / 1e6
 
 
-def _write(path: Path, text: str) -> None:
-    """Write beside and rename: no half-written file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.chmod(tmp, 0o644)
-    os.replace(tmp, path)
-
-
 def fragment_path(build: Path, corner: ch.Corner, name: str) -> Path:
     return build / corner.name / f"{name}.lbg"
 
 
-def fresh(name: str, corner: ch.Corner, root: Path, build: Path) -> bool:
-    """BUILD/CORNER/CELL.lbg exists and was made from the cell's inputs as they are now."""
-    frag = fragment_path(build, corner, name)
-    if not frag.is_file():
+def fresh(name: str, corner: ch.Corner, root: Path, build: Path, digest: str | None = None) -> bool:
+    """BUILD/CORNER/CELL.lbg exists and was made from the cell's inputs as they are now (digest: their
+    hash, where the caller has it already)."""
+    try:
+        got = committed_group(fragment_path(build, corner, name), name)
+    except ch.CharError:
+        return False          # a fragment without its hash comment is made again
+    if got is None:
         return False
-    lines = frag.read_text().splitlines()
-    m = HASH.search(lines[1]) if len(lines) > 1 else None
-    return bool(m) and m.group(1) == ch.input_hash(name, corner, root, root / "build/cells" / f"{name}.gds")
+    if digest is None:
+        digest = ch.input_hash(name, corner, root, root / "build/cells" / f"{name}.gds")
+    return got[1] == digest
 
 
 def fragment(name: str, corner: ch.Corner, root: Path, build: Path, force: bool = False,
@@ -55,13 +47,13 @@ def fragment(name: str, corner: ch.Corner, root: Path, build: Path, force: bool 
     gds = root / "build/cells" / f"{name}.gds"
     digest = ch.input_hash(name, corner, root, gds)
     frag = fragment_path(build, corner, name)
-    if not force and fresh(name, corner, root, build):
+    if not force and fresh(name, corner, root, build, digest):
         log(f"{name} at {corner.name}: {frag} is up to date (sha256 {digest})")
         return frag
     if not force:
         got = committed_group(lib_path(root, corner), name)
         if got and got[1] == digest:
-            _write(frag, got[0])
+            tools.write_atomic(frag, got[0])
             log(f"{name} at {corner.name}: inputs unchanged (sha256 {digest}), group kept from "
                 f"{lib_path(root, corner).relative_to(root)}")
             return frag
@@ -76,7 +68,7 @@ def fragment(name: str, corner: ch.Corner, root: Path, build: Path, force: bool 
         res = ch.characterise(spec, corner, netlist.resolve(), (build / corner.name / name).resolve())
     files = [root / mod.SCHEMATIC, Path(mod.__file__)] + [root / s for s in ch.SOURCES]
     prov = provenance(ch.git_commit(root, files), datetime.date.today(), digest)
-    _write(frag, cell_group(name, area_um2(name, root), sch.ports, getattr(mod, "PINS", {}), res, prov))
+    tools.write_atomic(frag, cell_group(name, area_um2(name, root), sch.ports, getattr(mod, "PINS", {}), res, prov))
     log(f"{name} at {corner.name}: characterised (sha256 {digest})")
     return frag
 
@@ -91,7 +83,7 @@ def write_library(corner: ch.Corner, names: list[str], root: Path, build: Path, 
             raise ch.CharError(f"{frag} is missing or stale: run `kappa-slice char {n} --corner {corner.name}`")
         groups.append(frag.read_text())
     path = lib_path(root, corner)
-    _write(path, assemble(corner, groups, command))
+    tools.write_atomic(path, assemble(corner, groups, command))
     return path
 
 
