@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from kappa_slice import build, cells, cli, rules, spice
-from kappa_slice.draw import Canvas, DrawError
+from kappa_slice.draw import BARE, Canvas, DrawError, diffusion_row
 from kappa_slice.tools import ToolError, require
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,6 +64,111 @@ def test_inv_2_devices_as_schematic(table):
     c, sch, _ = draw("ks_inv_2", table)
     got = {d.name: (d.kind, d.w_nm, d.l_nm) for d in c.devices}
     assert got == {"MN": ("n", 1300, 150), "MP": ("p", 2000, 150)}
+
+
+# ks_inv_2 as committed: its shapes and labels in drawing order (the GDS bytes follow from them),
+# and its LEF equal to lef/ks_inv_2.lef
+INV_2_DIGEST = "7e7b2b1273b3512aed527453d85b46c9ffa9b01bd504f0c63179ac464ff25b94"
+
+
+def test_inv_2_unchanged(table):
+    import hashlib
+    from kappa_slice import views
+    c, _, mod = draw("ks_inv_2", table)
+    assert hashlib.sha256(repr((c.shapes, c.labels)).encode()).hexdigest() == INV_2_DIGEST
+    assert views.lef_text(c, mod.PINS) == (ROOT / "lef/ks_inv_2.lef").read_text()
+
+
+def test_c2_devices_as_schematic(table):
+    c, sch, _ = draw("ks_c2", table)
+    got = {d.name: (d.kind, d.w_nm, d.l_nm) for d in c.devices}
+    assert got == {d.name: (d.kind, d.w_nm, d.l_nm) for d in sch.devices}
+    assert got == {"MPA": ("p", 1000, 150), "MPB": ("p", 1000, 150), "MNA": ("n", 650, 150),
+                   "MNB": ("n", 650, 150), "MPI": ("p", 420, 150), "MNI": ("n", 420, 150),
+                   "MPK": ("p", 420, 1000), "MNK": ("n", 420, 1000), "MPO": ("p", 1000, 150),
+                   "MNO": ("n", 650, 150)}
+
+
+def test_c2_state_labelled_not_a_pin(table):
+    c, _, mod = draw("ks_c2", table)
+    (lab,) = [l for l in c.labels if l[1] == "state"]
+    layer, _, x, y = lab
+    assert layer == "li1.label"
+    assert any(r[0] <= x <= r[2] and r[1] <= y <= r[3] for r in c.on("li1.drawing"))
+    assert "state" not in c.pins and "state" not in mod.PINS
+    from kappa_slice import views
+    assert "PIN state" not in views.lef_text(c, mod.PINS)
+
+
+def test_c2_keeper_pitch_and_offset(table):
+    """The 1.0 um keeper: contacts 1.38 um apart (three sites), its gate moved 30 nm off the middle,
+    away from the width step on the state contact: 0.22 um from that contact's centre, licon.11 +
+    20 nm from the other contact's cut."""
+    c, _, _ = draw("ks_c2", table)
+    gates = {d.name: d.gate for d in c.devices}
+    assert gates["MNK"] == (2060, 500, 3060, 920) and gates["MPK"] == (2060, 4540, 3060, 4960)
+    cuts = {(r[0] + r[2]) // 2 for r in c.on("licon1.drawing") if r[3] <= 1150}
+    assert {1840, 3220} <= cuts and 3220 - 1840 == 3 * table.nm("site_width")
+
+
+def _row(table, items, widths=None, lengths=None, w=650):
+    c = Canvas("t", table)
+    p8 = table.nm("poly.8")
+    return c, diffusion_row(c, "n", 500, w, 460, items, (p8, p8), widths, lengths)
+
+
+def test_long_gate_centred_without_step(table):
+    _, row = _row(table, ["c", "MK", "c"], lengths={"MK": 1000})
+    assert sorted(row.contacts) == [460, 1840]
+    assert row.gates["MK"] == (650, 500, 1650, 1150)  # centred: 0.69 um from each contact
+
+
+def test_long_gate_moves_away_from_step(table):
+    _, row = _row(table, ["c", "MW", "c", "MK", "c"], widths={"MK": 420}, lengths={"MK": 1000})
+    assert row.gates["MK"] == (920 + 220, 500, 920 + 1220, 920)
+    assert [r[2] for r in row.runs] == [920 + 85 + 40, 920 + 1380 + 85 + 40]
+
+
+def test_step_beside_short_gate_refused(table):
+    with pytest.raises(DrawError, match="poly.4"):
+        _row(table, ["c", "MW", "c", "MN", "c"], widths={"MN": 420})
+
+
+def test_step_across_bare_diffusion_refused(table):
+    with pytest.raises(DrawError, match="width step across bare diffusion"):
+        _row(table, ["c", "M1", BARE, "M2", "c"], widths={"M2": 420})
+
+
+def test_long_gate_beside_bare_diffusion_refused(table):
+    with pytest.raises(DrawError, match="long gate needs contacts"):
+        _row(table, ["c", "M1", BARE, "MK", "c"], lengths={"MK": 1000})
+
+
+@pytest.mark.parametrize("l_um, ok", [(1.0, True), (0.15, True), (0.1, False), (1.002, False)])
+def test_gate_length_accepted(table, tmp_path, l_um, ok):
+    p = tmp_path / "x.spice"
+    p.write_text(".subckt x A Y VGND VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=%g\n.ends\n" % l_um)
+    sch = spice.read(p)
+    if ok:
+        build.check_schematic(sch, table)
+    else:
+        with pytest.raises(DrawError, match="L = "):
+            build.check_schematic(sch, table)
+
+
+def test_long_nfet_under_floor_refused(table, tmp_path):
+    p = tmp_path / "x.spice"
+    p.write_text(".subckt x A Y VGND VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.36 l=1\n.ends\n")
+    with pytest.raises(DrawError, match="nfet_w_min_used"):
+        build.check_schematic(spice.read(p), table)
+
+
+def test_poly_licon_outside_npc_refused(table):
+    c, sch, mod = draw("ks_c2", table)
+    c.shapes = [(l, r) for l, r in c.shapes if l != "npc.drawing"]
+    c.shapes.append(("npc.drawing", (0, 2065, c.width, 2535)))  # the template's band
+    with pytest.raises(DrawError, match="licon.15"):
+        build.check_drawing(c, sch, mod.PINS)
 
 
 # --- the generator's checks refuse what they guard -------------------------------------------
@@ -219,7 +324,8 @@ def test_openroad_reads_the_views(tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     assert "ERROR" not in r.stdout + r.stderr and "WARNING" not in r.stdout + r.stderr, r.stdout + r.stderr
     got = {l.split()[1]: l.split()[2:] for l in r.stdout.splitlines() if l.startswith("MASTER ")}
-    assert got == {"ks_inv_2": ["1380", "5440", "ks_t16"], "ks_tap": ["460", "5440", "ks_t16"]}
+    assert got == {"ks_c2": ["4140", "5440", "ks_t16"], "ks_inv_2": ["1380", "5440", "ks_t16"],
+                   "ks_tap": ["460", "5440", "ks_t16"]}
 
 
 # --- schematics ------------------------------------------------------------------------------

@@ -13,20 +13,57 @@ import tempfile
 from pathlib import Path
 
 from . import cells, libcmd, logic, spice, views
-from .draw import Canvas, DrawError
+from .draw import Canvas, DrawError, Rect
 from .rules import GRID_NM as GRID, RuleTable
 from .template import T16
 
 
 def check_schematic(sch: spice.Subckt, t: RuleTable) -> None:
+    """Every nfet at least nfet_w_min_used wide (F14); every L the template's gate length, or a
+    longer one on the grid that diffusion_row draws as a long gate (architecture section 5)."""
     w_min = t.nm("nfet_w_min_used")
     L = t.nm("gate_length")
     for d in sch.devices:
         if d.kind == "n" and d.w_nm < w_min:
             raise DrawError(f"{sch.path}: {d.name} W = {d.w_um} um is under nfet_w_min_used "
                             f"= {w_min / 1000} um (design review F14)")
-        if d.l_nm != L:
-            raise DrawError(f"{sch.path}: {d.name} L = {d.l_um} um; the template draws L = {L / 1000} um")
+        if d.l_nm < L:
+            raise DrawError(f"{sch.path}: {d.name} L = {d.l_um} um; the template draws L = {L / 1000} um "
+                            f"or a longer gate")
+        if d.l_nm % GRID:
+            raise DrawError(f"{sch.path}: {d.name} L = {d.l_um} um is off the {GRID} nm grid")
+
+
+def _gap(a: Rect, b: Rect) -> float:
+    """Distance between two rectangles (0 where they touch or overlap)."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _overlaps(a: Rect, b: Rect) -> bool:
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def check_npc(c: Canvas) -> None:
+    """npc encloses every poly licon by licon.15 and keeps licon.13 from every diffusion or tap
+    licon; each npc shape is at least npc.1 wide."""
+    t = c.t
+    npc = c.on("npc.drawing")
+    active = c.on("diff.drawing") + c.on("tap.drawing")
+    enc, space, w_min = t.nm("licon.15"), t.nm("licon.13"), t.nm("npc.1")
+    for r in npc:
+        if min(r[2] - r[0], r[3] - r[1]) < w_min:
+            raise DrawError(f"{c.name}: npc {r} is under npc.1 = {w_min} nm")
+    for cut in c.on("licon1.drawing"):
+        if any(_overlaps(cut, a) for a in active):
+            near = [r for r in npc if _gap(cut, r) < space]
+            if near:
+                raise DrawError(f"{c.name}: diffusion licon {cut} is {_gap(cut, near[0]):.0f} nm from "
+                                f"npc {near[0]}, under licon.13 = {space} nm")
+        elif not any(r[0] <= cut[0] - enc and r[1] <= cut[1] - enc and cut[2] + enc <= r[2]
+                     and cut[3] + enc <= r[3] for r in npc):
+            raise DrawError(f"{c.name}: poly licon {cut} is not inside npc by licon.15 = {enc} nm")
 
 
 def check_drawing(c: Canvas, sch: spice.Subckt, pins: dict[str, str]) -> None:
@@ -37,6 +74,7 @@ def check_drawing(c: Canvas, sch: spice.Subckt, pins: dict[str, str]) -> None:
     for layer, text, x, y in c.labels:
         if x % GRID or y % GRID:
             raise DrawError(f"{c.name}: label {text} at {x},{y} is off the {GRID} nm grid")
+    check_npc(c)
     site = t.nm("site_width")
     if c.width <= 0 or c.width % site:
         raise DrawError(f"{c.name}: width {c.width} nm is not a whole number of {site} nm sites")

@@ -13,6 +13,15 @@ which the supply charges; fall_power is E_sup. Their sum is the cell's own energ
 Pin capacitance is charge over swing: the input source's charge over a whole settled edge, over VDD.
 Leakage is the power of every source (supplies and inputs) at DC in each input state.
 
+Latches (the C-elements): the cell module gives LATCH = {"out": ..., "enable": ..., "data_in": ...}
+and the output's function is the latch state IQ. An arc is an input edge that moves the output from
+a state that the cell holds: for each side state, the deck first sets the state (a DC point where the
+latch is enabled with the wanted data, then one input at a time to the vector before the edge, each
+step keeping the state), then the measured edge. Each output edge has its own side states, which
+Liberty writes as combinational_rise and combinational_fall groups under `when`. Leakage in a held
+input vector is measured for either state (`when` with IQ or !IQ): such a sequence sets the state,
+and its node voltages are the nodesets of a DC point (op), where the power is read.
+
 One ngspice session an arc (input pin to output pin): every side state, slew, load and edge of the
 arc runs there in turn (`alter`, `tran`, `meas`, `destroy all`), one thread. The run folder is
 build/lib/CORNER/CELL/. Each point echoes one record line; a missing record, a value that is not a
@@ -48,7 +57,10 @@ GRIDS = {
 DELAY_PCT = 50.0
 SLEW_LO_PCT, SLEW_HI_PCT = 20.0, 80.0
 SETTLE_PCT = 2.0          # the output must be within 2% of its rail at the end of each window
-T_START_NS = 0.05         # DC before the input edge
+T_START_NS = 0.05         # DC before the input edge (or before the first step that sets a latch)
+STEP_NS = 0.5             # a latch's state-setting steps: one input edge every STEP_NS
+STEP_RAMP_NS = 0.05       # each such step's ramp, 0 to 100%
+LEAK_SETTLE_NS = 20.0     # a latch's held state: settling after its last step before leakage is read
 SETTLE_BASE_NS = 1.0      # window after the input ramp: base + per pF of load
 SETTLE_NS_PER_PF = 40.0
 TIMEOUT_S = 1800          # far above a normal session (seconds); a time-out is a failure
@@ -115,6 +127,34 @@ class Arc:
     out: str                       # output
     sense: str                     # positive_unate or negative_unate
     sides: list[dict[str, int]]    # side states of the other inputs under which pin moves out
+    # a latch's arcs: the side states for the input rising (True) and falling (False), which differ;
+    # None for a combinational arc, whose every side state serves both edges
+    edge_sides: dict[bool, list[dict[str, int]]] | None = None
+
+    def sides_for(self, rise: bool) -> list[dict[str, int]]:
+        return self.sides if self.edge_sides is None else self.edge_sides[rise]
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A level latch: while enable is 1 the state IQ follows data_in; else it holds."""
+
+    out: str
+    enable: logic.Expr
+    data_in: logic.Expr
+    enable_text: str
+    data_text: str
+
+    def next(self, v: dict[str, int], q: int) -> int:
+        return self.data_in.eval(v) if self.enable.eval(v) else q
+
+    def held(self, v: dict[str, int]) -> bool:
+        return not self.enable.eval(v)
+
+    def leak_key(self, v: dict[str, int], q: int) -> str:
+        """The `when` of a leakage state: the inputs, and the state where the latch holds."""
+        w = logic.when(v)
+        return f"{w}&{'IQ' if q else '!IQ'}" if self.held(v) else w
 
 
 @dataclass
@@ -126,6 +166,7 @@ class CellSpec:
     functions: dict[str, logic.Expr]
     arcs: list[Arc] = field(default_factory=list)
     settle_ns_per_pf: float = SETTLE_NS_PER_PF
+    latch: Latch | None = None
 
     @property
     def signal(self) -> list[str]:
@@ -144,11 +185,15 @@ def cell_spec(name: str, root: Path) -> CellSpec | None:
             raise CharError(f"{name}: port {p} is neither a signal pin of the cell module nor a supply")
     if not outputs:
         return None
+    settle = getattr(mod, "SETTLE_NS_PER_PF", SETTLE_NS_PER_PF)
+    latch = getattr(mod, "LATCH", None)
+    if latch is not None:
+        return latch_spec(name, sch.ports, inputs, outputs, latch, settle)
     funcs = getattr(mod, "FUNCTION", None)
     if not funcs:
         raise CharError(f"{name}: the cell module gives no FUNCTION")
     spec = CellSpec(name, sch.ports, inputs, outputs, {o: logic.parse(funcs[o]) for o in outputs},
-                    settle_ns_per_pf=getattr(mod, "SETTLE_NS_PER_PF", SETTLE_NS_PER_PF))
+                    settle_ns_per_pf=settle)
     for o in outputs:
         f = spec.functions[o]
         extra = f.pins() - set(inputs)
@@ -156,6 +201,88 @@ def cell_spec(name: str, root: Path) -> CellSpec | None:
             raise CharError(f"{name}: the function of {o} reads {sorted(extra)}, which are not inputs")
         spec.arcs += arcs_of(f, inputs, o, name)
     return spec
+
+
+def latch_spec(name: str, ports: list[str], inputs: list[str], outputs: list[str], latch: dict,
+               settle: float) -> CellSpec:
+    """A latch cell: one output, which is the state IQ (LATCH = {"out", "enable", "data_in"})."""
+    try:
+        out, en, d = latch["out"], latch["enable"], latch["data_in"]
+    except KeyError as e:
+        raise CharError(f"{name}: LATCH lacks {e}") from None
+    if outputs != [out]:
+        raise CharError(f"{name}: a latch cell has one output, {out}; the pins give {outputs}")
+    lt = Latch(out, logic.parse(en), logic.parse(d), en, d)
+    for what, e in (("enable", lt.enable), ("data_in", lt.data_in)):
+        extra = e.pins() - set(inputs)
+        if extra:
+            raise CharError(f"{name}: the latch's {what} reads {sorted(extra)}, which are not inputs")
+    spec = CellSpec(name, ports, inputs, outputs, {out: logic.parse("IQ")}, settle_ns_per_pf=settle,
+                    latch=lt)
+    spec.arcs = latch_arcs(lt, inputs, name)
+    return spec
+
+
+def latch_arcs(lt: Latch, inputs: list[str], cell: str = "") -> list[Arc]:
+    """The arcs of a latch: for each input, the side states under which its rising and its falling
+    edge move the output out of a state that the cell holds before the edge. An input whose edges
+    move the output both ways is refused (not unate), as is a held state that no edge leaves."""
+    arcs = []
+    for p in inputs:
+        others = [q for q in inputs if q != p]
+        edge_sides: dict[bool, list] = {True: [], False: []}
+        senses = set()
+        for rise in (True, False):
+            for s in logic.states(others):
+                before, after = {**s, p: 0 if rise else 1}, {**s, p: 1 if rise else 0}
+                moves = set()
+                for q in (0, 1):
+                    if lt.next(before, q) == q and lt.next(after, q) != q:
+                        moves.add(lt.next(after, q))
+                if not moves:
+                    continue
+                if len(moves) > 1:
+                    raise CharError(f"{cell}: {p} moves {lt.out} both ways in side state {logic.when(s)}")
+                out_rises = moves.pop() == 1
+                edge_sides[rise].append(s)
+                senses.add("positive_unate" if out_rises == rise else "negative_unate")
+        if not edge_sides[True] and not edge_sides[False]:
+            continue
+        if len(senses) > 1:
+            raise CharError(f"{cell}: {p} to {lt.out} is not unate; non-unate arcs are not characterised yet")
+        if not edge_sides[True] or not edge_sides[False]:
+            one = "rising" if edge_sides[True] else "falling"
+            raise CharError(f"{cell}: only the {one} edge of {p} moves {lt.out}; such an arc is not "
+                            "characterised yet")
+        union = [s for s in logic.states(others) if s in edge_sides[True] or s in edge_sides[False]]
+        arcs.append(Arc(p, lt.out, senses.pop(), union, edge_sides))
+    return arcs
+
+
+def state_path(lt: Latch, inputs: list[str], target: dict[str, int], q: int) -> list[dict[str, int]]:
+    """Input vectors that bring the latch to state q at the vector target: the first is a vector
+    where the latch is enabled with data q (a DC point with one solution), each next one differs in
+    one input, and every step keeps the state q. The shortest such path; an error where none is."""
+    from collections import deque
+    starts = [v for v in logic.states(inputs) if lt.enable.eval(v) and lt.data_in.eval(v) == q]
+    key = lambda v: tuple(v[p] for p in inputs)
+    prev: dict[tuple, tuple | None] = {key(v): None for v in starts}
+    queue = deque(starts)
+    while queue:
+        v = queue.popleft()
+        if v == target:
+            path = [v]
+            k = prev[key(v)]
+            while k is not None:
+                path.append(dict(zip(inputs, k)))
+                k = prev[k]
+            return path[::-1]
+        for p in inputs:
+            w = {**v, p: 1 - v[p]}
+            if key(w) not in prev and lt.next(w, q) == q:
+                prev[key(w)] = key(v)
+                queue.append(w)
+    raise CharError(f"no sequence of single input steps sets state {q} at {logic.when(target)}")
 
 
 def arcs_of(f: logic.Expr, inputs: list[str], out: str, cell: str = "") -> list[Arc]:
@@ -184,25 +311,38 @@ def arcs_of(f: logic.Expr, inputs: list[str], out: str, cell: str = "") -> list[
 @dataclass(frozen=True)
 class Point:
     k: int          # record number
-    side: int       # index into the arc's side states
+    side: int       # index into the arc's side states for this edge (Arc.sides_for)
     i: int          # slew index
     j: int          # load index
     rise: bool      # the input rises
     t0: float       # s: the input ramp starts
     ramp: float     # s: whole ramp, 0 to 100%
     tstop: float    # s
+    seq: tuple = () # input vectors before the edge: seq[0] at DC, seq[m] from T_START + (m-1) STEP
+
+
+def _before_edge(spec: CellSpec, arc: Arc, side: dict[str, int], rise: bool) -> list[dict[str, int]]:
+    """The vectors that lead to the edge: the vector before it alone for a combinational cell; for
+    a latch, the path that sets the state which the edge leaves."""
+    target = {**side, arc.pin: 0 if rise else 1}
+    target = {p: target[p] for p in spec.inputs}
+    if spec.latch is None:
+        return [target]
+    out_rises = rise == (arc.sense == "positive_unate")
+    return state_path(spec.latch, spec.inputs, target, 0 if out_rises else 1)
 
 
 def points(spec: CellSpec, arc: Arc, slews, loads) -> list[Point]:
     out, k = [], 0
-    for side in range(len(arc.sides)):
-        for i, s in enumerate(slews):
-            ramp = s * 1e-9 / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
-            for j, c in enumerate(loads):
-                settle = (SETTLE_BASE_NS + spec.settle_ns_per_pf * c) * 1e-9
-                for rise in (True, False):
-                    t0 = T_START_NS * 1e-9
-                    out.append(Point(k, side, i, j, rise, t0, ramp, t0 + ramp + settle))
+    for rise in (True, False):
+        for side, st in enumerate(arc.sides_for(rise)):
+            seq = tuple(_before_edge(spec, arc, st, rise))
+            t0 = (T_START_NS + (len(seq) - 1) * STEP_NS) * 1e-9
+            for i, s in enumerate(slews):
+                ramp = s * 1e-9 / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
+                for j, c in enumerate(loads):
+                    settle = (SETTLE_BASE_NS + spec.settle_ns_per_pf * c) * 1e-9
+                    out.append(Point(k, side, i, j, rise, t0, ramp, t0 + ramp + settle, seq))
                     k += 1
     return out
 
@@ -234,6 +374,25 @@ def _pwl(rise: bool, t0: float, ramp: float, vdd: float) -> str:
     return f"[ 0 {_g(a)} {_g(t0)} {_g(a)} {_g(t0 + ramp)} {_g(b)} 1 {_g(b)} ]"
 
 
+def _seq_pwl(seq, p: str, vdd: float, edge: tuple[float, float, bool] | None = None) -> str:
+    """The PWL of input p through the vectors seq (each step STEP_RAMP_NS long, from T_START_NS
+    on STEP_NS apart), then the measured edge (t0, ramp, rise) where p is the arc's pin."""
+    pts = [(0.0, seq[0][p] * vdd)]
+    for m in range(1, len(seq)):
+        if seq[m][p] != seq[m - 1][p]:
+            t = (T_START_NS + (m - 1) * STEP_NS) * 1e-9
+            pts += [(t, seq[m - 1][p] * vdd), (t + STEP_RAMP_NS * 1e-9, seq[m][p] * vdd)]
+    last = seq[-1][p] * vdd
+    if edge is not None:
+        t0, ramp, rise = edge
+        if last != (0.0 if rise else vdd):
+            raise CharError(f"input {p} is not at the rail its edge starts from")
+        last = vdd if rise else 0.0
+        pts += [(t0, 0.0 if rise else vdd), (t0 + ramp, last)]
+    pts.append((max(1.0, pts[-1][0] * 2), last))
+    return "[ " + " ".join(f"{_g(t)} {_g(v)}" for t, v in pts) + " ]"
+
+
 def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, pts: list[Point],
              loads) -> str:
     vdd = corner.vdd
@@ -250,14 +409,10 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, pts: list[
     half, lo, hi = vdd * DELAY_PCT / 100, vdd * SLEW_LO_PCT / 100, vdd * SLEW_HI_PCT / 100
     out, vin = arc.out, arc.pin
     for pt in pts:
-        side = arc.sides[pt.side]
         out_rises = pt.rise == (arc.sense == "positive_unate")
         for q in spec.inputs:
-            if q == vin:
-                lines.append(f"alter @v{q.lower()}[pwl] = {_pwl(pt.rise, pt.t0, pt.ramp, vdd)}")
-            else:
-                level = vdd if side[q] else 0.0
-                lines.append(f"alter @v{q.lower()}[pwl] = [ 0 {_g(level)} 1 {_g(level)} ]")
+            edge = (pt.t0, pt.ramp, pt.rise) if q == vin else None
+            lines.append(f"alter @v{q.lower()}[pwl] = {_seq_pwl(pt.seq, q, vdd, edge)}")
         lines.append(f"alter cload_{out.lower()} = {_g(loads[pt.j] * 1e-12)}")
         tmax = max(min(pt.ramp / 10, pt.tstop / 2000), 0.2e-12)
         lines.append(f"tran {_g(tmax)} {_g(pt.tstop)} 0 {_g(tmax)}")
@@ -270,12 +425,13 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, pts: list[
             f"meas tran ts1 when v({out})={_g(first)} {oe}=1",
             f"meas tran ts2 when v({out})={_g(second)} {oe}=1",
             f"let vend = v({out})[length(v({out})) - 1]",
-            f"meas tran qin integ i(v{vin.lower()}) from=0 to={_g(pt.tstop)}",
+            f"meas tran qin integ i(v{vin.lower()}) from={_g(pt.t0)} to={_g(pt.tstop)}",
         ]
         sup = []
         for s in SUPPLIES:
             if s in spec.ports:
-                lines.append(f"meas tran q{s.lower()} integ i(v{s.lower()}) from=0 to={_g(pt.tstop)}")
+                lines.append(f"meas tran q{s.lower()} integ i(v{s.lower()}) from={_g(pt.t0)} "
+                             f"to={_g(pt.tstop)}")
                 sup.append(f"q{s.lower()}=$&q{s.lower()}")
         lines.append(f'echo "KS {pt.k} tin=$&tin tout=$&tout ts1=$&ts1 ts2=$&ts2 vend=$&vend '
                      f'qin=$&qin {" ".join(sup)}"')
@@ -312,6 +468,107 @@ def leakage_deck(spec: CellSpec, corner: Corner, netlist: Path) -> tuple[str, li
         lines.append("destroy all")
     lines += [f'echo "KS end {len(sts)}"', "quit", ".endc", ".end", ""]
     return "\n".join(lines), sts
+
+
+def latch_states(spec: CellSpec) -> list[tuple[dict[str, int], int]]:
+    """(input vector, state) pairs whose leakage a latch cell has: one state where the latch is
+    enabled (its data), both where it holds."""
+    lt = spec.latch
+    out = []
+    for v in logic.states(spec.inputs):
+        qs = (0, 1) if lt.held(v) else (lt.data_in.eval(v),)
+        out += [(v, q) for q in qs]
+    return out
+
+
+def inner_nodes(netlist: Path, cell: str) -> list[str]:
+    """The nets of subckt CELL in netlist that are not its ports, in the order they first appear:
+    from the nodes of its X (device) lines, before the model name, and of its C and R lines."""
+    ports, nodes, inside = None, [], False
+    for raw in netlist.read_text().splitlines():
+        w = raw.split()
+        if not w or w[0].startswith("*"):
+            continue
+        key = w[0].lower()
+        if key == ".subckt" and len(w) > 1 and w[1] == cell:
+            ports, inside = set(w[2:]), True
+            continue
+        if not inside:
+            continue
+        if key == ".ends":
+            break
+        if key[0] == "x":
+            model = next((i for i, t in enumerate(w) if t.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                raise CharError(f"{netlist}: cannot read the nodes of {w[0]}")
+            terms = w[1:model]
+        elif key[0] in "cr":
+            terms = w[1:3]
+        else:
+            raise CharError(f"{netlist}: cannot read {raw.strip()!r} in subckt {cell}")
+        nodes += [t for t in terms if t not in ports and t not in nodes]
+    if ports is None:
+        raise CharError(f"{netlist} has no subckt {cell}")
+    return nodes
+
+
+def latch_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path):
+    """Leakage of a latch cell, in two decks. The first sets each (vector, state) by a transient
+    (the steps of state_path, then LEAK_SETTLE_NS) and reads every inner node at its end; a node
+    that leaks slowly (a series node between off devices) is still moving then, so the second deck
+    takes those voltages as nodesets of one instance a state and finds the DC point (op), where
+    every source's power is read. Returns (first deck, function that makes the second from the
+    first's records, states)."""
+    vdd = corner.vdd
+    sts = latch_states(spec)
+    nodes = inner_nodes(netlist, spec.name)
+    lines = [f"* {spec.name}: each input vector and held state set by a transient at {corner.name} "
+             f"({corner.process}, {vdd:.2f} V, {_g(corner.temp)} C)",
+             *header(corner, netlist),
+             f"xdut {' '.join(spec.ports)} {spec.name}",
+             *_supplies(spec, vdd)]
+    for p in spec.inputs:
+        lines.append(f"v{p.lower()} {p} 0 pwl(0 0 1 0)")
+    lines += [".control", "set num_threads=1", "set noaskquit"]
+    probes = [(f"n{i}", f"xdut.{n}") for i, n in enumerate(nodes)] + [(f"o_{o}", o) for o in spec.outputs]
+    for k, (v, q) in enumerate(sts):
+        seq = state_path(spec.latch, spec.inputs, v, q)
+        tend = (T_START_NS + (len(seq) - 1) * STEP_NS + LEAK_SETTLE_NS) * 1e-9
+        for p in spec.inputs:
+            lines.append(f"alter @v{p.lower()}[pwl] = {_seq_pwl(seq, p, vdd)}")
+        lines.append(f"tran 10p {_g(tend)}")
+        for key, node in probes:
+            lines.append(f"let {key} = v({node})[length(v({node})) - 1]")
+        lines.append(f'echo "KS {k} {" ".join(f"{key}=$&{key}" for key, _ in probes)}"')
+        lines.append("destroy all")
+    lines += [f'echo "KS end {len(sts)}"', "quit", ".endc", ".end", ""]
+
+    def second(recs: dict[int, dict[str, float]]) -> str:
+        out = [f"* {spec.name}: leakage in each input vector and held state at {corner.name} "
+               f"({corner.process}, {vdd:.2f} V, {_g(corner.temp)} C), one instance a state",
+               *header(corner, netlist)]
+        for k, (v, q) in enumerate(sts):
+            out.append(f".subckt ks_state{k}")
+            out.append(f"xdut {' '.join(spec.ports)} {spec.name}")
+            out += _supplies(spec, vdd)
+            out += [f"v{p.lower()} {p} 0 {_g(vdd if v[p] else 0.0)}" for p in spec.inputs]
+            out.append(".ends")
+            out.append(f"xs{k} ks_state{k}")
+            sets = [f"v(xs{k}.xdut.{n})={_g(recs[k][f'n{i}'])}" for i, n in enumerate(nodes)]
+            sets += [f"v(xs{k}.{o})={_g(recs[k][f'o_{o}'])}" for o in spec.outputs]
+            out.append(".nodeset " + " ".join(sets))
+        out += [".control", "set num_threads=1", "set noaskquit", "op"]
+        for k, (v, q) in enumerate(sts):
+            srcs = [p for p in spec.ports if p in POWER_PORTS and POWER_PORTS[p] == "vdd"]
+            srcs += [p for p in spec.inputs if v[p]]
+            terms = [f"{_g(vdd)}*i(v.xs{k}.v{p.lower()})" for p in srcs]
+            out.append(f"let pleak = -({' + '.join(terms)})")
+            outs = " ".join(f"v_{o}=$&v(xs{k}.{o})" for o in spec.outputs)
+            out.append(f'echo "KS {k} pleak=$&pleak {outs}"')
+        out += [f'echo "KS end {len(sts)}"', "quit", ".endc", ".end", ""]
+        return "\n".join(out)
+
+    return "\n".join(lines), second, sts
 
 
 # --- running and reading -----------------------------------------------------------------------
@@ -409,8 +666,9 @@ def measure_arc(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, folder:
 def reduce_arc(spec, arc, corner, pts, recs, leak_nw, slews, loads) -> ArcResult:
     vdd = corner.vdd
     res = ArcResult(arc)
-    ns, ni, nj = len(arc.sides), len(slews), len(loads)
+    ni, nj = len(slews), len(loads)
     for rise in (True, False):
+        ns = len(arc.sides_for(rise))
         for d in (res.delay, res.slew, res.energy, res.cin):
             d[rise] = [[[None] * nj for _ in range(ni)] for _ in range(ns)]
     for pt in pts:
@@ -421,12 +679,17 @@ def reduce_arc(spec, arc, corner, pts, recs, leak_nw, slews, loads) -> ArcResult
             raise CharError(f"{spec.name} {arc.pin}->{arc.out} at {corner.name}: the output is at "
                             f"{r['vend']:.3f} V, not within {SETTLE_PCT}% of {target} V, at the end of "
                             f"the window of slew {slews[pt.i]} ns, load {loads[pt.j]} pF")
-        side = arc.sides[pt.side]
-        before = {**side, arc.pin: 0 if pt.rise else 1}
-        after = {**side, arc.pin: 1 if pt.rise else 0}
-        p_leak = 0.5 * (leak_nw[logic.when(before)] + leak_nw[logic.when(after)]) * 1e-9   # W
+        side = arc.sides_for(pt.rise)[pt.side]
+        before = {p: {**side, arc.pin: 0 if pt.rise else 1}[p] for p in spec.inputs}
+        after = {p: {**side, arc.pin: 1 if pt.rise else 0}[p] for p in spec.inputs}
+        if spec.latch is None:
+            k_before, k_after = logic.when(before), logic.when(after)
+        else:
+            k_before = spec.latch.leak_key(before, 0 if out_rises else 1)
+            k_after = spec.latch.leak_key(after, 1 if out_rises else 0)
+        p_leak = 0.5 * (leak_nw[k_before] + leak_nw[k_after]) * 1e-9                    # W
         e_sup = -vdd * sum(r[f"q{s.lower()}"] for s in SUPPLIES if s in spec.ports)      # J
-        e_sup -= p_leak * pt.tstop
+        e_sup -= p_leak * (pt.tstop - pt.t0)
         q_in = -r["qin"] if pt.rise else r["qin"]                                        # C
         res.delay[pt.rise][pt.side][pt.i][pt.j] = (r["tout"] - r["tin"]) * 1e9
         res.slew[pt.rise][pt.side][pt.i][pt.j] = (r["ts2"] - r["ts1"]) * 1e9   # 20-80%, derate 1.0
@@ -437,6 +700,8 @@ def reduce_arc(spec, arc, corner, pts, recs, leak_nw, slews, loads) -> ArcResult
 
 def measure_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder: Path) -> dict[str, float]:
     """Leakage in nW by `when` string."""
+    if spec.latch is not None:
+        return measure_latch_leakage(spec, corner, netlist, folder)
     deck, sts = leakage_deck(spec, corner, netlist)
     text = run_ngspice(deck, folder, "leakage")
     keys = ["pleak"] + [f"v_{o}" for o in spec.outputs]
@@ -451,6 +716,37 @@ def measure_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder: Path)
                                 f"{r[f'v_{o}']:.3f} V; its function gives {want} V")
         out[logic.when(s)] = r["pleak"] * 1e9
     return out
+
+
+def measure_latch_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder: Path) -> dict[str, float]:
+    first, second, sts = latch_leakage_decks(spec, corner, netlist)
+    text = run_ngspice(first, folder, "leakage_states")
+    nodes = inner_nodes(netlist, spec.name)
+    keys = [f"n{i}" for i in range(len(nodes))] + [f"o_{o}" for o in spec.outputs]
+    recs = read_records(text, len(sts), keys, str(folder / "leakage_states.sp"))
+    text = run_ngspice(second(recs), folder, "leakage")
+    keys = ["pleak"] + [f"v_{o}" for o in spec.outputs]
+    recs = read_records(text, len(sts), keys, str(folder / "leakage.sp"))
+    out = {}
+    for k, (v, q) in enumerate(sts):
+        r = recs[k]
+        for o in spec.outputs:
+            want = q * corner.vdd
+            if abs(r[f"v_{o}"] - want) > corner.vdd * SETTLE_PCT / 100:
+                raise CharError(f"{spec.name} at {corner.name}: in state {spec.latch.leak_key(v, q)} "
+                                f"{o} is at {r[f'v_{o}']:.3f} V; the state gives {want} V")
+        out[spec.latch.leak_key(v, q)] = r["pleak"] * 1e9
+    return out
+
+
+def when_of(sides: list[dict[str, int]], others: list[str]) -> str | None:
+    """The `when` of a group that holds for these side states: None where they are every state of
+    the other inputs, else one term a state, joined by |."""
+    every = list(logic.states(others))
+    if all(s in sides for s in every):
+        return None
+    terms = [logic.when(s) for s in sides]
+    return terms[0] if len(terms) == 1 else " | ".join(f"({t})" for t in terms)
 
 
 # --- worst and mean over side states ----------------------------------------------------------
@@ -509,9 +805,14 @@ def characterise(spec: CellSpec, corner: Corner, netlist: Path, folder: Path,
         e_fall = mean(a.energy[not in_for_out_rise])
         cv2 = [[c * corner.vdd ** 2 for c in loads] for _ in slews]        # pF V^2 = pJ
         rp = [[e_rise[i][j] - cv2[i][j] for j in range(len(loads))] for i in range(len(slews))]
-        res.timing.append({"pin": arc.pin, "out": arc.out, "sense": arc.sense,
-                           "cell_rise": cr, "rise_transition": rt, "cell_fall": cf,
-                           "fall_transition": ft, "rise_power": rp, "fall_power": e_fall})
+        t = {"pin": arc.pin, "out": arc.out, "sense": arc.sense,
+             "cell_rise": cr, "rise_transition": rt, "cell_fall": cf,
+             "fall_transition": ft, "rise_power": rp, "fall_power": e_fall}
+        if arc.edge_sides is not None:
+            others = [q for q in spec.inputs if q != arc.pin]
+            t["when_rise"] = when_of(arc.sides_for(in_for_out_rise), others)
+            t["when_fall"] = when_of(arc.sides_for(not in_for_out_rise), others)
+        res.timing.append(t)
         for rise in (True, False):
             for side in a.cin[rise]:
                 cins[arc.pin][rise] += [v for row in side for v in row]

@@ -107,10 +107,22 @@ def specify(name: str, root: Path) -> tuple[list[str], str | None]:
         return [], None
     lines, point = [], None
     for pin in cell.pins.values():
+        # cell_rise and cell_fall by related pin: one combinational group holds both; a latch's
+        # combinational_rise and combinational_fall groups hold one each
+        by_pin: dict[str, dict] = {}
         for t in pin.timings:
-            rise, fall = t.tables["cell_rise"], t.tables["cell_fall"]
+            for k in ("cell_rise", "cell_fall"):
+                if k in t.tables:
+                    if k in by_pin.setdefault(t.related_pin, {}):
+                        raise ch.CharError(f"{path}: cell {name} has two {k} tables from {t.related_pin}")
+                    by_pin[t.related_pin][k] = t.tables[k]
+        for rp, tabs in by_pin.items():
+            if set(tabs) != {"cell_rise", "cell_fall"}:
+                raise ch.CharError(f"{path}: cell {name}: {rp} to {pin.name} lacks "
+                                   f"{({'cell_rise', 'cell_fall'} - set(tabs)).pop()}")
+            rise, fall = tabs["cell_rise"], tabs["cell_fall"]
             point = (rise.index_1[MIDDLE], rise.index_2[MIDDLE])
-            lines.append(f"({t.related_pin} => {pin.name}) = ({rise.at(MIDDLE, MIDDLE):.3f}, "
+            lines.append(f"({rp} => {pin.name}) = ({rise.at(MIDDLE, MIDDLE):.3f}, "
                          f"{fall.at(MIDDLE, MIDDLE):.3f});")
     if not lines:
         return [], None

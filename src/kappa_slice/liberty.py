@@ -2,6 +2,10 @@
 written from the characteriser's results in the kit's conventions (ns, pF, V, pJ, nW; delay at 50%,
 slew 20/80%, 7 by 7 tables on the kit's sky130_fd_sc_hd__inv_2 grid).
 
+A latch cell (a C-element) has its latch group, function "IQ", and each output edge of an arc in
+its own combinational_rise or combinational_fall group under `when` of the side states that make that
+edge; OpenSTA reads a latch's plain combinational arc as a D-to-Q arc with no enable and warns.
+
 Each cell group opens with a comment that names the commit and date of its characterisation and the
 sha256 of its inputs (characterise.input_hash). `kappa-slice lib` keeps a committed group whose
 inputs have not changed, byte for byte, and characterises only the others.
@@ -138,6 +142,9 @@ def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str
             out += [f'{i12}voltage_name : "{p}";', f"{i8}}}"]
     if res is not None:
         spec = res.spec
+        if spec.latch is not None:
+            out += [f'{i8}latch ("IQ", "IQ_N") {{', f'{i12}enable : "{spec.latch.enable_text}";',
+                    f'{i12}data_in : "{spec.latch.data_text}";', f"{i8}}}"]
         for p in spec.inputs:
             rise, fall = res.cap[p]
             out += [f'{i8}pin ("{p}") {{', f'{i12}direction : "input";',
@@ -148,8 +155,9 @@ def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str
         for o in spec.outputs:
             groups = [t for t in res.timing if t["out"] == o]
             maxtr = max(max(max(r) for r in t[k]) for t in groups for k in ("rise_transition", "fall_transition"))
+            fn = "IQ" if spec.latch is not None else f"({_liberty_fn(spec.functions[o])})"
             out += [f'{i8}pin ("{o}") {{', f'{i12}direction : "output";',
-                    f'{i12}function : "({_liberty_fn(spec.functions[o])})";',
+                    f'{i12}function : "{fn}";',
                     f"{i12}max_capacitance : {_f(max(res.loads))};",
                     f"{i12}max_transition : {_f(maxtr)};",
                     f'{i12}related_power_pin : "VPWR";', f'{i12}related_ground_pin : "VGND";']
@@ -159,11 +167,24 @@ def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str
                     out += _table(k, "power_outputs_1", res.slews, res.loads, t[k], i16)
                 out.append(f"{i12}}}")
             for t in groups:
-                out += [f"{i12}timing () {{", f'{i16}related_pin : "{t["pin"]}";',
-                        f'{i16}timing_sense : "{t["sense"]}";', f'{i16}timing_type : "combinational";']
-                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    out += _table(k, "del_1_7_7", res.slews, res.loads, t[k], i16)
-                out.append(f"{i12}}}")
+                if "when_rise" not in t:
+                    out += [f"{i12}timing () {{", f'{i16}related_pin : "{t["pin"]}";',
+                            f'{i16}timing_sense : "{t["sense"]}";', f'{i16}timing_type : "combinational";']
+                    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                        out += _table(k, "del_1_7_7", res.slews, res.loads, t[k], i16)
+                    out.append(f"{i12}}}")
+                    continue
+                # a latch: each output edge in its own group, under the side states that make it
+                for edge, when, tables in (("rise", t["when_rise"], ("cell_rise", "rise_transition")),
+                                           ("fall", t["when_fall"], ("cell_fall", "fall_transition"))):
+                    out += [f"{i12}timing () {{", f'{i16}related_pin : "{t["pin"]}";',
+                            f'{i16}timing_sense : "{t["sense"]}";',
+                            f'{i16}timing_type : "combinational_{edge}";']
+                    if when is not None:
+                        out.append(f'{i16}when : "{when}";')
+                    for k in tables:
+                        out += _table(k, "del_1_7_7", res.slews, res.loads, t[k], i16)
+                    out.append(f"{i12}}}")
             out.append(f"{i8}}}")
     out.append(f"{i4}}}")
     return "\n".join(out) + "\n"

@@ -44,10 +44,23 @@ class T16:
         return list(range(self.track_off, width, self.track_pitch))
 
 
-def frame(c: Canvas, sites: int, kind: str = "logic") -> T16:
-    """Boundary, areaid.sc, rails, wells, implants and body labels for a cell of `sites` sites."""
+def frame(c: Canvas, sites: int, kind: str = "logic", npc: tuple[int, int] | None = None) -> T16:
+    """Boundary, areaid.sc, rails, wells, implants and body labels for a cell of `sites` sites.
+
+    npc: the poly-contact band (lo, hi) in nm, the template's (npc_band_bottom, npc_band_top) unless
+    a cell asks for another, at least npc.1 tall and clear of the rails. The band runs the full
+    width, so that it joins its neighbours' bands. Whether it encloses each poly licon by licon.15
+    and keeps licon.13 from each diffusion licon is checked on the finished drawing
+    (build.check_npc, from build.check_drawing)."""
     t = c.t
     g = T16.of(t)
+    if kind != "logic" and npc is not None:
+        raise DrawError(f"{c.name}: a {kind} cell has no npc band")
+    npc_lo, npc_hi = npc if npc is not None else (g.npc_lo, g.npc_hi)
+    if npc_hi - npc_lo < t.nm("npc.1"):
+        raise DrawError(f"{c.name}: npc band {npc_lo}..{npc_hi} nm is under npc.1 = {t.nm('npc.1')} nm")
+    if not (g.li_rail_w // 2 < npc_lo and npc_hi < g.height - g.li_rail_w // 2):
+        raise DrawError(f"{c.name}: npc band {npc_lo}..{npc_hi} nm reaches the rails")
     W = sites * g.site
     c.width = W
     H = g.height
@@ -65,7 +78,7 @@ def frame(c: Canvas, sites: int, kind: str = "logic") -> T16:
     if kind == "logic":
         c.rect("nsdm.drawing", 0, -band, W, g.nwell_y)
         c.rect("psdm.drawing", 0, g.nwell_y, W, H + band)
-        c.rect("npc.drawing", 0, g.npc_lo, W, g.npc_hi)
+        c.rect("npc.drawing", 0, npc_lo, W, npc_hi)
         # body pins: VNB on the substrate, VPB on the nwell, labelled as the kit labels them
         p = t.nm("li.1") // 2
         x = g.track_off

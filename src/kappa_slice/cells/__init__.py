@@ -7,6 +7,7 @@ from importlib import import_module
 MODULES = {
     "ks_tap": "tap",
     "ks_inv_2": "inv_2",
+    "ks_c2": "c2",
 }
 
 

@@ -1,0 +1,161 @@
+"""ks_c2: Muller C-element, two inputs; Y follows A when A = B and holds otherwise. Nine sites.
+
+One n row and one p row in the same order, so that every gate is one poly column shared by its n and
+p device. Half-pitch positions i, x = 0.46 + 0.23 i um:
+
+    i0 Y | i1 MNO/MPO (state) | i2 VGND/VPWR | i3 MNA/MPA (A) | i4 bare (pd/pu) | i5 MNB/MPB (B)
+    | i6 state | i7..i11 MNK/MPK (fb, L = 1.0 um, three sites contact to contact) | i12 VGND/VPWR
+    | i13 MNI/MPI (state) | i14 fb
+
+The n row sits on N_BOTTOM, the p row hangs from P_TOP. The keeper and the loop inverter are
+0.42 um wide, so both rows step down at the state contact (i6); the keeper gate moves inside its
+pitch away from that step (draw.diffusion_row).
+
+Middle region, li1 only, each wire one li.3 from the next:
+- state: li1 over the n and p contacts at i6, jogging to the track at 2.07 um between the rows (B's
+  pin on 1.61 um keeps li.3 from it), and a horizontal li1 from a poly contact on gate i1 to one on
+  gate i13, just above the n row (licon.14 from its diffusion, li.3 from its li1). Labelled `state`
+  on li1 in the top cell; not a pin.
+- fb: li1 over the n and p contacts at i14, joined through the track at 3.91 um, and a horizontal
+  li1 one li.3 above the state wire to a poly contact inside the keeper's poly.
+- A and B: poly contacts on gates i3 and i5, one pad height plus poly.2 apart in y, under pins on the
+  tracks at 1.15 and 1.61 um that run from li.3 above the state wire to li.3 below the p row's li1.
+- Y: li1 over the contacts at i0, joined through the track at 0.23 um (the pin).
+The npc band covers the four poly contacts by licon.15.
+"""
+from __future__ import annotations
+
+from ..draw import BARE, Canvas, DrawError, diffusion_row, li1_over_column, poly_contact
+from ..spice import Subckt
+from ..template import T16, frame
+
+SCHEMATIC = "cells/ks_c2.spice"
+SITES = 9
+PINS = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
+# Liberty's model (architecture section 4): a latch whose state IQ follows A while A = B and holds
+# otherwise; Y = IQ. The characteriser and the Liberty writer read it.
+LATCH = {"out": "Y", "enable": "A&B | !A&!B", "data_in": "A"}
+# The behavioural Verilog: the same latch. IQ starts at 0, the state that Liberty takes at power-up
+# and that the cell takes with both inputs low.
+VERILOG = [
+    "reg IQ;",
+    "initial IQ = 1'b0;",
+    "always @(A or B)",
+    "  if (A == B) IQ = A;",
+    "assign Y = IQ;",
+]
+
+N_BOTTOM = 500    # nm: bottom of the n row, as ks_inv_2
+P_TOP = 4960      # nm: top of the p row, as ks_inv_2
+N_ITEMS = ["c", "MNO", "c", "MNA", BARE, "MNB", "c", "MNK", "c", "MNI", "c"]
+P_ITEMS = ["c", "MPO", "c", "MPA", BARE, "MPB", "c", "MPK", "c", "MPI", "c"]
+# vertical gates shared by the rows: n device -> p device
+SHARED = {"MNO": "MPO", "MNA": "MPA", "MNB": "MPB", "MNK": "MPK", "MNI": "MPI"}
+
+
+def draw(c: Canvas, sch: Subckt) -> None:
+    t = c.t
+    g = T16.of(t)
+    half, lw = t.nm("licon.1") // 2, t.nm("li.1") // 2
+    enc, sp = t.nm("li.5"), t.nm("li.3")
+    pad_h = t.nm("licon.1") + 2 * t.nm("licon.8")  # poly_contact's pad height
+
+    def sizes(items):
+        devs = [sch.device(n) for n in items if n not in ("c", BARE)]
+        return {d.name: d.w_nm for d in devs}, {d.name: d.l_nm for d in devs}
+
+    wn, ln = sizes(N_ITEMS)
+    wp, lp = sizes(P_ITEMS)
+    n_w, p_w = max(wn.values()), max(wp.values())
+    n_top, p_bottom = N_BOTTOM + n_w, P_TOP - p_w
+
+    x0 = 2 * g.track_off
+    bridge = p_bottom - n_top
+    n = diffusion_row(c, "n", N_BOTTOM, n_w, x0, N_ITEMS, (t.nm("poly.8"), bridge), wn, ln)
+    p = diffusion_row(c, "p", p_bottom, p_w, x0, P_ITEMS, (bridge, t.nm("poly.8")), wp, lp)
+    for a, b in SHARED.items():
+        if (n.gates[a][0], n.gates[a][2]) != (p.gates[b][0], p.gates[b][2]):
+            raise DrawError(f"{c.name}: gates {a} and {b} share a poly column but land at "
+                            f"{n.gates[a]} and {p.gates[b]}")
+    xs = sorted(n.contacts)
+    if xs != sorted(p.contacts) or len(xs) != 5:
+        raise DrawError(f"{c.name}: the rows' contacts differ: {xs}, {sorted(p.contacts)}")
+    x_y, x_s1, x_state, x_s2, x_fb = xs
+
+    def col(row, x) -> tuple[int, int, int, int]:
+        """li1 over a contact column: the cuts' width, li.5 past the end cuts."""
+        cuts = row.contacts[x]
+        return (min(r[0] for r in cuts), min(r[1] for r in cuts) - enc,
+                max(r[2] for r in cuts), max(r[3] for r in cuts) + enc)
+
+    # heights in the middle region, from the bottom up: the state wire licon.14 above the n row's
+    # diffusion and li.3 above its li1; fb one li.3 above; A in the template's band, B one pad and
+    # poly.2 above A (their pads are closer than poly.2 in x)
+    n_li_top = max(col(n, x)[3] for x in xs)
+    p_li_bottom = min(col(p, x)[1] for x in xs)
+    y_state = max(n_top + t.nm("licon.14") + half, n_li_top + sp + lw)
+    y_fb = y_state + 2 * lw + sp
+    y_a = (g.npc_lo + g.npc_hi) // 2
+    y_b = y_a + pad_h + t.nm("poly.2")
+    lic15 = t.nm("licon.15")
+    frame(c, SITES, npc=(y_state - half - lic15, y_b + half + lic15))
+
+    def track(x_from: int, right: bool) -> int:
+        """The vertical track next to x_from, to the right or the left."""
+        tr = g.tracks(c.width)
+        return min(x for x in tr if x > x_from) if right else max(x for x in tr if x < x_from)
+
+    # sources to the rails
+    for x in (x_s1, x_s2):
+        li1_over_column(c, n.contacts[x], down_to=0)
+        li1_over_column(c, p.contacts[x], up_to=g.height)
+
+    # Y: both contact columns at i0, joined on the track to their left (the pin)
+    ty = track(x_y, right=False)
+    yn, yp = col(n, x_y), col(p, x_y)
+    c.pin("Y", "li1", (ty - lw, yn[1], ty + lw, yp[3]), at=(ty, g.height // 2))
+    c.pin("Y", "li1", (ty - lw, yn[1], yn[2], yn[3]), label=False)
+    c.pin("Y", "li1", (ty - lw, yp[1], yp[2], yp[3]), label=False)
+
+    # state: both contact columns at i6, joined on the track to their right
+    ts = track(x_state, right=True)
+    sn, spp = col(n, x_state), col(p, x_state)
+    c.rect("li1.drawing", sn[0], sn[1], ts + lw, sn[3])
+    c.rect("li1.drawing", spp[0], spp[1], ts + lw, spp[3])
+    c.rect("li1.drawing", ts - lw, sn[1], ts + lw, spp[3])
+    c.label("li1.label", "state", ts, (y_b + p_bottom) // 2)
+    # state to the gates of MNO/MPO and MNI/MPI: poly contacts on their gates, one horizontal li1
+    xo = (n.gates["MNO"][0] + n.gates["MNO"][2]) // 2
+    xi = (n.gates["MNI"][0] + n.gates["MNI"][2]) // 2
+    poly_contact(c, xo, y_state)
+    poly_contact(c, xi, y_state)
+    c.rect("li1.drawing", xo - half - enc, y_state - lw, xi + half + enc, y_state + lw)
+
+    # fb: both contact columns at i14, joined on the track to their right; a horizontal li1 to a
+    # poly contact inside the keeper's gate poly
+    tf = track(x_fb, right=True)
+    fn, fp = col(n, x_fb), col(p, x_fb)
+    c.rect("li1.drawing", fn[0], fn[1], tf + lw, fn[3])
+    c.rect("li1.drawing", fp[0], fp[1], tf + lw, fp[3])
+    c.rect("li1.drawing", tf - lw, fn[1], tf + lw, fp[3])
+    kg = n.gates["MNK"]
+    xk = (kg[0] + kg[2]) // 2
+    _, pad = poly_contact(c, xk, y_fb)
+    if pad[0] < kg[0] or pad[2] > kg[2]:
+        raise DrawError(f"{c.name}: fb's poly contact pad {pad} leaves the keeper's gate poly")
+    c.rect("li1.drawing", xk - half - enc, y_fb - lw, tf + lw, y_fb + lw)
+
+    # A and B: poly contacts on their gates under pins on the gates' tracks, from li.3 above the
+    # state wire to li.3 below the p row's li1
+    pin_lo = y_state + lw + sp
+    pin_hi = p_li_bottom - sp
+    for net, dev, yc in (("A", "MNA", y_a), ("B", "MNB", y_b)):
+        gx = (n.gates[dev][0] + n.gates[dev][2]) // 2
+        if gx not in g.tracks(c.width):
+            raise DrawError(f"{c.name}: gate {dev} at x = {gx} nm is off the vertical tracks")
+        cut, _ = poly_contact(c, gx, yc)
+        if cut[1] - enc < pin_lo or cut[3] + enc > pin_hi:
+            raise DrawError(f"{c.name}: {net}'s poly contact at y = {yc} nm is outside its pin")
+        if cut[3] + t.nm("licon.9+psd.5a") > p_bottom:
+            raise DrawError(f"{c.name}: {net}'s poly contact is under licon.9+psd.5a from the p row")
+        c.pin(net, "li1", (gx - lw, pin_lo, gx + lw, pin_hi), at=(gx, yc))
