@@ -29,9 +29,15 @@ First review
        The first fault, with ``signoff run signoff/kslib.toml --only faults``: step 5.
    * - F2
      - The state test could not see a cut feedback.
-     - Step 3 (ks_c2) and step 11 (ks_c2p). S1 below moves the held node from Y to the internal net
-       ``state``. The state bench runs on a schematic copy with the keeper cut and must give
-       ``held = 0`` before the cell is drawn.
+     - Step 3 (ks_c2, this landing); ks_c2p comes with step 11. The held node is the internal net
+       ``state`` (S1). The bench ``state_c2`` (``benches/state_c2.sp``) starts ``state`` a quarter of the
+       supply off its rail (an .ic) in each held state, so a cut feedback shows. On the schematic:
+       ``tests/test_c2.py::test_state_bench_holds_on_the_schematic`` (``signoff sim signoff/kslib.toml
+       state_c2 --schematic`` gives held = 1 at tt and ss) and
+       ``tests/test_c2.py::test_state_bench_sees_a_cut_keeper`` (a copy with the drains of MPK and MNK
+       moved off ``state`` gives held = 0 at tt and ss). On the extraction, inside ``signoff run``:
+       spec row ``c2_state`` passes (held = 1 at tt and ss). Each case's end values, schematic and
+       extracted, real and cut: ``runs/state-c2.md``.
    * - F3
      - Removing the balancing transistor might not move NSD.
      - Step 4 (the energy method): schematic runs of ks_sablxor2 with and without MBAL at tt and ss,
@@ -54,10 +60,10 @@ First review
        ``tests/test_spec_names.py::test_misspelt_target_fails``.
    * - F7
      - One pending pattern covered two cells.
-     - ``signoff/pending`` keeps the locked rows ``ks_c2`` and ``ks_c2/*`` for drc, lvs, pex, lef,
-       original, logic, liberty and arcs, and ``ks_c2`` for abutment. Item ``lock:pending`` passes in
-       the last ``signoff run`` report (``build/signoff/kslib/report.json``: 0 pending rows are not on
-       the locked list). Step 3 narrows them.
+     - ``signoff/pending`` kept the locked rows ``ks_c2`` and ``ks_c2/*`` for drc, lvs, pex, lef,
+       original, logic, liberty and arcs, and ``ks_c2`` for abutment. Step 3 (this landing) dropped all
+       of them and ``kslib:spec:c2_state``, once every ks_c2 item of those checks passed in
+       ``signoff run signoff/kslib.toml``; every ``ks_c2p*`` row stays. Item ``lock:pending`` passes.
    * - F8
      - Benches holding cells from later steps voided their own figures.
      - One bench per SABL cell: ``energy_sablxor2_dc`` with ks_sablxor2 (steps 4 and 5), the ``_pc``
@@ -65,8 +71,8 @@ First review
        ``energy_xor_*`` and ``energy_nand_*`` wait for all their cells: steps 9 and 10.
    * - F9
      - The first steps were several issues each.
-     - The sixteen steps of architecture section 14, one issue each. Step 1 landed alone; this landing
-       is step 2 (the characteriser) alone.
+     - The sixteen steps of architecture section 14, one issue each. Step 1 and step 2 (the
+       characteriser) each landed alone; this landing is step 3 (ks_c2) alone.
    * - F10
      - The slice's default routing stalls the router.
      - Step 13: the slice routes every net itself and writes regular ROUTED nets (no SPECIALNETS, no
@@ -74,7 +80,7 @@ First review
        ``check_drc`` counts violations on both sides of ``compare``.
    * - F11
      - Liberty was costed ten times low, and CI re-made it.
-     - Step 2 (the characteriser, this landing). ``make lib`` writes ``lib/kslib__tt_025C_1v80.lib``
+     - Step 2 (the characteriser). ``make lib`` writes ``lib/kslib__tt_025C_1v80.lib``
        and ``lib/kslib__ss_100C_1v60.lib``, which are committed and named by the corners in
        ``signoff/kslib.toml``; ``make test`` and ``.ci/run`` call ``make gds`` and never ``make lib``
        (Makefile). signoff's arcs check simulates the committed tables again on a fresh extraction in
@@ -117,11 +123,10 @@ Second review
 =============
 
 Cases found by reading the plan, filed as an issue after the first landing. Each holds for revision 2;
-revision 3 takes the fix. The reviewer simulated none of them. No simulation of these cases was run in
-this project, because no part they name is built yet; the S1 figures below come from the schematic
-probe in architecture section 10. Each is a rule for the step that builds the part. The locked open
-rows of those parts (the ks_c2 and ks_c2p rows, ``kslib:spec:c2_state``, ``kslib:spec:c2p_state``,
-the xorkey4 rows and ``kslib:spec:xorkey4_pairs``) stay on ``signoff/pending`` until then.
+revision 3 takes the fix. The reviewer simulated none of them. S1 is simulated in this project for
+ks_c2 (step 3); S2 and S3 wait for the slice (step 13), whose rows (xorkey4,
+``kslib:spec:xorkey4_pairs``) stay on ``signoff/pending`` until then, as do the ks_c2p rows and
+``kslib:spec:c2p_state``.
 
 .. list-table:: Second review: cases S1 to S3
    :header-rows: 1
@@ -134,12 +139,13 @@ the xorkey4 rows and ``kslib:spec:xorkey4_pairs``) stay on ``signoff/pending`` u
      - A C-element whose held node is its output Y: a routed neighbour with 6 fF of coupling to DONE
        (2 fF to ground, about 1.1 fF of the cell's own) kicks DONE by 1.8 V x 6/9.1 = 1.2 V, past the
        keeper's trip point, while the 2 fF state rows still pass.
-     - Step 3 (ks_c2) and step 11 (ks_c2p): the state is held on the internal net ``state``, labelled
-       in the top cell, by a keeper loop wholly inside the cell, and buffered to Y by its own inverter.
-       The state bench kicks ``state`` in the extracted netlist (signoff keeps the names of nets
-       labelled in the top cell), so a cut feedback still shows; a second row kicks Y through the 6 fF
-       neighbour, and ``state`` must not move by more than 10% of the supply. Schematic probe: the 6 fF
-       kick on Y moves ``state`` by 0.02 V.
+     - Step 3 (ks_c2, this landing); ks_c2p with step 11. ``cells/ks_c2.spice`` holds the state on
+       ``state`` by the loop MPI/MNI, MPK/MNK wholly inside the cell, and drives Y by its own inverter
+       MPO/MNO. ``tests/test_cells.py::test_c2_state_labelled_not_a_pin``: ``state`` is an li1 label in
+       the top cell and no pin; ``signoff extract`` keeps the name. The bench's rows b kick Y through
+       6 fF against its level: ``state`` moves by 0.02 V at most at tt and ss on the schematic and on the
+       extraction, and Y comes back (``runs/state-c2.md``); spec row ``c2_state`` passes in
+       ``signoff run``.
    * - S2
      - With DONE_IN tied high, DONE sticks at 1 after the first evaluation: in precharge each C-element
        sees (0, 1) and holds. Tied low, DONE never rises.
@@ -172,11 +178,14 @@ work). Three serious faults; revision 3 takes each fix.
    * - R1
      - The probed keepers are 0.42/1.0 um (W/L), but the generator drew every gate at L = 0.15 um on
        the 0.46 um poly pitch; a 0.42/0.15 um keeper wins against the 0.84/0.15 um series pfets.
-     - Step 3 (ks_c2) and step 11 (ks_c2p): keepers W = 0.42 um, L = 1.0 um, drawn by a long-gate
-       piece on the contacted pitch it needs (at least 1.28 um, whole sites), or series stacks of
-       minimum devices if smaller. Each C-element keeps a switching test beside its state test. The
-       review's switching probe with 0.42/1.0 um keepers at tt and ss: Y rises 0.07 ns after the second
-       input rises and falls 0.25 ns after the second input falls.
+     - Step 3 (ks_c2, this landing): the keeper MPK/MNK is 0.42/1.0 um, drawn by ``draw.diffusion_row``
+       with a long gate on ``draw.long_gate_pitch`` (1.28 um needed, 1.38 um drawn, three sites);
+       ``tests/test_cells.py::test_c2_keeper_pitch_and_offset`` and ``::test_long_gate_moves_away_from_step``.
+       A series stack of minimum devices would need about seven gates, more than 1.38 um. The switching
+       test ``benches/switch_c2.sp``: ``tests/test_c2.py::test_switching_schematic`` and
+       ``::test_switching_extracted`` pass at tt and ss (Y follows the second input within 1 ns and holds
+       after the first, both orders), and ``::test_switching_short_keeper_fails`` fails the same bench on
+       a copy with the keeper at 0.42/0.15 um at tt and ss. ks_c2p keeps the same two tests at step 11.
    * - R2
      - DONE_IN joined to CLK inside the slice breaks logic or LVS: signoff's logic check drives every
        port of xorkey4 freely.
