@@ -143,8 +143,8 @@ ks_c2 (step 3); S2 and S3 wait for the slice (step 13), whose rows (xorkey4,
        ``state`` by the loop MPI/MNI, MPK/MNK wholly inside the cell, and drives Y by its own inverter
        MPO/MNO. ``tests/test_cells.py::test_c2_state_labelled_not_a_pin``: ``state`` is an li1 label in
        the top cell and no pin; ``signoff extract`` keeps the name. The bench's rows b kick Y through
-       6 fF against its level: ``state`` moves by 0.02 V at most at tt and ss on the schematic and on the
-       extraction, and Y comes back (``runs/state-c2.md``); spec row ``c2_state`` passes in
+       6 fF against its level: ``state`` moves by 0.022 V at most at tt and ss on the schematic and by
+       0.014 V on the extraction, and Y comes back (``runs/state-c2.md``); spec row ``c2_state`` passes in
        ``signoff run``.
    * - S2
      - With DONE_IN tied high, DONE sticks at 1 after the first evaluation: in precharge each C-element

@@ -115,7 +115,9 @@ def fmt(v: float | None, name: str) -> str:
         return "-"
     if name in ("held", "cases_passed"):
         return f"{v:.0f}"
-    return f"{v:.3f} V" if abs(v) >= 0.0005 else f"{v * 1e3:.3f} mV"
+    if abs(v) >= 0.001:
+        return f"{v:.3f} V"
+    return f"{v * 1e6:.2f} uV"
 
 
 CORNERS = ch.load_corners(ROOT)

@@ -4,7 +4,8 @@ kappa-slice is a Python tool and a standard-cell library, kslib, for SKY130 (sky
 devices). It draws SABL, DCVSL, dynamic and C-element cells from a design-rule table with gdstk, and will
 build from them a 4-bit dual-rail key-addition slice whose energy per transition is flatter than the same
 function from sky130_fd_sc_hd. Built so far: the rule table, the t16 template, ks_tap and ks_inv_2
-(step 1), and the characteriser with the Liberty of both cells at tt and ss (step 2).
+(step 1); the characteriser with the Liberty of both cells at tt and ss (step 2); ks_c2, the Muller
+C-element, with its held net `state`, its state bench and its switching test (step 3).
 
 ## Two commands on a fresh machine
 
@@ -36,6 +37,10 @@ off; today it ends `SIGNOFF OPEN`, with every failing item on signoff/pending.
     kappa-slice lib --corner tt,ss -j 8                             # lib/kslib__tt_025C_1v80.lib and
                                                                     # lib/kslib__ss_100C_1v60.lib
     kappa-slice datasheet ks_inv_2 -o doc/datasheets                # the cell beside sky130_fd_sc_hd__inv_2
+    python3 scripts/state_c2_runs.py                                # runs/state-c2.md: the state bench on
+                                                                    # ks_c2, schematic and extracted, real
+                                                                    # and with the keeper cut
+    signoff sim signoff/kslib.toml state_c2 --schematic             # the state bench on the schematic
 
 Each exits 2 with one line naming what is missing or wrong (an unknown cell, a rule table that does not
 load, PDK_ROOT unset, a tool not on PATH, an ngspice session that fails or stops early, a measure that
@@ -72,6 +77,29 @@ or, when the cell's inputs are those that the committed Liberty names,
   and grid). `make` keeps a group whose inputs are unchanged. CI never characterises: signoff's arcs
   check simulates the committed tables again on a fresh extraction.
 - verilog/CELL.v carries a specify block with the tt tables' middle point (slew 0.122 ns, load 12.9 fF).
+- A latch (ks_c2: `LATCH` in its cell module) is a Liberty `latch ("IQ", "IQ_N")` with its enable and
+  data_in, and its output's function is IQ. Each arc starts from a state that the cell holds: the deck
+  sets it first (a DC point where the latch is enabled with the wanted data, then one input at a time,
+  0.5 ns apart) and then moves the arc's input. Each output edge is its own combinational_rise or
+  combinational_fall group under `when` of the side state that makes it (for ks_c2, A to Y rising when
+  B, falling when !B). Leakage is given for each input vector and, where the latch holds, for each state
+  (`when : "A&!B&IQ"`): a transient sets the state, and its node voltages seed the DC point where the
+  power is read.
+
+## ks_c2, the Muller C-element
+
+- Y follows A when A = B and holds otherwise. Nine sites, 4.14 by 5.44 um, 22.52 um2.
+- C-core onto the internal net `state` (pfets 1.0/0.15 um in series, nfets 0.65/0.15 um in series); the
+  keeper loop wholly inside the cell: MPI/MNI (0.42/0.15 um) from `state` to fb, then the weak keeper
+  MPK/MNK (0.42/1.0 um) back onto `state`; Y from `state` by its own inverter MPO/MNO (1.0/0.65 um).
+  `state` is labelled in the top cell, so signoff keeps its name in every extraction.
+- The keeper is long rather than a stack of short devices: its gate takes the contacted pitch 1.38 um
+  (1.28 um needed). A 0.42/0.15 um keeper overpowers the core: tests/test_c2.py runs the switching bench
+  benches/switch_c2.sp on a copy with it and requires a failure at tt and ss.
+- The state bench benches/state_c2.sp (spec row c2_state): each of the four held states, `state` a
+  quarter of the supply off its rail and 1 us of hold, then a 6 fF kick on Y against its level;
+  held = 1 at tt and ss, on the schematic and the extraction, and 0 with the keeper's drive cut
+  (runs/state-c2.md).
 
 ## The template t16
 
@@ -79,15 +107,18 @@ or, when the cell's inputs are those that the committed Liberty names,
 - met1 rails 0.48 um wide centred on the bottom (VGND) and top (VPWR) edges, li1 0.17 um under them, an
   mcon on every vertical track.
 - nwell over the upper half, 0.19 um past the top edge and the sides; nsdm under it, psdm over it; npc in
-  one band at 2.065 to 2.535 um for poly contacts.
+  one band for poly contacts, 2.065 to 2.535 um unless the cell asks for its own (ks_c2: 1.24 to 2.965 um).
 - areaid.sc (81/4) and prBoundary (235/4) over the cell. Pins on li1 (67/16 with 67/5 text), over a
   vertical li1 track (0.46 um pitch, offset 0.23 um). Body pins VPB (nwell) and VNB (substrate).
-- Every nfet at least 0.42 um wide (design review F14); L = 0.15 um.
+- Every nfet at least 0.42 um wide (design review F14); L = 0.15 um, but for a keeper's long gate
+  (L = 1.0 um), which takes the contacted pitch that licon.1, licon.11 and its length need, in whole sites.
 
 ## Layout of the repository
 
     rules/t16.py          the rule table: kit rules with their deck locators, GDS layers, template constants
     cells/*.spice         schematics, written from the circuit
+    benches/*.sp          SPICE benches: state_c2 (signoff's spec row c2_state), switch_c2 (tests)
+    scripts/              state_c2_runs.py, the generator of runs/state-c2.md
     src/kappa_slice/      cli, rules, rulecheck, spice, draw, template, build, views, bins, tools, cells/,
                           characterise, liberty, libcmd, libread, logic, datasheet
     signoff/              kslib.toml (ours), kslib.limits.toml and pending (locked copies)
