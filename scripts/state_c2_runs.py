@@ -9,9 +9,9 @@ on the schematic and on the extraction, with the keeper as drawn and with its dr
   of their own (kcut);
 - extracted, real: `signoff sim signoff/kslib.toml state_c2` in the project (signoff extracts the
   drawing itself);
-- extracted, cut: no layout copy is drawn for this; the netlist of `signoff extract` is copied with
-  the keeper's terminals on `state` moved to kcut (the keeper is the two devices with l = 1), and the
-  bench runs in ngspice on that copy with the characteriser's model header (a run outside signoff).
+- extracted, cut: no layout copy is drawn for this; signoff's deck and netlist of the extracted run
+  are copied with the keeper's terminals on `state` moved to kcut (the keeper is the two devices with
+  l = 1) and run again in ngspice; the same copy uncut must give signoff's figures within AGREE_V.
 Each case's figures are read from the runs' logs ("name = value" lines). Fails with one line when a
 run gives no figure.
 """
@@ -94,20 +94,45 @@ def cut_extracted(src: Path, dst: Path) -> None:
     dst.write_text("\n".join(out) + "\n")
 
 
-def own_run(netlist: Path, folder: Path) -> dict[str, dict[str, float]]:
-    body = (ROOT / "benches/state_c2.sp").read_text().splitlines()[1:]
+def own_run(cut: bool, folder: Path) -> dict[str, dict[str, float]]:
+    """signoff's own deck of the extracted run (build/signoff/kslib.sim.state_c2/spec/state_c2/CORNER:
+    run.sp with its cells.spice) copied and run again in ngspice, with the keeper cut in cells.spice
+    or as it is."""
     out = {}
     for c in CORNERS:
+        src = ROOT / f"build/signoff/kslib.sim.state_c2/spec/state_c2/{c.name}"
         d = folder / c.name
         d.mkdir(parents=True)
-        deck = [f"* state_c2 on {netlist.name} at {c.name}", *ch.header(c, netlist), *body]
-        (d / "run.sp").write_text("\n".join(deck) + "\n")
+        for f in ("run.sp", "cells.spice"):
+            if not (src / f).is_file():
+                raise SystemExit(f"state_c2_runs: {src / f} does not exist")
+            shutil.copy(src / f, d / f)
+        if cut:
+            cut_extracted(src / "cells.spice", d / "cells.spice")
         r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True, timeout=3600)
         (d / "run.log").write_text(r.stdout + r.stderr)
         out[c.name] = figures(d / "run.log")
         if "held" not in out[c.name]:
             raise SystemExit(f"state_c2_runs: ngspice on {d / 'run.sp'} gave no held")
     return out
+
+
+AGREE_V = 1e-3   # V: the own run and signoff's on the same netlist
+
+
+def agree(own: dict, theirs: dict) -> float:
+    """The largest difference between two runs' figures over the cases; over AGREE_V fails."""
+    worst = 0.0
+    for c in CORNERS:
+        for _, _, name, _ in CASES:
+            if name not in own[c.name] or name not in theirs[c.name]:
+                raise SystemExit(f"state_c2_runs: {name} at {c.name} is missing from a run")
+            d = abs(own[c.name][name] - theirs[c.name][name])
+            if d > AGREE_V:
+                raise SystemExit(f"state_c2_runs: {name} at {c.name}: {own[c.name][name]} in the own run, "
+                                 f"{theirs[c.name][name]} from signoff on the same netlist")
+            worst = max(worst, d)
+    return worst
 
 
 def fmt(v: float | None, name: str) -> str:
@@ -126,11 +151,10 @@ CORNERS = ch.load_corners(ROOT)
 def main() -> None:
     commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "src", "signoff"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "src", "signoff", "scripts"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     if dirty:
         commit += "+changes"
-    extracted = ch.extract("ks_c2", ROOT)
     with tempfile.TemporaryDirectory(prefix="state_c2.") as tmp:
         tmp = Path(tmp)
         sch_real = signoff_sim(copy_project(tmp / "real"), True)
@@ -138,8 +162,9 @@ def main() -> None:
         cut_schematic(cut / "cells/ks_c2.spice")
         sch_cut = signoff_sim(cut, True)
         ext_real = signoff_sim(ROOT, False)
-        cut_extracted(extracted, tmp / "ks_c2_cut.spice")
-        ext_cut = own_run(tmp / "ks_c2_cut.spice", tmp / "own")
+        ext_cut = own_run(True, tmp / "own_cut")
+        # the same deck run again outside signoff, uncut, must give signoff's extracted figures
+        worst = agree(own_run(False, tmp / "own_real"), ext_real)
     runs = [("schematic", sch_real), ("schematic, keeper cut", sch_cut), ("extracted", ext_real),
             ("extracted, keeper cut", ext_cut)]
     lines = [
@@ -160,9 +185,11 @@ def main() -> None:
         "- schematic, keeper cut: the same in a copy whose cells/ks_c2.spice has the drains of MPK and MNK",
         "  on the net kcut (tests/test_c2.py::test_state_bench_sees_a_cut_keeper makes the same copy);",
         "- extracted: `signoff sim signoff/kslib.toml state_c2`, on signoff's own extraction of the drawing;",
-        "- extracted, keeper cut: the netlist of `signoff extract signoff/kslib.toml ks_c2` with the",
-        "  keeper's terminals on `state` moved to kcut, run in ngspice with the characteriser's model",
-        "  header (not through signoff; no drawing of the cut was made).",
+        "- extracted, keeper cut: signoff's deck and extracted netlist of the run above (its run.sp and",
+        "  cells.spice), copied, with the keeper's terminals on `state` moved to kcut in cells.spice, run",
+        "  again with `ngspice -b run.sp` (no drawing of the cut was made). The same copy uncut gives",
+        f"  signoff's extracted figures within {worst * 1e3:.3f} mV (the generator fails past",
+        f"  {AGREE_V * 1e3:g} mV).",
         "",
     ]
     for c in CORNERS:

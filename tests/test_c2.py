@@ -273,3 +273,52 @@ def test_inner_nodes_refuse(tmp_path):
         ch.inner_nodes(net, "ks_c2")
     with pytest.raises(ch.CharError, match="has no subckt ks_c3"):
         ch.inner_nodes(ROOT / "cells/ks_c2.spice", "ks_c3")
+
+
+# --- scripts/state_c2_runs.py: its own checks ----------------------------------------------------
+
+def _runs_script():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("state_c2_runs", ROOT / "scripts/state_c2_runs.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def _figs(v: float) -> dict:
+    names = [n for _, _, n, _ in _runs_script().CASES]
+    return {c.name: {n: v for n in names} for c in CORNERS}
+
+
+def test_runs_agree_limit():
+    m = _runs_script()
+    assert m.agree(_figs(0.5), _figs(0.5 + 0.9e-3)) == pytest.approx(0.9e-3)
+    assert m.agree(_figs(0.5 + 0.9e-3), _figs(0.5)) == pytest.approx(0.9e-3)
+    with pytest.raises(SystemExit, match="from signoff on the same netlist"):
+        m.agree(_figs(0.5), _figs(0.5 + 1.1e-3))
+    with pytest.raises(SystemExit, match="from signoff on the same netlist"):
+        m.agree(_figs(0.5 + 1.1e-3), _figs(0.5))
+    short = _figs(0.5)
+    del short["ss"]["held"]
+    with pytest.raises(SystemExit, match="missing"):
+        m.agree(short, _figs(0.5))
+
+
+def test_runs_cut_needs_two_keeper_devices(tmp_path):
+    m = _runs_script()
+    src = tmp_path / "x.spice"
+    src.write_text(".subckt ks_c2 A B VGND VNB VPB VPWR Y\n"
+                   "X3 VGND fb state VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1\n.ends\n")
+    with pytest.raises(SystemExit, match="found 1 keeper devices"):
+        m.cut_extracted(src, tmp_path / "y.spice")
+    src.write_text(".subckt ks_c2 A B VGND VNB VPB VPWR Y\n"
+                   "X3 VGND fb state VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1\n"
+                   "X4 VPWR fb state VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1\n.ends\n")
+    m.cut_extracted(src, tmp_path / "y.spice")
+    text = (tmp_path / "y.spice").read_text()
+    assert "X3 VGND fb kcut VNB" in text and "X4 VPWR fb kcut VPB" in text
+
+
+def test_runs_figures_missing_log(tmp_path):
+    with pytest.raises(SystemExit, match="does not exist"):
+        _runs_script().figures(tmp_path / "run.log")

@@ -129,6 +129,37 @@ def test_long_gate_moves_away_from_step(table):
     assert [r[2] for r in row.runs] == [920 + 85 + 40, 920 + 1380 + 85 + 40]
 
 
+def test_long_gate_at_row_end(table):
+    """A long gate that ends the row: licon.11 from the contact's cut or more, and the diffusion
+    poly.7 past its far edge or more."""
+    _, row = _row(table, ["c", "MK"], lengths={"MK": 1000})
+    g = row.gates["MK"]
+    assert g[2] - g[0] == 1000
+    assert g[0] - (460 + table.nm("licon.1") // 2) >= table.nm("licon.11")
+    assert row.runs[-1][2] - g[2] >= table.nm("poly.7")
+
+
+def test_long_gate_wider_side_of_step(table):
+    """Two long gates with a step between them: the narrower one moves away from the step, the wider
+    one keeps poly.7 of diffusion past its edge at full width."""
+    _, row = _row(table, ["c", "MW", "c", "MK", "c"], widths={"MK": 420},
+                  lengths={"MW": 1000, "MK": 1000})
+    mw, mk = row.gates["MW"], row.gates["MK"]
+    step = 460 + 1380 + 85 + 40                       # the wider run's end: contact + licon.1/2 + licon.5a
+    assert mk[0] - step >= table.nm("poly.4")
+    wide = [r for r in row.runs if r[3] - r[1] == 650][0]
+    assert wide[2] - mw[2] >= table.nm("poly.7")
+
+
+@pytest.mark.parametrize("wd", [420, 650, 1000])
+def test_p_row_aligned_at_its_top(table, wd):
+    """A p row hangs from y0 + w: a device narrower than w starts higher, one wider reaches below y0."""
+    c = Canvas("t", table)
+    p8 = table.nm("poly.8")
+    row = diffusion_row(c, "p", 4000, 650, 460, ["c", "MA", "c"], (p8, p8), {"MA": wd})
+    assert row.gates["MA"][1:4:2] == (4650 - wd, 4650)
+
+
 def test_step_beside_short_gate_refused(table):
     with pytest.raises(DrawError, match="poly.4"):
         _row(table, ["c", "MW", "c", "MN", "c"], widths={"MN": 420})
