@@ -369,6 +369,25 @@ def _supplies(spec: CellSpec, vdd: float) -> list[str]:
     return out
 
 
+def _prologue(spec: CellSpec, corner: Corner, netlist: Path, what: str, source: str,
+              extra: tuple[str, ...] = ()) -> list[str]:
+    """A deck's first lines: the title, the models, the cell as xdut, its supplies, one source an
+    input (its value `source`), any extra lines, and the opening of the control block."""
+    lines = [f"* {spec.name}: {what} at {corner.name} ({corner.process}, {corner.vdd:.2f} V, "
+             f"{_g(corner.temp)} C)",
+             *header(corner, netlist),
+             f"xdut {' '.join(spec.ports)} {spec.name}",
+             *_supplies(spec, corner.vdd)]
+    lines += [f"v{p.lower()} {p} 0 {source}" for p in spec.inputs]
+    return lines + list(extra) + [".control", "set num_threads=1", "set noaskquit"]
+
+
+def _sources_on(spec: CellSpec, v: dict[str, int]) -> list[str]:
+    """The ports whose source stands at vdd in input vector v: the supplies and the high inputs.
+    Leakage is the power of all of them."""
+    return [p for p in spec.ports if POWER_PORTS.get(p) == "vdd"] + [p for p in spec.inputs if v[p]]
+
+
 def _pwl(rise: bool, t0: float, ramp: float, vdd: float) -> str:
     a, b = (0.0, vdd) if rise else (vdd, 0.0)
     return f"[ 0 {_g(a)} {_g(t0)} {_g(a)} {_g(t0 + ramp)} {_g(b)} 1 {_g(b)} ]"
@@ -396,16 +415,9 @@ def _seq_pwl(seq, p: str, vdd: float, edge: tuple[float, float, bool] | None = N
 def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, pts: list[Point],
              loads) -> str:
     vdd = corner.vdd
-    lines = [f"* {spec.name}: arc {arc.pin} to {arc.out} at {corner.name} ({corner.process}, "
-             f"{vdd:.2f} V, {_g(corner.temp)} C): {len(pts)} transients",
-             *header(corner, netlist),
-             f"xdut {' '.join(spec.ports)} {spec.name}",
-             *_supplies(spec, vdd)]
-    for p in spec.inputs:
-        lines.append(f"v{p.lower()} {p} 0 pwl(0 0 1 0)")
-    for o in spec.outputs:
-        lines.append(f"cload_{o.lower()} {o} 0 1f")
-    lines += [".control", "set num_threads=1", "set noaskquit"]
+    lines = _prologue(spec, corner, netlist, f"arc {arc.pin} to {arc.out}", "pwl(0 0 1 0)",
+                      tuple(f"cload_{o.lower()} {o} 0 1f" for o in spec.outputs))
+    lines[0] += f": {len(pts)} transients"
     half, lo, hi = vdd * DELAY_PCT / 100, vdd * SLEW_LO_PCT / 100, vdd * SLEW_HI_PCT / 100
     out, vin = arc.out, arc.pin
     for pt in pts:
@@ -443,25 +455,12 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, pts: list[
 def leakage_deck(spec: CellSpec, corner: Corner, netlist: Path) -> tuple[str, list[dict[str, int]]]:
     vdd = corner.vdd
     sts = list(logic.states(spec.inputs))
-    lines = [f"* {spec.name}: leakage in each input state at {corner.name} ({corner.process}, "
-             f"{vdd:.2f} V, {_g(corner.temp)} C)",
-             *header(corner, netlist),
-             f"xdut {' '.join(spec.ports)} {spec.name}",
-             *_supplies(spec, vdd)]
-    for p in spec.inputs:
-        lines.append(f"v{p.lower()} {p} 0 0")
-    lines += [".control", "set num_threads=1", "set noaskquit"]
+    lines = _prologue(spec, corner, netlist, "leakage in each input state", "0")
     for k, s in enumerate(sts):
         for p in spec.inputs:
             lines.append(f"alter v{p.lower()} dc = {_g(vdd if s[p] else 0.0)}")
         lines.append("op")
-        terms = []
-        for p in spec.ports:
-            if p in POWER_PORTS and POWER_PORTS[p] == "vdd":
-                terms.append(f"{_g(vdd)}*i(v{p.lower()})")
-        for p in spec.inputs:
-            if s[p]:
-                terms.append(f"{_g(vdd)}*i(v{p.lower()})")
+        terms = [f"{_g(vdd)}*i(v{p.lower()})" for p in _sources_on(spec, s)]
         lines.append(f"let pleak = -({' + '.join(terms)})")
         outs = " ".join(f"v_{o}=$&v({o})" for o in spec.outputs)
         lines.append(f'echo "KS {k} pleak=$&pleak {outs}"')
@@ -522,14 +521,8 @@ def latch_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path):
     vdd = corner.vdd
     sts = latch_states(spec)
     nodes = inner_nodes(netlist, spec.name)
-    lines = [f"* {spec.name}: each input vector and held state set by a transient at {corner.name} "
-             f"({corner.process}, {vdd:.2f} V, {_g(corner.temp)} C)",
-             *header(corner, netlist),
-             f"xdut {' '.join(spec.ports)} {spec.name}",
-             *_supplies(spec, vdd)]
-    for p in spec.inputs:
-        lines.append(f"v{p.lower()} {p} 0 pwl(0 0 1 0)")
-    lines += [".control", "set num_threads=1", "set noaskquit"]
+    lines = _prologue(spec, corner, netlist, "each input vector and held state set by a transient",
+                      "pwl(0 0 1 0)")
     probes = [(f"n{i}", f"xdut.{n}") for i, n in enumerate(nodes)] + [(f"o_{o}", o) for o in spec.outputs]
     for k, (v, q) in enumerate(sts):
         seq = state_path(spec.latch, spec.inputs, v, q)
@@ -559,9 +552,7 @@ def latch_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path):
             out.append(".nodeset " + " ".join(sets))
         out += [".control", "set num_threads=1", "set noaskquit", "op"]
         for k, (v, q) in enumerate(sts):
-            srcs = [p for p in spec.ports if p in POWER_PORTS and POWER_PORTS[p] == "vdd"]
-            srcs += [p for p in spec.inputs if v[p]]
-            terms = [f"{_g(vdd)}*i(v.xs{k}.v{p.lower()})" for p in srcs]
+            terms = [f"{_g(vdd)}*i(v.xs{k}.v{p.lower()})" for p in _sources_on(spec, v)]
             out.append(f"let pleak = -({' + '.join(terms)})")
             outs = " ".join(f"v_{o}=$&v(xs{k}.{o})" for o in spec.outputs)
             out.append(f'echo "KS {k} pleak=$&pleak {outs}"')
@@ -704,17 +695,25 @@ def measure_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder: Path)
         return measure_latch_leakage(spec, corner, netlist, folder)
     deck, sts = leakage_deck(spec, corner, netlist)
     text = run_ngspice(deck, folder, "leakage")
+    cases = [(logic.when(s), {o: spec.functions[o].eval(s) for o in spec.outputs}) for s in sts]
+    return _leakage(spec, corner, text, folder, cases)
+
+
+def _leakage(spec: CellSpec, corner: Corner, text: str, folder: Path,
+             cases: list[tuple[str, dict[str, int]]]) -> dict[str, float]:
+    """Leakage in nW by `when` from a leakage deck's records, one a case (its `when` and the level
+    each output must hold there); an output off that level fails."""
     keys = ["pleak"] + [f"v_{o}" for o in spec.outputs]
-    recs = read_records(text, len(sts), keys, str(folder / "leakage.sp"))
+    recs = read_records(text, len(cases), keys, str(folder / "leakage.sp"))
     out = {}
-    for k, s in enumerate(sts):
+    for k, (when, levels) in enumerate(cases):
         r = recs[k]
-        for o in spec.outputs:
-            want = spec.functions[o].eval(s) * corner.vdd
+        for o, level in levels.items():
+            want = level * corner.vdd
             if abs(r[f"v_{o}"] - want) > corner.vdd * SETTLE_PCT / 100:
-                raise CharError(f"{spec.name} at {corner.name}: in state {logic.when(s)} {o} is at "
-                                f"{r[f'v_{o}']:.3f} V; its function gives {want} V")
-        out[logic.when(s)] = r["pleak"] * 1e9
+                raise CharError(f"{spec.name} at {corner.name}: in state {when} {o} is at "
+                                f"{r[f'v_{o}']:.3f} V, not {want} V")
+        out[when] = r["pleak"] * 1e9
     return out
 
 
@@ -725,18 +724,8 @@ def measure_latch_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder:
     keys = [f"n{i}" for i in range(len(nodes))] + [f"o_{o}" for o in spec.outputs]
     recs = read_records(text, len(sts), keys, str(folder / "leakage_states.sp"))
     text = run_ngspice(second(recs), folder, "leakage")
-    keys = ["pleak"] + [f"v_{o}" for o in spec.outputs]
-    recs = read_records(text, len(sts), keys, str(folder / "leakage.sp"))
-    out = {}
-    for k, (v, q) in enumerate(sts):
-        r = recs[k]
-        for o in spec.outputs:
-            want = q * corner.vdd
-            if abs(r[f"v_{o}"] - want) > corner.vdd * SETTLE_PCT / 100:
-                raise CharError(f"{spec.name} at {corner.name}: in state {spec.latch.leak_key(v, q)} "
-                                f"{o} is at {r[f'v_{o}']:.3f} V; the state gives {want} V")
-        out[spec.latch.leak_key(v, q)] = r["pleak"] * 1e9
-    return out
+    cases = [(spec.latch.leak_key(v, q), {spec.latch.out: q}) for v, q in sts]
+    return _leakage(spec, corner, text, folder, cases)
 
 
 def when_of(sides: list[dict[str, int]], others: list[str]) -> str | None:
