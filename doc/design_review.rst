@@ -181,7 +181,8 @@ work). Three serious faults; revision 3 takes each fix.
      - Step 3 (ks_c2, this landing): the keeper MPK/MNK is 0.42/1.0 um, drawn by ``draw.diffusion_row``
        with a long gate on ``draw.long_gate_pitch`` (1.28 um needed, 1.38 um drawn, three sites);
        ``tests/test_cells.py::test_c2_keeper_pitch_and_offset`` and ``::test_long_gate_moves_away_from_step``.
-       A series stack of minimum devices would need about seven gates, more than 1.38 um. The switching
+       A series stack of minimum devices needs about seven 0.15 um gates for the same 1.0 um, about
+       3 um on the 0.46 um pitch (counted, not drawn), more than the 1.38 um of the long gate. The switching
        test ``benches/switch_c2.sp``: ``tests/test_c2.py::test_switching_schematic`` and
        ``::test_switching_extracted`` pass at tt and ss (Y follows the second input within 1 ns and holds
        after the first, both orders), and ``::test_switching_short_keeper_fails`` fails the same bench on
