@@ -38,6 +38,7 @@ import os
 import re
 import subprocess
 import tomllib
+from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -263,7 +264,6 @@ def state_path(lt: Latch, inputs: list[str], target: dict[str, int], q: int) -> 
     """Input vectors that bring the latch to state q at the vector target: the first is a vector
     where the latch is enabled with data q (a DC point with one solution), each next one differs in
     one input, and every step keeps the state q. The shortest such path; an error where none is."""
-    from collections import deque
     starts = [v for v in logic.states(inputs) if lt.enable.eval(v) and lt.data_in.eval(v) == q]
     key = lambda v: tuple(v[p] for p in inputs)
     prev: dict[tuple, tuple | None] = {key(v): None for v in starts}
@@ -321,11 +321,16 @@ class Point:
     seq: tuple = () # input vectors before the edge: seq[0] at DC, seq[m] from T_START + (m-1) STEP
 
 
+def _vector(spec: CellSpec, side: dict[str, int], pin: str, level: int) -> dict[str, int]:
+    """The input vector of a side state with the arc's pin at level, in the cell's input order."""
+    v = {**side, pin: level}
+    return {p: v[p] for p in spec.inputs}
+
+
 def _before_edge(spec: CellSpec, arc: Arc, side: dict[str, int], rise: bool) -> list[dict[str, int]]:
     """The vectors that lead to the edge: the vector before it alone for a combinational cell; for
     a latch, the path that sets the state which the edge leaves."""
-    target = {**side, arc.pin: 0 if rise else 1}
-    target = {p: target[p] for p in spec.inputs}
+    target = _vector(spec, side, arc.pin, 0 if rise else 1)
     if spec.latch is None:
         return [target]
     out_rises = rise == (arc.sense == "positive_unate")
@@ -516,8 +521,8 @@ def latch_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path):
     (the steps of state_path, then LEAK_SETTLE_NS) and reads every inner node at its end; a node
     that leaks slowly (a series node between off devices) is still moving then, so the second deck
     takes those voltages as nodesets of one instance a state and finds the DC point (op), where
-    every source's power is read. Returns (first deck, function that makes the second from the
-    first's records, states)."""
+    every source's power is read. Returns (first deck, the record keys it prints, function that
+    makes the second from its records, states)."""
     vdd = corner.vdd
     sts = latch_states(spec)
     nodes = inner_nodes(netlist, spec.name)
@@ -559,7 +564,7 @@ def latch_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path):
         out += [f'echo "KS end {len(sts)}"', "quit", ".endc", ".end", ""]
         return "\n".join(out)
 
-    return "\n".join(lines), second, sts
+    return "\n".join(lines), [key for key, _ in probes], second, sts
 
 
 # --- running and reading -----------------------------------------------------------------------
@@ -671,8 +676,8 @@ def reduce_arc(spec, arc, corner, pts, recs, leak_nw, slews, loads) -> ArcResult
                             f"{r['vend']:.3f} V, not within {SETTLE_PCT}% of {target} V, at the end of "
                             f"the window of slew {slews[pt.i]} ns, load {loads[pt.j]} pF")
         side = arc.sides_for(pt.rise)[pt.side]
-        before = {p: {**side, arc.pin: 0 if pt.rise else 1}[p] for p in spec.inputs}
-        after = {p: {**side, arc.pin: 1 if pt.rise else 0}[p] for p in spec.inputs}
+        before = _vector(spec, side, arc.pin, 0 if pt.rise else 1)
+        after = _vector(spec, side, arc.pin, 1 if pt.rise else 0)
         if spec.latch is None:
             k_before, k_after = logic.when(before), logic.when(after)
         else:
@@ -718,10 +723,8 @@ def _leakage(spec: CellSpec, corner: Corner, text: str, folder: Path,
 
 
 def measure_latch_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder: Path) -> dict[str, float]:
-    first, second, sts = latch_leakage_decks(spec, corner, netlist)
+    first, keys, second, sts = latch_leakage_decks(spec, corner, netlist)
     text = run_ngspice(first, folder, "leakage_states")
-    nodes = inner_nodes(netlist, spec.name)
-    keys = [f"n{i}" for i in range(len(nodes))] + [f"o_{o}" for o in spec.outputs]
     recs = read_records(text, len(sts), keys, str(folder / "leakage_states.sp"))
     text = run_ngspice(second(recs), folder, "leakage")
     cases = [(spec.latch.leak_key(v, q), {spec.latch.out: q}) for v, q in sts]

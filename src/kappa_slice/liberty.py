@@ -167,19 +167,17 @@ def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str
                     out += _table(k, "power_outputs_1", res.slews, res.loads, t[k], i16)
                 out.append(f"{i12}}}")
             for t in groups:
-                if "when_rise" not in t:
+                # one combinational group with both edges; a latch's arc as one group an output
+                # edge, under the side states that make it
+                if "when_rise" in t:
+                    parts = [("combinational_rise", t["when_rise"], ("cell_rise", "rise_transition")),
+                             ("combinational_fall", t["when_fall"], ("cell_fall", "fall_transition"))]
+                else:
+                    parts = [("combinational", None,
+                              ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))]
+                for ttype, when, tables in parts:
                     out += [f"{i12}timing () {{", f'{i16}related_pin : "{t["pin"]}";',
-                            f'{i16}timing_sense : "{t["sense"]}";', f'{i16}timing_type : "combinational";']
-                    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                        out += _table(k, "del_1_7_7", res.slews, res.loads, t[k], i16)
-                    out.append(f"{i12}}}")
-                    continue
-                # a latch: each output edge in its own group, under the side states that make it
-                for edge, when, tables in (("rise", t["when_rise"], ("cell_rise", "rise_transition")),
-                                           ("fall", t["when_fall"], ("cell_fall", "fall_transition"))):
-                    out += [f"{i12}timing () {{", f'{i16}related_pin : "{t["pin"]}";',
-                            f'{i16}timing_sense : "{t["sense"]}";',
-                            f'{i16}timing_type : "combinational_{edge}";']
+                            f'{i16}timing_sense : "{t["sense"]}";', f'{i16}timing_type : "{ttype}";']
                     if when is not None:
                         out.append(f'{i16}when : "{when}";')
                     for k in tables:
