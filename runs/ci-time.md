@@ -14,9 +14,9 @@ Step 3 (ks_c2), at commit 7adb9cb:
 | whole `.ci/run` (pip install, `make gds`, pytest, signoff, pending) | 176 s | 260 s |
 | pytest | 141 s: 330 passed, 1 xfailed | 209 s: 330 passed, 1 xfailed |
 
-The same command at a99afb7, the last commit of this landing (a refactor of the characteriser's decks,
-lib/ characterised again with identical tables), on 8 cores: 182 s in all, pytest 143 s with 330 passed
-and 1 xfailed, the same signoff verdict.
+The same command after two refactors of the characteriser and the Liberty writer (lib/ characterised
+again each time, with identical tables), on 8 cores: at a99afb7, 182 s in all, pytest 143 s; at
+09c3021, 146 s in all, pytest 114 s; each with 330 passed and 1 xfailed and the same signoff verdict.
 
 Step 2 (the characteriser), at 28c8f6d: 95 s on 8 cores and 103 s on 2 cores (pytest 277 passed,
 1 xfailed); at e5c9c17, 106 s on 8 cores. Step 1 (279a44d, 2026-12-19): 52 s on 8 cores.
