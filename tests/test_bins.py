@@ -17,10 +17,21 @@ def corners():
     return [bins.Corner(c["name"], c["process"], c["vdd"], c["temp"]) for c in lim["corner"]]
 
 
+def schematics() -> list[Path]:
+    """Every schematic: those of the drawn cells and those that land before their drawing (F8)."""
+    drawn = {ROOT / cells.module(n).SCHEMATIC for n in cells.names()}
+    return sorted(drawn | set((ROOT / "cells").glob("ks_*.spice")))
+
+
+def test_drawn_cells_schematics_are_listed():
+    assert ROOT / "cells/ks_sablxor2.spice" in schematics()
+    assert ROOT / "cells/ks_inv_2.spice" in schematics()
+
+
 def cell_sizes():
     out = set()
-    for n in cells.names():
-        for d in spice.read(ROOT / cells.module(n).SCHEMATIC).devices:
+    for path in schematics():
+        for d in spice.read(path).devices:
             out.add(bins.Size(d.model, d.w_um, d.l_um))
     return sorted(out, key=lambda s: (s.model, s.w_um, s.l_um))
 

@@ -96,10 +96,18 @@ def test_misspelt_figure_fails():
 
 
 def test_defined_bench_closes_the_row():
+    # energy_sablnand2_dc is not defined yet (step 8); energy_sablxor2_dc is (step 4)
     limits, config, pending, makefile = files()
+    pending = _without_row(pending, "kslib:spec:sablnand2_nsd")
+    assert any("sablnand2_nsd:" in p for p in problems(limits, config, pending, makefile))
+    config += '\n[[bench]]\nname = "energy_sablnand2_dc"\ndeck = "benches/none.sp"\n'
+    assert not any("sablnand2_nsd:" in p for p in problems(limits, config, pending, makefile))
+
+
+def test_defined_bench_needs_no_row():
+    limits, config, pending, makefile = files()
+    assert "energy_sablxor2_dc" in {b["name"] for b in tomllib.loads(config)["bench"]}
     pending = _without_row(pending, "kslib:spec:sablxor2_nsd")
-    assert any("sablxor2_nsd:" in p for p in problems(limits, config, pending, makefile))
-    config += '\n[[bench]]\nname = "energy_sablxor2_dc"\ndeck = "benches/none.sp"\n'
     assert not any("sablxor2_nsd:" in p for p in problems(limits, config, pending, makefile))
 
 
@@ -118,9 +126,9 @@ def test_gds_target_serves_a_closed_fault():
 
 def test_stretch_row_follows_its_binding_row():
     limits, config, pending, makefile = files()
-    assert not any("sablxor2_nsd_stretch" in p for p in problems(limits, config, pending, makefile))
-    pending = _without_row(pending, "kslib:spec:sablxor2_nsd")
-    assert any("sablxor2_nsd_stretch" in p for p in problems(limits, config, pending, makefile))
+    assert not any("sablnand2_nsd_stretch" in p for p in problems(limits, config, pending, makefile))
+    pending = _without_row(pending, "kslib:spec:sablnand2_nsd")
+    assert any("sablnand2_nsd_stretch" in p for p in problems(limits, config, pending, makefile))
 
 
 def test_garbled_limits_fail():

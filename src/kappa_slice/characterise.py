@@ -834,11 +834,12 @@ def input_hash(name: str, corner: Corner, root: Path, gds: Path) -> str:
     return h.hexdigest()[:16]
 
 
-def extract(name: str, root: Path) -> Path:
+def extract(name: str, root: Path, gds: Path | None = None) -> Path:
     """build/extracted/CELL.spice from `signoff extract signoff/kslib.toml CELL`, made again when it
-    is missing or older than the cell's GDS. One extraction at a time (a lock file), as make -j may
-    ask for the same cell at two corners."""
-    gds = root / "build/cells" / f"{name}.gds"
+    is missing or older than the cell's GDS (build/cells/CELL.gds, or the kit's library GDS for a
+    kit cell). One extraction at a time (a lock file), as make -j may ask for the same cell at two
+    corners."""
+    gds = gds or root / "build/cells" / f"{name}.gds"
     if not gds.is_file():
         raise CharError(f"{gds} does not exist: run `make gds` first")
     out = root / "build/extracted" / f"{name}.spice"

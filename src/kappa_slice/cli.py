@@ -6,6 +6,7 @@
     kappa-slice char ks_inv_2 --corner tt -o build/lib
     kappa-slice lib --corner tt,ss -j 8
     kappa-slice datasheet ks_inv_2 -o doc/datasheets
+    kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic [--load 2f]
 
 Every failure is one line on stderr naming what is missing or wrong, and exit status 2.
 """
@@ -16,11 +17,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import build, cells, characterise, datasheet, libcmd, libread, logic, rules, spice, tools, views
+from . import build, cells, characterise, datasheet, energy, libcmd, libread, logic, rules, spice, tools, views
 from .draw import DrawError
 
 ERRORS = (rules.RuleError, cells.UnknownCell, DrawError, spice.SpiceError, tools.ToolError, OSError,
-          characterise.CharError, logic.LogicError, libread.LibertyError, datasheet.DatasheetError)
+          characterise.CharError, logic.LogicError, libread.LibertyError, datasheet.DatasheetError,
+          energy.EnergyError)
 
 
 def _root() -> Path:
@@ -101,6 +103,44 @@ def cmd_datasheet(a) -> None:
     print(datasheet.write(a.name, _root(), Path(a.out)))
 
 
+def cmd_energy(a) -> None:
+    """The 16-transition energy of one cell (architecture section 7): a table a corner, and
+    build/energy/CELL/MODE/CORNER/ with the deck, the log and values.csv. With --signoff, signoff's
+    command bench: one corner from SIGNOFF_*, and the figures as name = value lines."""
+    from concurrent.futures import ThreadPoolExecutor
+    root = _root()
+    energy.check_mode(a.mode)
+    load = energy.parse_load(a.load)
+    if a.signoff:
+        res = energy.run_signoff(a.name, a.mode, root, load)
+        print(res.table())
+        f = res.figures
+        for k in energy.FIGURES:
+            print(f"{k} = {f[k]:.6g}")
+        return
+    corners = characterise.load_corners(root, a.corner.split(","))
+    energy.netlist_for(a.name, root, a.schematic)      # an unknown cell fails once, before any run
+    command = (f"kappa-slice energy {a.name} --mode {a.mode} --corner {a.corner}"
+               + (" --schematic" if a.schematic else "") + f" --load {a.load}")
+    out = Path(a.out)
+
+    def one(c):
+        sys.stderr.write(f"energy: {a.name} mode {a.mode} at {c.name}: simulating {energy.CYCLES} cycles "
+                         f"in {out / a.name / a.mode / c.name}\n")
+        sys.stderr.flush()
+        try:
+            return energy.run_corner(a.name, a.mode, c, root, out, a.schematic, load, command)
+        except ERRORS as e:
+            return f"{a.name} at {c.name}: {e}"
+
+    with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, len(corners)))) as ex:
+        results = list(ex.map(one, corners))
+    errors = [r for r in results if isinstance(r, str)]
+    if errors:
+        raise energy.EnergyError("; ".join(errors))
+    print("\n\n".join(r.table() for r in results))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="kappa-slice", description=__doc__.split("\n\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -131,6 +171,17 @@ def main(argv=None) -> int:
     p.add_argument("name")
     p.add_argument("-o", "--out", default="doc/datasheets")
     p.set_defaults(fn=cmd_datasheet)
+    p = sub.add_parser("energy", help="16-transition energy of one cell, a table a corner (section 7)")
+    p.add_argument("name")
+    p.add_argument("--mode", default="dc", help="dc; powerclock is step 8")
+    p.add_argument("--corner", default="tt,ss")
+    p.add_argument("--schematic", action="store_true", help="simulate cells/CELL.spice, not the extraction")
+    p.add_argument("--load", default="2f", help="the load on every output (2f)")
+    p.add_argument("-o", "--out", default="build/energy")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    p.add_argument("--signoff", action="store_true",
+                   help="signoff's command bench: one corner on $SIGNOFF_NETLIST with $SIGNOFF_HEADER")
+    p.set_defaults(fn=cmd_energy)
     a = ap.parse_args(argv)
     try:
         a.fn(a)

@@ -1,0 +1,36 @@
+"""The study copy of architecture section 4 (design review F3): a copy of the project whose
+schematic of ks_sablxor2 has no MBAL, made by applying tests/study/sablxor2_no_mbal.patch (a
+deliberate test bug) to the copy with `git apply`. The product is never patched.
+
+Used by tests/test_energy.py and by scripts/energy_schematic_runs.py.
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests/study/sablxor2_no_mbal.patch"
+PARTS = ("signoff", "cells", "benches", "src")   # what `signoff sim` and the energy bench read
+
+
+def copy_project(dst: Path) -> Path:
+    """signoff/, cells/, benches/ and src/ of the project under dst."""
+    dst.mkdir(parents=True, exist_ok=True)
+    for part in PARTS:
+        shutil.copytree(ROOT / part, dst / part, ignore=shutil.ignore_patterns("__pycache__"))
+    return dst
+
+
+def copy_without_mbal(dst: Path) -> Path:
+    """The project's copy under dst with the patch applied; fails when the patch does not apply or
+    MBAL is still in the copy's schematic."""
+    copy_project(dst)
+    r = subprocess.run(["git", "apply", str(PATCH)], cwd=dst, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"git apply {PATCH.name} failed: {r.stderr.strip()}")
+    sch = (dst / "cells/ks_sablxor2.spice").read_text()
+    if any(line.split()[0] == "XMBAL" for line in sch.splitlines() if line.strip()):
+        raise RuntimeError("the copy's ks_sablxor2 still has XMBAL")
+    return dst

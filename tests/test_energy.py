@@ -1,0 +1,380 @@
+"""The energy method (architecture section 7; design review F3, F5, F8): the integrator against a hand
+case, NED and NSD against a hand list, the stimulus, a second simulation of one cycle, the failures
+of a garbled log, and the study copy without MBAL.
+
+Slow cases run ngspice: test_rc_* (about 1 s each), test_second_simulation (one tt run of
+ks_sablxor2's schematic and one short deck, about 25 s), test_no_mbal_* (signoff sim at tt on a
+copy, about 10 s), test_signoff_sim_schematic_meets_rows (signoff sim at tt and ss, about 10 s).
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kappa_slice import characterise as ch
+from kappa_slice import cli, energy, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+import nombal  # noqa: E402
+
+SABL = ["A", "A_N", "B", "B_N", "CLK", "VGND", "VNB", "VPB", "VPWR", "X", "Y"]
+KIT_XOR = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
+TT = ch.load_corners(ROOT, ["tt"])[0]
+
+
+# --- the integrator: a 10 fF capacitor through a resistor ----------------------------------------
+
+def rc_run(tmp_path: Path, edge_ps: float, cycles: int = 3) -> list[float]:
+    """The template's integrator on a 1.8 V pulse into 100 kohm and 10 fF (tau = 1 ns), one pulse a
+    20 ns cycle, high for the first half. Returns E of each cycle in fJ."""
+    header = [".subckt rc10f VPWR VGND", "r1 VPWR n 100k", "c1 n VGND 10f", ".ends"]
+    e = edge_ps * 1e-12
+    supply = f"vvpwr VPWR 0 pulse(0 1.8 0 {e:g} {e:g} {10e-9 - e:g} 20e-9)"
+    text = energy.deck((ROOT / energy.TEMPLATE).read_text(), "RC hand case", header, "rc10f",
+                       ["VPWR", "0"], supply, [], [], "0*time", "0*time", 20.0, [], cycles)
+    log = ch.run_ngspice(text, tmp_path, "rc")
+    return [r["e"] * 1e15 for r in energy.read_log(log, "rc", [], cycles)]
+
+
+def test_rc_energy_is_cv2(tmp_path):
+    """A step-like pulse (10 ps edges, 1% of tau): E = C V^2 = 32.4 fJ per cycle within 1%, and
+    positive (the source delivers it). The exact figure for these edges is 0.9967 C V^2."""
+    for e in rc_run(tmp_path, 10.0)[1:]:
+        assert e > 0
+        assert abs(e - 32.4) / 32.4 < 0.01, e
+
+
+def test_rc_energy_with_slow_edges(tmp_path):
+    """With 50 ps edges (5% of tau) the resistor takes less than in a step: per edge
+    C V^2 (tau/Tr) (1 - (tau/Tr)(1 - exp(-Tr/tau))), twice a cycle: 31.87 fJ. Within 0.3%, so the
+    integrator tells 31.87 fJ from 32.4 fJ."""
+    x = 0.05
+    want = 2 * 32.4 * (1 / x) * (1 - (1 / x) * (1 - math.exp(-x)))
+    assert abs(want - 31.87) < 0.01
+    for e in rc_run(tmp_path, 50.0)[1:]:
+        assert abs(e - want) / want < 0.003, (e, want)
+
+
+# --- the figures -----------------------------------------------------------------------------------
+
+def test_ned_nsd_of_hand_list():
+    f = energy.figures([1.0, 2.0, 3.0, 4.0])
+    assert f["ned_pct"] == pytest.approx(75.0)
+    assert f["nsd_pct"] == pytest.approx(44.72, abs=0.005)
+    assert f["sigma_fj"] == pytest.approx(math.sqrt(1.25))      # population sigma
+    r = energy.figures([4.0, 3.0, 2.0, 1.0])
+    assert r == pytest.approx(f)
+
+
+@pytest.mark.parametrize("values", [[1.0, 5.0, 3.0], [5.0, 1.0, 3.0]])
+def test_emin_emax_in_either_place(values):
+    f = energy.figures(values)
+    assert (f["emin_fj"], f["emax_fj"]) == (1.0, 5.0)
+    assert f["ned_pct"] == pytest.approx(80.0)
+
+
+def test_negative_energies_are_kept():
+    # a static gate can return charge: kept with its sign, so NED passes 100%
+    f = energy.figures([-1.0, 1.001])
+    assert f["emin_fj"] == -1.0 and f["ned_pct"] > 100.0
+
+
+@pytest.mark.parametrize("values, why", [
+    ([-1.0, 1.0], "mean energy is 0"),
+    ([-3.0, 1.0], "mean energy is -1"),
+    ([-1.0, -2.0], "Emax is -1"),
+    ([0.0, 0.0], "Emax is 0"),
+    ([], "no energy"),
+])
+def test_figures_refuse(values, why):
+    with pytest.raises(energy.EnergyError, match=why):
+        energy.figures(values)
+
+
+# --- pins and stimulus ---------------------------------------------------------------------------
+
+def test_pins_of_sabl_and_kit():
+    p = energy.pins_of(SABL, "ks_sablxor2")
+    assert p.inputs == [("A", "A_N"), ("B", "B_N")] and p.clock == "CLK" and p.outputs == ["X", "Y"]
+    assert p.period_ns == 20.0
+    k = energy.pins_of(KIT_XOR, "sky130_fd_sc_hd__xor2_1")
+    assert k.inputs == [("A",), ("B",)] and k.clock is None and k.period_ns == 20.0
+    d = energy.pins_of(["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"], "ks_dnand2")
+    assert d.period_ns == 10.0 and d.kind == "single-rail, precharged"
+
+
+@pytest.mark.parametrize("ports, why", [
+    (["A", "B", "C", "VGND", "VPWR", "X"], "3 logical inputs"),
+    (["A", "VGND", "VPWR", "X"], "1 logical inputs"),
+    (["A", "B", "VGND", "VPWR"], "no output"),
+    (["A", "B", "VGND", "X"], "no VPWR"),
+])
+def test_pins_refused(ports, why):
+    with pytest.raises(energy.EnergyError, match=why):
+        energy.pins_of(ports, "cell")
+
+
+def test_sequence_covers_each_pair_once():
+    tr = energy.transitions()
+    want = {(f"{a}{b}", f"{c}{d}") for a in "01" for b in "01" for c in "01" for d in "01"}
+    assert len(tr) == 16 and set(tr) == want
+    assert energy.cycle_values()[0] == energy.SEQUENCE[0] and energy.CYCLES == 18
+
+
+def waves(pins, vdd=1.8, step_ns=0.001):
+    """Each driven pin sampled every step_ns from its PWL text."""
+    t = np.arange(0, energy.CYCLES * pins.period_ns, step_ns)
+    out = {}
+    for p, ev in energy.levels(pins).items():
+        nums = [float(x.rstrip("n")) for x in re.findall(r"[-0-9.e]+n?", energy.pwl(ev, vdd)[4:-1])]
+        ts, vs = nums[0::2], nums[1::2]
+        out[p] = np.interp(t, ts, vs)
+    return t, out
+
+
+def test_dual_rail_never_one_one_and_values_in_evaluation():
+    pins = energy.pins_of(SABL, "ks_sablxor2")
+    t, w = waves(pins)
+    for a, an in pins.inputs:
+        assert np.all(np.minimum(w[a], w[an]) == 0.0), f"{a} and {an} both above 0"
+    T = pins.period_ns
+    vals = energy.cycle_values()
+    for c in range(energy.CYCLES):
+        pre = np.searchsorted(t, c * T + 0.2)           # in precharge: CLK 0, spacer
+        ev = np.searchsorted(t, (c + 1) * T - 0.2)      # late in evaluation: CLK 1, the value
+        assert w["CLK"][pre] == 0 and w["CLK"][ev] == 1.8
+        assert all(w[p][pre] == 0 for p in ("A", "A_N", "B", "B_N"))
+        a, b = int(vals[c][0]), int(vals[c][1])
+        assert (w["A"][ev], w["A_N"][ev], w["B"][ev], w["B_N"][ev]) == \
+            (1.8 * a, 1.8 * (1 - a), 1.8 * b, 1.8 * (1 - b))
+        # the new value arrives 1 ns after CLK rises, with a 50 ps edge
+        rail = "A" if a else "A_N"
+        t_on = t[np.argmax((t > c * T + T / 2) & (w[rail] > 0))]
+        assert t_on == pytest.approx(c * T + T / 2 + 1.0, abs=0.002)
+
+
+def test_static_inputs_change_once_a_cycle():
+    pins = energy.pins_of(KIT_XOR, "sky130_fd_sc_hd__xor2_1")
+    ev = energy.levels(pins)
+    for p in ("A", "B"):
+        times = [t for t, _ in ev[p][1:]]
+        assert times == [c * 20.0 + 11.0 for c in range(energy.CYCLES)]
+
+
+def test_template_fields_must_match():
+    with pytest.raises(energy.EnergyError, match="NOPE"):
+        energy.fill("x @CELL@", {"CELL": "a", "NOPE": "b"})
+    with pytest.raises(energy.EnergyError, match="CELL"):
+        energy.fill("x @CELL@", {})
+
+
+@pytest.mark.parametrize("text, want", [("2f", 2e-15), ("0.002p", 2e-15), ("2e-15", 2e-15)])
+def test_load(text, want):
+    assert energy.parse_load(text) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("text", ["2x", "f", "0f", "-2f", ""])
+def test_load_refused(text):
+    with pytest.raises(energy.EnergyError):
+        energy.parse_load(text)
+
+
+# --- the command: a garbled log, an unknown cell or mode ------------------------------------------
+
+def good_records(e=27.34e-15, n=energy.CYCLES) -> list[str]:
+    return [f"KS {c} e={e:.6g} eclk=2.7e-16 ein=1.26e-15 v_X={1.8 * (c % 2)} v_Y={1.8 * (1 - c % 2)}"
+            for c in range(n)]
+
+
+def run_with_log(tmp_path, monkeypatch, capsys, lines: list[str], code: int = 0):
+    """kappa-slice energy on the schematic at tt, with an ngspice on PATH that prints lines."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (tmp_path / "log.txt").write_text("\n".join(lines) + "\n")
+    (fake / "ngspice").write_text(f"#!/bin/sh\ncat {tmp_path / 'log.txt'}\nexit {code}\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    monkeypatch.chdir(ROOT)
+    rc = cli.main(["energy", "ks_sablxor2", "--schematic", "--corner", "tt", "-o", str(tmp_path / "out")])
+    return rc, capsys.readouterr()
+
+
+def test_good_log_gives_table(tmp_path, monkeypatch, capsys):
+    rc, out = run_with_log(tmp_path, monkeypatch, capsys, good_records() + ["KS end 18"])
+    assert rc == 0
+    assert "NSD    0.0000 %" in out.out and "=" not in out.out
+    assert (tmp_path / "out/ks_sablxor2/dc/tt/values.csv").is_file()
+    assert not (tmp_path / "out/ks_sablxor2/dc/.tt.partial").exists()
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda r: [r[0].replace(" ein=1.26e-15", "")] + r[1:] + ["KS end 18"], "record 0 lacks ein"),
+    (lambda r: r[:3] + [r[3].replace("e=2.734e-14", "e=nan3")] + r[4:] + ["KS end 18"],
+     "record 3: e is 'nan3', not a number"),
+    (lambda r: r[:10], "stopped early"),
+    (lambda r: r[:10] + ["KS end 18"], "records [10, 11, 12, 13, 14] are missing"),
+    (lambda r: [x.replace("e=2.734e-14", f"e={-3e-15 if i % 2 else 1e-15:g}") for i, x in enumerate(r)]
+     + ["KS end 18"], "mean energy is -1"),
+    (lambda r: r + ["Error: no such vector sb", "KS end 18"], "ngspice says"),
+])
+def test_garbled_log_fails(tmp_path, monkeypatch, capsys, edit, why):
+    rc, out = run_with_log(tmp_path, monkeypatch, capsys, edit(good_records()))
+    assert rc == 2
+    lines = out.err.strip().splitlines()
+    assert why in lines[-1] and lines[-1].startswith("kappa-slice: ")
+    assert len([x for x in lines if x.startswith("kappa-slice")]) == 1
+    assert not (tmp_path / "out/ks_sablxor2/dc/tt").exists()
+
+
+def test_ngspice_exit_fails(tmp_path, monkeypatch, capsys):
+    rc, out = run_with_log(tmp_path, monkeypatch, capsys, good_records() + ["KS end 18"], code=1)
+    assert rc == 2 and "ngspice exited 1" in out.err
+
+
+@pytest.mark.parametrize("args, why", [
+    (["energy", "ks_nokit", "--schematic"], "unknown cell ks_nokit"),
+    (["energy", "sky130_fd_sc_hd__nokit_1"], "unknown cell sky130_fd_sc_hd__nokit_1"),
+    (["energy", "ks_sablxor2", "--mode", "ac", "--schematic"], "unknown mode ac"),
+    (["energy", "ks_sablxor2", "--mode", "powerclock", "--schematic"], "powerclock is step 8"),
+    (["energy", "ks_sablxor2", "--schematic", "--corner", "nokit"], "unknown corner nokit"),
+    (["energy", "ks_sablxor2", "--schematic", "--load", "2x"], "cannot read the load"),
+])
+def test_command_refuses(monkeypatch, capsys, args, why):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(args) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and why in err[0]
+
+
+def test_signoff_mode_needs_its_variables(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    for k in ("NETLIST", "HEADER", "CORNER", "VDD", "TEMP", "DIR"):
+        monkeypatch.delenv(f"SIGNOFF_{k}", raising=False)
+    assert cli.main(["energy", "ks_sablxor2", "--signoff"]) == 2
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+# --- the schematic, and a second simulation of one cycle -----------------------------------------
+
+def test_mbal_in_schematic():
+    d = spice.read(ROOT / "cells/ks_sablxor2.spice").device("MBAL")
+    assert (d.d, d.g, d.s, d.kind) == ("dx", "VPWR", "dy", "n")
+
+
+SECOND = """* second simulation: cycle 3 of the energy bench (transition 00 to 01) of ks_sablxor2, by .meas
+.lib "{lib}" tt
+.temp 25
+.include "{cell}"
+.option method=gear reltol=1e-5 chgtol=1e-16
+vvpwr VPWR 0 1.8
+xdut A A_N B B_N CLK 0 0 VPWR VPWR X Y ks_sablxor2
+cx X 0 2f
+cy Y 0 2f
+* cycles 0 to 3 hold 00 00 00 01; CLK falls at 0, 20, 40 and 60 ns and rises at 10, 30, 50 and 70 ns
+vclk CLK 0 pwl(0 0 10n 0 10.05n 1.8 20n 1.8 20.05n 0 30n 0 30.05n 1.8 40n 1.8 40.05n 0
++ 50n 0 50.05n 1.8 60n 1.8 60.05n 0 70n 0 70.05n 1.8)
+* A = 0 in every cycle: A stays low; A_N rises 1 ns after CLK and falls with it
+va A 0 0
+van A_N 0 pwl(0 0 11n 0 11.05n 1.8 20n 1.8 20.05n 0 31n 0 31.05n 1.8 40n 1.8 40.05n 0
++ 51n 0 51.05n 1.8 60n 1.8 60.05n 0 71n 0 71.05n 1.8)
+* B = 0 in cycles 0 to 2, 1 in cycle 3
+vb B 0 pwl(0 0 71n 0 71.05n 1.8)
+vbn B_N 0 pwl(0 0 11n 0 11.05n 1.8 20n 1.8 20.05n 0 31n 0 31.05n 1.8 40n 1.8 40.05n 0
++ 51n 0 51.05n 1.8 60n 1.8 60.05n 0)
+bpsup psup 0 v=-v(VPWR)*i(vvpwr)
+.tran 5p 80.5n 0 10p
+.meas tran e3 integ v(psup) from=60n to=80n
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def sabl_tt(tmp_path_factory):
+    out = tmp_path_factory.mktemp("energy")
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        return energy.run_corner("ks_sablxor2", "dc", TT, ROOT, out, True, energy.LOAD_F, "test")
+    finally:
+        os.chdir(cwd)
+
+
+def test_second_simulation(sabl_tt, tmp_path):
+    """E of transition 2 (00 to 01) against a deck written here that measures the same cycle with
+    ngspice's own .meas ... integ; within 1%."""
+    lib = ch.header(TT, ROOT / "cells/ks_sablxor2.spice")[0].split('"')[1]
+    deck = SECOND.format(lib=lib, cell=ROOT / "cells/ks_sablxor2.spice")
+    (tmp_path / "second.sp").write_text(deck)
+    r = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    m = re.search(r"^e3\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
+    assert m, r.stdout[-2000:] + r.stderr[-2000:]
+    e3 = float(m.group(1)) * 1e15
+    assert energy.transitions()[1] == ("00", "01")
+    mine = sabl_tt.e_fj[1]
+    assert abs(mine - e3) / e3 < 0.01, (mine, e3)
+
+
+def test_sabl_schematic_evaluates_and_is_flat(sabl_tt):
+    """X = A^B and Y = !(A^B) late in each measured cycle, and the schematic within the binding
+    limits (NSD at most 0.5%, NED at most 2.0%) at tt."""
+    for (_, to), r in zip(energy.transitions(), sabl_tt.measured):
+        x = int(to[0]) ^ int(to[1])
+        assert sabl_tt.bits(r) == f"{x} {1 - x}", to
+    f = sabl_tt.figures
+    assert f["nsd_pct"] <= 0.5 and f["ned_pct"] <= 2.0
+    assert (ROOT / "benches/energy16.sp").read_text().splitlines()[0].startswith("* energy16")
+
+
+# --- signoff's bench on the schematic, and the study copy without MBAL ----------------------------
+
+FIG = re.compile(r"^energy_sablxor2_dc (\w+): (.*)$", re.M)
+
+
+def signoff_sim(project: Path, *extra: str) -> dict[str, dict[str, float]]:
+    """`signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` in a project copy: the figures
+    of each corner."""
+    r = subprocess.run(["signoff", "sim", "signoff/kslib.toml", "energy_sablxor2_dc", "--schematic",
+                        *extra], cwd=project, capture_output=True, text=True, timeout=1800)
+    out = {c: {k: float(v) for k, v in (kv.split("=") for kv in figs.split(", "))}
+           for c, figs in FIG.findall(r.stdout + r.stderr)}
+    assert out, (r.stdout + r.stderr)[-2000:]
+    return out
+
+
+def test_signoff_sim_schematic_meets_rows(tmp_path):
+    """signoff's own run of the bench on the schematic, at tt and ss: the figures of the binding rows
+    sablxor2_nsd (at most 0.5%) and sablxor2_ned (at most 2.0%). `signoff run` gives no
+    sablxor2_nsd/schematic item while the layout is missing, so this stands in until step 5."""
+    figs = signoff_sim(nombal.copy_project(tmp_path / "p"))
+    assert set(figs) == {"tt", "ss"}
+    for c, f in figs.items():
+        assert set(f) == set(energy.FIGURES), c
+        assert f["nsd_pct"] <= 0.5 and f["ned_pct"] <= 2.0, (c, f)
+        assert 0 < f["emin_fj"] <= f["mean_fj"] <= f["emax_fj"], (c, f)
+
+
+@pytest.fixture(scope="module")
+def no_mbal_tt(tmp_path_factory):
+    dst = nombal.copy_without_mbal(tmp_path_factory.mktemp("nombal") / "p")
+    return signoff_sim(dst, "--corner", "tt")["tt"]["nsd_pct"]
+
+
+def test_no_mbal_copy_is_less_flat(no_mbal_tt, sabl_tt):
+    """Without MBAL the side that did not evaluate keeps its charge: NSD at least ten times that of
+    the cell with it (schematic, tt)."""
+    assert no_mbal_tt > 10 * sabl_tt.figures["nsd_pct"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): on the schematic the copy "
+                   "without MBAL gives NSD 0.41% at tt, inside the 0.5% limit")
+def test_no_mbal_copy_fails_nsd_limit(no_mbal_tt):
+    assert no_mbal_tt > 0.5
