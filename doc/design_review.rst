@@ -40,8 +40,17 @@ First review
        extracted, real and cut: ``runs/state-c2.md``.
    * - F3
      - Removing the balancing transistor might not move NSD.
-     - Step 4 (the energy method): schematic runs of ks_sablxor2 with and without MBAL at tt and ss,
-       before drawing. Step 5: the no-balance fault on the drawn cell.
+     - Step 4 (the energy method, this landing): MBAL is the always-on nfet ``XMBAL dx VPWR dy`` in
+       ``cells/ks_sablxor2.spice`` (``tests/test_energy.py::test_mbal_in_schematic``).
+       ``signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic`` at tt and ss, with MBAL and on
+       a copy without it (``tests/nombal.py`` applies ``tests/study/sablxor2_no_mbal.patch``):
+       ``runs/energy-schematic.md``. With MBAL, NSD 0.0017% (tt) and 0.0022% (ss); without, 0.41% and
+       0.42%, NED 1.36% and 1.58%. So on the schematic the copy without MBAL passes the binding rows
+       (NSD 0.5%, NED 2.0%), against the review's probe (0.7 to 0.8%):
+       ``tests/test_energy.py::test_no_mbal_copy_fails_nsd_limit`` is a listed miss
+       (``tests/misses.md``); ``::test_no_mbal_copy_is_less_flat`` passes (more than ten times the
+       cell's NSD at tt). The cell was not unbalanced and no limit moved. Step 5: the no-balance fault
+       on the drawn cell, after extraction; its row stays open until then.
    * - F4
      - ``access`` could not count pins on special nets.
      - Step 14: ``access`` counts on placed databases where every signal net is regular, on both sides
@@ -49,8 +58,13 @@ First review
        the slice's signal nets as regular ROUTED nets.
    * - F5
      - SABL's ``legal`` forbade the spacer.
-     - Step 5: ``legal = "!(A & A_N) & !(B & B_N)"`` in ``signoff/kslib.toml`` with ks_sablxor2;
-       step 8: the same with ks_sablnand2. Liberty for both is characterised with the same protocol.
+     - Step 4 (this landing): ``[[cell]] ks_sablxor2`` in ``signoff/kslib.toml`` carries
+       ``precharge = "!CLK"`` and ``legal = "!(A & A_N) & !(B & B_N)"``.
+       ``tests/test_energy.py::test_sabl_keys_allow_the_spacer``: the spacer (0,0) is legal and (1,1)
+       is not, and every input state of the energy bench, at every instant, is legal;
+       ``::test_dual_rail_never_one_one_and_values_in_evaluation``: the bench drives the spacer in
+       precharge and the value 1 ns after CLK rises. signoff's logic check of ks_sablxor2 under these
+       keys, and Liberty with the same protocol: step 6. ks_sablnand2: step 8.
    * - F6
      - A locked figure that no bench printed.
      - ``tests/test_spec_names.py::test_project_names_every_figure_and_target``: every figure of the
@@ -66,13 +80,19 @@ First review
        ``signoff run signoff/kslib.toml``; every ``ks_c2p*`` row stays. Item ``lock:pending`` passes.
    * - F8
      - Benches holding cells from later steps voided their own figures.
-     - One bench per SABL cell: ``energy_sablxor2_dc`` with ks_sablxor2 (steps 4 and 5), the ``_pc``
-       benches with powerclock mode and ``energy_sablnand2_dc`` with ks_sablnand2 (step 8).
-       ``energy_xor_*`` and ``energy_nand_*`` wait for all their cells: steps 9 and 10.
+     - One bench per SABL cell. ``energy_sablxor2_dc`` (step 4, this landing) is a command bench
+       with ``cell = "ks_sablxor2"`` alone; ks_sablxor2's schematic landed before its drawing, so
+       ``signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic`` gives its figures now
+       (``runs/energy-schematic.md``) and
+       ``tests/test_energy.py::test_signoff_sim_schematic_meets_rows`` runs it at tt and ss in every
+       ``make test``. ``signoff run`` reports the rows sablxor2_nsd and sablxor2_ned as missing the
+       layout until step 5; it gives no ``sablxor2_nsd/schematic`` item. The ``_pc`` benches with
+       powerclock mode and ``energy_sablnand2_dc`` with ks_sablnand2: step 8. ``energy_xor_*`` and
+       ``energy_nand_*`` wait for all their cells: steps 9 and 10.
    * - F9
      - The first steps were several issues each.
-     - The sixteen steps of architecture section 14, one issue each. Step 1 and step 2 (the
-       characteriser) each landed alone; this landing is step 3 (ks_c2) alone.
+     - The steps of architecture section 14, one issue each. Steps 1, 2 (the characteriser) and 3
+       (ks_c2) each landed alone; this landing is step 4 (the energy method) alone.
    * - F10
      - The slice's default routing stalls the router.
      - Step 13: the slice routes every net itself and writes regular ROUTED nets (no SPECIALNETS, no

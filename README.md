@@ -5,7 +5,8 @@ devices). It draws SABL, DCVSL, dynamic and C-element cells from a design-rule t
 build from them a 4-bit dual-rail key-addition slice whose energy per transition is flatter than the same
 function from sky130_fd_sc_hd. Built so far: the rule table, the t16 template, ks_tap and ks_inv_2
 (step 1); the characteriser with the Liberty of both cells at tt and ss (step 2); ks_c2, the Muller
-C-element, with its held net `state`, its state bench and its switching test (step 3).
+C-element, with its held net `state`, its state bench and its switching test (step 3); ks_sablxor2's
+schematic and the energy method, `kappa-slice energy` (step 4). ks_sablxor2 is not drawn yet (step 5).
 
 ## Two commands on a fresh machine
 
@@ -41,6 +42,12 @@ off; today it ends `SIGNOFF OPEN`, with every failing item on signoff/pending.
                                                                     # ks_c2, schematic and extracted, real
                                                                     # and with the keeper cut
     signoff sim signoff/kslib.toml state_c2 --schematic             # the state bench on the schematic
+    kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic   # 16-transition energy, a
+                                                                    # table a corner (section below)
+    kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss       # a kit cell, on its extraction
+    signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic   # signoff's bench, same code
+    python3 scripts/energy_schematic_runs.py                        # runs/energy-schematic.md: with and
+                                                                    # without MBAL, and the kit's xor2_1
 
 Each exits 2 with one line naming what is missing or wrong (an unknown cell, a rule table that does not
 load, PDK_ROOT unset, a tool not on PATH, an ngspice session that fails or stops early, a measure that
@@ -101,6 +108,47 @@ or, when the cell's inputs are those that the committed Liberty names,
   held = 1 at tt and ss, on the schematic and the extraction, and 0 with the keeper's drive cut
   (runs/state-c2.md).
 
+## ks_sablxor2 and the energy method
+
+- ks_sablxor2 (cells/ks_sablxor2.spice, schematic only until step 5): SABL XOR/XNOR. X = A^B and
+  Y = !(A^B) while CLK = 1, both 0 while CLK = 0. A sense amplifier (cross-coupled MPX/MNX, MPY/MNY)
+  over the DPDN's outputs dx and dy, precharge pfets MPPX/MPPY and a foot MF on CLK, the six-nfet
+  fully connected XOR DPDN, the always-on MBAL between dx and dy, and output inverters. Every nfet
+  is 0.42 um but the output nfets (0.65 um); output pfets 1.0 um; L = 0.15 um. signoff keys:
+  precharge = "!CLK", legal = "!(A & A_N) & !(B & B_N)" (the spacer 0,0 is legal).
+- `kappa-slice energy CELL --mode dc --corner tt,ss [--schematic] [--load 2f]` simulates the netlist
+  that `signoff extract signoff/kslib.toml CELL` writes (or cells/CELL.spice with --schematic; a kit
+  cell by its full name, from the kit's GDS). One ngspice session a corner, one thread, in
+  build/energy/CELL/MODE/CORNER/ (energy16.sp, energy16.log, values.csv). The stimulus follows
+  architecture section 7: 18 cycles (20 ns; 10 ns for a single-rail clocked cell), the first a warm-up,
+  then the de Bruijn order; 50 ps edges; the spacer in precharge and new dual-rail values 1 ns after CLK
+  rises; 2 fF on every output. E_k is the energy that VPWR (VPB tied to it) delivers over the cycle
+  that ends transition k; the CLK source and the input sources are integrated apart. `--mode
+  powerclock` exits 2: it is step 8.
+- What it prints, a table a corner (`kappa-slice energy ks_sablxor2 --corner tt --schematic` at commit
+  d0d805f on 2026-12-20, the same energy code as at the next commits; rows 3 to 15 left out here):
+
+        ks_sablxor2, mode dc, corner tt (1.80 V, 25 C): schematic cells/ks_sablxor2.spice
+          dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+            k     AB      E_k fJ     CLK fJ  inputs fJ  X, Y at end
+            1  00>00     27.3427     0.2765     1.2592  0 1
+            2  00>01     27.3421     0.2773     1.2593  1 0
+           16  11>00     27.3434     0.2767     1.2585  0 1
+          Emin   27.3416 fJ
+          Emax   27.3435 fJ
+          mean   27.3425 fJ
+          sigma  0.000469 fJ
+          NED    0.0069 %
+          NSD    0.0017 %
+          CLK source, mean of the 16 cycles     0.2766 fJ
+          input sources, mean of the 16 cycles  1.2591 fJ
+
+- The command bench energy_sablxor2_dc in signoff/kslib.toml runs the same code on `$SIGNOFF_NETLIST`
+  with `$SIGNOFF_HEADER` (`kappa-slice energy ks_sablxor2 --mode dc --signoff`) and prints ned_pct,
+  nsd_pct, emin_fj, emax_fj and mean_fj for spec rows sablxor2_nsd (at most 0.5%) and sablxor2_ned (at
+  most 2.0%). On the schematic it gives NSD 0.0017% at tt and 0.0022% at ss; a copy without MBAL gives
+  0.41% and 0.42%, inside the 0.5% limit (runs/energy-schematic.md, tests/misses.md).
+
 ## The template t16
 
 - 5.44 um high: 16 horizontal met1 tracks of 0.34 um. SITE ks_t16, 0.46 by 5.44 um; widths are whole sites.
@@ -117,15 +165,18 @@ or, when the cell's inputs are those that the committed Liberty names,
 
     rules/t16.py          the rule table: kit rules with their deck locators, GDS layers, template constants
     cells/*.spice         schematics, written from the circuit
-    benches/*.sp          SPICE benches: state_c2 (signoff's spec row c2_state), switch_c2 (tests)
-    scripts/              state_c2_runs.py, the generator of runs/state-c2.md
+    benches/*.sp          SPICE benches: state_c2 (signoff's spec row c2_state), switch_c2 (tests),
+                          energy16 (the template of `kappa-slice energy` and energy_sablxor2_dc)
+    scripts/              state_c2_runs.py and energy_schematic_runs.py, the generators of runs/state-c2.md
+                          and runs/energy-schematic.md
     src/kappa_slice/      cli, rules, rulecheck, spice, draw, template, build, views, bins, tools, cells/,
-                          characterise, liberty, libcmd, libread, logic, datasheet
+                          characterise, liberty, libcmd, libread, logic, datasheet, energy
     signoff/              kslib.toml (ours), kslib.limits.toml and pending (locked copies)
     lef/ verilog/         committed small views, generated by `make views`; signoff checks that they equal
                           a fresh drawing
     lib/                  committed Liberty, generated by `make lib`; signoff's arcs check simulates it
-    tests/                pytest; tests/misses.md lists cases that fail and stay in
+    tests/                pytest; tests/misses.md lists cases that fail and stay in; tests/nombal.py and
+                          tests/study/ make the study copy without MBAL
     doc/design_review.rst design-review findings and the test or run that shows each fix
     doc/datasheets/       datasheets of each cell beside its nearest sky130_fd_sc_hd cell (steps 6 and 16)
     runs/                 short reports, each naming its command, commit and date
