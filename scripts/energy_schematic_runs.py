@@ -32,9 +32,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import nombal  # noqa: E402
 from kappa_slice import characterise as ch  # noqa: E402
 
-BENCH = "energy_sablxor2_dc"
-SIM = ["signoff", "sim", "signoff/kslib.toml", BENCH, "--schematic"]
-FIG = re.compile(rf"^{BENCH} (\w+): (.*)$", re.M)
+SIM = nombal.SIM
 NSD_MAX, NED_MAX = 0.5, 2.0           # spec rows sablxor2_nsd and sablxor2_ned
 NSD_STRETCH, NED_STRETCH = 0.1, 0.3   # the stretch rows
 SOURCES = ["cells/ks_sablxor2.spice", "benches/energy16.sp", "src/kappa_slice/energy.py",
@@ -64,18 +62,17 @@ def numbers(table: str) -> dict[str, float]:
 
 
 def signoff_sim(project: Path) -> dict[str, tuple[dict[str, float], str]]:
-    r = subprocess.run(SIM, cwd=project, capture_output=True, text=True, timeout=3600)
+    figs, text = nombal.signoff_energy(project)
+    if set(figs) != {"tt", "ss"}:
+        die(f"`{' '.join(SIM)}` in {project} gave figures for {sorted(figs)}: "
+            + (text.strip().splitlines() or ["no output"])[-1])
     out = {}
-    for corner, figs in FIG.findall(r.stdout + r.stderr):
-        vals = dict(kv.split("=") for kv in figs.split(", "))
-        log = project / f"build/signoff/kslib.sim.{BENCH}/spec/{BENCH}/{corner}/command.log"
+    for corner, f in figs.items():
+        log = nombal.command_log(project, corner)
         tb = tables(log.read_text()) if log.is_file() else []
         if len(tb) != 1:
             die(f"{log}: {len(tb)} tables, not one")
-        out[corner] = ({k: float(v) for k, v in vals.items()}, tb[0])
-    if set(out) != {"tt", "ss"}:
-        die(f"`{' '.join(SIM)}` in {project} gave figures for {sorted(out)}: "
-            + (r.stdout + r.stderr).strip().splitlines()[-1])
+        out[corner] = (f, tb[0])
     return out
 
 

@@ -302,7 +302,8 @@ def sabl_tt(tmp_path_factory):
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        return energy.run_corner("ks_sablxor2", "dc", TT, ROOT, out, True, energy.LOAD_F, "test")
+        return energy.run_corner("ks_sablxor2", "dc", TT, ROOT, out,
+                                 energy.netlist_for("ks_sablxor2", ROOT, True), energy.LOAD_F, "test")
     finally:
         os.chdir(cwd)
 
@@ -336,18 +337,10 @@ def test_sabl_schematic_evaluates_and_is_flat(sabl_tt):
 
 # --- signoff's bench on the schematic, and the study copy without MBAL ----------------------------
 
-FIG = re.compile(r"^energy_sablxor2_dc (\w+): (.*)$", re.M)
-
-
 def signoff_sim(project: Path, *extra: str) -> dict[str, dict[str, float]]:
-    """`signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` in a project copy: the figures
-    of each corner."""
-    r = subprocess.run(["signoff", "sim", "signoff/kslib.toml", "energy_sablxor2_dc", "--schematic",
-                        *extra], cwd=project, capture_output=True, text=True, timeout=1800)
-    out = {c: {k: float(v) for k, v in (kv.split("=") for kv in figs.split(", "))}
-           for c, figs in FIG.findall(r.stdout + r.stderr)}
-    assert out, (r.stdout + r.stderr)[-2000:]
-    return out
+    figs, text = nombal.signoff_energy(project, *extra)
+    assert figs, text[-2000:]
+    return figs
 
 
 def test_signoff_sim_schematic_meets_rows(tmp_path):
@@ -411,7 +404,8 @@ def test_extracted_own_cell(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     if not (ROOT / "build/cells/ks_c2.gds").is_file():
         pytest.fail("build/cells/ks_c2.gds does not exist: run `make gds` first")
-    res = energy.run_corner("ks_c2", "dc", TT, ROOT, tmp_path, False, energy.LOAD_F, "test")
+    res = energy.run_corner("ks_c2", "dc", TT, ROOT, tmp_path, energy.netlist_for("ks_c2", ROOT, False),
+                            energy.LOAD_F, "test")
     assert res.source.startswith("extracted build/extracted/ks_c2.spice")
     assert res.pins.kind == "single-rail, static" and res.pins.outputs == ["Y"]
     y = 0

@@ -119,7 +119,7 @@ def cmd_energy(a) -> None:
             print(f"{k} = {f[k]:.6g}")
         return
     corners = characterise.load_corners(root, a.corner.split(","))
-    energy.netlist_for(a.name, root, a.schematic)      # an unknown cell fails once, before any run
+    netlist = energy.netlist_for(a.name, root, a.schematic)   # once, before any corner runs
     command = (f"kappa-slice energy {a.name} --mode {a.mode} --corner {a.corner}"
                + (" --schematic" if a.schematic else "") + f" --load {a.load}")
     out = Path(a.out)
@@ -129,7 +129,7 @@ def cmd_energy(a) -> None:
                          f"in {out / a.name / a.mode / c.name}\n")
         sys.stderr.flush()
         try:
-            return energy.run_corner(a.name, a.mode, c, root, out, a.schematic, load, command)
+            return energy.run_corner(a.name, a.mode, c, root, out, netlist, load, command)
         except ERRORS as e:
             return f"{a.name} at {c.name}: {e}"
 

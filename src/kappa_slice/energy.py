@@ -400,12 +400,12 @@ def netlist_for(cell: str, root: Path, schematic: bool) -> tuple[Path, str]:
     return net, f"extracted {net.relative_to(root)} (signoff extract)"
 
 
-def run_corner(cell: str, mode: str, corner, root: Path, out: Path, schematic: bool,
+def run_corner(cell: str, mode: str, corner, root: Path, out: Path, netlist: tuple[Path, str],
                load_f: float, command: str) -> Result:
-    """One corner into out/CELL/MODE/CORNER/: the deck, the log and values.csv, written in a
-    .CORNER.partial folder that is renamed at the end."""
-    check_mode(mode)
-    net, source = netlist_for(cell, root, schematic)
+    """One corner on netlist (a path and its description, from netlist_for) into
+    out/CELL/MODE/CORNER/: the deck, the log and values.csv, written in a .CORNER.partial folder that
+    is renamed at the end."""
+    net, source = netlist
     final = out / cell / mode / corner.name
     work = final.parent / f".{corner.name}.partial"
     if work.exists():
