@@ -7,6 +7,34 @@ of shared/ beside the clone, on this machine (8 cores, 23 GiB), 2026-12-20. The 
 same command under `taskset -c 0,1`. Check times are the seconds that `signoff run signoff/kslib.toml`
 printed for each check.
 
+Step 4 (the energy method, ks_sablxor2's schematic), at commit 4b2c7fb:
+
+| what | 8 cores | 2 cores |
+|---|---|---|
+| whole `.ci/run` (pip install, `make gds`, pytest, signoff, pending) | 202 s | 281 s |
+| pytest | 169 s: 382 passed, 2 xfailed | 242 s: 382 passed, 2 xfailed |
+
+pytest grew by tests/test_energy.py (51 tests) and two tests of tests/test_spec_names.py and
+tests/test_bins.py. Its ngspice work: two RC decks (under 0.1 s each), one 18-cycle run of
+ks_sablxor2's schematic at tt and a second 4-cycle deck (about 17 s together), one 18-cycle run of
+ks_c2's extraction at tt (about 8 s), `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic`
+at tt and ss on a copy (about 8 s) and at tt on the copy without MBAL (about 9 s). The bin test reads
+one more schematic (17 s in all on 8 cores). Times from `pytest --durations` on the 8-core machine at
+fcee82c; not taken alone.
+
+signoff checks at 4b2c7fb, as printed by `signoff run` (verdict SIGNOFF OPEN): lock 1 s and 0 s
+(8 and 2 cores), drc 8 s and 7 s, abutment 10 s and 18 s, lvs 2 s and 3 s, pex 2 s and 3 s, lef 3 s and
+3 s, original 2 s and 1 s, logic 5 s and 15 s, liberty 2 s and 1 s, arcs 6 s and 18 s, spec 10 s and
+13 s, rebuilt 2 s and 0 s, faults 1 s and 0 s, routed 0 s. The spec check now starts the bench
+energy_sablxor2_dc at tt and ss, which stops at once on the missing layout of ks_sablxor2; items
+passed as at step 3.
+
+The energy command alone, at 2817676 on the quiet 8-core machine: `kappa-slice energy ks_sablxor2
+--mode dc --corner tt,ss --schematic -o /tmp/et` took 10.8 s wall with both corners at once (one
+ngspice session each, 18 cycles of 20 ns, 5 ps step, 10 ps largest step); `kappa-slice energy
+sky130_fd_sc_hd__xor2_1 --corner tt,ss -o /tmp/et` took 8.5 s, the extraction already made. The same
+commands took 18.1 s and 11.6 s earlier in the session while other runs shared the machine.
+
 Step 3 (ks_c2), at commit 7adb9cb:
 
 | what | 8 cores | 2 cores |
