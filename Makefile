@@ -9,7 +9,8 @@ KS      := PYTHONPATH=src $(PYTHON) -m kappa_slice.cli
 NPROC   := $(shell nproc)
 CORNERS := tt ss
 CELLS    = $(shell $(KS) cells)
-FRAGS    = $(foreach c,$(CORNERS),$(foreach n,$(CELLS),$(BUILD)/lib/$(c)/$(n).lbg))
+STATIC   = $(shell $(KS) cells --static)
+FRAGS    = $(foreach c,$(CORNERS),$(foreach n,$(STATIC),$(BUILD)/lib/$(c)/$(n).lbg))
 comma   := ,
 space   := $(subst ,, )
 
@@ -39,8 +40,8 @@ views: gds
 extract: gds
 	signoff extract signoff/kslib.toml $(CELLS)
 
-# Liberty, lib/kslib__tt_025C_1v80.lib and lib/kslib__ss_100C_1v60.lib: one fragment a cell and
-# corner, `make -j` over them (one ngspice session an arc, one thread, one run folder a fragment),
+# Liberty, lib/kslib__tt_025C_1v80.lib and lib/kslib__ss_100C_1v60.lib: one fragment a static
+# cell and corner, `make -j` over them (one ngspice session an arc, one thread, one run folder a fragment),
 # then the files, then the Verilog views whose specify blocks read them. CI never runs this (F11).
 lib: gds
 	$(MAKE) -j$(NPROC) frags

@@ -1,11 +1,6 @@
-"""The energy method (architecture section 7; design review F3, F5, F8): the integrator against a hand
-case, NED and NSD against a hand list, the stimulus, a second simulation of one cycle, the failures
-of a garbled log, and the study copy without MBAL.
-
-Slow cases run ngspice: test_rc_* (about 1 s each), test_second_simulation (one tt run of
-ks_sablxor2's schematic and one short deck, about 25 s), test_no_mbal_* (signoff sim at tt on a
-copy, about 10 s), test_signoff_sim_schematic_meets_rows (signoff sim at tt and ss, about 10 s).
-"""
+# ------------------------------------------------------------------------------------------
+# test_energy.py   the energy method, its benches and study copy
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -13,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +24,17 @@ import nombal  # noqa: E402
 SABL = ["A", "A_N", "B", "B_N", "CLK", "VGND", "VNB", "VPB", "VPWR", "X", "Y"]
 KIT_XOR = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
 TT = ch.load_corners(ROOT, ["tt"])[0]
+
+
+def spec_max(name: str) -> float:
+    """A row's limit in the locked signoff/kslib.limits.toml."""
+    rows = tomllib.loads((ROOT / "signoff/kslib.limits.toml").read_text())["spec"]
+    (row,) = [r for r in rows if r["name"] == name]
+    return float(row["max"])
+
+
+NSD_MAX = spec_max("sablxor2_nsd")
+NED_MAX = spec_max("sablxor2_ned")
 
 
 # --- the integrator: a 10 fF capacitor through a resistor ----------------------------------------
@@ -325,13 +332,13 @@ def test_second_simulation(sabl_tt, tmp_path):
 
 
 def test_sabl_schematic_evaluates_and_is_flat(sabl_tt):
-    """X = A^B and Y = !(A^B) late in each measured cycle, and the schematic within the binding
-    limits (NSD at most 0.5%, NED at most 2.0%) at tt."""
+    """X = A^B and Y = !(A^B) late in each measured cycle, and the schematic within the rows
+    sablxor2_nsd and sablxor2_ned at tt."""
     for (_, to), r in zip(energy.transitions(), sabl_tt.measured):
         x = int(to[0]) ^ int(to[1])
         assert sabl_tt.bits(r) == f"{x} {1 - x}", to
     f = sabl_tt.figures
-    assert f["nsd_pct"] <= 0.5 and f["ned_pct"] <= 2.0
+    assert f["nsd_pct"] <= NSD_MAX and f["ned_pct"] <= NED_MAX
     assert (ROOT / "benches/energy16.sp").read_text().splitlines()[0].startswith("* energy16")
 
 
@@ -344,14 +351,13 @@ def signoff_sim(project: Path, *extra: str) -> dict[str, dict[str, float]]:
 
 
 def test_signoff_sim_schematic_meets_rows(tmp_path):
-    """signoff's own run of the bench on the schematic, at tt and ss: the figures of the binding rows
-    sablxor2_nsd (at most 0.5%) and sablxor2_ned (at most 2.0%). `signoff run` gives no
-    sablxor2_nsd/schematic item while the layout is missing, so this stands in until step 5."""
+    """signoff's own run of the bench on the schematic, at tt and ss, within the rows sablxor2_nsd
+    and sablxor2_ned; `signoff run` runs the same rows on the extraction."""
     figs = signoff_sim(nombal.copy_project(tmp_path / "p"))
     assert set(figs) == {"tt", "ss"}
     for c, f in figs.items():
         assert set(f) == set(energy.FIGURES), c
-        assert f["nsd_pct"] <= 0.5 and f["ned_pct"] <= 2.0, (c, f)
+        assert f["nsd_pct"] <= NSD_MAX and f["ned_pct"] <= NED_MAX, (c, f)
         assert 0 < f["emin_fj"] <= f["mean_fj"] <= f["emax_fj"], (c, f)
 
 
@@ -367,10 +373,8 @@ def test_no_mbal_copy_is_less_flat(no_mbal_tt, sabl_tt):
     assert no_mbal_tt > 10 * sabl_tt.figures["nsd_pct"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): on the schematic the copy "
-                   "without MBAL gives NSD 0.41% at tt, inside the 0.5% limit")
 def test_no_mbal_copy_fails_nsd_limit(no_mbal_tt):
-    assert no_mbal_tt > 0.5
+    assert no_mbal_tt > NSD_MAX
 
 
 # --- the signoff keys of ks_sablxor2 (design review F5) ----------------------------------------------

@@ -1,15 +1,6 @@
-"""kappa-slice: draw kslib cells for SKY130 from a design-rule table.
-
-    kappa-slice cell ks_inv_2 --rules rules/t16.py -o build/cells
-    kappa-slice cell all --rules rules/t16.py -o build/cells
-    kappa-slice techlef --rules rules/t16.py -o build/cells
-    kappa-slice char ks_inv_2 --corner tt -o build/lib
-    kappa-slice lib --corner tt,ss -j 8
-    kappa-slice datasheet ks_inv_2 -o doc/datasheets
-    kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic [--load 2f]
-
-Every failure is one line on stderr naming what is missing or wrong, and exit status 2.
-"""
+# ------------------------------------------------------------------------------------------
+# cli.py   the kappa-slice command
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse
@@ -17,12 +8,13 @@ import os
 import sys
 from pathlib import Path
 
-from . import build, cells, characterise, datasheet, energy, libcmd, libread, logic, rules, spice, tools, views
+from . import (build, cells, characterise, datasheet, energy, libcmd, libread, logic, pairs, rules, spice,
+               tools, views)
 from .draw import DrawError
 
-ERRORS = (rules.RuleError, cells.UnknownCell, DrawError, spice.SpiceError, tools.ToolError, OSError,
-          characterise.CharError, logic.LogicError, libread.LibertyError, datasheet.DatasheetError,
-          energy.EnergyError)
+ERRORS = (rules.RuleError, cells.UnknownCell, cells.Precharged, DrawError, spice.SpiceError,
+          tools.ToolError, OSError, characterise.CharError, logic.LogicError, libread.LibertyError,
+          datasheet.DatasheetError, energy.EnergyError, pairs.PairsError)
 
 
 def _root() -> Path:
@@ -57,14 +49,14 @@ def cmd_techlef(a) -> None:
 
 
 def cmd_cells(a) -> None:
-    print(" ".join(cells.names()))
+    print(" ".join(cells.static_names() if a.static else cells.names()))
 
 
 def cmd_char(a) -> None:
     """One cell at one corner: BUILD/CORNER/CELL.lbg, kept or characterised afresh."""
     root = _root()
     (corner,) = characterise.load_corners(root, [a.corner])
-    cells.module(a.name)
+    cells.check_static(a.name)
     libcmd.fragment(a.name, corner, root, Path(a.out), force=a.force)
 
 
@@ -83,7 +75,7 @@ def cmd_lib(a) -> None:
     from concurrent.futures import ProcessPoolExecutor
     root = _root()
     corners = characterise.load_corners(root, a.corner.split(","))
-    names = cells.names()
+    names = cells.static_names()
     out = Path(a.out)
     jobs = [(n, c, a.out, a.force) for c in corners for n in names
             if a.force or not libcmd.fresh(n, c, root, out)]
@@ -95,6 +87,16 @@ def cmd_lib(a) -> None:
     command = f"kappa-slice lib --corner {a.corner}"
     for c in corners:
         print(libcmd.write_library(c, names, root, out, command))
+
+
+def cmd_pairs(a) -> None:
+    """True/false pairs and input-rail coupling of an extracted cell; unbalanced rails fail."""
+    net = Path(a.netlist or f"build/extracted/{a.name}.spice")
+    cap = pairs.read(net, a.name)
+    print(pairs.report(cap))
+    faults = pairs.unbalanced(cap)
+    if faults:
+        raise pairs.PairsError(f"{a.name}: {len(faults)} rail pairs unbalanced")
 
 
 def cmd_datasheet(a) -> None:
@@ -142,7 +144,8 @@ def cmd_energy(a) -> None:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="kappa-slice", description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(prog="kappa-slice",
+                                 description="kappa-slice: draw kslib cells for SKY130 from a design-rule table")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("cell", help="draw a cell (or all) and write GDS, LEF, CDL and Verilog")
     p.add_argument("name")
@@ -154,6 +157,8 @@ def main(argv=None) -> int:
     p.add_argument("-o", "--out", default="build/cells")
     p.set_defaults(fn=cmd_techlef)
     p = sub.add_parser("cells", help="print the names of every cell")
+    p.add_argument("--static", action="store_true",
+                   help="only the cells that the static characteriser models (no precharged cell)")
     p.set_defaults(fn=cmd_cells)
     p = sub.add_parser("char", help="characterise one cell at one corner (kept when its inputs are unchanged)")
     p.add_argument("name")
@@ -167,6 +172,10 @@ def main(argv=None) -> int:
     p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     p.add_argument("--force", action="store_true")
     p.set_defaults(fn=cmd_lib)
+    p = sub.add_parser("pairs", help="true/false net capacitance and input-rail coupling of an extraction")
+    p.add_argument("name")
+    p.add_argument("--netlist", help="the extracted netlist (build/extracted/NAME.spice)")
+    p.set_defaults(fn=cmd_pairs)
     p = sub.add_parser("datasheet", help="write doc/datasheets/CELL.md beside the nearest kit cell")
     p.add_argument("name")
     p.add_argument("-o", "--out", default="doc/datasheets")

@@ -1,10 +1,6 @@
-"""Drawing pieces on the t16 grid, in integer nm (1 dbu = 1 nm).
-
-A Canvas collects rectangles by the kit's layer names (li1.drawing, licon1.drawing, ...), labels,
-pins and the devices drawn. The pieces below take their sizes from the rule table, never from
-literals: contact columns, diffusion rows with gates on the poly pitch, poly contacts, wires on
-tracks and pins.
-"""
+# ------------------------------------------------------------------------------------------
+# draw.py   drawing pieces on the t16 grid, in nm
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -29,19 +25,22 @@ def _box(x0, y0, x1, y1) -> Rect:
 
 @dataclass
 class DrawnDevice:
-    """A transistor as drawn: its gate rectangle and the schematic device it stands for."""
+    """A transistor as drawn: its gate rectangle and the schematic device it stands for. A vertical
+    gate (orient "v") crosses a horizontal diffusion row; a horizontal gate ("h") crosses a
+    vertical diffusion strip, so its width runs along x."""
 
     name: str
     kind: str  # n or p
     gate: Rect
+    orient: str = "v"
 
     @property
     def w_nm(self) -> int:
-        return self.gate[3] - self.gate[1]
+        return self.gate[3] - self.gate[1] if self.orient == "v" else self.gate[2] - self.gate[0]
 
     @property
     def l_nm(self) -> int:
-        return self.gate[2] - self.gate[0]
+        return self.gate[2] - self.gate[0] if self.orient == "v" else self.gate[3] - self.gate[1]
 
 
 @dataclass
@@ -373,3 +372,50 @@ def poly_contact(c: Canvas, xc: int, yc: int) -> tuple[Rect, Rect]:
     ex, ey = t.nm("licon.8a"), t.nm("licon.8")
     pad = c.rect("poly.drawing", xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
     return cut, pad
+
+
+# --- contacts and vias --------------------------------------------------------------------------
+
+def diff_contact(c: Canvas, xc: int, yc: int, enclose: str = "x") -> tuple[Rect, Rect]:
+    """One licon1 on diffusion centred at (xc, yc) and its li1 cover, li.5 past the cut on the two
+    sides that `enclose` names ("x": left and right, "y": below and above). Returns (cut, li1)."""
+    h = c.t.nm("licon.1") // 2
+    e = c.t.nm("li.5")
+    cut = c.rect("licon1.drawing", xc - h, yc - h, xc + h, yc + h)
+    ex, ey = (e, 0) if enclose == "x" else (0, e)
+    cover = c.rect("li1.drawing", xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
+    return cut, cover
+
+
+def mcon(c: Canvas, xc: int, yc: int, enclose: str = "x") -> tuple[Rect, Rect]:
+    """One mcon centred at (xc, yc) and its met1 pad: m1.5 past the cut on the two sides that
+    `enclose` names, m1.4 on the other two. The li1 under it is the caller's. Returns (cut, pad)."""
+    h = c.t.nm("ct.1") // 2
+    e5, e4 = c.t.nm("m1.5"), c.t.nm("m1.4")
+    ex, ey = (e5, e4) if enclose == "x" else (e4, e5)
+    cut = c.rect("mcon.drawing", xc - h, yc - h, xc + h, yc + h)
+    pad = c.rect("met1.drawing", xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
+    return cut, pad
+
+
+def npc_over(c: Canvas, cuts: list[Rect]) -> list[Rect]:
+    """npc over poly licons: each cut grown by licon.15, then boxes closer than npc.2 merged into
+    their bounding box, so that no two npc shapes sit nearer than the rule allows."""
+    grow, space = c.t.nm("licon.15"), c.t.nm("npc.2")
+    boxes = [(x0 - grow, y0 - grow, x1 + grow, y1 + grow) for x0, y0, x1, y1 in cuts]
+    merged = True
+    while merged:
+        merged = False
+        for i in range(len(boxes)):
+            for j in range(i + 1, len(boxes)):
+                a, b = boxes[i], boxes[j]
+                dx = max(a[0] - b[2], b[0] - a[2], 0)
+                dy = max(a[1] - b[3], b[1] - a[3], 0)
+                if dx < space and dy < space:
+                    boxes[i] = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+                    del boxes[j]
+                    merged = True
+                    break
+            if merged:
+                break
+    return [c.rect("npc.drawing", *b) for b in sorted(boxes)]

@@ -1,10 +1,6 @@
-"""The t16 template: 5.44 um high, sites of 0.46 um, met1 rails on the edges, nwell over the upper
-half, nsdm under it and psdm over it, areaid.sc and prBoundary over the cell.
-
-Every cell starts with frame(); a tap cell asks for the tap implant plan (kind="tap"): nsdm and psdm
-bands at the rails as in a logic cell, a psdm island over the ptap and an nsdm island over the ntap,
-each island one implant width (nsd.2, psd.2) clear of the neighbours' implant of its own kind.
-"""
+# ------------------------------------------------------------------------------------------
+# template.py   the t16 frame: rails, wells, implants, boundary
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -44,14 +40,16 @@ class T16:
         return list(range(self.track_off, width, self.track_pitch))
 
 
-def frame(c: Canvas, sites: int, kind: str = "logic", npc: tuple[int, int] | None = None) -> T16:
+def frame(c: Canvas, sites: int, kind: str = "logic", npc: tuple[int, int] | None = None,
+          npc_band: bool = True) -> T16:
     """Boundary, areaid.sc, rails, wells, implants and body labels for a cell of `sites` sites.
 
     npc: the poly-contact band (lo, hi) in nm, the template's (npc_band_bottom, npc_band_top) unless
     a cell asks for another, at least npc.1 tall and clear of the rails. The band runs the full
     width, so that it joins its neighbours' bands. Whether it encloses each poly licon by licon.15
     and keeps licon.13 from each diffusion licon is checked on the finished drawing
-    (build.check_npc, from build.check_drawing)."""
+    (build.check_npc, from build.check_drawing). npc_band=False leaves npc to the cell, which
+    then draws it over each poly contact (draw.npc_over)."""
     t = c.t
     g = T16.of(t)
     if kind != "logic" and npc is not None:
@@ -78,7 +76,8 @@ def frame(c: Canvas, sites: int, kind: str = "logic", npc: tuple[int, int] | Non
     if kind == "logic":
         c.rect("nsdm.drawing", 0, -band, W, g.nwell_y)
         c.rect("psdm.drawing", 0, g.nwell_y, W, H + band)
-        c.rect("npc.drawing", 0, npc_lo, W, npc_hi)
+        if npc_band:
+            c.rect("npc.drawing", 0, npc_lo, W, npc_hi)
         # body pins: VNB on the substrate, VPB on the nwell, labelled as the kit labels them
         p = t.nm("li.1") // 2
         x = g.track_off

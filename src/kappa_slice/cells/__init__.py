@@ -1,4 +1,6 @@
-"""The cells of kslib: one module each, with its schematic, width in sites and placement recipe."""
+# ------------------------------------------------------------------------------------------
+# cells/__init__.py   kslib's cells, one drawing module each
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from importlib import import_module
@@ -8,10 +10,15 @@ MODULES = {
     "ks_tap": "tap",
     "ks_inv_2": "inv_2",
     "ks_c2": "c2",
+    "ks_sablxor2": "sablxor2",
 }
 
 
 class UnknownCell(Exception):
+    pass
+
+
+class Precharged(Exception):
     pass
 
 
@@ -24,3 +31,15 @@ def module(name: str):
 
 def names() -> list[str]:
     return sorted(MODULES)
+
+
+def static_names() -> list[str]:
+    """The cells that the static characteriser models: all but the precharged ones."""
+    return [n for n in names() if not hasattr(module(n), "PRECHARGE")]
+
+
+def check_static(name: str) -> None:
+    if not hasattr(module(name), "PRECHARGE"):
+        return
+    raise Precharged(f"{name} is precharged (CLK = 0 precharges it); its Liberty and timing arcs "
+                     f"come from the dynamic characteriser, which is not built yet")

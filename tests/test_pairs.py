@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------------------
+# test_pairs.py   true/false capacitance and input-rail coupling
+# ------------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kappa_slice import pairs
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "ks_sablxor2"
+
+
+def netlist(tmp_path: Path, cards: list[str], cell: str = "hand") -> Path:
+    path = tmp_path / f"{cell}.spice"
+    path.write_text("\n".join([f"* {cell}, written by the test", f".subckt {cell} A A_N sx sy VGND",
+                               *cards, f".ends {cell}", ""]))
+    return path
+
+
+# --- a hand netlist of three capacitors ------------------------------------------------------
+
+THREE = ["C0 sx VGND 2f", "C1 sy VGND 1.5e-15", "C2 sx sy 0.5f"]
+
+
+def test_totals_and_mismatch_true_larger(tmp_path):
+    cap = pairs.read(netlist(tmp_path, THREE), "hand")
+    (p,) = pairs.pairs(cap, [("sx", "sy")])
+    assert p.c_true == pytest.approx(2.5e-15) and p.c_false == pytest.approx(2.0e-15)
+    assert p.mismatch == pytest.approx(0.5 / 2.5)
+
+
+def test_totals_and_mismatch_false_larger(tmp_path):
+    cap = pairs.read(netlist(tmp_path, ["C0 sx VGND 1.5f", "C1 sy VGND 2e-15", "C2 sx sy 0.5f"]), "hand")
+    (p,) = pairs.pairs(cap, [("sx", "sy")])
+    assert p.c_true == pytest.approx(2.0e-15) and p.c_false == pytest.approx(2.5e-15)
+    assert p.mismatch == pytest.approx(0.5 / 2.5)
+
+
+def test_parallel_cards_add(tmp_path):
+    cap = pairs.read(netlist(tmp_path, THREE + ["C3 sy sx 0.25f"]), "hand")
+    assert cap.between("sx", "sy") == pytest.approx(0.75e-15)
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    with pytest.raises(pairs.PairsError, match="cannot read"):
+        pairs.read(netlist(tmp_path, THREE + ["C3 sx sy zero"]), "hand")
+    with pytest.raises(pairs.PairsError, match="without two nets"):
+        pairs.read(netlist(tmp_path, THREE + ["C3 sx 1f"]), "hand")
+    with pytest.raises(pairs.PairsError, match="neither a device"):
+        pairs.read(netlist(tmp_path, THREE + ["R0 sx sy 10"]), "hand")
+
+
+def test_missing_net_subckt_and_file_fail(tmp_path):
+    cap = pairs.read(netlist(tmp_path, THREE), "hand")
+    with pytest.raises(pairs.PairsError, match="no net dx"):
+        pairs.pairs(cap, [("dx", "dy")])
+    with pytest.raises(pairs.PairsError, match="no .subckt nocell"):
+        pairs.read(netlist(tmp_path, THREE), "nocell")
+    with pytest.raises(pairs.PairsError, match="does not exist"):
+        pairs.read(tmp_path / "missing.spice", "hand")
+
+
+# --- rail balance: a case just inside and just past the limit, either rail heavier ------------
+
+def rails(tmp_path: Path, a_sx: float, an_sx: float) -> pairs.Capacitance:
+    cards = [f"C0 A sx {a_sx}f", "C1 A sy 0.02f", f"C2 A_N sx {an_sx}f", "C3 A_N sy 0.02f",
+             "C4 A VGND 1f", "C5 A_N VGND 1f", "C6 sx VGND 1f", "C7 sy VGND 1f"]
+    return pairs.read(netlist(tmp_path, cards), "hand")
+
+
+@pytest.mark.parametrize("a_sx, an_sx, caught", [
+    (0.0299, 0.02, False), (0.0301, 0.02, True), (0.02, 0.0299, False), (0.02, 0.0301, True)])
+def test_rail_limit(tmp_path, a_sx, an_sx, caught):
+    faults = pairs.unbalanced(rails(tmp_path, a_sx, an_sx), [("A", "A_N")], [("sx", "sy")])
+    assert bool(faults) == caught, faults
+
+
+# --- the extracted cell ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def extracted() -> Path:
+    r = subprocess.run(["signoff", "extract", "signoff/kslib.toml", CELL], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    return ROOT / "build/extracted" / f"{CELL}.spice"
+
+
+def test_input_rails_couple_alike(extracted):
+    cap = pairs.read(extracted, CELL)
+    assert pairs.unbalanced(cap) == []
+    assert {p.true for p in pairs.pairs(cap)} == {"sx", "dx", "u", "X", "A", "B"}
+
+
+def test_added_a_to_sx_is_caught(extracted, tmp_path):
+    copy = tmp_path / f"{CELL}.spice"
+    text = extracted.read_text().replace(f".ends {CELL}", f"Cadded A sx 0.05f\n.ends {CELL}")
+    copy.write_text(text)
+    faults = pairs.unbalanced(pairs.read(copy, CELL))
+    assert len(faults) == 1 and faults[0].startswith("A and A_N couple to sx + sy"), faults

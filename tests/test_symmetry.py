@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------------------------------
+# test_symmetry.py   ks_sablxor2's pair areas, a lengthened copy, garbled input
+# ------------------------------------------------------------------------------------------
+from __future__ import annotations
+
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from kappa_slice import build, rules, symmetry
+from kappa_slice.draw import Canvas, Rect
+
+ROOT  = Path(__file__).resolve().parents[1]
+CELL  = "ks_sablxor2"
+EXTRA = 100                            # nm added to one li1 stub
+
+# pair and layer that differ on the drawn cell, each with its own test below
+MISSES = {(("dx", "dy"), "li1"), (("A", "A_N"), "li1"), (("A", "A_N"), "poly")}
+
+
+def drawn() -> tuple[Canvas, object]:
+    t = rules.load(ROOT / "rules/t16.py")
+    c, sch, _ = build.draw_cell(CELL, t, ROOT)
+    return c, sch
+
+
+def row(rows: list[symmetry.Comparison], pair: tuple[str, str], layer: str) -> symmetry.Comparison:
+    (found,) = [r for r in rows if (r.true_net, r.false_net) == pair and r.layer == layer]
+    return found
+
+
+@pytest.fixture(scope="module")
+def rows() -> list[symmetry.Comparison]:
+    c, sch = drawn()
+    return symmetry.compare(c, sch)
+
+
+# --- the drawn cell -------------------------------------------------------------------------
+
+def test_report_covers_every_pair_and_layer(rows):
+    print("\n" + symmetry.report(rows))
+    pairs = {((r.true_net, r.false_net), r.layer) for r in rows}
+    assert pairs == {(p, layer) for p in symmetry.PAIRS for layer in symmetry.COMPARED}
+
+
+@pytest.mark.parametrize("pair, layer", [(p, layer) for p in symmetry.PAIRS for layer in symmetry.COMPARED
+                                         if (p, layer) not in MISSES])
+def test_pair_agrees(rows, pair, layer):
+    r = row(rows, pair, layer)
+    assert r.agrees, symmetry.report([r])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): dx crosses dy at the axis in "
+                   "li1 while dy hops over it in met1, so dx has 691900 nm2 of li1 and dy 547400 nm2")
+def test_dx_dy_li1_agrees(rows):
+    r = row(rows, ("dx", "dy"), "li1")
+    assert r.agrees, symmetry.report([r])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): A has one li1 pad at the axis, "
+                   "A_N a contact cover and a run to its pin on each half: 164900 against 593300 nm2")
+def test_a_an_li1_agrees(rows):
+    r = row(rows, ("A", "A_N"), "li1")
+    assert r.agrees, symmetry.report([r])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): A has one poly line across the "
+                   "legs, A_N a line out to a poly contact on each half: 291600 against 376200 nm2")
+def test_a_an_poly_agrees(rows):
+    r = row(rows, ("A", "A_N"), "poly")
+    assert r.agrees, symmetry.report([r])
+
+
+# --- a copy with one li1 stub lengthened ----------------------------------------------------
+
+def _gap(a: Rect, b: Rect) -> float:
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def lengthen_one(c: Canvas, sch, net: str) -> int:
+    """Lengthen the first li1 rectangle of `net` that can grow by EXTRA nm at one end, touching no
+    other li1, cut, poly or diffusion shape and keeping li.3 from other nets' li1; returns the area
+    added."""
+    nets, names = symmetry.name_nets(c, sch)
+    space = c.t.nm("li.3")
+    below = c.on("licon1.drawing") + c.on("mcon.drawing") + c.on("poly.drawing") + c.on("diff.drawing")
+    li1 = [(r, {names[n] for n in nets.roots("li1", r)}) for r in c.on("li1.drawing")]
+    for k, (layer, r) in enumerate(c.shapes):
+        if layer != "li1.drawing" or {names[n] for n in nets.roots("li1", r)} != {net}:
+            continue
+        x0, y0, x1, y1 = r
+        for grown, added in (((x0, y0, x1 + EXTRA, y1), (x1, y0, x1 + EXTRA, y1)),
+                             ((x0 - EXTRA, y0, x1, y1), (x0 - EXTRA, y0, x0, y1)),
+                             ((x0, y0, x1, y1 + EXTRA), (x0, y1, x1, y1 + EXTRA)),
+                             ((x0, y0 - EXTRA, x1, y1), (x0, y0 - EXTRA, x1, y0))):
+            # touching nothing, and li.3 clear of other nets
+            if any(_gap(added, s) == 0 for s in below):
+                continue
+            if any(_gap(added, s) == 0 or (owners != {net} and _gap(added, s) < space)
+                   for s, owners in li1 if s != r):
+                continue
+            c.shapes[k] = (layer, grown)
+            return (added[2] - added[0]) * (added[3] - added[1])
+    raise AssertionError(f"no li1 rectangle of {net} can grow by {EXTRA} nm on its own")
+
+
+def test_lengthened_stub_differs():
+    c, sch = drawn()
+    added = lengthen_one(c, sch, "sx")
+    rows = symmetry.compare(c, sch)
+    r = row(rows, ("sx", "sy"), "li1")
+    assert not r.agrees and r.difference == added
+    assert row(rows, ("sx", "sy"), "poly").agrees and row(rows, ("sx", "sy"), "diff").agrees
+
+
+# --- garbled or missing input ---------------------------------------------------------------
+
+def test_missing_net_of_a_pair():
+    c, sch = drawn()
+    with pytest.raises(symmetry.SymmetryError, match="nosuchnet is not in the drawing"):
+        symmetry.compare(c, sch, pairs=(("sx", "nosuchnet"),))
+
+
+def test_device_not_in_schematic():
+    c, sch = drawn()
+    c.devices[0] = replace(c.devices[0], name="MNOSUCH")
+    with pytest.raises(symmetry.SymmetryError, match="drawn device MNOSUCH is not in the schematic"):
+        symmetry.compare(c, sch)
+
+
+def test_schematic_device_not_drawn():
+    c, sch = drawn()
+    gone = c.devices.pop()
+    with pytest.raises(symmetry.SymmetryError, match=f"schematic device {gone.name} is not drawn"):
+        symmetry.compare(c, sch)
+
+
+def test_label_off_its_layer():
+    c, sch = drawn()
+    k = next(i for i, lab in enumerate(c.labels) if lab[1] == "X")
+    c.labels[k] = ("li1.label", "X", -1000, -1000)
+    with pytest.raises(symmetry.SymmetryError, match="label X at -1000,-1000 lies on no li1 shape"):
+        symmetry.compare(c, sch)
+
+
+def test_pins_shorted():
+    c, sch = drawn()
+    x_pin = next(r for net, shapes in c.pins.items() if net == "X" for _, r in shapes)
+    c.rect("li1.drawing", x_pin[0], x_pin[1], x_pin[2] + 1000, x_pin[1] + 170)
+    with pytest.raises(symmetry.SymmetryError, match="label Y is net Y, but .* is X already"):
+        symmetry.compare(c, sch)
+
+
+def test_floating_shape():
+    c, sch = drawn()
+    c.rect("li1.drawing", -1000, 2000, -800, 2200)
+    with pytest.raises(symmetry.SymmetryError, match="the li1 at -1000,2000 joins no named net"):
+        symmetry.compare(c, sch)
+
+
+def test_poly_over_diffusion_without_device():
+    c, sch = drawn()
+    strip = next(r for r in c.on("diff.drawing") if r[3] - r[1] > 1000)
+    x, y = (strip[0] + strip[2]) // 2, strip[1] + 40
+    c.rect("poly.drawing", strip[0] - 200, y, strip[2] + 200, y + 50)
+    with pytest.raises(symmetry.SymmetryError, match="where no device is drawn"):
+        symmetry.compare(c, sch)
