@@ -356,7 +356,7 @@ def test_openroad_reads_the_views(tmp_path):
     assert "ERROR" not in r.stdout + r.stderr and "WARNING" not in r.stdout + r.stderr, r.stdout + r.stderr
     got = {l.split()[1]: l.split()[2:] for l in r.stdout.splitlines() if l.startswith("MASTER ")}
     assert got == {"ks_c2": ["4140", "5440", "ks_t16"], "ks_inv_2": ["1380", "5440", "ks_t16"],
-                   "ks_tap": ["460", "5440", "ks_t16"]}
+                   "ks_sablxor2": ["7360", "5440", "ks_t16"], "ks_tap": ["460", "5440", "ks_t16"]}
 
 
 # --- schematics ------------------------------------------------------------------------------

@@ -101,3 +101,42 @@ def test_added_a_to_sx_is_caught(extracted, tmp_path):
     copy.write_text(text)
     faults = pairs.unbalanced(pairs.read(copy, CELL))
     assert len(faults) == 1 and faults[0].startswith("A and A_N couple to sx + sy"), faults
+
+
+# --- X's total against a hand estimate -------------------------------------------------------
+
+def tech_coefficients() -> dict[str, tuple[float, float]]:
+    """The first (nominal) defaultareacap aF/um^2 and defaultperimeter aF/um of li1 and met1 in the
+    kit's Magic tech file."""
+    from kappa_slice import tools
+    tech = tools.pdk_root() / "sky130A/libs.tech/magic/sky130A.tech"
+    found: dict[str, dict[str, float]] = {"locali": {}, "metal1": {}}
+    for line in tech.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter") and words[2] in found:
+            found[words[2]].setdefault(words[0], float(words[3]))
+    return {layer: (v["defaultareacap"], v["defaultperimeter"]) for layer, v in found.items()}
+
+
+def test_x_total_against_hand_estimate(extracted):
+    """X has li1 and met1 and no poly. Area and fringe to the substrate alone, from the tech file's
+    nominal figures, is a floor; couplings to neighbours add less than as much again. Halving or
+    doubling the read value leaves that window."""
+    import klayout.db as db
+    from kappa_slice import build, rules, symmetry
+
+    c, sch, _ = build.draw_cell(CELL, rules.load(ROOT / "rules/t16.py"), ROOT)
+    nets, names = symmetry.name_nets(c, sch)
+    coefficients = tech_coefficients()
+    hand = 0.0
+    for layer, drawing, tech in (("li1", "li1.drawing", "locali"), ("met1", "met1.drawing", "metal1")):
+        region = db.Region()
+        for r in c.on(drawing):
+            if any(names.get(nets.root((layer, p))) == "X" for p in nets.layers[layer].overlapping(r)):
+                region.insert(db.Box(*r))
+        region.merge()
+        area_cap, perimeter_cap = coefficients[tech]
+        hand += (region.area() / 1e6 * area_cap + region.perimeter() / 1e3 * perimeter_cap) * 1e-18
+    assert 0.4e-15 < hand < 1.0e-15, hand
+    extracted_x = pairs.read(extracted, CELL).total("X")
+    assert hand <= extracted_x <= 2 * hand, (hand, extracted_x)

@@ -6,7 +6,8 @@ build from them a 4-bit dual-rail key-addition slice whose energy per transition
 function from sky130_fd_sc_hd. Built so far: the rule table, the t16 template, ks_tap and ks_inv_2
 (step 1); the characteriser with the Liberty of both cells at tt and ss (step 2); ks_c2, the Muller
 C-element, with its held net `state`, its state bench and its switching test (step 3); ks_sablxor2's
-schematic and the energy method, `kappa-slice energy` (step 4). ks_sablxor2 is not drawn yet (step 5).
+schematic and the energy method, `kappa-slice energy` (step 4); ks_sablxor2 drawn on 16 sites, with its
+pair match and the no-balance fault (step 5).
 
 ## Two commands on a fresh machine
 
@@ -38,6 +39,10 @@ off; today it ends `SIGNOFF OPEN`, with every failing item on signoff/pending.
     kappa-slice lib --corner tt,ss -j 8                             # lib/kslib__tt_025C_1v80.lib and
                                                                     # lib/kslib__ss_100C_1v60.lib
     kappa-slice datasheet ks_inv_2 -o doc/datasheets                # the cell beside sky130_fd_sc_hd__inv_2
+    kappa-slice cells [--static]                                    # every cell, or those that the static
+                                                                    # characteriser models (no precharged cell)
+    kappa-slice pairs ks_sablxor2                                   # true/false capacitance and input-rail
+                                                                    # coupling of build/extracted/CELL.spice
     python3 scripts/state_c2_runs.py                                # runs/state-c2.md: the state bench on
                                                                     # ks_c2, schematic and extracted, real
                                                                     # and with the keeper cut
@@ -48,12 +53,14 @@ off; today it ends `SIGNOFF OPEN`, with every failing item on signoff/pending.
     signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic   # signoff's bench, same code
     python3 scripts/energy_schematic_runs.py                        # runs/energy-schematic.md: with and
                                                                     # without MBAL, and the kit's xor2_1
+    python3 scripts/energy_sablxor2_runs.py                         # runs/energy-sablxor2.md: schematic
+                                                                    # against extraction, pairs, the fault
 
 Each exits 2 with one line naming what is missing or wrong (an unknown cell, a rule table that does not
 load, PDK_ROOT unset, a tool not on PATH, an ngspice session that fails or stops early, a measure that
 fails) and leaves no half-written view.
 
-`make lib` runs `kappa-slice char` for every cell and corner under `make -j$(nproc)`, then
+`make lib` runs `kappa-slice char` for every static cell and corner under `make -j$(nproc)`, then
 `kappa-slice lib`, then `make views`. What `char` prints:
 
     ks_inv_2 at tt: characterising 1 arcs of 7 x 7 points in build/lib/tt/ks_inv_2
@@ -110,7 +117,7 @@ or, when the cell's inputs are those that the committed Liberty names,
 
 ## ks_sablxor2 and the energy method
 
-- ks_sablxor2 (cells/ks_sablxor2.spice, schematic only until step 5): SABL XOR/XNOR. X = A^B and
+- ks_sablxor2 (cells/ks_sablxor2.spice): SABL XOR/XNOR. X = A^B and
   Y = !(A^B) while CLK = 1, both 0 while CLK = 0. A sense amplifier (cross-coupled MPX/MNX, MPY/MNY)
   over the DPDN's outputs dx and dy, precharge pfets MPPX/MPPY and a foot MF on CLK, the six-nfet
   fully connected XOR DPDN, the always-on MBAL between dx and dy, and output inverters. Every nfet
@@ -145,9 +152,64 @@ or, when the cell's inputs are those that the committed Liberty names,
 
 - The command bench energy_sablxor2_dc in signoff/kslib.toml runs the same code on `$SIGNOFF_NETLIST`
   with `$SIGNOFF_HEADER` (`kappa-slice energy ks_sablxor2 --mode dc --signoff`) and prints ned_pct,
-  nsd_pct, emin_fj, emax_fj and mean_fj for spec rows sablxor2_nsd (at most 0.5%) and sablxor2_ned (at
-  most 2.0%). On the schematic it gives NSD 0.0017% at tt and 0.0022% at ss; a copy without MBAL gives
-  0.41% and 0.42%, inside the 0.5% limit (runs/energy-schematic.md, tests/misses.md).
+  nsd_pct, emin_fj, emax_fj and mean_fj for the spec rows sablxor2_nsd and sablxor2_ned. On the
+  schematic it gives NSD 0.0017% at tt and 0.0022% at ss, and 0.41% and 0.42% on a copy without MBAL
+  (runs/energy-schematic.md).
+
+### The drawing
+
+- 16 sites, 7.36 by 5.44 um (src/kappa_slice/cells/sablxor2.py). The true half (MB, MANX, MNX, MAY,
+  MPX, MPPX, the X inverter) is drawn left of the cell's vertical axis and mirrored into the false half
+  under the false names. MF and MBAL sit on the axis. The DPDN's gates are horizontal on vertical
+  diffusion strips: each main strip holds cm, B's gate, u, A_N's gate, dx, the sense nfet and sx; A's
+  gates cross the legs that join u and v to the top bar, where MBAL joins dx and dy.
+- Where the XOR crosses the axis, each net takes the same shapes. The sense nodes' met1 lanes cross
+  twice, and sx and sy each jog once in met1 and dive once in li1; dx and dy cross once over the top
+  bar, one in li1 and one hopping in met1.
+- The mirror maps A and A_N each onto itself, and only A_N's gates face the sense gates. A therefore
+  carries a met1 line and a short stub up the axis, sized so that A and A_N couple alike to sx + sy
+  and to the nodes that VPWR recharges: a falling rail draws that coupling's charge from VPWR in every
+  precharge, so an unequal coupling makes the energy depend on the previous value of A.
+- Pins: B and B_N, X and Y on the li1 tracks either side of the axis; A on those tracks and A_N on the
+  next ones out, both halves alike; CLK on both halves.
+- What `kappa-slice cell ks_sablxor2 --rules rules/t16.py -o build/cells` prints:
+
+        build/cells/ks_sablxor2.gds
+        build/cells/ks_sablxor2.lef
+        build/cells/ks_sablxor2.cdl
+        build/cells/ks_sablxor2.v
+
+- The Verilog view is behavioural with precharge (X = Y = 0 while CLK = 0). ks_sablxor2 has no
+  Liberty yet: `kappa-slice cells --static` leaves it out of `make lib`, and `kappa-slice char
+  ks_sablxor2` exits 2. Its logic, liberty and arcs rows stay on signoff/pending until the dynamic
+  characteriser.
+
+### After extraction
+
+- `kappa-slice energy ks_sablxor2 --corner tt` on build/extracted/ks_sablxor2.spice at commit 5f93645
+  on 2026-12-20 (rows 3 to 15 left out here):
+
+        ks_sablxor2, mode dc, corner tt (1.80 V, 25 C): extracted build/extracted/ks_sablxor2.spice (signoff extract)
+          dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+            k     AB      E_k fJ     CLK fJ  inputs fJ  X, Y at end
+            1  00>00     49.0544     0.6866     1.8497  0 1
+            2  00>01     49.1929     0.6927     1.8502  1 0
+           16  11>00     49.1336     0.5228     2.8300  0 1
+          Emin   49.0506 fJ
+          Emax   49.2067 fJ
+          mean   49.1140 fJ
+          sigma  0.050867 fJ
+          NED    0.3172 %
+          NSD    0.1036 %
+          CLK source, mean of the 16 cycles     0.7671 fJ
+          input sources, mean of the 16 cycles  1.7507 fJ
+
+- `kappa-slice pairs ks_sablxor2` prints each true/false pair's wiring capacitance and mismatch and each
+  input rail's coupling to sx, sy, X and Y, and exits 2 when a rail pair couples to sx + sy or to X + Y
+  more than 0.01 fF apart. Both corners, every pair and the fault's figures: runs/energy-sablxor2.md.
+- The fault sablxor2_no_balance (tests/faults/sablxor2_no_balance.patch, a deliberate test bug) removes
+  MBAL from schematic and drawing; `signoff run signoff/kslib.toml --only faults` catches it on
+  sablxor2_nsd.
 
 ## The template t16
 
@@ -167,16 +229,17 @@ or, when the cell's inputs are those that the committed Liberty names,
     cells/*.spice         schematics, written from the circuit
     benches/*.sp          SPICE benches: state_c2 (signoff's spec row c2_state), switch_c2 (tests),
                           energy16 (the template of `kappa-slice energy` and energy_sablxor2_dc)
-    scripts/              state_c2_runs.py and energy_schematic_runs.py, the generators of runs/state-c2.md
-                          and runs/energy-schematic.md
+    scripts/              state_c2_runs.py, energy_schematic_runs.py and energy_sablxor2_runs.py, the
+                          generators of runs/state-c2.md, runs/energy-schematic.md and runs/energy-sablxor2.md
     src/kappa_slice/      cli, rules, rulecheck, spice, draw, template, build, views, bins, tools, cells/,
-                          characterise, liberty, libcmd, libread, logic, datasheet, energy
+                          characterise, liberty, libcmd, libread, logic, datasheet, energy, pairs, symmetry
     signoff/              kslib.toml (ours), kslib.limits.toml and pending (locked copies)
     lef/ verilog/         committed small views, generated by `make views`; signoff checks that they equal
                           a fresh drawing
     lib/                  committed Liberty, generated by `make lib`; signoff's arcs check simulates it
     tests/                pytest; tests/misses.md lists cases that fail and stay in; tests/nombal.py and
-                          tests/study/ make the study copy without MBAL
+                          tests/study/ make the study copy without MBAL; tests/faults/ holds the planted
+                          faults that `signoff run` applies to copies
     doc/design_review.rst design-review findings and the test or run that shows each fix
     doc/datasheets/       datasheets of each cell beside its nearest sky130_fd_sc_hd cell (steps 6 and 16)
     runs/                 short reports, each naming its command, commit and date
