@@ -1,7 +1,6 @@
-# kslib: standard cells for SKY130 drawn by kappa-slice from the rule table rules/t16.py.
-#   make        install the package, draw every cell, and bring lib/ up to date (a cell is
-#               characterised again only when its schematic, drawing or the characteriser changed)
-#   make test   `make gds`, pytest, `signoff run signoff/kslib.toml`, then signoff/pending
+# ------------------------------------------------------------------------------------------
+# Makefile   kslib: set-up, drawing, Liberty and tests
+# ------------------------------------------------------------------------------------------
 PYTHON  ?= python3
 RULES   := rules/t16.py
 BUILD   := build

@@ -182,5 +182,6 @@ def report(cap: Capacitance) -> str:
         lines.append(f"| {r.rail} | {cells} | {r.to(SENSED[0]) * 1e15:.4f} | "
                      f"{r.to(SENSED[1]) * 1e15:.4f} |")
     faults = unbalanced(cap)
-    lines += [""] + (faults or [f"each rail pair within {INPUT_LIMIT * 1e15:g} fF on sx + sy and X + Y"])
+    lines += [""] + (faults or [f"Each rail pair couples to sx + sy and to X + Y within "
+                                f"{INPUT_LIMIT * 1e15:g} fF."])
     return "\n".join(lines)
