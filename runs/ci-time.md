@@ -7,6 +7,29 @@ of shared/ beside the clone, on this machine (8 cores, 23 GiB), 2026-12-20. The 
 same command under `taskset -c 0,1`. Check times are the seconds that `signoff run signoff/kslib.toml`
 printed for each check.
 
+Step 5 (ks_sablxor2 drawn), at commit d6f6d9b on 8 cores (the 2-core run was not made for this step):
+
+| what | 8 cores |
+|---|---|
+| whole `.ci/run` (pip install, `make gds`, pytest, signoff, pending) | 342 s |
+| pytest | 263 s: 422 passed, 4 xfailed |
+
+signoff checks at d6f6d9b, as printed by `signoff run` (verdict SIGNOFF OPEN): lock 2 s, lvs 2 s, pex
+2 s, rebuilt 2 s, original 4 s, liberty 4 s, lef 5 s, arcs 14 s, spec 15 s, drc 16 s, logic 16 s,
+abutment 22 s, faults 25 s, routed 0 s. The spec check now runs energy_sablxor2_dc on the drawn
+cell's extraction at tt and ss, and the faults check builds and runs one copy.
+
+One fault copy, sablxor2_no_balance, from the file times of signoff's fault folder in the same run:
+the patch took under 0.01 s, `make gds` 2.7 s, and the copy's extraction and energy bench at tt and ss
+(`signoff run --only =spec -j 1` in the copy) 21.0 s, so 24 s in all. `signoff run signoff/kslib.toml
+--only faults` alone also runs the clean project's spec check for comparison: 78 s in all at e628113.
+
+pytest grew by tests/test_pairs.py (12 tests, 5.4 s alone, one `signoff extract` of ks_sablxor2),
+tests/test_symmetry.py (27 tests, 0.9 s) and tests/test_faults.py (1 test, 1.3 s), each timed alone at
+c8703fe. In a `pytest --durations=25` run in the CI clone at d6f6d9b (259 s in all) the slowest
+tests are those of steps 2 to 4, led by tests/test_bins.py::test_every_cell_size_has_a_bin (23.7 s);
+the slowest new one is the extraction fixture of tests/test_pairs.py (2.6 s).
+
 Step 4 (the energy method, ks_sablxor2's schematic), at commit 4b2c7fb:
 
 | what | 8 cores | 2 cores |
