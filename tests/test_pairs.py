@@ -140,3 +140,16 @@ def test_x_total_against_hand_estimate(extracted):
     assert 0.4e-15 < hand < 1.0e-15, hand
     extracted_x = pairs.read(extracted, CELL).total("X")
     assert hand <= extracted_x <= 2 * hand, (hand, extracted_x)
+
+
+# --- the command -----------------------------------------------------------------------------
+
+def test_command_fails_on_an_unbalanced_copy_and_a_missing_netlist(extracted, tmp_path, capsys):
+    from kappa_slice import cli
+    assert cli.main(["pairs", CELL, "--netlist", str(extracted)]) == 0
+    assert "Each rail pair couples" in capsys.readouterr().out
+    copy = tmp_path / f"{CELL}.spice"
+    copy.write_text(extracted.read_text().replace(f".ends {CELL}", f"Cadded A sx 0.05f\n.ends {CELL}"))
+    assert cli.main(["pairs", CELL, "--netlist", str(copy)]) == 2
+    assert "1 rail pairs unbalanced" in capsys.readouterr().err
+    assert cli.main(["pairs", CELL, "--netlist", str(tmp_path / "missing.spice")]) == 2
