@@ -14,9 +14,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from kappa_slice import characterise as ch  # noqa: E402
 from kappa_slice import pairs  # noqa: E402
+from energy_schematic_runs import command  # noqa: E402
 
 CELL    = "ks_sablxor2"
 CORNERS = ("tt", "ss")
@@ -48,26 +50,10 @@ def run(args: list[str], what: str) -> str:
     return r.stdout
 
 
-def tables(text: str) -> dict[str, dict[str, float]]:
-    """Each corner's figures from the tables that `kappa-slice energy` prints."""
-    out = {}
-    for block in re.findall(r"^(\S+, mode \w+, corner .*?\n(?:  .*\n?)+)", text, re.M):
-        corner = re.match(r"\S+, mode \w+, corner (\w+)", block).group(1)
-        f = {}
-        for key in ("Emin", "Emax", "mean", "NED", "NSD"):
-            m = re.search(rf"^  {key}\s+([-0-9.]+) ", block, re.M)
-            if not m:
-                die(f"no {key} in the table of corner {corner}")
-            f[key] = float(m.group(1))
-        out[corner] = f
-    if set(out) != set(CORNERS):
-        die(f"tables for {sorted(out)}, not {list(CORNERS)}")
-    return out
-
-
 def energy(extra: list[str], folder: Path) -> dict[str, dict[str, float]]:
-    args = ["energy", CELL, "--mode", "dc", "--corner", ",".join(CORNERS), *extra, "-o", str(folder)]
-    return tables(run([sys.executable, "-m", "kappa_slice.cli", *args], "kappa-slice " + " ".join(args)))
+    """Each corner's figures from the tables that `kappa-slice energy` prints."""
+    args = ["energy", CELL, "--mode", "dc", "--corner", ",".join(CORNERS), *extra]
+    return {corner: figures for corner, (figures, _) in command(args, folder).items()}
 
 
 # --- document --------------------------------------------------------------------------------
@@ -92,10 +78,10 @@ def main() -> None:
     for corner in CORNERS:
         for name, runs in (("schematic", schematic), ("extracted", extracted)):
             f = runs[corner]
-            rows.append(f"| {corner} | {name} | {f['Emin']:.3f} | {f['Emax']:.3f} | {f['mean']:.3f} | "
-                        f"{f['NED']:.4f} | {f['NSD']:.4f} |")
-    worst_nsd = max(extracted[c]["NSD"] for c in CORNERS)
-    worst_ned = max(extracted[c]["NED"] for c in CORNERS)
+            rows.append(f"| {corner} | {name} | {f['emin_fj']:.3f} | {f['emax_fj']:.3f} | "
+                        f"{f['mean_fj']:.3f} | {f['ned_pct']:.4f} | {f['nsd_pct']:.4f} |")
+    worst_nsd = max(extracted[c]["nsd_pct"] for c in CORNERS)
+    worst_ned = max(extracted[c]["ned_pct"] for c in CORNERS)
     meets = worst_nsd <= nsd_max and worst_ned <= ned_max
 
     report = pairs.report(cap).splitlines()

@@ -1,9 +1,6 @@
-"""The study copy of architecture section 4 (design review F3): a copy of the project whose
-schematic of ks_sablxor2 has no MBAL, made by applying tests/study/sablxor2_no_mbal.patch (a
-deliberate test bug) to the copy with `git apply`. The product is never patched.
-
-Used by tests/test_energy.py and by scripts/energy_schematic_runs.py.
-"""
+# ------------------------------------------------------------------------------------------
+# nombal.py   project copies, and the study copy without MBAL
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import re
@@ -19,10 +16,10 @@ SIM = ["signoff", "sim", "signoff/kslib.toml", BENCH, "--schematic"]
 FIG = re.compile(rf"^{BENCH} (\w+): (.*)$", re.M)
 
 
-def copy_project(dst: Path) -> Path:
-    """signoff/, cells/, benches/ and src/ of the project under dst."""
+def copy_project(dst: Path, parts: tuple[str, ...] = PARTS) -> Path:
+    """The named parts of the project (signoff/, cells/, benches/ and src/) under dst."""
     dst.mkdir(parents=True, exist_ok=True)
-    for part in PARTS:
+    for part in parts:
         shutil.copytree(ROOT / part, dst / part, ignore=shutil.ignore_patterns("__pycache__"))
     return dst
 

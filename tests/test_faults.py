@@ -4,13 +4,15 @@
 from __future__ import annotations
 
 import json
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parents[1]
 PARTS = ("cells", "rules", "src")
+
+sys.path.insert(0, str(ROOT / "tests"))
+import nombal  # noqa: E402
 
 # the copy's drawing: device names and diffusion under the axis's top bar
 PROBE = """
@@ -29,12 +31,6 @@ print(json.dumps({"schematic": sorted(d.name for d in sch.devices),
 """
 
 
-def copy_project(dst: Path) -> Path:
-    for part in PARTS:
-        shutil.copytree(ROOT / part, dst / part, ignore=shutil.ignore_patterns("__pycache__"))
-    return dst
-
-
 def drawing(project: Path) -> dict:
     r = subprocess.run([sys.executable, "-c", PROBE], cwd=project, capture_output=True, text=True,
                        env={"PYTHONPATH": str(project / "src"), "PATH": "/usr/bin:/bin"})
@@ -46,11 +42,11 @@ def test_no_balance_patch_removes_mbal(tmp_path):
     patch = ROOT / "tests/faults/sablxor2_no_balance.patch"
     assert patch.read_text().splitlines()[0].startswith("This is a deliberate test bug")
 
-    before = drawing(copy_project(tmp_path / "before"))
+    before = drawing(nombal.copy_project(tmp_path / "before", PARTS))
     assert "MBAL" in before["schematic"] and "MBAL" in before["drawn"]
     assert before["axis_diffusion"] == 1
 
-    copy = copy_project(tmp_path / "copy")
+    copy = nombal.copy_project(tmp_path / "copy", PARTS)
     r = subprocess.run(["git", "apply", str(patch)], cwd=copy, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     after = drawing(copy)

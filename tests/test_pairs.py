@@ -153,3 +153,8 @@ def test_command_fails_on_an_unbalanced_copy_and_a_missing_netlist(extracted, tm
     assert cli.main(["pairs", CELL, "--netlist", str(copy)]) == 2
     assert "1 rail pairs unbalanced" in capsys.readouterr().err
     assert cli.main(["pairs", CELL, "--netlist", str(tmp_path / "missing.spice")]) == 2
+
+
+def test_continued_capacitor_card_is_joined(tmp_path):
+    cap = pairs.read(netlist(tmp_path, THREE + ["C3 sx", "+ sy 0.25f"]), "hand")
+    assert cap.between("sx", "sy") == pytest.approx(0.75e-15)

@@ -15,8 +15,26 @@ ROOT  = Path(__file__).resolve().parents[1]
 CELL  = "ks_sablxor2"
 EXTRA = 100                            # nm added to one li1 stub
 
-# pair and layer that differ on the drawn cell, each with its own test below
-MISSES = {(("dx", "dy"), "li1"), (("A", "A_N"), "li1"), (("A", "A_N"), "poly")}
+# pair and layer that differ on the drawn cell: listed misses (tests/misses.md)
+MISSES = {
+    (("dx", "dy"), "li1"):  "dx crosses dy at the axis in li1 while dy hops over it in met1, so dx has "
+                            "691900 nm2 of li1 and dy 547400 nm2",
+    (("A", "A_N"), "li1"):  "A has one li1 pad at the axis, A_N a contact cover and a run to its pin on "
+                            "each half: 164900 against 593300 nm2",
+    (("A", "A_N"), "poly"): "A has one poly line across the legs, A_N a line out to a poly contact on "
+                            "each half: 291600 against 376200 nm2",
+}
+
+
+def cases() -> list:
+    out = []
+    for pair in symmetry.PAIRS:
+        for layer in symmetry.COMPARED:
+            reason = MISSES.get((pair, layer))
+            marks = [pytest.mark.xfail(strict=True, reason=f"listed miss (tests/misses.md): {reason}")
+                     ] if reason else []
+            out.append(pytest.param(pair, layer, marks=marks, id=f"{pair[0]}/{pair[1]}-{layer}"))
+    return out
 
 
 def drawn() -> tuple[Canvas, object]:
@@ -44,31 +62,9 @@ def test_report_covers_every_pair_and_layer(rows):
     assert pairs == {(p, layer) for p in symmetry.PAIRS for layer in symmetry.COMPARED}
 
 
-@pytest.mark.parametrize("pair, layer", [(p, layer) for p in symmetry.PAIRS for layer in symmetry.COMPARED
-                                         if (p, layer) not in MISSES])
+@pytest.mark.parametrize("pair, layer", cases())
 def test_pair_agrees(rows, pair, layer):
     r = row(rows, pair, layer)
-    assert r.agrees, symmetry.report([r])
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): dx crosses dy at the axis in "
-                   "li1 while dy hops over it in met1, so dx has 691900 nm2 of li1 and dy 547400 nm2")
-def test_dx_dy_li1_agrees(rows):
-    r = row(rows, ("dx", "dy"), "li1")
-    assert r.agrees, symmetry.report([r])
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): A has one li1 pad at the axis, "
-                   "A_N a contact cover and a run to its pin on each half: 164900 against 593300 nm2")
-def test_a_an_li1_agrees(rows):
-    r = row(rows, ("A", "A_N"), "li1")
-    assert r.agrees, symmetry.report([r])
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): A has one poly line across the "
-                   "legs, A_N a line out to a poly contact on each half: 291600 against 376200 nm2")
-def test_a_an_poly_agrees(rows):
-    r = row(rows, ("A", "A_N"), "poly")
     assert r.agrees, symmetry.report([r])
 
 

@@ -7,6 +7,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
+
 GROUND      = "0"
 INPUT_LIMIT = 0.01e-15                 # F, a rail pair's coupling to sx + sy or to X + Y
 
@@ -70,19 +72,20 @@ def _farads(text: str, where: str) -> float:
 
 
 def read(path: Path, cell: str) -> Capacitance:
-    """Every C card inside `.subckt CELL`. Devices (X, M) are passed over; any other card, a
-    capacitor without two nets and a value, or a missing subckt is an error."""
+    """Every C card inside `.subckt CELL`, '+' lines joined. Devices (X, M) are passed over; any
+    other card, a capacitor without two nets and a value, or a missing subckt is an error."""
     path = Path(path)
     if not path.is_file():
         raise PairsError(f"netlist {path} does not exist")
     coupling: dict[frozenset, float] = {}
     nets: set[str] = set()
     inside = found = False
-    for n, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
+    try:
+        logical = spice.logical_lines(path.read_text())
+    except spice.SpiceError as e:
+        raise PairsError(f"{path}: {e}") from None
+    for n, line in logical:
         where = f"{path}:{n}"
-        if not line or line.startswith("*"):
-            continue
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -96,7 +99,7 @@ def read(path: Path, cell: str) -> Capacitance:
             continue
         if not inside:
             continue
-        if head[0] in "xm" or head.startswith("+"):
+        if head[0] in "xm":
             continue
         if head[0] != "c":
             raise PairsError(f"{where}: a card that is neither a device nor a capacitor: {line}")

@@ -69,7 +69,7 @@ def _value(text: str, where: str) -> float:
         raise SpiceError(f"{where}: cannot read the value {text!r}") from None
 
 
-def _lines(text: str):
+def logical_lines(text: str):
     """Logical lines with their first physical line number; '+' joins."""
     out: list[tuple[int, str]] = []
     for n, raw in enumerate(text.splitlines(), 1):
@@ -91,7 +91,7 @@ def read(path) -> Subckt:
         raise SpiceError(f"schematic {path} does not exist")
     sub: Subckt | None = None
     ended = False
-    for n, line in _lines(path.read_text()):
+    for n, line in logical_lines(path.read_text()):
         where = f"{path}:{n}"
         words = line.split()
         key = words[0].lower()

@@ -33,13 +33,17 @@ def names() -> list[str]:
     return sorted(MODULES)
 
 
+def precharged(name: str) -> bool:
+    return hasattr(module(name), "PRECHARGE")
+
+
 def static_names() -> list[str]:
     """The cells that the static characteriser models: all but the precharged ones."""
-    return [n for n in names() if not hasattr(module(n), "PRECHARGE")]
+    return [n for n in names() if not precharged(n)]
 
 
 def check_static(name: str) -> None:
-    if not hasattr(module(name), "PRECHARGE"):
+    if not precharged(name):
         return
     raise Precharged(f"{name} is precharged (CLK = 0 precharges it); its Liberty and timing arcs "
                      f"come from the dynamic characteriser, which is not built yet")
