@@ -17,31 +17,32 @@ space   := $(subst ,, )
 
 all: setup gds lib
 
-# The package and its test runner, from the registry (gdstk, numpy, pytest).
+# set-up: the package and its test runner (gdstk, numpy, pytest) from the registry
 setup: $(BUILD)/.setup
 $(BUILD)/.setup: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	mkdir -p $(BUILD) && touch $@
 
-# Draw only: GDS, LEF, CDL and Verilog of every cell, and the site and technology LEF.
-# No Liberty and no extraction, so a fault's copy rebuilds in seconds (design review F1, F12).
+# drawing: GDS, LEF, CDL and Verilog of every cell, the site and technology LEF
+# No Liberty and no extraction, so that a fault's copy rebuilds in seconds.
 gds: setup
 	$(KS) cell all --rules $(RULES) -o $(BUILD)/cells
 	$(KS) techlef --rules $(RULES) -o $(BUILD)/cells
 
-# The committed small views (lef/, verilog/) from a fresh drawing; signoff's rebuilt check
-# compares them with build/ on every run.
+# committed views
+# lef/ and verilog/ come from a fresh drawing; signoff's rebuilt check compares them with build/
+# on every run.
 views: gds
 	cp $(BUILD)/cells/ks_*.lef lef/
 	cp $(BUILD)/cells/*.v verilog/
 
-# Magic extraction of every cell, the netlists that characterisation and signoff simulate.
+# extraction: the netlists that characterisation and signoff simulate
 extract: gds
 	signoff extract signoff/kslib.toml $(CELLS)
 
-# Liberty, lib/kslib__tt_025C_1v80.lib and lib/kslib__ss_100C_1v60.lib: one fragment a static
-# cell and corner, `make -j` over them (one ngspice session an arc, one thread, one run folder a fragment),
-# then the files, then the Verilog views whose specify blocks read them. CI never runs this (F11).
+# Liberty: one fragment a static cell and corner, then the two files and the Verilog views
+# The fragments run under make -j, one ngspice thread and one run folder each. The Verilog
+# views come last because their specify blocks read the new files. CI never runs this target.
 lib: gds
 	$(MAKE) -j$(NPROC) frags
 	$(KS) lib --corner $(subst $(space),$(comma),$(CORNERS)) -o $(BUILD)/lib
@@ -54,6 +55,7 @@ $(BUILD)/lib/%.lbg: FORCE
 
 FORCE:
 
+# tests: drawing, pytest, then signoff with its open items listed
 test: setup
 	$(MAKE) gds
 	$(PYTHON) -m pytest -q

@@ -1,66 +1,68 @@
 * state_c2: held states of ks_c2 against a displaced state node and a kicked output
-* Architecture section 10 (state test) and design review F2, S1. signoff supplies the models, the
-* temperature, .param vdd and the cell (schematic or extracted); this deck holds no model or cell.
-*
-* Held states of ks_c2 (Y follows A when A = B and holds otherwise; state = !Y inside the cell):
-*   1: Y = 1, A = 1, B = 0      2: Y = 1, A = 0, B = 1     (state held at 0)
-*   3: Y = 0, A = 1, B = 0      4: Y = 0, A = 0, B = 1     (state held at vdd)
-* Row a (xaN): `state` starts a quarter of the supply off its rail, towards the other rail (.ic,
-*   without uic), then 1 us of hold; state must end within 10% of the supply of its rail.
-* Row b (xbN): `state` starts on its rail; at 10 ns a rail-to-rail aggressor with 50 ps edges moves
-*   against Y's level through 6 fF onto Y; state must stay within 10% of the supply of its rail
-*   for the whole 1 us after the kick, and Y must end within 10% of the supply of its rail.
-* Every Y carries the library's 2 fF load. held = 1 when all eight cases pass, else 0.
+* ------------------------------------------------------------------------------------------
+* state_c2.sp   ks_c2 held states, displaced and kicked
+* ------------------------------------------------------------------------------------------
+* signoff supplies the models, .temp, .param vdd and the cell, schematic or extracted.
 
 .param tkick = 10n
-.param tend = 1.02u
+.param tend  = 1.02u
 
-vsup vp 0 {vdd}
-vhi hi 0 {vdd}
-vlo lo 0 0
+* supplies
+vsup  vp   0  {vdd}
+vhi   hi   0  {vdd}
+vlo   lo   0  0
+
 * aggressors: falling against a held 1, rising against a held 0
-vagf agf 0 pwl(0 {vdd} {tkick} {vdd} {tkick+50p} 0)
-vagr agr 0 pwl(0 0 {tkick} 0 {tkick+50p} {vdd})
+vagf  agf  0  pwl(0 {vdd} {tkick} {vdd} {tkick+50p} 0)
+vagr  agr  0  pwl(0 0 {tkick} 0 {tkick+50p} {vdd})
 
-* row a: displaced state
-xa1 hi lo 0 0 vp vp ya1 ks_c2
-xa2 lo hi 0 0 vp vp ya2 ks_c2
-xa3 hi lo 0 0 vp vp ya3 ks_c2
-xa4 lo hi 0 0 vp vp ya4 ks_c2
-ca1 ya1 0 2f
-ca2 ya2 0 2f
-ca3 ya3 0 2f
-ca4 ya4 0 2f
+* cases 1 and 2 hold Y = 1 (state 0), cases 3 and 4 hold Y = 0 (state vdd)
+* row a: state a quarter of the supply off its rail
+* .ic without uic holds state there for the operating point; the transient then releases it.
+xa1  hi  lo  0  0  vp  vp  ya1  ks_c2
+xa2  lo  hi  0  0  vp  vp  ya2  ks_c2
+xa3  hi  lo  0  0  vp  vp  ya3  ks_c2
+xa4  lo  hi  0  0  vp  vp  ya4  ks_c2
+ca1  ya1  0  2f
+ca2  ya2  0  2f
+ca3  ya3  0  2f
+ca4  ya4  0  2f
 .ic v(xa1.state)={0.25*vdd} v(xa2.state)={0.25*vdd}
 .ic v(xa3.state)={0.75*vdd} v(xa4.state)={0.75*vdd}
 
 * row b: Y kicked through 6 fF
-xb1 hi lo 0 0 vp vp yb1 ks_c2
-xb2 lo hi 0 0 vp vp yb2 ks_c2
-xb3 hi lo 0 0 vp vp yb3 ks_c2
-xb4 lo hi 0 0 vp vp yb4 ks_c2
-cb1 yb1 0 2f
-cb2 yb2 0 2f
-cb3 yb3 0 2f
-cb4 yb4 0 2f
-ck1 agf yb1 6f
-ck2 agf yb2 6f
-ck3 agr yb3 6f
-ck4 agr yb4 6f
+xb1  hi  lo  0  0  vp  vp  yb1  ks_c2
+xb2  lo  hi  0  0  vp  vp  yb2  ks_c2
+xb3  hi  lo  0  0  vp  vp  yb3  ks_c2
+xb4  lo  hi  0  0  vp  vp  yb4  ks_c2
+cb1  yb1  0    2f
+cb2  yb2  0    2f
+cb3  yb3  0    2f
+cb4  yb4  0    2f
+ck1  agf  yb1  6f
+ck2  agf  yb2  6f
+ck3  agr  yb3  6f
+ck4  agr  yb4  6f
 .ic v(xb1.state)=0 v(xb2.state)=0
 .ic v(xb3.state)={vdd} v(xb4.state)={vdd}
 
 .tran 0.1n {tend}
 
-* The figures are measured in the control block (meas), so that held can be formed from them.
+* The figures are measured in the control block, so that held can be formed from them.
 .control
 set num_threads=1
 run
+
+* supply
 meas tran supply find v(vp) at=1n
+
+* row a: state at 1 us
 meas tran a1_state_end find v(xa1.state) at=1u
 meas tran a2_state_end find v(xa2.state) at=1u
 meas tran a3_state_end find v(xa3.state) at=1u
 meas tran a4_state_end find v(xa4.state) at=1u
+
+* row b: state's excursion after the kick, Y at the end
 meas tran b1_state_max max v(xb1.state) from=0 to=1.01u
 meas tran b2_state_max max v(xb2.state) from=0 to=1.01u
 meas tran b3_state_min min v(xb3.state) from=0 to=1.01u
@@ -69,6 +71,8 @@ meas tran b1_y_end find v(yb1) at=1.01u
 meas tran b2_y_end find v(yb2) at=1.01u
 meas tran b3_y_end find v(yb3) at=1.01u
 meas tran b4_y_end find v(yb4) at=1.01u
+
+* cases within 10% of the supply of their rail
 let tol = 0.1 * supply
 let pass = 0
 if a1_state_end < tol
@@ -95,6 +99,8 @@ end
 if (b4_state_min > supply - tol) & (b4_y_end < tol)
   let pass = pass + 1
 end
+
+* held: all eight cases
 let held = 0
 if pass = 8
   let held = 1

@@ -1,26 +1,31 @@
-* switch_c2: ks_c2 switches against its keeper (design review R1)
-* The runner (tests/test_c2.py) puts the corner's model, .temp and .param vdd lines and the
-* netlist's .include ahead of this text. Y carries the library's 2 fF. Each input has 50 ps edges.
-*   1 ns  A rises           Y must hold 0       (y_hold_lo: Y at 1.9 ns)
-*   2 ns  B rises           Y must rise         (t_rise: B at 50% to Y at 50%)
-*   4 ns  A falls           Y must hold 1       (y_hold_hi: Y at 4.9 ns)
-*   5 ns  B falls           Y must fall         (t_fall: B at 50% to Y at 50%)
-*   7 ns  B rises, 8 ns A rises, 10 ns B falls, 11 ns A falls: the same with the inputs swapped
-* pass = 1 when Y holds within 10% of the supply of its rail where it must hold, each edge comes
-* within 1 ns of the second input, and Y ends each edge within 10% of its rail 1 ns later.
+* switch_c2: ks_c2 switches against its keeper
+* ------------------------------------------------------------------------------------------
+* switch_c2.sp   ks_c2 switching against its keeper
+* ------------------------------------------------------------------------------------------
+* tests/test_c2.py puts the models, .temp, .param vdd and the netlist's .include before this text.
 
-vvpwr VPWR 0 {vdd}
-vvpb VPB 0 {vdd}
-vvgnd VGND 0 0
-vvnb VNB 0 0
-va A 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0 8n 0 8.05n {vdd} 11n {vdd} 11.05n 0)
-vb B 0 pwl(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 7n 0 7.05n {vdd} 10n {vdd} 10.05n 0)
-xdut A B VGND VNB VPB VPWR Y ks_c2
-cy Y 0 2f
+* supplies
+vvpwr  VPWR  0  {vdd}
+vvpb   VPB   0  {vdd}
+vvgnd  VGND  0  0
+vvnb   VNB   0  0
+
+* inputs, 50 ps edges
+*   1 ns A rises, Y holds 0     2 ns B rises, Y rises
+*   4 ns A falls, Y holds 1     5 ns B falls, Y falls
+*   7 ns to 11 ns the same with A and B swapped
+va  A  0  pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0 8n 0 8.05n {vdd} 11n {vdd} 11.05n 0)
+vb  B  0  pwl(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 7n 0 7.05n {vdd} 10n {vdd} 10.05n 0)
+
+* cell and load
+xdut  A B VGND VNB VPB VPWR Y ks_c2
+cy    Y 0 2f
 
 .control
 set num_threads=1
 tran 1p 13n
+
+* Y where it holds, and 1 ns after each input edge that switches it
 meas tran supply find v(VPWR) at=0.5n
 meas tran y_hold_lo find v(Y) at=1.9n
 meas tran y_hold_hi find v(Y) at=4.9n
@@ -31,11 +36,15 @@ meas tran y_after_rise find v(Y) at=3.025n
 meas tran y_after_fall find v(Y) at=6.025n
 meas tran y_after_rise2 find v(Y) at=9.025n
 meas tran y_after_fall2 find v(Y) at=12.025n
+
+* delays, from the second input at 50% to Y at 50%
 let half = 0.5 * supply
 meas tran t_rise trig v(B) val=half rise=1 targ v(Y) val=half rise=1
 meas tran t_fall trig v(B) val=half fall=1 targ v(Y) val=half fall=1
 meas tran t_rise2 trig v(A) val=half rise=2 targ v(Y) val=half rise=2
 meas tran t_fall2 trig v(A) val=half fall=2 targ v(Y) val=half fall=2
+
+* pass: every level within 10% of the supply of its rail
 let tol = 0.1 * supply
 let pass = 1
 if (y_hold_lo > tol) | (y_hold_lo2 > tol) | (y_hold_lo3 > tol)

@@ -1,23 +1,17 @@
-"""Rule table t16: SKY130 (sky130A) design rules, GDS layers and the t16 template constants.
-
-Read by kappa_slice.rules.load(). One Rule a kit rule: its name, layer, kind and value in um, and where
-it stands in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (magic = the drc statement's leading words
-and the rule name that ends its message, 'width *li (li.1)'; several locators separated by ';') and in
-$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc (klayout = the .output("NAME", ...) name, or
-several separated by ';'). kappa_slice.rulecheck reads both decks; tests/test_rules.py checks every
-value against them (the strictest where several statements match).
-
-Magic writes nsdm, psdm and npc itself on GDS output (sky130A.tech cifoutput: layer NSDM, PSDM from
-diffusion bloated by 125 nm; layer NPC from poly contacts grown by 100 nm) and ignores NPC on input
-(cifinput: ignore NPC), so its drc section holds no width or spacing rule of those layers.
-"""
+# ------------------------------------------------------------------------------------------
+# t16.py   sky130A rules, GDS layers and t16 template constants
+# ------------------------------------------------------------------------------------------
 from kappa_slice.rules import Const, Layer, Rule
 
-MR_FEOL = "sky130A_mr.drc has no {} check"
-MAGIC_GEN = "Magic has no {} rule: it writes {} itself on GDS output (sky130A.tech cifoutput layer {})"
+# Magic writes nsdm and psdm (diffusion bloated by 125 nm) and npc (poly contacts grown by 100 nm)
+# itself on GDS output and ignores npc on input, so its drc section has no width or spacing of them.
+MR_FEOL     = "sky130A_mr.drc has no {} check"
+MAGIC_GEN   = "Magic has no {} rule: it writes {} itself on GDS output (sky130A.tech cifoutput layer {})"
 DIRECTIONAL = ("Magic asks it on both ends in one direction ('directional', message 'in one direction'); "
                "0.08 um on two opposite sides meets it")
 
+# Each rule names its statements in sky130A.tech's drc section (magic) and its outputs in
+# sky130A_mr.drc (klayout); tests/test_rules.py checks every value against both decks.
 R = Rule
 RULES = [
     # diffusion and tap
@@ -175,7 +169,7 @@ LAYERS = [
 ]
 
 C = Const
-T16 = "architecture section 2 (template t16)"
+T16 = "template t16"
 CONSTANTS = [
     C("height", 5.44, "um", T16, "16 horizontal met1 tracks of 0.34 um"),
     C("met1_pitch", 0.34, "um", "sky130_fd_sc_hd__nom.tlef LAYER met1 PITCH 0.34"),
@@ -189,7 +183,7 @@ CONSTANTS = [
     C("well_overhang", 0.19, "um", T16, "nwell reaches past the top edge and the sides so that neighbours merge"),
     C("implant_band", 0.19, "um", T16, "nsdm/psdm reach this far past the rail edges (nsd.1 = 2 x 0.19)"),
     C("gate_length", 0.15, "um", T16 + ": L = 0.15 um"),
-    C("poly_pitch", 0.46, "um", "architecture section 5: gates on the 0.46 um poly pitch"),
+    C("poly_pitch", 0.46, "um", T16 + ": gates on the 0.46 um poly pitch"),
     C("npc_band_bottom", 2.065, "um", "template: the poly-contact band"),
     C("npc_band_top", 2.535, "um", "template: the poly-contact band"),
     C("nfet_w_min_sc", 0.36, "um",
@@ -200,7 +194,7 @@ CONSTANTS = [
     C("nfet_w_min_used", 0.42, "um",
       "libs.tech/combined/continuous/models_fet.spice, .subckt sky130_fd_pr__nfet_01v8: the bins that hold "
       "L = 0.15 um (lmin = 1.5E-7) start at wmin = 4.2E-7 (nshort_model.48); none is narrower",
-      "the brief's devices are nfet_01v8 and pfet_01v8 (design review F14)"),
+      "the cells use nfet_01v8 and pfet_01v8 only"),
     C("tap_distance_max", 15.0, "um", "signoff limit tap_distance_um for sky130; sky130A.tech drc LU.2 and "
       "LU.3: diffusion distance to a tap must be < 15.0 um"),
 ]

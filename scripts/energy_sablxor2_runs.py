@@ -9,45 +9,39 @@ import re
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from kappa_slice import characterise as ch  # noqa: E402
+from kappa_slice import simulation  # noqa: E402
 from kappa_slice import pairs  # noqa: E402
-from energy_schematic_runs import command  # noqa: E402
+from energy_schematic_runs import command, limit  # noqa: E402
 
 CELL    = "ks_sablxor2"
 CORNERS = ("tt", "ss")
 OUT     = ROOT / "runs/energy-sablxor2.md"
 SOURCES = ["cells/ks_sablxor2.spice", "src/kappa_slice/cells/sablxor2.py", "src/kappa_slice/draw.py",
-           "src/kappa_slice/template.py", "src/kappa_slice/energy.py", "src/kappa_slice/pairs.py",
-           "benches/energy16.sp", "rules/t16.py", "signoff/kslib.toml", "signoff/kslib.limits.toml",
-           "tests/faults/sablxor2_no_balance.patch", "scripts/energy_sablxor2_runs.py"]
+           "src/kappa_slice/template.py", "src/kappa_slice/energy.py", "src/kappa_slice/simulation.py",
+           "src/kappa_slice/pairs.py", "benches/energy16.sp", "rules/t16.py", "signoff/kslib.toml",
+           "signoff/kslib.limits.toml", "tests/faults/sablxor2_no_balance.patch",
+           "scripts/energy_sablxor2_runs.py"]
 FAULT   = re.compile(r"^\s+(pass|fail|error) sablxor2_no_balance: (.*)$", re.M)
 
 
-def die(msg: str) -> None:
-    raise SystemExit(f"energy_sablxor2_runs: {msg}")
+def die(message: str) -> None:
+    raise SystemExit(f"energy_sablxor2_runs: {message}")
 
 
-def limit(name: str) -> float:
-    rows = tomllib.loads((ROOT / "signoff/kslib.limits.toml").read_text())["spec"]
-    (row,) = [r for r in rows if r["name"] == name]
-    return float(row["max"])
-
-
-# --- runs ------------------------------------------------------------------------------------
+# --- runs --------------------------------------------------------------------------------------
 
 def run(args: list[str], what: str) -> str:
-    r = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=3600,
-                       env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
-    if r.returncode != 0:
-        die(f"{what}: {(r.stderr.strip() or r.stdout.strip()).splitlines()[-1:]}")
-    return r.stdout
+    result = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=3600,
+                            env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
+    if result.returncode != 0:
+        die(f"{what}: {(result.stderr.strip() or result.stdout.strip()).splitlines()[-1:]}")
+    return result.stdout
 
 
 def energy(extra: list[str], folder: Path) -> dict[str, dict[str, float]]:
@@ -56,68 +50,91 @@ def energy(extra: list[str], folder: Path) -> dict[str, dict[str, float]]:
     return {corner: figures for corner, (figures, _) in command(args, folder).items()}
 
 
-# --- document --------------------------------------------------------------------------------
+# --- document ----------------------------------------------------------------------------------
 
 def main() -> None:
-    commit = ch.git_commit(ROOT, [ROOT / s for s in SOURCES])
+    commit = simulation.git_commit(ROOT, [ROOT / source for source in SOURCES])
     date = datetime.date.today().isoformat()
     nsd_max, ned_max = limit("sablxor2_nsd"), limit("sablxor2_ned")
 
+    # runs
     run(["make", "gds"], "make gds")
     run(["signoff", "extract", "signoff/kslib.toml", CELL], "signoff extract")
-    with tempfile.TemporaryDirectory(prefix="energy-sablxor2-") as tmp:
-        schematic = energy(["--schematic"], Path(tmp) / "schematic")
-        extracted = energy([], Path(tmp) / "extracted")
-    cap = pairs.read(ROOT / "build/extracted" / f"{CELL}.spice", CELL)
+    with tempfile.TemporaryDirectory(prefix="energy-sablxor2-") as scratch:
+        schematic = energy(["--schematic"], Path(scratch) / "schematic")
+        extracted = energy([], Path(scratch) / "extracted")
+    capacitance = pairs.read(ROOT / "build/extracted" / f"{CELL}.spice", CELL)
     faults = run(["signoff", "run", "signoff/kslib.toml", "--only", "faults", "-v"], "signoff faults")
     fault = FAULT.search(faults)
     if not fault:
         die("signoff printed no item sablxor2_no_balance")
+    made = f"at commit {commit} on {date}"
 
+    # energy
     rows = []
     for corner in CORNERS:
         for name, runs in (("schematic", schematic), ("extracted", extracted)):
-            f = runs[corner]
-            rows.append(f"| {corner} | {name} | {f['emin_fj']:.3f} | {f['emax_fj']:.3f} | "
-                        f"{f['mean_fj']:.3f} | {f['ned_pct']:.4f} | {f['nsd_pct']:.4f} |")
+            figures = runs[corner]
+            rows.append(f"| {corner} | {name} | {figures['emin_fj']:.3f} | {figures['emax_fj']:.3f} | "
+                        f"{figures['mean_fj']:.3f} | {figures['ned_pct']:.4f} | "
+                        f"{figures['nsd_pct']:.4f} |")
     worst_nsd = max(extracted[c]["nsd_pct"] for c in CORNERS)
     worst_ned = max(extracted[c]["ned_pct"] for c in CORNERS)
     meets = worst_nsd <= nsd_max and worst_ned <= ned_max
 
-    report = pairs.report(cap).splitlines()
+    # pairs: the report's title, its pair table, its rail table and its verdict
+    report = pairs.report(capacitance).split("\n\n")
+    if len(report) != 4:
+        die(f"the pairs report has {len(report)} parts, not a title, two tables and a verdict")
+    pair_table, rail_table, balance = report[1:]
+
     lines = [
         "<!-- Generated by scripts/energy_sablxor2_runs.py; do not edit. -->",
-        "# ks_sablxor2: energy and pair match after extraction",
+        f"# {CELL}: energy and pair match after extraction",
         "",
-        f"Run at commit {commit} on {date} with `python3 scripts/energy_sablxor2_runs.py`. It runs "
-        f"`make gds`, `signoff extract signoff/kslib.toml {CELL}`, `kappa-slice energy {CELL} --mode dc "
-        f"--corner tt,ss` with and without `--schematic`, `kappa-slice pairs {CELL}` on "
-        f"build/extracted/{CELL}.spice, and `signoff run signoff/kslib.toml --only faults`.",
+        f"{CELL} is a sense-amplifier based XOR/XNOR with dual-rail inputs. While CLK = 1, X = A^B and "
+        "Y = !(A^B), and while CLK = 0 both are 0. The always-on nfet MBAL joins dx and dy, so that the "
+        "side that did not evaluate discharges every cycle. The drawn cell is extracted with "
+        f"`signoff extract signoff/kslib.toml {CELL}` after `make gds`.",
         "",
         "## 1. Energy over the 16 transitions",
         "",
-        "The schematic and the Magic extraction of the drawn cell give these figures, with 2 fF on each "
-        "output.",
+        f"The figures below come from `kappa-slice energy {CELL} --mode dc --corner tt,ss`, on the "
+        "schematic with `--schematic` and on the Magic extraction of the drawn cell without it, "
+        f"{made}. Each output carries 2 fF.",
         "",
         "| corner | netlist | Emin fJ | Emax fJ | mean fJ | NED % | NSD % |",
         "|---|---|---|---|---|---|---|",
         *rows,
         "",
         f"The extracted cell {'meets' if meets else 'misses'} the rows sablxor2_nsd ({nsd_max}%) and "
-        f"sablxor2_ned ({ned_max}%): the worst corner gives NSD {worst_nsd:.4f}% and NED {worst_ned:.4f}%.",
+        f"sablxor2_ned ({ned_max}%). Its worst corner gives NSD {worst_nsd:.4f}% and NED "
+        f"{worst_ned:.4f}%.",
         "",
         "## 2. True and false nodes",
         "",
-        "Each net's wiring capacitance (to every other net and to the supplies) is summed from the "
-        "extraction's capacitors; device capacitance is in the models and is not counted. The mismatch "
+        "Each net's wiring capacitance, to every other net and to the supplies, is summed from the "
+        "extraction's capacitors. Device capacitance is in the models and is not counted. The mismatch "
         "is |C_true - C_false| over the larger.",
         "",
-        *report[2:],
+        f"The table below gives each true and false pair, as `kappa-slice pairs {CELL}` reports it for "
+        f"build/extracted/{CELL}.spice {made}.",
+        "",
+        pair_table,
+        "",
+        "The next table, from the same report, gives each input rail's coupling to the sense nodes "
+        "sx and sy and to the outputs.",
+        "",
+        rail_table,
+        "",
+        balance,
         "",
         "## 3. The fault sablxor2_no_balance",
         "",
-        "tests/faults/sablxor2_no_balance.patch removes MBAL from the schematic and the drawing of a copy; "
-        "signoff builds the copy with `make gds`, extracts it and runs the energy bench.",
+        "tests/faults/sablxor2_no_balance.patch removes MBAL from the schematic and the drawing of a "
+        "copy. signoff builds the copy with `make gds`, extracts it and runs the energy bench.",
+        "",
+        f"The line below is the verdict of `signoff run signoff/kslib.toml --only faults -v` {made}.",
         "",
         f"    {fault.group(1)} sablxor2_no_balance: {fault.group(2)}",
         "",

@@ -1,20 +1,6 @@
-"""Write runs/energy-schematic.md: the study of architecture section 4 (design review F3), before
-ks_sablxor2 is drawn. The 16-transition energy (architecture section 7) of
-
-- ks_sablxor2's schematic: `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic`, in a
-  copy of signoff/, cells/, benches/ and src/ (so that the project's build/ is left alone);
-- the same on a copy without MBAL (tests/nombal.py applies tests/study/sablxor2_no_mbal.patch, a
-  deliberate test bug, to the copy);
-- sky130_fd_sc_hd__xor2_1 on its extraction: `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner
-  tt,ss`, the static reference;
-- ks_sablxor2's schematic through `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss
-  --schematic`, whose model header (libs.tech/combined by .lib) differs from signoff's.
-
-    python3 scripts/energy_schematic_runs.py          (from the project's root)
-
-Each table is the bench's own output, read from signoff's command.log or the command's stdout.
-Fails with one line when a run gives no figure or no table.
-"""
+# ------------------------------------------------------------------------------------------
+# energy_schematic_runs.py   writes runs/energy-schematic.md, the schematic with and without MBAL
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import datetime
@@ -23,6 +9,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,186 +17,245 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import nombal  # noqa: E402
-from kappa_slice import characterise as ch  # noqa: E402
+from kappa_slice import simulation  # noqa: E402
 
 SIM = nombal.SIM
-NSD_MAX, NED_MAX = 0.5, 2.0           # spec rows sablxor2_nsd and sablxor2_ned
-NSD_STRETCH, NED_STRETCH = 0.1, 0.3   # the stretch rows
+
+# The limits of the rows sablxor2_nsd and sablxor2_ned, and of their stretch rows, when this study
+# was made on the schematic; signoff/kslib.limits.toml has lowered them since.
+NSD_MAX, NED_MAX         = 0.5, 2.0
+NSD_STRETCH, NED_STRETCH = 0.1, 0.3
+
 SOURCES = ["cells/ks_sablxor2.spice", "benches/energy16.sp", "src/kappa_slice/energy.py",
-           "src/kappa_slice/cli.py", "signoff/kslib.toml", "tests/nombal.py",
-           "tests/study/sablxor2_no_mbal.patch", "scripts/energy_schematic_runs.py"]
+           "src/kappa_slice/simulation.py", "src/kappa_slice/cli.py", "signoff/kslib.toml",
+           "tests/nombal.py", "tests/study/sablxor2_no_mbal.patch", "scripts/energy_schematic_runs.py"]
 
 
-def die(msg: str) -> None:
-    raise SystemExit(f"energy_schematic_runs: {msg}")
+def die(message: str) -> None:
+    raise SystemExit(f"energy_schematic_runs: {message}")
 
+
+def limit(name: str) -> float:
+    rows = tomllib.loads((ROOT / "signoff/kslib.limits.toml").read_text())["spec"]
+    (row,) = [row for row in rows if row["name"] == name]
+    return float(row["max"])
+
+
+# --- tables ------------------------------------------------------------------------------------
 
 def tables(text: str) -> list[str]:
-    """Each table that energy.Result.table() printed: from its title line to its last line."""
-    out = re.findall(r"^(\S+, mode \w+, corner .*?\n(?:  .*\n?)+)", text, re.M)
-    return [t.rstrip() for t in out]
+    """Each table that energy.Result.table() printed, from its title line to its last line."""
+    found = re.findall(r"^(\S+, mode \w+, corner .*?\n(?:  .*\n?)+)", text, re.M)
+    return [table.rstrip() for table in found]
 
 
 def numbers(table: str) -> dict[str, float]:
-    f = {}
+    figures = {}
     for key, name in (("Emin", "emin_fj"), ("Emax", "emax_fj"), ("mean", "mean_fj"),
                       ("NED", "ned_pct"), ("NSD", "nsd_pct")):
-        m = re.search(rf"^  {key}\s+([-0-9.]+) ", table, re.M)
-        if not m:
+        match = re.search(rf"^  {key}\s+([-0-9.]+) ", table, re.M)
+        if not match:
             die(f"no {key} in a table")
-        f[name] = float(m.group(1))
-    return f
+        figures[name] = float(match.group(1))
+    return figures
 
+
+# --- runs --------------------------------------------------------------------------------------
 
 def signoff_sim(project: Path) -> dict[str, tuple[dict[str, float], str]]:
-    figs, text = nombal.signoff_energy(project)
-    if set(figs) != {"tt", "ss"}:
-        die(f"`{' '.join(SIM)}` in {project} gave figures for {sorted(figs)}: "
+    # the figures that signoff prints, and the table from each corner's command.log
+    figures, text = nombal.signoff_energy(project)
+    if set(figures) != {"tt", "ss"}:
+        die(f"`{' '.join(SIM)}` in {project} gave figures for {sorted(figures)}: "
             + (text.strip().splitlines() or ["no output"])[-1])
-    out = {}
-    for corner, f in figs.items():
+    runs = {}
+    for corner, values in figures.items():
         log = nombal.command_log(project, corner)
-        tb = tables(log.read_text()) if log.is_file() else []
-        if len(tb) != 1:
-            die(f"{log}: {len(tb)} tables, not one")
-        out[corner] = (f, tb[0])
-    return out
+        found = tables(log.read_text()) if log.is_file() else []
+        if len(found) != 1:
+            die(f"{log}: {len(found)} tables, not one")
+        runs[corner] = (values, found[0])
+    return runs
 
 
 def command(args: list[str], out: Path) -> dict[str, tuple[dict[str, float], str]]:
-    r = subprocess.run([sys.executable, "-m", "kappa_slice.cli", *args, "-o", str(out)], cwd=ROOT,
-                       capture_output=True, text=True, timeout=3600,
-                       env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
-    if r.returncode != 0:
-        die(f"kappa-slice {' '.join(args)}: {r.stderr.strip().splitlines()[-1:]}")
-    res = {}
-    for tb in tables(r.stdout):
-        corner = re.match(r"\S+, mode \w+, corner (\w+)", tb).group(1)
-        res[corner] = (numbers(tb), tb)
-    if set(res) != {"tt", "ss"}:
-        die(f"kappa-slice {' '.join(args)} printed tables for {sorted(res)}")
-    return res
+    # the figures and the table of each corner from the command's standard output
+    result = subprocess.run([sys.executable, "-m", "kappa_slice.cli", *args, "-o", str(out)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=3600,
+                            env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
+    if result.returncode != 0:
+        die(f"kappa-slice {' '.join(args)}: {result.stderr.strip().splitlines()[-1:]}")
+    runs = {}
+    for table in tables(result.stdout):
+        corner = re.match(r"\S+, mode \w+, corner (\w+)", table).group(1)
+        runs[corner] = (numbers(table), table)
+    if set(runs) != {"tt", "ss"}:
+        die(f"kappa-slice {' '.join(args)} printed tables for {sorted(runs)}")
+    return runs
 
 
-def verdict(f: dict[str, float]) -> str:
-    nsd = "meets" if f["nsd_pct"] <= NSD_MAX else "misses"
-    ned = "meets" if f["ned_pct"] <= NED_MAX else "misses"
+def verdict(figures: dict[str, float]) -> str:
+    nsd = "meets" if figures["nsd_pct"] <= NSD_MAX else "misses"
+    ned = "meets" if figures["ned_pct"] <= NED_MAX else "misses"
     return f"NSD {nsd} {NSD_MAX}%, NED {ned} {NED_MAX}%"
 
 
-def main() -> None:
-    commit = ch.git_commit(ROOT, [ROOT / s for s in SOURCES])
-    date = datetime.date.today().isoformat()
-    with tempfile.TemporaryDirectory(prefix="energy-study-") as tmp:
-        tmp = Path(tmp)
-        real = signoff_sim(nombal.copy_project(tmp / "real"))
-        cut = signoff_sim(nombal.copy_without_mbal(tmp / "nombal"))
-        kit = command(["energy", "sky130_fd_sc_hd__xor2_1", "--corner", "tt,ss"], tmp / "kit")
-        own = command(["energy", "ks_sablxor2", "--mode", "dc", "--corner", "tt,ss", "--schematic"],
-                      tmp / "own")
+# --- document ----------------------------------------------------------------------------------
 
+def main() -> None:
+    commit = simulation.git_commit(ROOT, [ROOT / source for source in SOURCES])
+    date = datetime.date.today().isoformat()
+    with tempfile.TemporaryDirectory(prefix="energy-study-") as scratch:
+        scratch = Path(scratch)
+        real = signoff_sim(nombal.copy_project(scratch / "real"))
+        cut = signoff_sim(nombal.copy_without_mbal(scratch / "nombal"))
+        kit = command(["energy", "sky130_fd_sc_hd__xor2_1", "--corner", "tt,ss"], scratch / "kit")
+        own = command(["energy", "ks_sablxor2", "--mode", "dc", "--corner", "tt,ss", "--schematic"],
+                      scratch / "own")
     sim = f"`{' '.join(SIM)}`"
+    kit_command = "`kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss`"
+    own_command = "`kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic`"
+    made = f"at commit {commit} on {date}"
+
+    # figures
     rows = []
     for name, runs in (("ks_sablxor2, schematic", real), ("copy without MBAL, schematic", cut)):
         for c in ("tt", "ss"):
-            f = runs[c][0]
-            rows.append(f"| {name} | {c} | {f['emin_fj']:.3f} | {f['emax_fj']:.3f} | {f['mean_fj']:.3f} | "
-                        f"{f['ned_pct']:.4g} | {f['nsd_pct']:.4g} | {verdict(f)} |")
+            figures = runs[c][0]
+            rows.append(f"| {name} | {c} | {figures['emin_fj']:.3f} | {figures['emax_fj']:.3f} | "
+                        f"{figures['mean_fj']:.3f} | {figures['ned_pct']:.4g} | {figures['nsd_pct']:.4g} | "
+                        f"{verdict(figures)} |")
     for c in ("tt", "ss"):
-        f = kit[c][0]
-        rows.append(f"| sky130_fd_sc_hd__xor2_1, extracted | {c} | {f['emin_fj']:.3f} | {f['emax_fj']:.3f} | "
-                    f"{f['mean_fj']:.3f} | {f['ned_pct']:.4g} | {f['nsd_pct']:.4g} | (static reference) |")
+        figures = kit[c][0]
+        rows.append(f"| sky130_fd_sc_hd__xor2_1, extracted | {c} | {figures['emin_fj']:.3f} | "
+                    f"{figures['emax_fj']:.3f} | {figures['mean_fj']:.3f} | {figures['ned_pct']:.4g} | "
+                    f"{figures['nsd_pct']:.4g} | (static reference) |")
 
+    nsd_now, ned_now = limit("sablxor2_nsd"), limit("sablxor2_ned")
+
+    # with MBAL
+    inside = all(real[c][0]["nsd_pct"] <= NSD_STRETCH and real[c][0]["ned_pct"] <= NED_STRETCH
+                 for c in ("tt", "ss"))
+    stretch_limits = f"NSD {NSD_STRETCH}% and NED {NED_STRETCH}%"
+    if inside:
+        with_mbal = (f"With MBAL the schematic is inside the stretch limits too, {stretch_limits}, "
+                     "at both corners.")
+    else:
+        with_mbal = (f"With MBAL the schematic is outside the stretch limits, {stretch_limits}, "
+                     "at one corner or both.")
+
+    # without MBAL
     nsd_cut = [cut[c][0]["nsd_pct"] for c in ("tt", "ss")]
     ned_cut = [cut[c][0]["ned_pct"] for c in ("tt", "ss")]
     passes = all(x <= NSD_MAX for x in nsd_cut)
     stretch = all(x > NSD_STRETCH for x in nsd_cut) and all(x > NED_STRETCH for x in ned_cut)
-    answer = (f"**The copy without MBAL {'passes' if passes else 'fails'} the {NSD_MAX}% NSD limit** "
-              f"on the schematic: NSD {nsd_cut[0]:.3f}% at tt and {nsd_cut[1]:.3f}% at ss; NED "
-              f"{ned_cut[0]:.2f}% and {ned_cut[1]:.2f}% against {NED_MAX}%. ")
+    without_mbal = (f"The copy without MBAL {'passes' if passes else 'fails'} the {NSD_MAX}% NSD limit on "
+                    f"the schematic, with NSD {nsd_cut[0]:.3f}% at tt and {nsd_cut[1]:.3f}% at ss. Its NED "
+                    f"is {ned_cut[0]:.2f}% and {ned_cut[1]:.2f}% against {NED_MAX}%. ")
     if passes:
-        answer += ("So on the schematic the binding rows sablxor2_nsd and sablxor2_ned would not catch "
-                   "the missing MBAL. That is this study's answer: the fault row "
-                   "kslib:faults:sablxor2_no_balance stays open with it until the drawn cell's fault copy is "
-                   "run (step 5), and the cell is not unbalanced so that the fault shows. ")
-    answer += (f"The copy {'misses' if stretch else 'does not miss'} the stretch rows (NSD "
-               f"{NSD_STRETCH}%, NED {NED_STRETCH}%), which gate nothing. The review's probe (architecture "
-               "section 4: all nfets 0.42 um, 2 fF loads) gave 0.7 to 0.8% without the always-on nfet; "
-               "this cell's output inverters (1.0/0.65 um) and its other sizes differ from the probe's, "
-               "which the plan does not give in full.")
+        without_mbal += "These limits would therefore not catch the missing MBAL on the schematic. "
+    without_mbal += (f"Against the {nsd_now}% that the row sablxor2_nsd sets now, it "
+                     f"{'passes' if all(x <= nsd_now for x in nsd_cut) else 'fails'}. "
+                     f"The copy {'misses' if stretch else 'does not miss'} the stretch limits, which "
+                     "gate nothing. An earlier probe with every nfet 0.42 um wide and 2 fF loads gave "
+                     "an NSD of 0.7 to 0.8% without the always-on nfet. This cell's output inverters "
+                     "(1.0/0.65 um) and some of its other sizes differ from that probe's.")
 
-    inside = all(real[c][0]["nsd_pct"] <= NSD_STRETCH and real[c][0]["ned_pct"] <= NED_STRETCH
-                 for c in ("tt", "ss"))
-    k = kit["tt"][0]
-    with_mbal = (f"With MBAL the schematic is {'inside' if inside else 'not inside'} both stretch rows as "
-                 f"well (NSD {NSD_STRETCH}%, NED {NED_STRETCH}%). The kit's static xor2_1 has E_k from "
-                 f"{k['emin_fj']:.2f} to {k['emax_fj']:.2f} fJ at tt: in some cycles VPWR takes charge "
-                 "back, and such E_k are kept with their sign (section 7), so its NED passes 100%.")
+    # the kit's static cell
+    reference = kit["tt"][0]
+    static = (f"The kit's static xor2_1 has E_k from {reference['emin_fj']:.2f} to "
+              f"{reference['emax_fj']:.2f} fJ at tt. VPWR takes charge back in some cycles, and such E_k "
+              "are kept with their sign, so its NED passes 100%.")
+
+    # the command against signoff's bench
     own_rows = []
     for c in ("tt", "ss"):
-        a, b = own[c][0], real[c][0]
-        d = 100 * (a["mean_fj"] - b["mean_fj"]) / b["mean_fj"]
-        own_rows.append(f"| {c} | {a['mean_fj']:.3f} | {b['mean_fj']:.3f} | {d:+.3f} | "
-                        f"{a['nsd_pct']:.4g} | {b['nsd_pct']:.4g} |")
+        mine, theirs = own[c][0], real[c][0]
+        difference = 100 * (mine["mean_fj"] - theirs["mean_fj"]) / theirs["mean_fj"]
+        own_rows.append(f"| {c} | {mine['mean_fj']:.3f} | {theirs['mean_fj']:.3f} | {difference:+.3f} | "
+                        f"{mine['nsd_pct']:.4g} | {theirs['nsd_pct']:.4g} |")
 
-    def block(title: str, cmd: str, runs) -> list[str]:
-        out = [f"### {title}", "", f"Command: {cmd}", ""]
+    def block(number: str, title: str, run: str, runs) -> list[str]:
+        lines = [f"### {number} {title}", "",
+                 f"The tables below are the output of {run}, {made}.", ""]
         for c in ("tt", "ss"):
-            out += ["```", runs[c][1], "```", ""]
-        return out
+            lines += ["```", runs[c][1], "```", ""]
+        return lines
 
     lines = [
         "<!-- Generated by scripts/energy_schematic_runs.py; do not edit. -->",
         "# Energy on the schematic: ks_sablxor2 with and without MBAL, and sky130_fd_sc_hd__xor2_1",
         "",
-        f"Run at commit {commit} on {date} with `python3 scripts/energy_schematic_runs.py`. The method is "
-        "architecture section 7 (benches/energy16.sp, filled by src/kappa_slice/energy.py): 18 cycles of "
-        "20 ns, the first a warm-up, then the de Bruijn order; E_k is the energy that VPWR (with VPB tied "
-        "to it) delivers over the cycle that ends transition k; 2 fF on every output; 50 ps edges. The "
-        "CLK source's and the input sources' energies are apart and not added.",
+        "## 1. Design",
         "",
-        "- ks_sablxor2 and its copy: " + sim + ", each in its own copy of signoff/, cells/, benches/ and "
-        "src/. The copy without MBAL is made by tests/nombal.py, which applies "
-        "tests/study/sablxor2_no_mbal.patch (a deliberate test bug) to the copy; the product is never "
-        "patched. signoff supplies the models (libs.tech/combined), the corner and the netlist "
-        "(the schematic).",
-        "- sky130_fd_sc_hd__xor2_1: `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss`, on the "
-        "netlist that `signoff extract signoff/kslib.toml sky130_fd_sc_hd__xor2_1` writes from the "
-        "kit's GDS; its inputs A and B change once a cycle, 1 ns after the SABL cell's CLK would rise.",
-        "- Corners: tt (1.80 V, 25 C) and ss (1.60 V, 100 C).",
+        "ks_sablxor2 is a sense-amplifier based XOR/XNOR with dual-rail inputs. While CLK = 1, X = A^B "
+        "and Y = !(A^B), and while CLK = 0 both are 0. The always-on nfet MBAL joins dx and dy, so that "
+        "the side that did not evaluate discharges every cycle. This study measures the energy of the "
+        "schematic with MBAL and of a copy without it, with the kit's static sky130_fd_sc_hd__xor2_1 as "
+        "a reference.",
         "",
-        "## Figures",
+        "## 2. Method",
         "",
-        "| netlist | corner | Emin fJ | Emax fJ | mean fJ | NED % | NSD % | against the binding rows |",
+        "Each netlist runs the method of \"Resistance against power analysis of adiabatic, dynamic and "
+        "differential logics\", section III, in one ngspice session of benches/energy16.sp, which "
+        "src/kappa_slice/energy.py fills. The session runs 18 cycles of 20 ns. The first is a warm-up, "
+        "and the inputs then follow a de Bruijn order. E_k is the energy that VPWR, with VPB tied to it, "
+        "delivers over the cycle that ends transition k. Every output carries 2 fF and every edge takes "
+        "50 ps. The energies of the CLK source and of the input sources are integrated apart and are "
+        "not added.",
+        "",
+        "ks_sablxor2 and its copy without MBAL each run in their own copy of signoff/, cells/, benches/ "
+        "and src/, where signoff supplies the models (libs.tech/combined), the corner and the schematic. "
+        "tests/nombal.py makes the copy without MBAL by applying tests/study/sablxor2_no_mbal.patch to "
+        "it. The project itself is never patched.",
+        "",
+        "sky130_fd_sc_hd__xor2_1 runs on the netlist that `signoff extract signoff/kslib.toml "
+        "sky130_fd_sc_hd__xor2_1` writes from the kit's GDS. Its inputs A and B change once a cycle, "
+        "1 ns after the SABL cell's CLK would rise.",
+        "",
+        "The corners are tt (1.80 V, 25 C) and ss (1.60 V, 100 C).",
+        "",
+        "## 3. Figures",
+        "",
+        f"The figures below come from {sim} for ks_sablxor2 and its copy, and from {kit_command} for the "
+        f"kit cell, {made}. The verdicts hold them against the limits that the rows sablxor2_nsd and "
+        f"sablxor2_ned had when the schematic was studied, NSD {NSD_MAX}% and NED {NED_MAX}%. "
+        f"signoff/kslib.limits.toml now sets NSD {nsd_now}% and NED {ned_now}%, which `signoff run` "
+        "applies to the extracted cell.",
+        "",
+        "| netlist | corner | Emin fJ | Emax fJ | mean fJ | NED % | NSD % | against the study's limits |",
         "|---|---|---|---|---|---|---|---|",
         *rows,
         "",
-        answer,
-        "",
         with_mbal,
         "",
-        "`signoff run signoff/kslib.toml` gives no item sablxor2_nsd/schematic while build/cells/"
-        "ks_sablxor2.gds is missing: the rows sablxor2_nsd and sablxor2_ned report that the layout is "
-        "missing, and stay on signoff/pending until step 5. The schematic figures above come from "
-        "`signoff sim`; tests/test_energy.py::test_signoff_sim_schematic_meets_rows runs the same on "
-        "every `make test`.",
+        without_mbal,
         "",
-        "## The command against signoff's bench",
+        static,
         "",
-        "`kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic` reads the models by "
-        "`.lib libs.tech/combined/sky130.lib.spice CORNER`; signoff's header includes the same kit's "
-        "continuous parameter files. Same schematic, template and code:",
+        "tests/test_energy.py::test_signoff_sim_schematic_meets_rows runs the same `signoff sim` on the "
+        "schematic in every `make test` and holds its figures against the rows as they are now.",
         "",
-        "| corner | mean fJ, command | mean fJ, signoff sim | difference % | NSD %, command | NSD %, signoff sim |",
+        "## 4. The command against signoff's bench",
+        "",
+        f"{own_command} reads the models by `.lib libs.tech/combined/sky130.lib.spice CORNER`, while "
+        "signoff's header includes the same kit's continuous parameter files. The schematic, the "
+        f"template and the code are the same. The table below sets the output of {own_command} against "
+        f"that of {sim}, {made}.",
+        "",
+        "| corner | mean fJ, command | mean fJ, signoff sim | difference % | NSD %, command "
+        "| NSD %, signoff sim |",
         "|---|---|---|---|---|---|",
         *own_rows,
         "",
-        "## Tables",
+        "## 5. Tables",
         "",
-        *block("ks_sablxor2, schematic", sim, real),
-        *block("ks_sablxor2 without MBAL, schematic copy", sim + " in the copy", cut),
-        *block("sky130_fd_sc_hd__xor2_1, extracted", "`kappa-slice energy sky130_fd_sc_hd__xor2_1 "
-               "--corner tt,ss`", kit),
+        "Each table is the bench's own output, read from signoff's command.log of the corner or from the "
+        "command's standard output.",
+        "",
+        *block("5.1", "ks_sablxor2, schematic", sim, real),
+        *block("5.2", "ks_sablxor2 without MBAL, schematic copy", sim + " in the copy", cut),
+        *block("5.3", "sky130_fd_sc_hd__xor2_1, extracted", kit_command, kit),
     ]
     out = ROOT / "runs/energy-schematic.md"
     out.write_text("\n".join(lines).rstrip() + "\n")

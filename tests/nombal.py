@@ -8,16 +8,18 @@ import shutil
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT  = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/study/sablxor2_no_mbal.patch"
 PARTS = ("signoff", "cells", "benches", "src")   # what `signoff sim` and the energy bench read
 BENCH = "energy_sablxor2_dc"
-SIM = ["signoff", "sim", "signoff/kslib.toml", BENCH, "--schematic"]
-FIG = re.compile(rf"^{BENCH} (\w+): (.*)$", re.M)
+SIM   = ["signoff", "sim", "signoff/kslib.toml", BENCH, "--schematic"]
+FIG   = re.compile(rf"^{BENCH} (\w+): (.*)$", re.M)
 
+
+# --- copies -------------------------------------------------------------------------------
 
 def copy_project(dst: Path, parts: tuple[str, ...] = PARTS) -> Path:
-    """The named parts of the project (signoff/, cells/, benches/ and src/) under dst."""
+    """The named parts of the project under dst."""
     dst.mkdir(parents=True, exist_ok=True)
     for part in parts:
         shutil.copytree(ROOT / part, dst / part, ignore=shutil.ignore_patterns("__pycache__"))
@@ -25,26 +27,28 @@ def copy_project(dst: Path, parts: tuple[str, ...] = PARTS) -> Path:
 
 
 def copy_without_mbal(dst: Path) -> Path:
-    """The project's copy under dst with the patch applied; fails when the patch does not apply or
-    MBAL is still in the copy's schematic."""
+    """A project copy under dst with the study patch applied."""
     copy_project(dst)
-    r = subprocess.run(["git", "apply", str(PATCH)], cwd=dst, capture_output=True, text=True)
-    if r.returncode != 0:
-        raise RuntimeError(f"git apply {PATCH.name} failed: {r.stderr.strip()}")
-    sch = (dst / "cells/ks_sablxor2.spice").read_text()
-    if any(line.split()[0] == "XMBAL" for line in sch.splitlines() if line.strip()):
+    result = subprocess.run(["git", "apply", str(PATCH)], cwd=dst, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"git apply {PATCH.name} failed: {result.stderr.strip()}")
+
+    # MBAL gone from the schematic
+    schematic = (dst / "cells/ks_sablxor2.spice").read_text()
+    if any(line.split()[0] == "XMBAL" for line in schematic.splitlines() if line.strip()):
         raise RuntimeError("the copy's ks_sablxor2 still has XMBAL")
     return dst
 
 
+# --- signoff runs -------------------------------------------------------------------------
+
 def signoff_energy(project: Path, *extra: str) -> tuple[dict[str, dict[str, float]], str]:
-    """`signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic [extra]` in a project copy: the
-    figures of each corner that printed them (none when the run gave none), and the run's output."""
-    r = subprocess.run([*SIM, *extra], cwd=project, capture_output=True, text=True, timeout=3600)
-    text = r.stdout + r.stderr
-    figs = {c: {k: float(v) for k, v in (kv.split("=") for kv in line.split(", "))}
-            for c, line in FIG.findall(text)}
-    return figs, text
+    """The figures of each corner that printed them, and the run's output."""
+    result = subprocess.run([*SIM, *extra], cwd=project, capture_output=True, text=True, timeout=3600)
+    text = result.stdout + result.stderr
+    figures = {c: {k: float(v) for k, v in (kv.split("=") for kv in line.split(", "))}
+               for c, line in FIG.findall(text)}
+    return figures, text
 
 
 def command_log(project: Path, corner: str) -> Path:

@@ -1,4 +1,6 @@
-"""Every transistor size of every cell has a model bin at tt and ss (design review F14)."""
+# ------------------------------------------------------------------------------------------
+# test_bins.py   a model bin for every transistor size
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import tomllib
@@ -12,13 +14,15 @@ from kappa_slice.tools import ToolError
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# --- corners and sizes --------------------------------------------------------------------
+
 def corners():
-    lim = tomllib.loads((ROOT / "signoff/kslib.limits.toml").read_text())
-    return [bins.Corner(c["name"], c["process"], c["vdd"], c["temp"]) for c in lim["corner"]]
+    limits = tomllib.loads((ROOT / "signoff/kslib.limits.toml").read_text())
+    return [bins.Corner(c["name"], c["process"], c["vdd"], c["temp"]) for c in limits["corner"]]
 
 
 def schematics() -> list[Path]:
-    """Every schematic: those of the drawn cells and those that land before their drawing (F8)."""
+    # drawn cells, and schematics that land before their drawing
     drawn = {ROOT / cells.module(n).SCHEMATIC for n in cells.names()}
     return sorted(drawn | set((ROOT / "cells").glob("ks_*.spice")))
 
@@ -29,16 +33,18 @@ def test_drawn_cells_schematics_are_listed():
 
 
 def cell_sizes():
-    out = set()
+    sizes = set()
     for path in schematics():
         for d in spice.read(path).devices:
-            out.add(bins.Size(d.model, d.w_um, d.l_um))
-    return sorted(out, key=lambda s: (s.model, s.w_um, s.l_um))
+            sizes.add(bins.Size(d.model, d.w_um, d.l_um))
+    return sorted(sizes, key=lambda s: (s.model, s.w_um, s.l_um))
 
 
 def test_corners_are_tt_and_ss():
     assert [c.name for c in corners()] == ["tt", "ss"]
 
+
+# --- the bin check ------------------------------------------------------------------------
 
 def test_every_cell_size_has_a_bin():
     sizes = cell_sizes()
@@ -47,8 +53,7 @@ def test_every_cell_size_has_a_bin():
 
 
 def test_under_floor_nfet_has_no_bin():
-    """nfet_01v8 at W = 0.36 um, L = 0.15 um: libs.tech/combined has no bin (F14). The check must
-    report it at both corners; W = 0.42 um beside it passes."""
+    """nfet_01v8 at W = 0.36 um has no bin at either corner; W = 0.42 um beside it passes."""
     bad = bins.Size("sky130_fd_pr__nfet_01v8", 0.36, 0.15)
     good = bins.Size("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
     fails = bins.check([bad, good], corners())

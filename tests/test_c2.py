@@ -1,12 +1,6 @@
-"""ks_c2, the Muller C-element: its latch model in the characteriser and Liberty, the switching test
-(design review R1) and the state bench on the schematic and on a copy with the keeper cut (F2, S1).
-
-- Switching: benches/switch_c2.sp on the schematic and on the extraction at tt and ss must pass;
-  the same on a copy whose keeper is 0.42/0.15 um must fail (R1).
-- State: `signoff sim signoff/kslib.toml state_c2 --schematic` gives held = 1 at tt and ss; on a
-  project copy whose keeper's drive onto `state` is cut (its drains moved to a net of their own),
-  held = 0 at both corners. The copy is made here, never by a switch in the product.
-"""
+# ------------------------------------------------------------------------------------------
+# test_c2.py   the C-element's latch model, switching and state bench
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import csv
@@ -18,14 +12,14 @@ from pathlib import Path
 import pytest
 
 from kappa_slice import characterise as ch
-from kappa_slice import liberty, libcmd, libread, logic
+from kappa_slice import liberty, libcmd, libread, logic, simulation
 
 ROOT = Path(__file__).resolve().parents[1]
-TT = ch.Corner("tt", "tt", 1.8, 25.0)
+TT = simulation.Corner("tt", "tt", 1.8, 25.0)
 C2 = ch.Latch("Y", logic.parse("A&B | !A&!B"), logic.parse("A"), "A&B | !A&!B", "A")
 
 
-# --- the latch model ---------------------------------------------------------------------------
+# --- the latch model ----------------------------------------------------------------------
 
 def test_c2_spec_is_a_latch():
     spec = ch.cell_spec("ks_c2", ROOT)
@@ -47,7 +41,7 @@ def test_when_of_every_state_and_two():
 
 
 def test_latch_with_one_edge_refused():
-    # the asymmetric C-element (ks_c2p): A only raises Y; such an arc is refused with one line
+    # asymmetric C-element: A only raises Y
     lt = ch.Latch("Y", logic.parse("!B | A"), logic.parse("B"), "!B | A", "B")
     with pytest.raises(ch.CharError, match="only the rising edge of A"):
         ch.latch_arcs(lt, ["A", "B"], "ks_c2p")
@@ -60,7 +54,7 @@ def test_state_paths():
 
 
 def test_state_path_impossible():
-    # an enabled vector holds only its data: state 0 at A = B = 1 is no state of ks_c2
+    # A = B = 1 holds only state 1
     with pytest.raises(ch.CharError, match="no sequence"):
         ch.state_path(C2, ["A", "B"], {"A": 1, "B": 1}, 0)
 
@@ -81,7 +75,7 @@ def test_points_set_the_state_first():
     assert rise.seq == ({"A": 0, "B": 0}, {"A": 0, "B": 1})
     assert fall.seq == ({"A": 1, "B": 1}, {"A": 1, "B": 0})
     assert rise.t0 == pytest.approx((ch.T_START_NS + ch.STEP_NS) * 1e-9)
-    # B steps up at T_START and stays; A rises at t0
+    # B steps up at T_START, A rises at t0
     b = ch._seq_pwl(rise.seq, "B", 1.8)
     a = ch._seq_pwl(rise.seq, "A", 1.8, (rise.t0, rise.ramp, True))
     assert b.startswith("[ 0 0 5e-11 0 1e-10 1.8")
@@ -97,16 +91,16 @@ def _latch_result():
     spec = ch.CellSpec("ks_c2", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], ["Y"],
                        {"Y": logic.parse("IQ")}, latch=C2)
     spec.arcs = ch.latch_arcs(C2, ["A", "B"])
-    t = [[0.1]]
-    res = ch.CellResult("ks_c2", TT, spec, {"!A&!B": 1.0, "A&B": 2.0}, (0.1,), (0.01,))
+    table = [[0.1]]
+    result = ch.CellResult("ks_c2", TT, spec, {"!A&!B": 1.0, "A&B": 2.0}, (0.1,), (0.01,))
     for arc, d in zip(spec.arcs, (0.11, 0.22)):
-        res.timing.append({"pin": arc.pin, "out": "Y", "sense": arc.sense, "cell_rise": [[d]],
-                           "rise_transition": t, "cell_fall": [[d + 0.5]], "fall_transition": t,
-                           "rise_power": t, "fall_power": t,
-                           "when_rise": ch.when_of(arc.sides_for(True), [q for q in "AB" if q != arc.pin]),
-                           "when_fall": ch.when_of(arc.sides_for(False), [q for q in "AB" if q != arc.pin])})
-    res.cap = {"A": (0.002, 0.002), "B": (0.002, 0.002)}
-    return res
+        result.timing.append({"pin": arc.pin, "out": "Y", "sense": arc.sense, "cell_rise": [[d]],
+                              "rise_transition": table, "cell_fall": [[d + 0.5]], "fall_transition": table,
+                              "rise_power": table, "fall_power": table,
+                              "when_rise": ch.when_of(arc.sides_for(True), [q for q in "AB" if q != arc.pin]),
+                              "when_fall": ch.when_of(arc.sides_for(False), [q for q in "AB" if q != arc.pin])})
+    result.cap = {"A": (0.002, 0.002), "B": (0.002, 0.002)}
+    return result
 
 
 def test_latch_group_text():
@@ -114,7 +108,7 @@ def test_latch_group_text():
                            _latch_result(), "/* characterised by test; inputs sha256 0123456789abcdef */")
     assert 'latch ("IQ", "IQ_N") {' in g and 'enable : "A&B | !A&!B";' in g and 'data_in : "A";' in g
     assert 'function : "IQ";' in g
-    # each output edge in its own group, under the side state that makes it; no plain combinational
+    # one group per output edge, under its side state
     assert g.count('timing_type : "combinational_rise";') == 2
     assert g.count('timing_type : "combinational_fall";') == 2
     assert 'timing_type : "combinational";' not in g
@@ -125,7 +119,7 @@ def test_latch_group_text():
 
 
 def _lib_with(group: str, tmp_path: Path) -> Path:
-    (corner,) = ch.load_corners(ROOT, ["tt"])
+    (corner,) = simulation.load_corners(ROOT, ["tt"])
     lib = tmp_path / "lib" / f"{corner.lib_name}.lib"
     lib.parent.mkdir(parents=True)
     lib.write_text(liberty.assemble(corner, [group], "test"))
@@ -148,7 +142,7 @@ def test_specify_missing_edge_fails(tmp_path, monkeypatch):
     res = _latch_result()
     g = liberty.cell_group("ks_c2", 22.5216, res.spec.ports, {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
                            res, "/* characterised by test; inputs sha256 0123456789abcdef */")
-    # drop B's falling group: the specify line of B cannot be made
+    # drop B's falling group
     cut = re.sub(r'            timing \(\) \{\n                related_pin : "B";\n[^}]*?'
                  r'combinational_fall.*?\n            \}\n', "", g, flags=re.S)
     assert cut != g
@@ -157,32 +151,36 @@ def test_specify_missing_edge_fails(tmp_path, monkeypatch):
         libcmd.specify("ks_c2", tmp_path)
 
 
-# --- switching (R1) ----------------------------------------------------------------------------
+# --- switching ----------------------------------------------------------------------------
 
 KEEPER = re.compile(r"^(XM[NP]K .*) l=1$", re.M)
 
 
-def run_switch(netlist: Path, corner: ch.Corner, folder: Path) -> dict[str, float | str]:
-    """benches/switch_c2.sp on one netlist at one corner; the KS figures. A run that prints no
-    pass line fails here."""
+def run_switch(netlist: Path, corner: simulation.Corner, folder: Path) -> dict[str, float | str]:
+    """benches/switch_c2.sp on one netlist at one corner; the KS figures."""
+    # deck
     body = (ROOT / "benches/switch_c2.sp").read_text().splitlines()
-    deck = [f"* switch_c2 on {netlist.name} at {corner.name}", *ch.header(corner, netlist.resolve()), *body[1:]]
+    deck = [f"* switch_c2 on {netlist.name} at {corner.name}", *simulation.deck_header(corner, netlist.resolve()), *body[1:]]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"switch_{corner.name}.sp").write_text("\n".join(deck) + "\n")
-    r = subprocess.run(["ngspice", "-b", f"switch_{corner.name}.sp"], cwd=folder, capture_output=True,
-                       text=True, timeout=600)
-    out: dict[str, float | str] = {}
-    for line in (r.stdout + r.stderr).splitlines():
+
+    # run
+    result = subprocess.run(["ngspice", "-b", f"switch_{corner.name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+
+    # KS figures
+    figures: dict[str, float | str] = {}
+    for line in (result.stdout + result.stderr).splitlines():
         if line.startswith("KS "):
             for item in line[3:].split():
                 k, _, v = item.partition("=")
-                out[k] = v
-    if out.get("pass") not in ("0", "1"):
-        raise AssertionError(f"switch_c2 on {netlist} at {corner.name}: no pass line (ngspice exit {r.returncode})")
-    return out
+                figures[k] = v
+    if figures.get("pass") not in ("0", "1"):
+        raise AssertionError(f"switch_c2 on {netlist} at {corner.name}: no pass line (ngspice exit {result.returncode})")
+    return figures
 
 
-CORNERS = ch.load_corners(ROOT)
+CORNERS = simulation.load_corners(ROOT)
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
@@ -195,7 +193,7 @@ def test_switching_schematic(corner, tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
 def test_switching_extracted(corner, tmp_path):
-    netlist = ch.extract("ks_c2", ROOT)
+    netlist = simulation.extract("ks_c2", ROOT)
     got = run_switch(netlist, corner, tmp_path)
     assert got["pass"] == "1", got
     for k in ("t_rise", "t_fall", "t_rise2", "t_fall2"):
@@ -220,7 +218,7 @@ def test_switch_runner_needs_its_pass_line(tmp_path):
         run_switch(bad, CORNERS[0], tmp_path)
 
 
-# --- the state bench on the schematic, real and cut (F2, S1) ------------------------------------
+# --- the state bench on the schematic, real and cut ---------------------------------------
 
 def _project_copy(dst: Path) -> Path:
     for d in ("signoff", "cells", "benches"):
@@ -229,18 +227,21 @@ def _project_copy(dst: Path) -> Path:
 
 
 def sim_state(project: Path) -> dict[str, float]:
-    """held at each corner from `signoff sim signoff/kslib.toml state_c2 --schematic` in project."""
-    r = subprocess.run(["signoff", "sim", "signoff/kslib.toml", "state_c2", "--schematic"], cwd=project,
-                       capture_output=True, text=True, timeout=1800)
+    """held at each corner from `signoff sim ... state_c2 --schematic` in project."""
+    result = subprocess.run(["signoff", "sim", "signoff/kslib.toml", "state_c2", "--schematic"], cwd=project,
+                            capture_output=True, text=True, timeout=1800)
+    output = (result.stdout + result.stderr)[-400:]
+
+    # values.csv rows of c2_state
     values = project / "build/signoff/kslib.sim.state_c2/spec/values.csv"
     if not values.is_file():
-        raise AssertionError(f"signoff sim wrote no values.csv: {(r.stdout + r.stderr)[-400:]}")
-    with values.open() as f:
-        rows = [row for row in csv.DictReader(f) if row["row"] == "c2_state"]
-    got = {row["where"]: float(row["value"]) for row in rows}
-    if set(got) != {c.name for c in CORNERS}:
-        raise AssertionError(f"c2_state has values at {sorted(got)}: {(r.stdout + r.stderr)[-400:]}")
-    return got
+        raise AssertionError(f"signoff sim wrote no values.csv: {output}")
+    with values.open() as file:
+        rows = [row for row in csv.DictReader(file) if row["row"] == "c2_state"]
+    held = {row["where"]: float(row["value"]) for row in rows}
+    if set(held) != {c.name for c in CORNERS}:
+        raise AssertionError(f"c2_state has values at {sorted(held)}: {output}")
+    return held
 
 
 def test_state_bench_holds_on_the_schematic(tmp_path):
@@ -251,38 +252,39 @@ def test_state_bench_sees_a_cut_keeper(tmp_path):
     project = _project_copy(tmp_path)
     sch = project / "cells/ks_c2.spice"
     text = sch.read_text()
+    # Move the keeper's drains to a net of their own in this copy; the product has no switch for it.
     cut, n = re.subn(r"^(XM[NP]K) state ", r"\1 kcut ", text, flags=re.M)
     assert n == 2, "the keeper's drains are not on state"
     sch.write_text(cut)
     assert sim_state(project) == {"tt": 0.0, "ss": 0.0}
 
 
-# --- a latch's leakage: the inner nodes whose voltages seed the DC point ------------------------
+# --- inner nodes that seed the latch's DC point -------------------------------------------
 
 def test_inner_nodes_of_the_schematic():
-    assert ch.inner_nodes(ROOT / "cells/ks_c2.spice", "ks_c2") == ["pu", "state", "pd", "fb"]
+    assert simulation.inner_nodes(ROOT / "cells/ks_c2.spice", "ks_c2") == ["pu", "state", "pd", "fb"]
 
 
 def test_inner_nodes_refuse(tmp_path):
     net = tmp_path / "n.spice"
     net.write_text(".subckt ks_c2 A B VGND VNB VPB VPWR Y\nX0 Y A VGND VNB nomodel w=1 l=0.15\n.ends\n")
-    with pytest.raises(ch.CharError, match="cannot read the nodes of X0"):
-        ch.inner_nodes(net, "ks_c2")
+    with pytest.raises(simulation.SimulationError, match="cannot read the nodes of X0"):
+        simulation.inner_nodes(net, "ks_c2")
     net.write_text(".subckt ks_c2 A Y\nL1 A Y 1n\n.ends\n")
-    with pytest.raises(ch.CharError, match="cannot read"):
-        ch.inner_nodes(net, "ks_c2")
-    with pytest.raises(ch.CharError, match="has no subckt ks_c3"):
-        ch.inner_nodes(ROOT / "cells/ks_c2.spice", "ks_c3")
+    with pytest.raises(simulation.SimulationError, match="cannot read"):
+        simulation.inner_nodes(net, "ks_c2")
+    with pytest.raises(simulation.SimulationError, match="has no subckt ks_c3"):
+        simulation.inner_nodes(ROOT / "cells/ks_c2.spice", "ks_c3")
 
 
-# --- scripts/state_c2_runs.py: its own checks ----------------------------------------------------
+# --- scripts/state_c2_runs.py: its own checks ---------------------------------------------
 
 def _runs_script():
     import importlib.util
-    spec = importlib.util.spec_from_file_location("state_c2_runs", ROOT / "scripts/state_c2_runs.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    module_spec = importlib.util.spec_from_file_location("state_c2_runs", ROOT / "scripts/state_c2_runs.py")
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    return module
 
 
 def _figs(v: float) -> dict:

@@ -1,4 +1,6 @@
-"""Drawing: determinism, the generator's own checks, and bad input to the command line."""
+# ------------------------------------------------------------------------------------------
+# test_cells.py   drawing, the generator's checks and bad input
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import dataclasses
@@ -11,7 +13,7 @@ from kappa_slice import build, cells, cli, rules, spice
 from kappa_slice.draw import BARE, Canvas, DrawError, diffusion_row
 from kappa_slice.tools import ToolError, require
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT  = Path(__file__).resolve().parents[1]
 RULES = ROOT / "rules/t16.py"
 
 
@@ -24,7 +26,7 @@ def draw(name, table):
     return build.draw_cell(name, table, ROOT)
 
 
-# --- determinism ---------------------------------------------------------------------------
+# --- determinism --------------------------------------------------------------------------
 
 def test_same_sources_same_bytes(tmp_path):
     a, b = tmp_path / "a", tmp_path / "b"
@@ -37,7 +39,7 @@ def test_same_sources_same_bytes(tmp_path):
         assert (a / f).read_bytes() == (b / f).read_bytes(), f
 
 
-# --- geometry of the drawn cells -----------------------------------------------------------
+# --- geometry of the drawn cells ----------------------------------------------------------
 
 @pytest.mark.parametrize("name", cells.names())
 def test_grid_sites_tracks(name, table):
@@ -66,8 +68,7 @@ def test_inv_2_devices_as_schematic(table):
     assert got == {"MN": ("n", 1300, 150), "MP": ("p", 2000, 150)}
 
 
-# ks_inv_2 as committed: its shapes and labels in drawing order (the GDS bytes follow from them),
-# and its LEF equal to lef/ks_inv_2.lef
+# committed ks_inv_2: shapes and labels in drawing order
 INV_2_DIGEST = "7e7b2b1273b3512aed527453d85b46c9ffa9b01bd504f0c63179ac464ff25b94"
 
 
@@ -101,9 +102,7 @@ def test_c2_state_labelled_not_a_pin(table):
 
 
 def test_c2_keeper_pitch_and_offset(table):
-    """The 1.0 um keeper: contacts 1.38 um apart (three sites), its gate moved 30 nm off the middle,
-    away from the width step on the state contact: 0.22 um from that contact's centre, licon.11 +
-    20 nm from the other contact's cut."""
+    """Keeper contacts three sites apart, its gate 30 nm off the middle, away from the width step."""
     c, _, _ = draw("ks_c2", table)
     gates = {d.name: d.gate for d in c.devices}
     assert gates["MNK"] == (2060, 500, 3060, 920) and gates["MPK"] == (2060, 4540, 3060, 4960)
@@ -112,9 +111,9 @@ def test_c2_keeper_pitch_and_offset(table):
 
 
 def _row(table, items, widths=None, lengths=None, w=650):
-    c = Canvas("t", table)
-    p8 = table.nm("poly.8")
-    return c, diffusion_row(c, "n", 500, w, 460, items, (p8, p8), widths, lengths)
+    canvas = Canvas("t", table)
+    endcap = table.nm("poly.8")
+    return canvas, diffusion_row(canvas, "n", 500, w, 460, items, (endcap, endcap), widths, lengths)
 
 
 def test_long_gate_centred_without_step(table):
@@ -130,8 +129,7 @@ def test_long_gate_moves_away_from_step(table):
 
 
 def test_long_gate_at_row_end(table):
-    """A long gate that ends the row: licon.11 from the contact's cut or more, and the diffusion
-    poly.7 past its far edge or more."""
+    """licon.11 from the contact's cut, and poly.7 of diffusion past the far edge."""
     _, row = _row(table, ["c", "MK"], lengths={"MK": 1000})
     g = row.gates["MK"]
     assert g[2] - g[0] == 1000
@@ -140,8 +138,7 @@ def test_long_gate_at_row_end(table):
 
 
 def test_long_gate_wider_side_of_step(table):
-    """Two long gates with a step between them: the narrower one moves away from the step, the wider
-    one keeps poly.7 of diffusion past its edge at full width."""
+    """The narrower gate moves away from the step; the wider keeps poly.7 of diffusion past it."""
     _, row = _row(table, ["c", "MW", "c", "MK", "c"], widths={"MK": 420},
                   lengths={"MW": 1000, "MK": 1000})
     mw, mk = row.gates["MW"], row.gates["MK"]
@@ -202,7 +199,7 @@ def test_poly_licon_outside_npc_refused(table):
         build.check_drawing(c, sch, mod.PINS)
 
 
-# --- the generator's checks refuse what they guard -------------------------------------------
+# --- the generator's checks refuse what they guard ----------------------------------------
 
 def _drawn(table):
     return draw("ks_inv_2", table)
@@ -224,7 +221,7 @@ def test_part_site_width_refused(table):
 
 def test_pin_off_track_refused(table):
     c, sch, mod = _drawn(table)
-    # A moved 5 nm right: its left edge no longer reaches li.1/2 left of the 0.23 um track
+    # pin A 5 nm right, off its track
     c.pins["A"] = [(m, (r[0] + 5, r[1], r[2] + 5, r[3])) for m, r in c.pins["A"]]
     with pytest.raises(DrawError, match="pin A covers no vertical track"):
         build.check_drawing(c, sch, mod.PINS)
@@ -241,7 +238,7 @@ def test_drawn_width_differs_from_schematic(table):
 
 @pytest.mark.parametrize("w_um, ok", [(0.42, True), (0.415, False)])
 def test_nfet_width_floor(table, tmp_path, w_um, ok):
-    """F14: every nfet at least nfet_w_min_used = 0.42 um; 5 nm under it is refused."""
+    """nfet_w_min_used is 0.42 um; 5 nm under it is refused."""
     p = tmp_path / "x.spice"
     p.write_text(".subckt x A Y VGND VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=%g l=0.15\n.ends\n" % w_um)
     sch = spice.read(p)
@@ -252,7 +249,7 @@ def test_nfet_width_floor(table, tmp_path, w_um, ok):
             build.check_schematic(sch, table)
 
 
-# --- bad input: one line, non-zero exit, nothing written -------------------------------------
+# --- bad input: one line, non-zero exit, nothing written ----------------------------------
 
 def run_cli(args, capsys):
     code = cli.main(args)
@@ -329,6 +326,8 @@ def test_tool_not_on_path(monkeypatch):
         require("magic")
 
 
+# --- views --------------------------------------------------------------------------------
+
 def test_techlef_adds_site(tmp_path):
     assert cli.main(["techlef", "--rules", str(RULES), "-o", str(tmp_path)]) == 0
     tlef = (tmp_path / "ks_t16.tlef").read_text()
@@ -359,7 +358,7 @@ def test_openroad_reads_the_views(tmp_path):
                    "ks_sablxor2": ["7360", "5440", "ks_t16"], "ks_tap": ["460", "5440", "ks_t16"]}
 
 
-# --- schematics ------------------------------------------------------------------------------
+# --- schematics ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", cells.names())
 def test_schematic_parses(name):
@@ -389,7 +388,7 @@ def test_constant_listed_twice(tmp_path):
         rules.load(bad)
 
 
-# --- precharged cells and the static characteriser -------------------------------------------
+# --- precharged cells and the static characteriser ----------------------------------------
 
 def test_static_list_leaves_out_precharged_cells(capsys):
     assert cli.main(["cells", "--static"]) == 0

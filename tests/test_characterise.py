@@ -1,6 +1,6 @@
-"""The characteriser's own parts: functions and arcs, the record reader, the worst over side
-states, the settle and state checks, corners, the Liberty writer, and when a cell is stale.
-Every bad input must fail with a CharError (or LogicError), never give a number."""
+# ------------------------------------------------------------------------------------------
+# test_characterise.py   the characteriser's parts, corners and staleness
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import shutil
@@ -9,14 +9,14 @@ from pathlib import Path
 import pytest
 
 from kappa_slice import characterise as ch
-from kappa_slice import libcmd, liberty, libread, logic
+from kappa_slice import libcmd, liberty, libread, logic, simulation
 from kappa_slice.tools import ToolError
 
 ROOT = Path(__file__).resolve().parents[1]
-TT = ch.Corner("tt", "tt", 1.8, 25.0)
+TT   = simulation.Corner("tt", "tt", 1.8, 25.0)
 
 
-# --- functions and arcs --------------------------------------------------------------------------
+# --- functions and arcs -------------------------------------------------------------------
 
 @pytest.mark.parametrize("text, state, want", [
     ("!A", {"A": 0}, 1), ("!A", {"A": 1}, 0),
@@ -63,7 +63,7 @@ def test_inv_2_spec():
     assert ch.cell_spec("ks_tap", ROOT) is None
 
 
-# --- the record reader ---------------------------------------------------------------------------
+# --- the record reader --------------------------------------------------------------------
 
 KEYS = ["tin", "tout"]
 
@@ -77,7 +77,7 @@ def _log(*records, end=True):
 
 
 def test_records_read():
-    r = ch.read_records(_log((0, "tin=1e-10 tout=2.5e-10"), (1, "tin=1e-10 tout=3e-10")), 2, KEYS, "x")
+    r = simulation.read_records(_log((0, "tin=1e-10 tout=2.5e-10"), (1, "tin=1e-10 tout=3e-10")), 2, KEYS, "x")
     assert r[1]["tout"] == pytest.approx(3e-10)
 
 
@@ -94,11 +94,11 @@ def test_records_read():
     (_log((0, "tin=1e-10 tout"), (1, "tin=1 tout=2")), "cannot read"),
 ])
 def test_records_refused(text, why):
-    with pytest.raises(ch.CharError, match=why):
-        ch.read_records(text, 2, KEYS, "x")
+    with pytest.raises(simulation.SimulationError, match=why):
+        simulation.read_records(text, 2, KEYS, "x")
 
 
-# --- worst over side states ---------------------------------------------------------------------
+# --- worst over side states ---------------------------------------------------------------
 
 def test_worst_both_orders():
     """Two side states with unequal delays: the larger is taken with its own slew, in both orders."""
@@ -118,13 +118,13 @@ def test_median_and_mean():
     assert ch.mean([[[1.0, 2.0]], [[3.0, 6.0]]]) == [[2.0, 4.0]]
 
 
-# --- settle, energy booking and states --------------------------------------------------------------
+# --- settle, energy booking and states ----------------------------------------------------
 
 def _one_point(rise=True):
     spec = ch.cell_spec("ks_inv_2", ROOT)
     arc = spec.arcs[0]
-    pts = [p for p in ch.points(spec, arc, slews=(0.1,), loads=(0.01,)) if p.rise == rise]
-    return spec, arc, pts
+    points = [p for p in ch.points(spec, arc, slews=(0.1,), loads=(0.01,)) if p.rise == rise]
+    return spec, arc, points
 
 
 def _record(vend, rise=True):
@@ -143,8 +143,7 @@ def test_unsettled_output_fails():
 
 
 def test_energy_and_charge_signs():
-    """Charge drawn from VPWR is negative i(vvpwr): the booked energy is positive; the input's
-    charge over a rising edge is positive, over a falling one too."""
+    """Energy from VPWR is booked positive; the input's charge is positive on either edge."""
     spec, arc, pts = _one_point()
     res = ch.reduce_arc(spec, arc, TT, pts, {pts[0].k: _record(0.0)}, {"!A": 0.0, "A": 0.0},
                         (0.1,), (0.01,))
@@ -156,19 +155,18 @@ def test_energy_and_charge_signs():
     assert res.cin[False][0][0][0] == pytest.approx(8.7e-15 / 1.8 * 1e12)
 
 
-# --- corners -------------------------------------------------------------------------------------
+# --- corners ------------------------------------------------------------------------------
 
 def test_corner_names():
-    assert [c.lib_name for c in ch.load_corners(ROOT)] == ["kslib__tt_025C_1v80", "kslib__ss_100C_1v60"]
-    assert ch.Corner("ff", "ff", 1.95, -40).lib_name == "kslib__ff_n40C_1v95"
+    assert [c.lib_name for c in simulation.load_corners(ROOT)] == ["kslib__tt_025C_1v80", "kslib__ss_100C_1v60"]
+    assert simulation.Corner("ff", "ff", 1.95, -40).lib_name == "kslib__ff_n40C_1v95"
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_grids_are_the_kits(corner):
-    """Each corner's grid is the kit's sky130_fd_sc_hd__inv_2 grid at that corner (it covers at
-    least the kit's ranges)."""
+    """Each corner's grid is the kit's sky130_fd_sc_hd__inv_2 grid at that corner."""
     import os
-    (c,) = ch.load_corners(ROOT, [corner])
+    (c,) = simulation.load_corners(ROOT, [corner])
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / \
         f"sky130_fd_sc_hd__{c.lib_name.removeprefix('kslib__')}.lib"
     t = libread.read(kit).cells["sky130_fd_sc_hd__inv_2"].pins["Y"].timing("A").tables["cell_rise"]
@@ -177,45 +175,43 @@ def test_grids_are_the_kits(corner):
 
 
 def test_no_grid():
-    with pytest.raises(ch.CharError, match="no grid"):
-        ch.Corner("nokit", "tt", 1.8, 25).grid
+    with pytest.raises(simulation.SimulationError, match="no grid"):
+        simulation.Corner("nokit", "tt", 1.8, 25).grid
 
 
 def test_unknown_corner():
-    with pytest.raises(ch.CharError, match="unknown corner nokit"):
-        ch.load_corners(ROOT, ["nokit"])
+    with pytest.raises(simulation.SimulationError, match="unknown corner nokit"):
+        simulation.load_corners(ROOT, ["nokit"])
 
 
 def test_garbled_limits(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff/kslib.limits.toml").write_text("[[corner]\nname = 'tt'\n")
-    with pytest.raises(ch.CharError):
-        ch.load_corners(tmp_path)
+    with pytest.raises(simulation.SimulationError):
+        simulation.load_corners(tmp_path)
 
 
-# --- ngspice -------------------------------------------------------------------------------------
+# --- ngspice ------------------------------------------------------------------------------
 
 def test_no_ngspice(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(ToolError, match="ngspice is not on PATH"):
-        ch.run_ngspice("* t\n.end\n", tmp_path, "t")
+        simulation.run_ngspice("* t\n.end\n", tmp_path, "t")
 
 
 def test_wrong_sense_fails_in_ngspice(tmp_path):
-    """A real session whose .meas cannot succeed: ks_inv_2 taken as a buffer (Y = A), so the output
-    edge that the deck waits for never comes. The characteriser must fail, not give a figure."""
-    net = ch.extract("ks_inv_2", ROOT)
+    """ks_inv_2 taken as a buffer: the awaited output edge never comes, and the run fails."""
+    net = simulation.extract("ks_inv_2", ROOT)
     spec = ch.cell_spec("ks_inv_2", ROOT)
     arc = ch.Arc("A", "Y", "positive_unate", [{}])
-    with pytest.raises(ch.CharError):
+    with pytest.raises(simulation.SimulationError):
         ch.measure_arc(spec, arc, TT, net.resolve(), tmp_path, {"!A": 0.0, "A": 0.0},
                        slews=(0.1,), loads=(0.01,))
 
 
 def test_one_point_in_ngspice(tmp_path):
-    """One point of ks_inv_2 at tt through the whole path: the committed table's value at the same
-    point, within 1%."""
-    net = ch.extract("ks_inv_2", ROOT)
+    """One point of ks_inv_2 at tt, within 1% of the committed table."""
+    net = simulation.extract("ks_inv_2", ROOT)
     spec = ch.cell_spec("ks_inv_2", ROOT)
     res = ch.measure_arc(spec, spec.arcs[0], TT, net.resolve(), tmp_path, {"!A": 0.0, "A": 0.0},
                          slews=(TT.grid[0][3],), loads=(TT.grid[1][3],))
@@ -225,18 +221,18 @@ def test_one_point_in_ngspice(tmp_path):
     assert res.delay[False][0][0][0] == pytest.approx(t.tables["cell_rise"].at(3, 3), rel=0.01)
 
 
-# --- the Liberty writer and staleness --------------------------------------------------------------
+# --- the Liberty writer and staleness -----------------------------------------------------
 
 def _result():
     spec = ch.cell_spec("ks_inv_2", ROOT)
-    n = len(TT.grid[0])
-    grid = [[0.01 * (i + 1) + 0.001 * j for j in range(n)] for i in range(n)]
-    res = ch.CellResult("ks_inv_2", TT, spec, {"!A": 0.004, "A": 0.67}, *TT.grid)
-    res.timing.append({"pin": "A", "out": "Y", "sense": "negative_unate", "cell_rise": grid,
-                       "rise_transition": grid, "cell_fall": grid, "fall_transition": grid,
-                       "rise_power": grid, "fall_power": grid})
-    res.cap["A"] = (0.0048, 0.0047)
-    return res
+    size = len(TT.grid[0])
+    grid = [[0.01 * (i + 1) + 0.001 * j for j in range(size)] for i in range(size)]
+    result = ch.CellResult("ks_inv_2", TT, spec, {"!A": 0.004, "A": 0.67}, *TT.grid)
+    result.timing.append({"pin": "A", "out": "Y", "sense": "negative_unate", "cell_rise": grid,
+                          "rise_transition": grid, "cell_fall": grid, "fall_transition": grid,
+                          "rise_power": grid, "fall_power": grid})
+    result.cap["A"] = (0.0048, 0.0047)
+    return result
 
 
 def test_group_reads_back(tmp_path):
@@ -270,14 +266,13 @@ def _copy_project(tmp_path: Path) -> Path:
 
 
 def test_unchanged_cell_is_kept(tmp_path, monkeypatch):
-    """With the committed Liberty's inputs unchanged, no simulation runs and the group is kept byte
-    for byte; a changed schematic makes the cell stale, so the characteriser is called."""
+    """Unchanged inputs keep the group byte for byte without a run; a changed schematic does not."""
     root = _copy_project(tmp_path)
     calls = []
     monkeypatch.setattr(ch, "characterise", lambda *a, **k: calls.append(a) or (_ for _ in ()).throw(
         ch.CharError("characterise was called")))
-    monkeypatch.setattr(ch, "git_commit", lambda *a: "test")
-    monkeypatch.setattr(ch, "extract", lambda name, root: root / "none.spice")
+    monkeypatch.setattr(simulation, "git_commit", lambda *a: "test")
+    monkeypatch.setattr(simulation, "extract", lambda name, root: root / "none.spice")
     build = tmp_path / "b"
     frag = libcmd.fragment("ks_inv_2", TT, root, build, log=lambda *a: None)
     assert frag.read_text() == liberty.committed_group(root / "lib/kslib__tt_025C_1v80.lib", "ks_inv_2")[0]
@@ -296,7 +291,7 @@ def test_hash_follows_inputs(tmp_path):
     gds = root / "build/cells/ks_inv_2.gds"
     h0 = ch.input_hash("ks_inv_2", TT, root, gds)
     assert h0 == ch.input_hash("ks_inv_2", TT, root, gds)
-    assert h0 != ch.input_hash("ks_inv_2", ch.Corner("ss", "ss", 1.6, 100.0), root, gds)
+    assert h0 != ch.input_hash("ks_inv_2", simulation.Corner("ss", "ss", 1.6, 100.0), root, gds)
     src = root / "src/kappa_slice/characterise.py"
     src.write_text(src.read_text() + "\n")
     assert ch.input_hash("ks_inv_2", TT, root, gds) != h0
@@ -305,7 +300,7 @@ def test_hash_follows_inputs(tmp_path):
         ch.input_hash("ks_inv_2", TT, root, gds)
 
 
-# --- the commands: one line and exit 2 on bad input ----------------------------------------------
+# --- the commands: one line and exit 2 on bad input ---------------------------------------
 
 def _cli(args, capsys, monkeypatch):
     from kappa_slice import cli

@@ -1,12 +1,10 @@
-"""The datasheet generator, on a tmp_path project whose lib/ holds stand-in files. A stand-in is the kit's
-own Liberty header with the kit's sky130_fd_sc_hd__inv_2 of the same corner renamed ks_inv_2, a
-'characterised by' comment added, the area set to 7.5072, and two tt figures changed, so that our column
-and the kit's differ where the test looks (cell_rise and cell_fall at the middle point: a swapped edge
-or a swapped column shows). Stand-in figures are not kslib figures. No test writes into the real doc/
-or lib/."""
+# ------------------------------------------------------------------------------------------
+# test_datasheet.py   the datasheet generator on stand-in Liberty files
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -16,14 +14,17 @@ from kappa_slice.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-CELL, PEER = "ks_inv_2", "sky130_fd_sc_hd__inv_2"
-RUN = "characterised by kappa-slice lib at 0123abc, 2026-12-20 (stand-in, not kslib figures)"
+KIT_LIB     = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+CELL, PEER  = "ks_inv_2", "sky130_fd_sc_hd__inv_2"
+RUN         = "characterised by kappa-slice lib at 0123abc, 2026-12-20 (stand-in, not kslib figures)"
 CORNER_LIBS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
-# tt cell_rise and cell_fall at index (3, 3) in the kit, and the stand-in's changed figures
+
+# tt cell_rise and cell_fall at index (3, 3): the kit's, and the stand-in's
 KIT_RISE, OUR_RISE = "0.1075488000", "0.1175488000"
 KIT_FALL, OUR_FALL = "0.0689207000", "0.0789207000"
 
+
+# --- stand-ins ----------------------------------------------------------------------------
 
 def pdk() -> Path:
     root = os.environ.get("PDK_ROOT")
@@ -41,16 +42,19 @@ def cell_text(text: str, name: str) -> str:
 @pytest.fixture(scope="module")
 def kit_texts() -> dict[str, tuple[str, str]]:
     """corner -> (the kit file's text up to its first cell, the kit's inv_2 cell group)."""
-    out = {}
+    texts = {}
     for corner, lib in CORNER_LIBS.items():
-        p = pdk() / KIT_LIB / f"sky130_fd_sc_hd__{lib}.lib"
-        if not p.is_file():
-            pytest.fail(f"{p} does not exist")
-        text = p.read_text()
-        out[corner] = (text[:text.index('\n    cell (') + 1], cell_text(text, PEER))
-    return out
+        path = pdk() / KIT_LIB / f"sky130_fd_sc_hd__{lib}.lib"
+        if not path.is_file():
+            pytest.fail(f"{path} does not exist")
+        text = path.read_text()
+        texts[corner] = (text[:text.index('\n    cell (') + 1], cell_text(text, PEER))
+    return texts
 
 
+# A stand-in is the kit's inv_2 renamed ks_inv_2 under the kit's header, with two tt figures
+# changed so that a swapped edge or column shows. Its figures are not kslib figures, and it is
+# written under tmp_path only, never into lib/ or doc/.
 def stand_in(kit_texts, corner: str, *, comment: bool = True, cell_from: str | None = None,
              edits: tuple[tuple[str, str], ...] = ()) -> str:
     head, cell = kit_texts[corner]
@@ -72,8 +76,7 @@ TT_EDITS = ((KIT_RISE, OUR_RISE), (KIT_FALL, OUR_FALL))
 
 
 def project(tmp_path: Path, kit_texts, **per_corner) -> Path:
-    """tmp_path/proj/lib with both stand-ins; per_corner['tt'] or ['ss'] replaces one file's text
-    (None: the file is left out)."""
+    """tmp_path/proj with both stand-ins; per_corner replaces a file's text, None leaves it out."""
     root = tmp_path / "proj"
     (root / "lib").mkdir(parents=True)
     (root / "signoff").mkdir()
@@ -85,16 +88,23 @@ def project(tmp_path: Path, kit_texts, **per_corner) -> Path:
     return root
 
 
+def corner_section(md: str, corner: str) -> str:
+    """The text of one corner's numbered section."""
+    match = re.search(rf"^## \d+\. {corner} at .*?(?=^## |\Z)", md, re.M | re.S)
+    assert match, f"no section for {corner}"
+    return match.group(0)
+
+
 def rows(md: str, corner: str) -> dict[str, tuple[str, str, str]]:
     """The table rows of one corner's section: figure -> (ours, kit's, unit)."""
-    sec = md.split(f"\n## {corner}: ", 1)[1].split("\n## ", 1)[0]
-    out = {}
-    for line in sec.splitlines():
+    section = corner_section(md, corner)
+    table = {}
+    for line in section.splitlines():
         if line.startswith("| ") and not line.startswith("| figure "):
             cells = [c.strip() for c in line.strip("|").split("|")]
             assert len(cells) == 4, line
-            out[cells[0]] = tuple(cells[1:])
-    return out
+            table[cells[0]] = tuple(cells[1:])
+    return table
 
 
 @pytest.fixture(scope="module")
@@ -102,7 +112,7 @@ def sheet(tmp_path_factory, kit_texts) -> str:
     return datasheet.text(CELL, project(tmp_path_factory.mktemp("sheet"), kit_texts))
 
 
-# ---------------------------------------------------------------------------------------------------
+# --- the sheet ----------------------------------------------------------------------------
 
 def test_first_line_names_command_and_files(sheet):
     first = sheet.splitlines()[0]
@@ -116,8 +126,8 @@ def test_first_line_names_command_and_files(sheet):
 
 def test_run_comment_and_kit_file_quoted_per_corner(sheet):
     for corner, lib in CORNER_LIBS.items():
-        sec = sheet.split(f"\n## {corner}: ", 1)[1].split("\n## ", 1)[0]
-        assert f'lib/kslib__{lib}.lib, cell {CELL}. The run that made them: "{RUN}".' in sec
+        sec = corner_section(sheet, corner)
+        assert f'lib/kslib__{lib}.lib, cell {CELL}. The run that made them is named in its comment, "{RUN}".' in sec
         assert f"$PDK_ROOT/{KIT_LIB}/sky130_fd_sc_hd__{lib}.lib, cell {PEER}." in sec
 
 
@@ -165,8 +175,7 @@ def test_write_puts_one_file_in_out(tmp_path, kit_texts, sheet):
     assert sorted(x.name for x in out.iterdir()) == [f"{CELL}.md"]
 
 
-# ---------------------------------------------------------------------------------------------------
-# refusals
+# --- refusals -----------------------------------------------------------------------------
 
 def test_missing_lib_file(tmp_path, kit_texts):
     root = project(tmp_path, kit_texts, ss=None)
@@ -209,8 +218,7 @@ def test_index_values_within_tolerance(tmp_path, kit_texts):
 
 
 def test_tt_grid_at_ss_is_refused(tmp_path, kit_texts):
-    """The kit's ss inv_2 has its own grid (index 3: 0.223607 ns, 0.0187745 pF); tt tables in the ss
-    file (0.122474 ns, 0.012873 pF) are not at the same point."""
+    """tt tables in the ss file are not at the kit's ss grid points."""
     root = project(tmp_path, kit_texts, ss=stand_in(kit_texts, "ss", cell_from="tt"))
     with pytest.raises(DatasheetError, match=r"kslib__ss_100C_1v60\.lib:\d+: .*index_1\[3\] is 0\.122474"):
         datasheet.text(CELL, root)

@@ -14,16 +14,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kappa_slice import characterise as ch
-from kappa_slice import cli, energy, spice
+from kappa_slice import cli, energy, simulation, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 import nombal  # noqa: E402
 
-SABL = ["A", "A_N", "B", "B_N", "CLK", "VGND", "VNB", "VPB", "VPWR", "X", "Y"]
+SABL    = ["A", "A_N", "B", "B_N", "CLK", "VGND", "VNB", "VPB", "VPWR", "X", "Y"]
 KIT_XOR = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
-TT = ch.load_corners(ROOT, ["tt"])[0]
+TT      = simulation.load_corners(ROOT, ["tt"])[0]
 
 
 def spec_max(name: str) -> float:
@@ -37,32 +36,30 @@ NSD_MAX = spec_max("sablxor2_nsd")
 NED_MAX = spec_max("sablxor2_ned")
 
 
-# --- the integrator: a 10 fF capacitor through a resistor ----------------------------------------
+# --- the integrator: a 10 fF capacitor through a resistor ---------------------------------
 
 def rc_run(tmp_path: Path, edge_ps: float, cycles: int = 3) -> list[float]:
-    """The template's integrator on a 1.8 V pulse into 100 kohm and 10 fF (tau = 1 ns), one pulse a
-    20 ns cycle, high for the first half. Returns E of each cycle in fJ."""
+    """E of each cycle in fJ: a 1.8 V pulse into 100 kohm and 10 fF (tau = 1 ns), 20 ns a cycle."""
     header = [".subckt rc10f VPWR VGND", "r1 VPWR n 100k", "c1 n VGND 10f", ".ends"]
-    e = edge_ps * 1e-12
-    supply = f"vvpwr VPWR 0 pulse(0 1.8 0 {e:g} {e:g} {10e-9 - e:g} 20e-9)"
+    edge = edge_ps * 1e-12
+    supply = f"vvpwr VPWR 0 pulse(0 1.8 0 {edge:g} {edge:g} {10e-9 - edge:g} 20e-9)"
     text = energy.deck((ROOT / energy.TEMPLATE).read_text(), "RC hand case", header, "rc10f",
                        ["VPWR", "0"], supply, [], [], "0*time", "0*time", 20.0, [], cycles)
-    log = ch.run_ngspice(text, tmp_path, "rc")
+    log = simulation.run_ngspice(text, tmp_path, "rc")
     return [r["e"] * 1e15 for r in energy.read_log(log, "rc", [], cycles)]
 
 
 def test_rc_energy_is_cv2(tmp_path):
-    """A step-like pulse (10 ps edges, 1% of tau): E = C V^2 = 32.4 fJ per cycle within 1%, and
-    positive (the source delivers it). The exact figure for these edges is 0.9967 C V^2."""
+    """10 ps edges: E = C V^2 = 32.4 fJ a cycle within 1%, and positive."""
+    # the exact figure for these edges is 0.9967 C V^2
     for e in rc_run(tmp_path, 10.0)[1:]:
         assert e > 0
         assert abs(e - 32.4) / 32.4 < 0.01, e
 
 
 def test_rc_energy_with_slow_edges(tmp_path):
-    """With 50 ps edges (5% of tau) the resistor takes less than in a step: per edge
-    C V^2 (tau/Tr) (1 - (tau/Tr)(1 - exp(-Tr/tau))), twice a cycle: 31.87 fJ. Within 0.3%, so the
-    integrator tells 31.87 fJ from 32.4 fJ."""
+    """50 ps edges: 31.87 fJ within 0.3%, so told apart from the 32.4 fJ of a step."""
+    # per edge C V^2 (tau/Tr) (1 - (tau/Tr)(1 - exp(-Tr/tau))), twice a cycle
     x = 0.05
     want = 2 * 32.4 * (1 / x) * (1 - (1 / x) * (1 - math.exp(-x)))
     assert abs(want - 31.87) < 0.01
@@ -70,7 +67,7 @@ def test_rc_energy_with_slow_edges(tmp_path):
         assert abs(e - want) / want < 0.003, (e, want)
 
 
-# --- the figures -----------------------------------------------------------------------------------
+# --- the figures --------------------------------------------------------------------------
 
 def test_ned_nsd_of_hand_list():
     f = energy.figures([1.0, 2.0, 3.0, 4.0])
@@ -106,7 +103,7 @@ def test_figures_refuse(values, why):
         energy.figures(values)
 
 
-# --- pins and stimulus ---------------------------------------------------------------------------
+# --- pins and stimulus --------------------------------------------------------------------
 
 def test_pins_of_sabl_and_kit():
     p = energy.pins_of(SABL, "ks_sablxor2")
@@ -138,13 +135,12 @@ def test_sequence_covers_each_pair_once():
 
 def waves(pins, vdd=1.8, step_ns=0.001):
     """Each driven pin sampled every step_ns from its PWL text."""
-    t = np.arange(0, energy.CYCLES * pins.period_ns, step_ns)
-    out = {}
+    times = np.arange(0, energy.CYCLES * pins.period_ns, step_ns)
+    samples = {}
     for p, ev in energy.levels(pins).items():
-        nums = [float(x.rstrip("n")) for x in re.findall(r"[-0-9.e]+n?", energy.pwl(ev, vdd)[4:-1])]
-        ts, vs = nums[0::2], nums[1::2]
-        out[p] = np.interp(t, ts, vs)
-    return t, out
+        numbers = [float(x.rstrip("n")) for x in re.findall(r"[-0-9.e]+n?", energy.pwl(ev, vdd)[4:-1])]
+        samples[p] = np.interp(times, numbers[0::2], numbers[1::2])
+    return times, samples
 
 
 def test_dual_rail_never_one_one_and_values_in_evaluation():
@@ -194,7 +190,7 @@ def test_load_refused(text):
         energy.parse_load(text)
 
 
-# --- the command: a garbled log, an unknown cell or mode ------------------------------------------
+# --- the command: a garbled log, an unknown cell or mode ----------------------------------
 
 def good_records(e=27.34e-15, n=energy.CYCLES) -> list[str]:
     return [f"KS {c} e={e:.6g} eclk=2.7e-16 ein=1.26e-15 v_X={1.8 * (c % 2)} v_Y={1.8 * (1 - c % 2)}"
@@ -210,8 +206,8 @@ def run_with_log(tmp_path, monkeypatch, capsys, lines: list[str], code: int = 0)
     (fake / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     monkeypatch.chdir(ROOT)
-    rc = cli.main(["energy", "ks_sablxor2", "--schematic", "--corner", "tt", "-o", str(tmp_path / "out")])
-    return rc, capsys.readouterr()
+    status = cli.main(["energy", "ks_sablxor2", "--schematic", "--corner", "tt", "-o", str(tmp_path / "out")])
+    return status, capsys.readouterr()
 
 
 def test_good_log_gives_table(tmp_path, monkeypatch, capsys):
@@ -250,7 +246,7 @@ def test_ngspice_exit_fails(tmp_path, monkeypatch, capsys):
     (["energy", "ks_nokit", "--schematic"], "unknown cell ks_nokit"),
     (["energy", "sky130_fd_sc_hd__nokit_1"], "unknown cell sky130_fd_sc_hd__nokit_1"),
     (["energy", "ks_sablxor2", "--mode", "ac", "--schematic"], "unknown mode ac"),
-    (["energy", "ks_sablxor2", "--mode", "powerclock", "--schematic"], "powerclock is step 8"),
+    (["energy", "ks_sablxor2", "--mode", "powerclock", "--schematic"], "powerclock is not built yet"),
     (["energy", "ks_sablxor2", "--schematic", "--corner", "nokit"], "unknown corner nokit"),
     (["energy", "ks_sablxor2", "--schematic", "--load", "2x"], "cannot read the load"),
 ])
@@ -269,7 +265,7 @@ def test_signoff_mode_needs_its_variables(monkeypatch, capsys):
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
 
 
-# --- the schematic, and a second simulation of one cycle -----------------------------------------
+# --- the schematic, and a second simulation of one cycle ----------------------------------
 
 def test_mbal_in_schematic():
     d = spice.read(ROOT / "cells/ks_sablxor2.spice").device("MBAL")
@@ -305,20 +301,19 @@ bpsup psup 0 v=-v(VPWR)*i(vvpwr)
 
 @pytest.fixture(scope="module")
 def sabl_tt(tmp_path_factory):
-    out = tmp_path_factory.mktemp("energy")
+    folder = tmp_path_factory.mktemp("energy")
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        return energy.run_corner("ks_sablxor2", "dc", TT, ROOT, out,
+        return energy.run_corner("ks_sablxor2", "dc", TT, ROOT, folder,
                                  energy.netlist_for("ks_sablxor2", ROOT, True), energy.LOAD_F, "test")
     finally:
         os.chdir(cwd)
 
 
 def test_second_simulation(sabl_tt, tmp_path):
-    """E of transition 2 (00 to 01) against a deck written here that measures the same cycle with
-    ngspice's own .meas ... integ; within 1%."""
-    lib = ch.header(TT, ROOT / "cells/ks_sablxor2.spice")[0].split('"')[1]
+    """E of transition 2 (00 to 01) against ngspice's own .meas integ, within 1%."""
+    lib = simulation.deck_header(TT, ROOT / "cells/ks_sablxor2.spice")[0].split('"')[1]
     deck = SECOND.format(lib=lib, cell=ROOT / "cells/ks_sablxor2.spice")
     (tmp_path / "second.sp").write_text(deck)
     r = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -332,8 +327,7 @@ def test_second_simulation(sabl_tt, tmp_path):
 
 
 def test_sabl_schematic_evaluates_and_is_flat(sabl_tt):
-    """X = A^B and Y = !(A^B) late in each measured cycle, and the schematic within the rows
-    sablxor2_nsd and sablxor2_ned at tt."""
+    """X = A^B and Y = !(A^B) in each cycle, and NSD and NED within their rows at tt."""
     for (_, to), r in zip(energy.transitions(), sabl_tt.measured):
         x = int(to[0]) ^ int(to[1])
         assert sabl_tt.bits(r) == f"{x} {1 - x}", to
@@ -342,17 +336,16 @@ def test_sabl_schematic_evaluates_and_is_flat(sabl_tt):
     assert (ROOT / "benches/energy16.sp").read_text().splitlines()[0].startswith("* energy16")
 
 
-# --- signoff's bench on the schematic, and the study copy without MBAL ----------------------------
+# --- signoff's bench on the schematic, and the study copy without MBAL --------------------
 
 def signoff_sim(project: Path, *extra: str) -> dict[str, dict[str, float]]:
-    figs, text = nombal.signoff_energy(project, *extra)
-    assert figs, text[-2000:]
-    return figs
+    figures, text = nombal.signoff_energy(project, *extra)
+    assert figures, text[-2000:]
+    return figures
 
 
 def test_signoff_sim_schematic_meets_rows(tmp_path):
-    """signoff's own run of the bench on the schematic, at tt and ss, within the rows sablxor2_nsd
-    and sablxor2_ned; `signoff run` runs the same rows on the extraction."""
+    """signoff's run of the bench on the schematic at tt and ss, within both rows."""
     figs = signoff_sim(nombal.copy_project(tmp_path / "p"))
     assert set(figs) == {"tt", "ss"}
     for c, f in figs.items():
@@ -363,13 +356,12 @@ def test_signoff_sim_schematic_meets_rows(tmp_path):
 
 @pytest.fixture(scope="module")
 def no_mbal_tt(tmp_path_factory):
-    dst = nombal.copy_without_mbal(tmp_path_factory.mktemp("nombal") / "p")
-    return signoff_sim(dst, "--corner", "tt")["tt"]["nsd_pct"]
+    project = nombal.copy_without_mbal(tmp_path_factory.mktemp("nombal") / "p")
+    return signoff_sim(project, "--corner", "tt")["tt"]["nsd_pct"]
 
 
 def test_no_mbal_copy_is_less_flat(no_mbal_tt, sabl_tt):
-    """Without MBAL the side that did not evaluate keeps its charge: NSD at least ten times that of
-    the cell with it (schematic, tt)."""
+    """Without MBAL, NSD is at least ten times that of the cell with it."""
     assert no_mbal_tt > 10 * sabl_tt.figures["nsd_pct"]
 
 
@@ -377,12 +369,10 @@ def test_no_mbal_copy_fails_nsd_limit(no_mbal_tt):
     assert no_mbal_tt > NSD_MAX
 
 
-# --- the signoff keys of ks_sablxor2 (design review F5) ----------------------------------------------
+# --- the signoff keys of ks_sablxor2 ------------------------------------------------------
 
 def test_sabl_keys_allow_the_spacer():
-    """signoff/kslib.toml gives ks_sablxor2 precharge = "!CLK" and a legal expression under which the
-    spacer (0,0) of each pair is legal and (1,1) is not; every input state that the energy bench
-    drives, at any instant, is legal."""
+    """The spacer (0,0) is legal, (1,1) is not, and every state the bench drives is legal."""
     import tomllib
     from kappa_slice import logic
     cfg = tomllib.loads((ROOT / "signoff/kslib.toml").read_text())
@@ -402,9 +392,7 @@ def test_sabl_keys_allow_the_spacer():
 
 
 def test_extracted_own_cell(tmp_path, monkeypatch):
-    """The extraction path on a drawn kslib cell with two inputs, ks_c2 (static, single-rail): the
-    netlist is the one that `signoff extract` writes, and Y follows A and B when they agree and
-    holds otherwise in every measured cycle."""
+    """ks_c2 as `signoff extract` writes it: Y follows A and B when they agree, else holds."""
     monkeypatch.chdir(ROOT)
     if not (ROOT / "build/cells/ks_c2.gds").is_file():
         pytest.fail("build/cells/ks_c2.gds does not exist: run `make gds` first")

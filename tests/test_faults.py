@@ -14,28 +14,28 @@ PARTS = ("cells", "rules", "src")
 sys.path.insert(0, str(ROOT / "tests"))
 import nombal  # noqa: E402
 
-# the copy's drawing: device names and diffusion under the axis's top bar
+# device names, and diffusion under the axis's top bar
 PROBE = """
 import json, sys
 from pathlib import Path
 from kappa_slice import build, rules
 from kappa_slice.cells import sablxor2
-t = rules.load("rules/t16.py")
-c, sch, mod = build.draw_cell("ks_sablxor2", t, Path("."))
-a = c.width // 2
-top = sablxor2.levels(t)["tbar"]
-axis = [r for layer, r in c.shapes if layer == "diff.drawing" and r[0] <= a <= r[2]
+table = rules.load("rules/t16.py")
+canvas, schematic, _ = build.draw_cell("ks_sablxor2", table, Path("."))
+middle = canvas.width // 2
+top = sablxor2.levels(table)["tbar"]
+axis = [r for layer, r in canvas.shapes if layer == "diff.drawing" and r[0] <= middle <= r[2]
         and r[1] <= (top[0] + top[1]) // 2 <= r[3]]
-print(json.dumps({"schematic": sorted(d.name for d in sch.devices),
-                  "drawn": sorted(d.name for d in c.devices), "axis_diffusion": len(axis)}))
+print(json.dumps({"schematic": sorted(d.name for d in schematic.devices),
+                  "drawn": sorted(d.name for d in canvas.devices), "axis_diffusion": len(axis)}))
 """
 
 
 def drawing(project: Path) -> dict:
-    r = subprocess.run([sys.executable, "-c", PROBE], cwd=project, capture_output=True, text=True,
-                       env={"PYTHONPATH": str(project / "src"), "PATH": "/usr/bin:/bin"})
-    assert r.returncode == 0, r.stderr[-2000:]
-    return json.loads(r.stdout)
+    result = subprocess.run([sys.executable, "-c", PROBE], cwd=project, capture_output=True, text=True,
+                            env={"PYTHONPATH": str(project / "src"), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr[-2000:]
+    return json.loads(result.stdout)
 
 
 def test_no_balance_patch_removes_mbal(tmp_path):

@@ -1,33 +1,6 @@
-"""A second, separately written check of the committed Liberty of ks_inv_2 (Y = !A), at tt and at ss.
-
-One plain ngspice deck a corner, written below from DECK, run with `ngspice -b deck.sp` in a
-tmp_path folder, one thread (`.options num_threads=1`, and OMP_NUM_THREADS=1 in the environment). It
-simulates the extracted netlist build/extracted/ks_inv_2.spice (`signoff extract signoff/kslib.toml
-ks_inv_2` writes it) with the kit's libs.tech/combined models, and reads the `name = value` lines of
-its .meas statements. It shares no code with characterise.py or liberty.py; the Liberty is read with
-libread.
-
-The deck holds two instances, each with its own input source and its own supply, in one .tran:
-
-- xd: load index_2[3], the delay, output slew and pin-capacitance instance;
-- xe: load index_2[6] (the largest), the energy instance.
-
-Both inputs are the same straight ramp, rail to rail, whose 20-80% time is index_1[3] (the whole
-ramp is slew / 0.6). A rises at T1 = 1 ns (Y falls) and falls at T2 = 31 ns (Y rises); the run stops
-at 61 ns. Each edge has a 30 ns window, in which the largest load settles also at ss (0.33 pF needs
-about 25 ns); the deck measures the outputs at the end of each window and the test asserts that they
-are within 0.01% of VDD of the rail (0.18 mV at tt: about 0.1 fJ left on 0.33 pF). Max time
-step 1 ps (0.5 ps and 2 ps move every figure by under 0.04 ps, 0.001 fF and 0.002 fJ). VPWR and
-VPB share a source; VGND and VNB are node 0 (they deliver no energy at 0 V).
-
-Conventions checked: delay 50% in to 50% out; slew the 20-80% time; ns, pF, pJ; rise_power = energy
-that VPWR and VPB deliver over the output-rising edge less C*VDD^2 of the load; fall_power = the
-supplies' energy over the output-falling edge; pin capacitance = the input source's charge over a
-whole settled edge, over VDD.
-
-A missing ngspice, PDK_ROOT, model file, Liberty file or netlist, a deck that does not run, or a
-.meas line that is absent or does not read fails the test; nothing here skips.
-"""
+# ------------------------------------------------------------------------------------------
+# test_lib_crosscheck.py   ks_inv_2's Liberty against a separate ngspice deck
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -41,18 +14,27 @@ import pytest
 
 from kappa_slice import libread
 
-ROOT = Path(__file__).resolve().parents[1]
+# This check shares no code with characterise.py or liberty.py, so that it can catch their errors;
+# it reads the Liberty with libread only.
+
+ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/extracted/ks_inv_2.spice"
-LIMITS = ROOT / "signoff/kslib.limits.toml"
-LIBS = {"tt": ROOT / "lib/kslib__tt_025C_1v80.lib", "ss": ROOT / "lib/kslib__ss_100C_1v60.lib"}
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-CELL = "ks_inv_2"
+LIMITS  = ROOT / "signoff/kslib.limits.toml"
+LIBS    = {"tt": ROOT / "lib/kslib__tt_025C_1v80.lib", "ss": ROOT / "lib/kslib__ss_100C_1v60.lib"}
+MODELS  = "sky130A/libs.tech/combined/sky130.lib.spice"
+CELL    = "ks_inv_2"
 
 SLEW_I, LOAD_I, BIG_I = 3, 3, 6        # index_1[3]; index_2[3] for timing, index_2[6] for energy
-SLOW_I, SMALL_I = 6, 0                 # xf: the slowest input and the smallest load (fall_power)
-T1, T2, TSTOP = 1e-9, 31e-9, 61e-9     # s: A rises at T1, falls at T2; 30 ns a window
-TMAX = 1e-12                           # s: max time step
+SLOW_I, SMALL_I       = 6, 0           # xf: the slowest input and the smallest load (fall_power)
 
+# Each edge gets a 30 ns window, because the largest load (0.33 pF) needs about 25 ns to settle at ss.
+T1, T2, TSTOP = 1e-9, 31e-9, 61e-9     # s: A rises at T1, falls at T2
+
+# A 1 ps step: 0.5 ps and 2 ps move every figure by under 0.04 ps, 0.001 fF and 0.002 fJ.
+TMAX = 1e-12                           # s
+
+# One instance per group of figures, each with its own input and supply. VGND and VNB are node 0,
+# where they deliver no energy.
 DECK = """\
 * kslib crosscheck: ks_inv_2 at {corner} ({process}, {vdd} V, {temp} C), slew {slew} ns
 .lib "{models}" {process}
@@ -107,74 +89,87 @@ def corner_of(name: str) -> dict:
 
 
 def run_deck(deck: str, folder: Path) -> dict[str, float]:
-    """Run `ngspice -b deck.sp` in folder; every name of MEASURES, read from its `name = value` line."""
-    exe = shutil.which("ngspice")
-    if exe is None:
+    """Every name of MEASURES from `ngspice -b deck.sp` in folder."""
+    executable = shutil.which("ngspice")
+    if executable is None:
         pytest.fail("ngspice is not on PATH")
+
+    # run, one thread
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                       timeout=600)
-    out = p.stdout + p.stderr
-    (folder / "deck.log").write_text(out)
-    if p.returncode != 0:
-        pytest.fail(f"ngspice -b deck.sp exited {p.returncode} in {folder}:\n{out[-2000:]}")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                            text=True, timeout=600)
+    output = result.stdout + result.stderr
+    (folder / "deck.log").write_text(output)
+    if result.returncode != 0:
+        pytest.fail(f"ngspice -b deck.sp exited {result.returncode} in {folder}:\n{output[-2000:]}")
+
+    # name = value lines
     got: dict[str, list[str]] = {}
-    for line in out.splitlines():
+    for line in output.splitlines():
         m = _MEAS.match(line)
         if m and m.group(1).lower() in MEASURES:
             got.setdefault(m.group(1).lower(), []).append(m.group(2))
-    vals = {}
+    values = {}
     for name in MEASURES:
         if len(got.get(name, [])) != 1:
             pytest.fail(f"{folder}/deck.log: {len(got.get(name, []))} lines '{name} = ...', "
-                        f"where one is needed:\n{out[-2000:]}")
+                        f"where one is needed:\n{output[-2000:]}")
         try:
-            vals[name] = float(got[name][0])
+            values[name] = float(got[name][0])
         except ValueError:
             pytest.fail(f"{folder}/deck.log: '{name} = {got[name][0]}' does not read as a number")
-    return vals
+    return values
 
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
 def corner(request, tmp_path_factory):
     """(corner name, VDD in V, the Liberty cell, its Y-from-A tables, the deck's figures in V, s, C)."""
     name = request.param
-    c = corner_of(name)
+    entry = corner_of(name)
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set")
+
+    # inputs present
     models = Path(root) / MODELS
     for path, how in ((models, "the kit's models"),
                       (NETLIST, "`make gds`, then `signoff extract signoff/kslib.toml ks_inv_2`"),
                       (LIBS[name], "`make lib`")):
         if not path.is_file():
             pytest.fail(f"{path} does not exist ({how})")
-    lib = libread.read(LIBS[name])
-    vdd, temp = float(c["vdd"]), float(c["temp"])
+
     # the file is the corner it is named for
+    lib = libread.read(LIBS[name])
+    vdd, temp = float(entry["vdd"]), float(entry["temp"])
     assert float(lib.attrs["nom_voltage"]) == pytest.approx(vdd), lib.path
     assert float(lib.attrs["nom_temperature"]) == pytest.approx(temp), lib.path
+
+    # Y-from-A tables, all on one grid
     cell = lib.cells[CELL]
-    y = cell.pins["Y"]
-    tables = dict(y.timing("A").tables, **y.power("A").tables)
-    ref = tables["cell_fall"]
-    for t in tables.values():                          # every table on the same grid
-        assert (t.index_1, t.index_2) == (ref.index_1, ref.index_2), f"{lib.path}: {t.name}"
-    slew = ref.index_1[SLEW_I]                         # ns, 20-80%
-    ramp = slew / 0.6 * 1e-9                           # s, rail to rail
-    ramp_f = ref.index_1[SLOW_I] / 0.6 * 1e-9          # s, the slowest input's ramp
-    deck = DECK.format(corner=name, process=c["process"], vdd=vdd, temp=c["temp"], slew=slew,
-                       models=models, netlist=NETLIST, cd=ref.index_2[LOAD_I], ce=ref.index_2[BIG_I],
-                       cf=ref.index_2[SMALL_I], t1f=T1 + ramp_f, t2f=T2 + ramp_f,
+    pin_y = cell.pins["Y"]
+    tables = dict(pin_y.timing("A").tables, **pin_y.power("A").tables)
+    reference = tables["cell_fall"]
+    for t in tables.values():
+        assert (t.index_1, t.index_2) == (reference.index_1, reference.index_2), f"{lib.path}: {t.name}"
+
+    # deck
+    slew      = reference.index_1[SLEW_I]               # ns, 20-80%
+    ramp      = slew / 0.6 * 1e-9                       # s, rail to rail
+    ramp_slow = reference.index_1[SLOW_I] / 0.6 * 1e-9  # s, the slowest input's ramp
+    deck = DECK.format(corner=name, process=entry["process"], vdd=vdd, temp=entry["temp"], slew=slew,
+                       models=models, netlist=NETLIST, cd=reference.index_2[LOAD_I],
+                       ce=reference.index_2[BIG_I], cf=reference.index_2[SMALL_I],
+                       t1f=T1 + ramp_slow, t2f=T2 + ramp_slow,
                        t1=T1, t1e=T1 + ramp, t2=T2, t2e=T2 + ramp, tstop=TSTOP, tmax=TMAX,
                        v50=0.5 * vdd, v20=0.2 * vdd, v80=0.8 * vdd)
-    m = run_deck(deck, tmp_path_factory.mktemp(f"crosscheck_{name}"))
-    # every window settled: outputs within 0.01% of VDD of the rail at its end
+    figures = run_deck(deck, tmp_path_factory.mktemp(f"crosscheck_{name}"))
+
+    # Each window must settle to within 0.01% of VDD (0.18 mV at tt, about 0.1 fJ left on 0.33 pF).
     for key, rail in (("yd_low", 0.0), ("yd_high", vdd), ("ye_low", 0.0), ("ye_high", vdd),
                       ("yf_low", 0.0), ("yf_high", vdd)):
-        assert abs(m[key] - rail) < 1e-4 * vdd, f"{name}: {key} = {m[key]} V, not settled"
-    return name, vdd, cell, tables, m
+        assert abs(figures[key] - rail) < 1e-4 * vdd, f"{name}: {key} = {figures[key]} V, not settled"
+    return name, vdd, cell, tables, figures
 
 
 def check(rows: list[tuple[str, float, float, float]], corner: str) -> None:
@@ -185,14 +180,10 @@ def check(rows: list[tuple[str, float, float, float]], corner: str) -> None:
 
 
 def test_delay_and_slew(corner):
-    """Delay and 20-80% output slew at slew index 3, load index 3, in ns.
-
-    Bound: 3% of the Liberty figure or 1 ps, whichever is larger. A factor of 2 is 50-100% off.
-    A swapped edge (cell_rise written as cell_fall, rise_transition as fall_transition) is caught
-    because the two tables differ there by more than the bound: that is asserted first, so the
-    check cannot pass on a point where a swap would not show."""
+    """Delay (50% to 50%) and 20-80% output slew at slew index 3, load index 3, in ns."""
     name, vdd, cell, t, m = corner
     i, j = SLEW_I, LOAD_I
+    # 3% or 1 ps, the larger: a factor of 2 is 50-100% off
     bound = lambda x: max(0.03 * abs(x), 1e-3)       # ns
     for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
         ra, rb = t[a].at(i, j), t[b].at(i, j)
@@ -206,13 +197,8 @@ def test_delay_and_slew(corner):
 
 
 def test_pin_capacitance(corner):
-    """rise_capacitance and fall_capacitance of A, pF: the input source's charge over a settled
-    rising (falling) edge of A, over VDD, within 5%.
-
-    A factor of 2 (charge over twice or half the swing, both edges summed) is 50-100% off. A sign
-    error (charge delivered by the source against charge into the pin) gives a negative figure.
-    The two edges move the same charge (the figures differ by under 0.01%), so a swap of rise and
-    fall cannot show and does not matter."""
+    """A's capacitance in pF: the input source's charge over a settled edge, over VDD, within 5%."""
+    # The two edges move the same charge within 0.01%, so a swap of rise and fall cannot show.
     name, vdd, cell, t, m = corner
     a = cell.pins["A"]
     if a.rise_capacitance is None or a.fall_capacitance is None:
@@ -225,25 +211,18 @@ def test_pin_capacitance(corner):
 
 
 def test_internal_energy(corner):
-    """Energy at slew index 3, load index 6 (the largest), in pJ.
-
-    E_rise, the energy that VPWR and VPB deliver over the output-rising edge, must lie between 1.0
-    and 1.25 times C*VDD^2 of the load: a factor of 2 gives 2.0, a sign error a negative figure.
-    rise_power[3][6] must equal E_rise - C*VDD^2 within 10% or 2 fJ: E_rise itself written there is
-    C*VDD^2 too large (1.07 pJ at tt), C*VDD^2/2 subtracted in place of C*VDD^2 half that; a factor
-    of 2 on rise_power (about 12 to 15 fJ) is off by the figure itself, more than 2 fJ.
-    fall_power[3][6] must equal the supplies' energy over the output-falling edge within 10% or
-    2 fJ. A swapped edge (rise_power and fall_power exchanged) is caught because the two deck
-    figures differ by more than both bounds: that is asserted first. fall_power is under 1.1 fJ
-    in size at this point, under the 2 fJ floor, so a factor of 2 or a sign error on fall_power
-    alone is not caught here; the load's energy counted in it (about 1 pJ) or a swap is."""
+    """rise_power (less C*VDD^2) and fall_power at slew index 3, load index 6, in pJ."""
+    # fall_power is under 1.1 fJ at this point, below the 2 fJ floor: its factor and sign are
+    # checked in test_fall_power_slow_input.
     name, vdd, cell, t, m = corner
     i, j = SLEW_I, BIG_I
     cv2 = t["rise_power"].index_2[j] * vdd * vdd          # pJ
     e_rise = -m["qe_rise"] * vdd * 1e12                   # pJ delivered by VPWR and VPB
     e_fall = -m["qe_fall"] * vdd * 1e12
+    # a factor of 2 gives 2.0, a sign error a negative figure
     assert 1.0 * cv2 <= e_rise <= 1.25 * cv2, (
         f"{name}: E_rise {e_rise:.6g} pJ is {e_rise / cv2:.4g} times C*VDD^2 = {cv2:.6g} pJ")
+    # 10% or 2 fJ, the larger
     bound = lambda x: max(0.10 * abs(x), 2e-3)          # pJ
     ours_rise = e_rise - cv2
     # a swap of rise_power and fall_power must be caught: the deck's figures differ by more
@@ -255,13 +234,9 @@ def test_internal_energy(corner):
 
 
 def test_fall_power_slow_input(corner):
-    """fall_power at slew index 6 (the slowest input) and load index 0, in pJ: the supplies' energy
-    over the output-falling edge, within 10%.
-
-    Here the energy is mostly the crowbar current of the slow input, 10 to 20 fJ, so a factor of 2
-    is 50-100% off and a sign error twice the figure: both are caught, which test_internal_energy
-    cannot do for fall_power at its point (under 1.1 fJ). The figure must also be positive and
-    more than 5 fJ, so that the 10% bound is not met by a figure near zero."""
+    """fall_power at the slowest input and the smallest load, within 10%, in pJ."""
+    # Mostly crowbar current here, 10 to 20 fJ, so a factor of 2 or a sign error shows. Over 5 fJ
+    # is required so that a figure near zero cannot meet the 10% bound.
     name, vdd, cell, t, m = corner
     e_fall = -m["qf_fall"] * vdd * 1e12
     assert e_fall > 5e-3, f"{name}: the deck's fall energy {e_fall:.6g} pJ is too small to judge"

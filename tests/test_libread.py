@@ -1,6 +1,6 @@
-"""The Liberty reader: the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, short hand-written texts, and every
-failure it must report (a missing file, a garbled line, unbalanced braces, a bad number, a values row of
-the wrong length) as a LibertyError naming the file and the line."""
+# ------------------------------------------------------------------------------------------
+# test_libread.py   the Liberty reader on kit and hand-written files
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -12,7 +12,7 @@ import pytest
 from kappa_slice import libread
 from kappa_slice.libread import LibertyError
 
-KIT_TT = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+KIT_TT       = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 READ_LIMIT_S = 15.0      # the reader takes about 2 s on this machine; the limit catches a slow rewrite
 
 
@@ -20,22 +20,21 @@ def kit_path() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set: the kit's Liberty is needed")
-    p = Path(root) / KIT_TT
-    if not p.is_file():
-        pytest.fail(f"{p} does not exist")
-    return p
+    path = Path(root) / KIT_TT
+    if not path.is_file():
+        pytest.fail(f"{path} does not exist")
+    return path
 
 
 @pytest.fixture(scope="module")
 def kit():
-    p = kit_path()
-    t = time.perf_counter()
-    lib = libread.read(p)
-    return lib, time.perf_counter() - t
+    path = kit_path()
+    start = time.perf_counter()
+    lib = libread.read(path)
+    return lib, time.perf_counter() - start
 
 
-# ---------------------------------------------------------------------------------------------------
-# the kit's file
+# --- the kit's file -----------------------------------------------------------------------
 
 def test_kit_reads_in_a_few_seconds(kit):
     lib, seconds = kit
@@ -111,8 +110,7 @@ def test_kit_arc_lookup_errors(kit):
         y.power("A", when="A")
 
 
-# ---------------------------------------------------------------------------------------------------
-# hand-written texts
+# --- hand-written texts -------------------------------------------------------------------
 
 SMALL = r"""/* a hand-written library */
 library (small) {
@@ -173,9 +171,9 @@ library (small) {
 
 
 def write(tmp_path: Path, text: str, name: str = "small.lib") -> Path:
-    p = tmp_path / name
-    p.write_text(text)
-    return p
+    path = tmp_path / name
+    path.write_text(text)
+    return path
 
 
 def test_small_library(tmp_path):
@@ -215,17 +213,16 @@ def test_continuation_between_tokens(tmp_path):
     assert lib.cells["c"].area == 3.0
 
 
-# ---------------------------------------------------------------------------------------------------
-# failures: each a LibertyError, one line, naming the file and the line
+# --- failures: one line naming the file and the line --------------------------------------
 
 def raises_at(path: Path, line: int, match: str) -> str:
-    with pytest.raises(LibertyError) as e:
+    with pytest.raises(LibertyError) as caught:
         libread.read(path)
-    msg = str(e.value)
-    assert "\n" not in msg
-    assert msg.startswith(f"{path}:{line}: "), msg
-    assert match in msg, msg
-    return msg
+    message = str(caught.value)
+    assert "\n" not in message
+    assert message.startswith(f"{path}:{line}: "), message
+    assert match in message, message
+    return message
 
 
 def small_with(tmp_path: Path, old: str, new: str) -> Path:
@@ -258,7 +255,7 @@ def test_unbalanced_brace_unclosed(tmp_path):
 
 def test_unbalanced_brace_extra(tmp_path):
     p = small_with(tmp_path, "    /* a second comment */\n  }\n", "    /* a second comment */\n  }\n  }\n")
-    # the extra brace closes the library early; the error shows at the library's own closing brace
+    # the extra brace closes the library early; the error shows at its own closing brace
     closed = line_of(SMALL, "/* a second comment */") + 2
     raises_at(p, SMALL.count("\n") + 1,
               f"unbalanced braces: '}}' with no group open; the library group closed at line {closed}")

@@ -21,7 +21,7 @@ def netlist(tmp_path: Path, cards: list[str], cell: str = "hand") -> Path:
     return path
 
 
-# --- a hand netlist of three capacitors ------------------------------------------------------
+# --- a hand netlist of three capacitors ---------------------------------------------------
 
 THREE = ["C0 sx VGND 2f", "C1 sy VGND 1.5e-15", "C2 sx sy 0.5f"]
 
@@ -64,7 +64,7 @@ def test_missing_net_subckt_and_file_fail(tmp_path):
         pairs.read(tmp_path / "missing.spice", "hand")
 
 
-# --- rail balance: a case just inside and just past the limit, either rail heavier ------------
+# --- rail balance: a case just inside and just past the limit, either rail heavier --------
 
 def rails(tmp_path: Path, a_sx: float, an_sx: float) -> pairs.Capacitance:
     cards = [f"C0 A sx {a_sx}f", "C1 A sy 0.02f", f"C2 A_N sx {an_sx}f", "C3 A_N sy 0.02f",
@@ -79,13 +79,13 @@ def test_rail_limit(tmp_path, a_sx, an_sx, caught):
     assert bool(faults) == caught, faults
 
 
-# --- the extracted cell ----------------------------------------------------------------------
+# --- the extracted cell -------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def extracted() -> Path:
-    r = subprocess.run(["signoff", "extract", "signoff/kslib.toml", CELL], cwd=ROOT,
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    result = subprocess.run(["signoff", "extract", "signoff/kslib.toml", CELL], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return ROOT / "build/extracted" / f"{CELL}.spice"
 
 
@@ -103,11 +103,11 @@ def test_added_a_to_sx_is_caught(extracted, tmp_path):
     assert len(faults) == 1 and faults[0].startswith("A and A_N couple to sx + sy"), faults
 
 
-# --- X's total against a hand estimate -------------------------------------------------------
+# --- X's total against a hand estimate ----------------------------------------------------
 
 def tech_coefficients() -> dict[str, tuple[float, float]]:
-    """The first (nominal) defaultareacap aF/um^2 and defaultperimeter aF/um of li1 and met1 in the
-    kit's Magic tech file."""
+    """Nominal defaultareacap (aF/um^2) and defaultperimeter (aF/um) of li1 and met1."""
+    # the first of each in the kit's Magic tech file is the nominal one
     from kappa_slice import tools
     tech = tools.pdk_root() / "sky130A/libs.tech/magic/sky130A.tech"
     found: dict[str, dict[str, float]] = {"locali": {}, "metal1": {}}
@@ -119,9 +119,8 @@ def tech_coefficients() -> dict[str, tuple[float, float]]:
 
 
 def test_x_total_against_hand_estimate(extracted):
-    """X has li1 and met1 and no poly. Area and fringe to the substrate alone, from the tech file's
-    nominal figures, is a floor; couplings to neighbours add less than as much again. Halving or
-    doubling the read value leaves that window."""
+    """X's area and fringe capacitance to the substrate is a floor; the read value is 1 to 2 times it."""
+    # X has li1 and met1, no poly; couplings to neighbours add less than the floor again
     import klayout.db as db
     from kappa_slice import build, rules, symmetry
 
@@ -142,7 +141,7 @@ def test_x_total_against_hand_estimate(extracted):
     assert hand <= extracted_x <= 2 * hand, (hand, extracted_x)
 
 
-# --- the command -----------------------------------------------------------------------------
+# --- the command --------------------------------------------------------------------------
 
 def test_command_fails_on_an_unbalanced_copy_and_a_missing_netlist(extracted, tmp_path, capsys):
     from kappa_slice import cli

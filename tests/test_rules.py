@@ -1,8 +1,8 @@
-"""rules/t16.py against the kit's decks, read from $PDK_ROOT at test time (kappa_slice.rulecheck).
+# ------------------------------------------------------------------------------------------
+# test_rules.py   rules/t16.py against the kit's Magic and KLayout decks
+# ------------------------------------------------------------------------------------------
+from __future__ import annotations
 
-Magic values come from the number field of the drc statement; KLayout values from the message text of
-the .output line. A missing $PDK_ROOT, deck or section fails; nothing here skips.
-"""
 from dataclasses import replace
 from pathlib import Path
 
@@ -13,13 +13,14 @@ from kappa_slice.rules import Layer, Rule, RuleError, load
 
 TABLE = load(Path(__file__).resolve().parents[1] / "rules" / "t16.py")
 
-# Entries that cannot pass honestly; each is for tests/misses.md.
+# listed misses (tests/misses.md)
 MISSES = {
     "licon.15": "npc enclosure of poly licon (0.1 um) is in neither deck: sky130A_mr.drc has no licon.15, "
                 "Magic writes NPC itself and has no drc statement for it",
 }
 
 
+# Magic values come from a drc statement's number, KLayout values from an .output line's message.
 @pytest.fixture(scope="module")
 def decks():
     return rc.Decks.from_pdk()
@@ -40,7 +41,7 @@ def _entries():
             for n in TABLE.rules]
 
 
-# ---- the table against the decks
+# --- the table against the decks ----------------------------------------------------------
 
 @pytest.mark.parametrize("name", _entries())
 def test_rule_matches_decks(decks, name):
@@ -75,7 +76,7 @@ def test_nfet_w_min_used_source():
     assert (w, model) == (TABLE.um("nfet_w_min_used"), "nshort_model.48")
 
 
-# ---- cases that must fail
+# --- cases that must fail -----------------------------------------------------------------
 
 @pytest.mark.parametrize("name", [n for n in TABLE.rules if n not in MISSES])
 def test_looser_by_5nm_fails(decks, name):
@@ -172,7 +173,7 @@ def test_bad_magic_locator_does_not_load(tmp_path):
         load(table)
 
 
-# ---- the strictest of several matches, in both orders
+# --- the strictest of several matches, in both orders -------------------------------------
 
 POLY8 = (" overhang *poly allfetsstd,allfetsspecial 130 ", " overhang *poly allfetscore 110 ")
 

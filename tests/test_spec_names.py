@@ -1,6 +1,6 @@
-"""Design review F6: every figure that the locked limits name has its [[bench]] in
-signoff/kslib.toml or its spec row open in signoff/pending, and every fault's build target is a
-Makefile target or its fault row is open. A copy with a misspelt figure or target must fail."""
+# ------------------------------------------------------------------------------------------
+# test_spec_names.py   every limits figure and fault target is defined
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import fnmatch
@@ -13,6 +13,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 NAME = "kslib"
 
+
+# --- readers ------------------------------------------------------------------------------
 
 def pending_rows(text: str) -> list[str]:
     return [l.split()[0] for l in text.splitlines() if l.strip() and not l.lstrip().startswith("#")]
@@ -37,41 +39,49 @@ def make_targets(text: str) -> set[str]:
     return targets
 
 
+# --- the check ----------------------------------------------------------------------------
+
 def problems(limits: str, config: str, pending: str, makefile: str) -> list[str]:
-    lim, cfg = tomllib.loads(limits), tomllib.loads(config)
+    limit_table, config_table = tomllib.loads(limits), tomllib.loads(config)
     rows = pending_rows(pending)
-    benches = {b["name"] for b in cfg.get("bench", []) + lim.get("bench", [])}
+    benches = {b["name"] for b in config_table.get("bench", []) + limit_table.get("bench", [])}
     targets = make_targets(makefile)
-    out = []
-    specs = lim.get("spec", [])
+    found = []
+
+    # spec rows
+    specs = limit_table.get("spec", [])
     if not specs:
-        out.append("the limits hold no [[spec]] row")
+        found.append("the limits hold no [[spec]] row")
     for s in specs:
-        fig = s.get("figure", "")
-        bench, _, value = fig.partition(".")
+        figure = s.get("figure", "")
+        bench, _, value = figure.partition(".")
         if not bench or not value:
-            out.append(f"spec {s.get('name')}: figure {fig!r} is not BENCH.NAME")
+            found.append(f"spec {s.get('name')}: figure {figure!r} is not BENCH.NAME")
         elif bench not in benches and not is_open(rows, "spec", s["name"]):
-            # a stretch row gates nothing: its figure is covered where a binding row of the same
-            # figure is pending
-            twins = [t["name"] for t in specs if t.get("figure") == fig and not t.get("stretch")]
+            # A stretch row gates nothing: its figure is covered where a binding row of the same
+            # figure is pending.
+            twins = [t["name"] for t in specs if t.get("figure") == figure and not t.get("stretch")]
             if not (s.get("stretch") and any(is_open(rows, "spec", n) for n in twins)):
-                out.append(f"spec {s['name']}: bench {bench} is not defined and the row is not pending")
-    for f in lim.get("fault", []):
+                found.append(f"spec {s['name']}: bench {bench} is not defined and the row is not pending")
+
+    # fault rows
+    for f in limit_table.get("fault", []):
         build = f.get("build", "")
         m = re.fullmatch(r"make\s+(\S+)", build)
         if not m:
-            out.append(f"fault {f.get('name')}: build {build!r} is not 'make TARGET'")
+            found.append(f"fault {f.get('name')}: build {build!r} is not 'make TARGET'")
         elif m.group(1) not in targets and not is_open(rows, "faults", f["name"]):
-            out.append(f"fault {f['name']}: make target {m.group(1)} is not in the Makefile "
-                       "and the fault is not pending")
-    return out
+            found.append(f"fault {f['name']}: make target {m.group(1)} is not in the Makefile "
+                         "and the fault is not pending")
+    return found
 
 
 def files():
     return ((ROOT / "signoff/kslib.limits.toml").read_text(), (ROOT / "signoff/kslib.toml").read_text(),
             (ROOT / "signoff/pending").read_text(), (ROOT / "Makefile").read_text())
 
+
+# --- the project and its copies -----------------------------------------------------------
 
 def test_project_names_every_figure_and_target():
     assert problems(*files()) == []
@@ -96,7 +106,7 @@ def test_misspelt_figure_fails():
 
 
 def test_defined_bench_closes_the_row():
-    # energy_sablnand2_dc is not defined yet (step 8); energy_sablxor2_dc is (step 4)
+    # energy_sablnand2_dc is not defined yet; energy_sablxor2_dc is
     limits, config, pending, makefile = files()
     pending = _without_row(pending, "kslib:spec:sablnand2_nsd")
     assert any("sablnand2_nsd:" in p for p in problems(limits, config, pending, makefile))

@@ -27,20 +27,20 @@ MISSES = {
 
 
 def cases() -> list:
-    out = []
+    params = []
     for pair in symmetry.PAIRS:
         for layer in symmetry.COMPARED:
             reason = MISSES.get((pair, layer))
             marks = [pytest.mark.xfail(strict=True, reason=f"listed miss (tests/misses.md): {reason}")
                      ] if reason else []
-            out.append(pytest.param(pair, layer, marks=marks, id=f"{pair[0]}/{pair[1]}-{layer}"))
-    return out
+            params.append(pytest.param(pair, layer, marks=marks, id=f"{pair[0]}/{pair[1]}-{layer}"))
+    return params
 
 
 def drawn() -> tuple[Canvas, object]:
-    t = rules.load(ROOT / "rules/t16.py")
-    c, sch, _ = build.draw_cell(CELL, t, ROOT)
-    return c, sch
+    table = rules.load(ROOT / "rules/t16.py")
+    canvas, schematic, _ = build.draw_cell(CELL, table, ROOT)
+    return canvas, schematic
 
 
 def row(rows: list[symmetry.Comparison], pair: tuple[str, str], layer: str) -> symmetry.Comparison:
@@ -50,11 +50,11 @@ def row(rows: list[symmetry.Comparison], pair: tuple[str, str], layer: str) -> s
 
 @pytest.fixture(scope="module")
 def rows() -> list[symmetry.Comparison]:
-    c, sch = drawn()
-    return symmetry.compare(c, sch)
+    canvas, schematic = drawn()
+    return symmetry.compare(canvas, schematic)
 
 
-# --- the drawn cell -------------------------------------------------------------------------
+# --- the drawn cell -----------------------------------------------------------------------
 
 def test_report_covers_every_pair_and_layer(rows):
     print("\n" + symmetry.report(rows))
@@ -68,7 +68,7 @@ def test_pair_agrees(rows, pair, layer):
     assert r.agrees, symmetry.report([r])
 
 
-# --- a copy with one li1 stub lengthened ----------------------------------------------------
+# --- a copy with one li1 stub lengthened --------------------------------------------------
 
 def _gap(a: Rect, b: Rect) -> float:
     dx = max(a[0] - b[2], b[0] - a[2], 0)
@@ -77,9 +77,7 @@ def _gap(a: Rect, b: Rect) -> float:
 
 
 def lengthen_one(c: Canvas, sch, net: str) -> int:
-    """Lengthen the first li1 rectangle of `net` that can grow by EXTRA nm at one end, touching no
-    other li1, cut, poly or diffusion shape and keeping li.3 from other nets' li1; returns the area
-    added."""
+    """Lengthen one li1 rectangle of net by EXTRA nm at one end; returns the area added."""
     nets, names = symmetry.name_nets(c, sch)
     space = c.t.nm("li.3")
     below = c.on("licon1.drawing") + c.on("mcon.drawing") + c.on("poly.drawing") + c.on("diff.drawing")
@@ -112,7 +110,7 @@ def test_lengthened_stub_differs():
     assert row(rows, ("sx", "sy"), "poly").agrees and row(rows, ("sx", "sy"), "diff").agrees
 
 
-# --- garbled or missing input ---------------------------------------------------------------
+# --- garbled or missing input -------------------------------------------------------------
 
 def test_missing_net_of_a_pair():
     c, sch = drawn()

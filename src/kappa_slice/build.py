@@ -1,10 +1,6 @@
-"""Draw a cell and write its views: CELL.gds, CELL.lef, CELL.cdl and CELL.v.
-
-Before anything is written the drawing is checked: every coordinate on the 5 nm grid, the width
-whole sites, every signal pin over a vertical track, and the drawn devices equal to the schematic's
-(names, kinds, W and L). Views are written into a temporary folder beside the output and renamed at
-the end, so a failure leaves no half-written view that looks finished.
-"""
+# ------------------------------------------------------------------------------------------
+# build.py   draw a cell, check it, write its views
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -18,18 +14,20 @@ from .rules import GRID_NM as GRID, RuleTable
 from .template import T16
 
 
+# --- checks ----------------------------------------------------------------------------------
+
 def check_schematic(sch: spice.Subckt, t: RuleTable) -> None:
-    """Every nfet at least nfet_w_min_used wide (F14); every L the template's gate length, or a
-    longer one on the grid that diffusion_row draws as a long gate (architecture section 5)."""
-    w_min = t.nm("nfet_w_min_used")
-    L = t.nm("gate_length")
+    # nfet_w_min_used is the narrowest model bin at the template's L; a longer L on the grid is
+    # drawn as a long gate (draw.diffusion_row).
+    width_min = t.nm("nfet_w_min_used")
+    gate_length = t.nm("gate_length")
     for d in sch.devices:
-        if d.kind == "n" and d.w_nm < w_min:
+        if d.kind == "n" and d.w_nm < width_min:
             raise DrawError(f"{sch.path}: {d.name} W = {d.w_um} um is under nfet_w_min_used "
-                            f"= {w_min / 1000} um (design review F14)")
-        if d.l_nm < L:
-            raise DrawError(f"{sch.path}: {d.name} L = {d.l_um} um; the template draws L = {L / 1000} um "
-                            f"or a longer gate")
+                            f"= {width_min / 1000} um")
+        if d.l_nm < gate_length:
+            raise DrawError(f"{sch.path}: {d.name} L = {d.l_um} um; the template draws "
+                            f"L = {gate_length / 1000} um or a longer gate")
         if d.l_nm % GRID:
             raise DrawError(f"{sch.path}: {d.name} L = {d.l_um} um is off the {GRID} nm grid")
 
@@ -46,28 +44,31 @@ def _overlaps(a: Rect, b: Rect) -> bool:
 
 
 def check_npc(c: Canvas) -> None:
-    """npc encloses every poly licon by licon.15 and keeps licon.13 from every diffusion or tap
-    licon; each npc shape is at least npc.1 wide."""
+    """npc.1 wide, licon.15 around each poly licon, licon.13 from each diffusion or tap licon."""
     t = c.t
     npc = c.on("npc.drawing")
     active = c.on("diff.drawing") + c.on("tap.drawing")
-    enc, space, w_min = t.nm("licon.15"), t.nm("licon.13"), t.nm("npc.1")
+    enclosure, space, width_min = t.nm("licon.15"), t.nm("licon.13"), t.nm("npc.1")
     for r in npc:
-        if min(r[2] - r[0], r[3] - r[1]) < w_min:
-            raise DrawError(f"{c.name}: npc {r} is under npc.1 = {w_min} nm")
+        if min(r[2] - r[0], r[3] - r[1]) < width_min:
+            raise DrawError(f"{c.name}: npc {r} is under npc.1 = {width_min} nm")
+
+    # licons: diffusion or tap below the cut, or else poly
     for cut in c.on("licon1.drawing"):
         if any(_overlaps(cut, a) for a in active):
             near = [r for r in npc if _gap(cut, r) < space]
             if near:
                 raise DrawError(f"{c.name}: diffusion licon {cut} is {_gap(cut, near[0]):.0f} nm from "
                                 f"npc {near[0]}, under licon.13 = {space} nm")
-        elif not any(r[0] <= cut[0] - enc and r[1] <= cut[1] - enc and cut[2] + enc <= r[2]
-                     and cut[3] + enc <= r[3] for r in npc):
-            raise DrawError(f"{c.name}: poly licon {cut} is not inside npc by licon.15 = {enc} nm")
+        elif not any(r[0] <= cut[0] - enclosure and r[1] <= cut[1] - enclosure
+                     and cut[2] + enclosure <= r[2] and cut[3] + enclosure <= r[3] for r in npc):
+            raise DrawError(f"{c.name}: poly licon {cut} is not inside npc by licon.15 = {enclosure} nm")
 
 
 def check_drawing(c: Canvas, sch: spice.Subckt, pins: dict[str, str]) -> None:
     t = c.t
+
+    # grid
     for layer, r in c.shapes:
         if any(v % GRID for v in r):
             raise DrawError(f"{c.name}: {layer} {r} is off the {GRID} nm grid")
@@ -75,6 +76,8 @@ def check_drawing(c: Canvas, sch: spice.Subckt, pins: dict[str, str]) -> None:
         if x % GRID or y % GRID:
             raise DrawError(f"{c.name}: label {text} at {x},{y} is off the {GRID} nm grid")
     check_npc(c)
+
+    # whole sites, signal pins over a vertical track
     site = t.nm("site_width")
     if c.width <= 0 or c.width % site:
         raise DrawError(f"{c.name}: width {c.width} nm is not a whole number of {site} nm sites")
@@ -87,6 +90,8 @@ def check_drawing(c: Canvas, sch: spice.Subckt, pins: dict[str, str]) -> None:
                        for _, (x0, _, x1, _) in shapes for x in tracks)
         if not on_track:
             raise DrawError(f"{c.name}: pin {net} covers no vertical track")
+
+    # pins against ports, devices against the schematic's names, kinds, W and L
     for net in c.pins:
         if net not in sch.ports:
             raise DrawError(f"{c.name}: pin {net} is not a port of {sch.path}")
@@ -97,55 +102,59 @@ def check_drawing(c: Canvas, sch: spice.Subckt, pins: dict[str, str]) -> None:
     want = {d.name: d for d in sch.devices}
     if set(drawn) != set(want):
         raise DrawError(f"{c.name}: drawn devices {sorted(drawn)} differ from the schematic's {sorted(want)}")
-    for n, d in want.items():
-        g = drawn[n]
-        if g.kind != d.kind or g.w_nm != d.w_nm or g.l_nm != d.l_nm:
-            raise DrawError(f"{c.name}: {n} drawn {g.kind} W={g.w_nm} L={g.l_nm} nm, schematic "
-                            f"{d.kind} W={d.w_nm} L={d.l_nm} nm")
+    for name, schematic in want.items():
+        device = drawn[name]
+        if device.kind != schematic.kind or device.w_nm != schematic.w_nm or device.l_nm != schematic.l_nm:
+            raise DrawError(f"{c.name}: {name} drawn {device.kind} W={device.w_nm} L={device.l_nm} nm, "
+                            f"schematic {schematic.kind} W={schematic.w_nm} L={schematic.l_nm} nm")
 
+
+# --- views -----------------------------------------------------------------------------------
 
 def draw_cell(name: str, t: RuleTable, root: Path) -> tuple[Canvas, spice.Subckt, object]:
-    mod = cells.module(name)
-    sch = spice.read(root / mod.SCHEMATIC)
+    module = cells.module(name)
+    sch = spice.read(root / module.SCHEMATIC)
     if sch.name != name:
-        raise DrawError(f"{mod.SCHEMATIC}: the subckt is {sch.name}, not {name}")
+        raise DrawError(f"{module.SCHEMATIC}: the subckt is {sch.name}, not {name}")
     check_schematic(sch, t)
     c = Canvas(name, t)
-    mod.draw(c, sch)
-    check_drawing(c, sch, mod.PINS)
-    return c, sch, mod
+    module.draw(c, sch)
+    check_drawing(c, sch, module.PINS)
+    return c, sch, module
 
 
-def verilog(name: str, sch: spice.Subckt, mod, root: Path) -> str:
-    """The behavioural model: the cell module's VERILOG lines, or one assign an output from its
-    FUNCTION; the specify block from the committed Liberty (libcmd.specify)."""
-    body = list(getattr(mod, "VERILOG", []))
+def verilog(name: str, sch: spice.Subckt, module, root: Path) -> str:
+    """The cell module's VERILOG lines, or an assign for each output of its FUNCTION."""
+    body = list(getattr(module, "VERILOG", []))
     if not body:
-        for out, f in getattr(mod, "FUNCTION", {}).items():
-            body.append(f"assign {out} = {logic.parse(f).verilog()};")
+        for output, function in getattr(module, "FUNCTION", {}).items():
+            body.append(f"assign {output} = {logic.parse(function).verilog()};")
+
+    # specify block from the committed Liberty
     lines, note = libcmd.specify(name, root)
-    return views.verilog_text(name, sch.ports, mod.PINS, body, lines, note)
+    return views.verilog_text(name, sch.ports, module.PINS, body, lines, note)
 
 
 def write_views(names: list[str], t: RuleTable, root: Path, out: Path) -> list[Path]:
-    """Draw and check every named cell first, then write all views into a temporary folder and
-    rename them into `out`: one failing cell leaves no new view of any cell."""
-    drawn = [draw_cell(n, t, root) for n in names]
+    # Every cell is drawn and checked before any view is written, and the views are renamed into
+    # `out` from a folder beside it, so one failing cell leaves no new view of any cell.
+    drawn = [draw_cell(name, t, root) for name in names]
     out.mkdir(parents=True, exist_ok=True)
-    tmp = Path(tempfile.mkdtemp(prefix=".views.", dir=out))
+    staging = Path(tempfile.mkdtemp(prefix=".views.", dir=out))
     try:
         files = []
-        for c, sch, mod in drawn:
-            n = c.name
-            views.write_gds(c, tmp / f"{n}.gds")
-            (tmp / f"{n}.lef").write_text(views.lef_text(c, mod.PINS, tap=getattr(mod, "WELLTAP", False)))
-            (tmp / f"{n}.cdl").write_text(views.cdl_text(sch, mod.PINS, mod.SCHEMATIC))
-            (tmp / f"{n}.v").write_text(verilog(n, sch, mod, root))
-            files += [f"{n}.{e}" for e in ("gds", "lef", "cdl", "v")]
+        for c, sch, module in drawn:
+            cell = c.name
+            views.write_gds(c, staging / f"{cell}.gds")
+            (staging / f"{cell}.lef").write_text(views.lef_text(c, module.PINS,
+                                                                tap=getattr(module, "WELLTAP", False)))
+            (staging / f"{cell}.cdl").write_text(views.cdl_text(sch, module.PINS, module.SCHEMATIC))
+            (staging / f"{cell}.v").write_text(verilog(cell, sch, module, root))
+            files += [f"{cell}.{extension}" for extension in ("gds", "lef", "cdl", "v")]
         done = []
-        for fn in files:
-            os.replace(tmp / fn, out / fn)
-            done.append(out / fn)
+        for filename in files:
+            os.replace(staging / filename, out / filename)
+            done.append(out / filename)
         return done
     finally:
-        shutil.rmtree(tmp, ignore_errors=True)
+        shutil.rmtree(staging, ignore_errors=True)

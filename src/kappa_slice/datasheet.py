@@ -1,20 +1,6 @@
-"""Datasheets: a kslib cell beside its nearest sky130_fd_sc_hd cell, doc/datasheets/CELL.md.
-
-    text("ks_inv_2", root)                  # the Markdown, as a string
-    write("ks_inv_2", root, root / "doc/datasheets")   # writes doc/datasheets/ks_inv_2.md
-
-Every figure is read from a Liberty file: ours from lib/kslib__<corner>.lib (written by `kappa-slice
-lib`), the kit's from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__<corner>.lib.
-Unit changes (pF to fF, ns to ps, pJ to fJ, nW to pW) move the decimal point of the file's figure and
-round nothing. The tables are read at their middle grid point, index 3 of 7 on both axes.
-
-Corners are those of the locked limits, signoff/kslib.limits.toml (characterise.load_corners).
-Refused, each with a DatasheetError (or the reader's LibertyError, ToolError for PDK_ROOT, or
-CharError for the limits file) naming the file: a cell with no kit peer in KIT_PEER, a missing Liberty file, a missing cell, a kslib cell
-with no 'characterised by kappa-slice lib' comment, units or thresholds other than the kit's, a
-corner whose nom_voltage or nom_temperature is not the corner's, a table that is not 7 by 7, and
-index values at the middle point that differ by more than 0.1% between our file and the kit's.
-"""
+# ------------------------------------------------------------------------------------------
+# datasheet.py   a kslib cell beside its nearest kit cell
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -22,55 +8,55 @@ from decimal import Decimal
 from pathlib import Path
 
 from . import libread, tools
-from .characterise import Corner, load_corners
+from .simulation import Corner, load_corners
 
 KIT_PEER = {"ks_inv_2": "sky130_fd_sc_hd__inv_2"}
 
 # What a reader needs to weigh the two columns; each sentence says how it was found.
 NOTES = {
     "ks_inv_2": [
-        "The area differs by the template: t16 cells are 5.44 um high, sky130_fd_sc_hd cells 2.72 um. "
-        "ks_inv_2 is 3 sites of 0.46 um wide; sky130_fd_sc_hd__inv_2 is 3 sites of 0.46 um on its own "
-        "unithd site.",
-        "sky130_fd_sc_hd__inv_2 is drawn with sky130_fd_pr__pfet_01v8_hvt (two fingers of 1.0 um) and "
-        "two nfet_01v8 fingers of 0.65 um: its Magic extraction, `signoff extract signoff/kslib.toml "
-        "sky130_fd_sc_hd__inv_2`, names these devices. ks_inv_2 uses one pfet_01v8 of 2.0 um and one "
-        "nfet_01v8 of 1.3 um, the brief's devices. The leakage with A high is the pfet's off current, "
-        "which the high-threshold pfet keeps lower.",
-        "The kit's figures come from its own characterisation, with its own models and netlists; they "
+        "The area differs by the template. t16 cells are 5.44 um high and sky130_fd_sc_hd cells "
+        "2.72 um. Both cells are 3 sites of 0.46 um wide, ks_inv_2 on ks_t16 and "
+        "sky130_fd_sc_hd__inv_2 on its own unithd site.",
+        "The Magic extraction of sky130_fd_sc_hd__inv_2, `signoff extract signoff/kslib.toml "
+        "sky130_fd_sc_hd__inv_2`, names two sky130_fd_pr__pfet_01v8_hvt fingers of 1.0 um and two "
+        "nfet_01v8 fingers of 0.65 um. ks_inv_2 uses one pfet_01v8 of 2.0 um and one nfet_01v8 of "
+        "1.3 um. The leakage with A high is the pfet's off current, which the high-threshold pfet "
+        "keeps lower.",
+        "The kit's figures come from its own characterisation, with its own models and netlists. They "
         "were not simulated again here.",
     ],
 }
 
-KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-COMMENT = "characterised by kappa-slice lib"
-GRID = 7                 # entries on each table axis
-MID = 3                  # the middle grid point, index 3 of 7 on both axes
-INDEX_TOL = 0.001        # 0.1%: the largest relative difference of the two files' index values there
-UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
-THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
-              "output_threshold_pct_rise", "output_threshold_pct_fall",
-              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-              "slew_derate_from_library")
-ABSENT = "–"
+KIT_LIB         = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+COMMENT         = "characterised by kappa-slice lib"
+GRID            = 7          # entries on each table axis
+MIDDLE          = 3          # the grid point where tables are read, index 3 of 7 on both axes
+INDEX_TOLERANCE = 0.001      # the largest relative difference of the two files' index values there
+UNITS           = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
+THRESHOLDS      = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                   "output_threshold_pct_rise", "output_threshold_pct_fall",
+                   "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                   "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                   "slew_derate_from_library")
+ABSENT          = "–"
 
 
 class DatasheetError(Exception):
     pass
 
 
-def _suffix(c: Corner) -> str:
+def _suffix(corner: Corner) -> str:
     """tt_025C_1v80: the corner as both libraries name their files."""
-    return c.lib_name.removeprefix("kslib__")
+    return corner.lib_name.removeprefix("kslib__")
 
 
-def ours_rel(c: Corner) -> str:
-    return f"lib/{c.lib_name}.lib"
+def ours_label(corner: Corner) -> str:
+    return f"lib/{corner.lib_name}.lib"
 
 
-def kit_rel(c: Corner) -> str:
-    return f"$PDK_ROOT/{KIT_LIB}/sky130_fd_sc_hd__{_suffix(c)}.lib"
+def kit_label(corner: Corner) -> str:
+    return f"$PDK_ROOT/{KIT_LIB}/sky130_fd_sc_hd__{_suffix(corner)}.lib"
 
 
 # The kit's files are 13 MB each and take about 2 s to read; a process that writes several datasheets
@@ -80,39 +66,39 @@ _KIT_CACHE: dict[tuple[str, int, int], libread.Library] = {}
 
 def _read_kit(path: Path) -> libread.Library:
     try:
-        st = path.stat()
+        status = path.stat()
     except FileNotFoundError:
         raise DatasheetError(f"{path}: the kit's Liberty file does not exist") from None
-    key = (str(path), st.st_size, st.st_mtime_ns)
+    key = (str(path), status.st_size, status.st_mtime_ns)
     if key not in _KIT_CACHE:
         _KIT_CACHE[key] = libread.read(path)
     return _KIT_CACHE[key]
 
 
-# ---------------------------------------------------------------------------------------------------
-# figures
+# --- figures -----------------------------------------------------------------------------------
 
-def _dec(v: float) -> Decimal:
-    return Decimal(repr(v))
-
-
-def _fmt(d: Decimal, shift: int = 0) -> str:
-    """The figure with its decimal point moved `shift` places right; no rounding."""
-    d = d.scaleb(shift).normalize()
-    s = format(d, "f")
-    return "0" if s in ("-0", "0") else s
+def _decimal(value: float) -> Decimal:
+    return Decimal(repr(value))
 
 
-def _num(v: float | None, shift: int = 0) -> str:
-    return ABSENT if v is None else _fmt(_dec(v), shift)
+def _format(figure: Decimal, shift: int = 0) -> str:
+    # A unit change (pF to fF, ns to ps, pJ to fJ, nW to pW) moves the decimal point of the file's
+    # figure `shift` places right and rounds nothing.
+    figure = figure.scaleb(shift).normalize()
+    digits = format(figure, "f")
+    return "0" if digits in ("-0", "0") else digits
 
 
-def _ns(v: float | None) -> str:
-    return ABSENT if v is None else f"{_fmt(_dec(v))} ({_fmt(_dec(v), 3)} ps)"
+def _number(value: float | None, shift: int = 0) -> str:
+    return ABSENT if value is None else _format(_decimal(value), shift)
 
 
-def _when(w: str | None) -> str | None:
-    return None if w is None else "".join(w.split())
+def _ns(value: float | None) -> str:
+    return ABSENT if value is None else f"{_format(_decimal(value))} ({_format(_decimal(value), 3)} ps)"
+
+
+def _when(when: str | None) -> str | None:
+    return None if when is None else "".join(when.split())
 
 
 @dataclass
@@ -123,59 +109,65 @@ class Side:
     label: str           # the file as the datasheet names it
 
 
-def _check_units(s: Side) -> None:
-    for k, want in UNITS.items():
-        got = s.lib.attrs.get(k)
+# --- checks ------------------------------------------------------------------------------------
+
+def _check_units(side: Side) -> None:
+    for key, want in UNITS.items():
+        got = side.lib.attrs.get(key)
         if got is None or got.replace(" ", "").lower() != want.lower():
-            raise DatasheetError(f"{s.lib.path}: {k} is {got!r}, not {want!r} as in the kit")
-    clu = s.lib.group.complex("capacitive_load_unit")
-    if clu is None or len(clu) != 2 or clu[1].strip().lower() != "pf":
-        raise DatasheetError(f"{s.lib.path}: capacitive_load_unit is {clu!r}, not (1, pf) as in the kit")
+            raise DatasheetError(f"{side.lib.path}: {key} is {got!r}, not {want!r} as in the kit")
+    load_unit = side.lib.group.complex("capacitive_load_unit")
+    wrong = f"{side.lib.path}: capacitive_load_unit is {load_unit!r}, not (1, pf) as in the kit"
+    if load_unit is None or len(load_unit) != 2 or load_unit[1].strip().lower() != "pf":
+        raise DatasheetError(wrong)
     try:
-        one = float(clu[0])
+        one = float(load_unit[0])
     except ValueError:
-        raise DatasheetError(f"{s.lib.path}: capacitive_load_unit {clu!r} does not read") from None
+        raise DatasheetError(f"{side.lib.path}: capacitive_load_unit {load_unit!r} does not read") from None
     if one != 1.0:
-        raise DatasheetError(f"{s.lib.path}: capacitive_load_unit is {clu!r}, not (1, pf) as in the kit")
+        raise DatasheetError(wrong)
 
 
-def _lib_number(s: Side, attr: str) -> float:
-    v = s.lib.attrs.get(attr)
-    if v is None:
-        raise DatasheetError(f"{s.lib.path}: no library attribute {attr}")
+def _lib_number(side: Side, attr: str) -> float:
+    value = side.lib.attrs.get(attr)
+    if value is None:
+        raise DatasheetError(f"{side.lib.path}: no library attribute {attr}")
     try:
-        return float(v)
+        return float(value)
     except ValueError:
-        raise DatasheetError(f"{s.lib.path}: {attr} : {v!r} is not a number") from None
+        raise DatasheetError(f"{side.lib.path}: {attr} : {value!r} is not a number") from None
 
 
-def _check_corner(c: Corner, ours: Side, kit: Side) -> None:
-    for s in (ours, kit):
-        v, t = _lib_number(s, "nom_voltage"), _lib_number(s, "nom_temperature")
-        if abs(v - c.vdd) > 1e-9 or abs(t - c.temp) > 1e-9:
-            raise DatasheetError(f"{s.lib.path}: nom_voltage {v} V, nom_temperature {t} C, where "
-                                 f"corner {c.name} is {c.vdd} V, {c.temp} C")
+def _check_corner(corner: Corner, ours: Side, kit: Side) -> None:
+    for side in (ours, kit):
+        voltage = _lib_number(side, "nom_voltage")
+        temperature = _lib_number(side, "nom_temperature")
+        if abs(voltage - corner.vdd) > 1e-9 or abs(temperature - corner.temp) > 1e-9:
+            raise DatasheetError(f"{side.lib.path}: nom_voltage {voltage} V, nom_temperature "
+                                 f"{temperature} C, where corner {corner.name} is {corner.vdd} V, "
+                                 f"{corner.temp} C")
 
 
 def _thresholds(ours: Side, kit: Side) -> dict[str, float]:
     out = {}
-    for k in THRESHOLDS:
-        a, b = _lib_number(ours, k), _lib_number(kit, k)
-        if a != b:
-            raise DatasheetError(f"{ours.lib.path}: {k} is {a}, where {kit.lib.path} has {b}")
-        out[k] = a
+    for key in THRESHOLDS:
+        our_value, kit_value = _lib_number(ours, key), _lib_number(kit, key)
+        if our_value != kit_value:
+            raise DatasheetError(f"{ours.lib.path}: {key} is {our_value}, where {kit.lib.path} has "
+                                 f"{kit_value}")
+        out[key] = our_value
     return out
 
 
-def _mid(t: libread.Table | None, side: Side, what: str) -> float | None:
-    if t is None:
+def _middle(table: libread.Table | None, side: Side, what: str) -> float | None:
+    if table is None:
         return None
-    shape_ok = len(t.index_1) == GRID and (not t.index_2 or len(t.index_2) == GRID)
+    shape_ok = len(table.index_1) == GRID and (not table.index_2 or len(table.index_2) == GRID)
     if not shape_ok:
-        raise DatasheetError(f"{side.lib.path}:{t.group.line}: cell {side.cell.name} {what} {t.name} is "
-                             f"{len(t.index_1)} by {len(t.index_2)}, not {GRID} by {GRID}: no middle "
-                             f"point at index {MID}")
-    return t.at(MID, MID if t.index_2 else 0)
+        raise DatasheetError(f"{side.lib.path}:{table.group.line}: cell {side.cell.name} {what} "
+                             f"{table.name} is {len(table.index_1)} by {len(table.index_2)}, not {GRID} "
+                             f"by {GRID}: no middle point at index {MIDDLE}")
+    return table.at(MIDDLE, MIDDLE if table.index_2 else 0)
 
 
 class _Points:
@@ -185,34 +177,36 @@ class _Points:
         self.slew: list[float] = []
         self.load: list[float] = []
 
-    def add(self, t: libread.Table) -> None:
-        self.slew.append(t.index_1[MID])
-        if t.index_2:
-            self.load.append(t.index_2[MID])
+    def add(self, table: libread.Table) -> None:
+        self.slew.append(table.index_1[MIDDLE])
+        if table.index_2:
+            self.load.append(table.index_2[MIDDLE])
 
 
-def _same_point(a: libread.Table | None, b: libread.Table | None, ours: Side, kit: Side,
-                what: str, pts: _Points) -> None:
-    for t in (a, b):
-        if t is not None:
-            pts.add(t)
-    if a is None or b is None:
+def _same_point(ours_table: libread.Table | None, kit_table: libread.Table | None, ours: Side, kit: Side,
+                what: str, points: _Points) -> None:
+    for table in (ours_table, kit_table):
+        if table is not None:
+            points.add(table)
+    if ours_table is None or kit_table is None:
         return
-    if bool(a.index_2) != bool(b.index_2):
-        raise DatasheetError(f"{ours.lib.path}:{a.group.line}: {what} {a.name} has "
-                             f"{2 if a.index_2 else 1} axes, the kit's ({kit.lib.path}:{b.group.line}) "
-                             f"{2 if b.index_2 else 1}")
-    axes = [("index_1", a.index_1, b.index_1)]
-    if a.index_2:
-        axes.append(("index_2", a.index_2, b.index_2))
-    for name, ia, ib in axes:
-        x, y = ia[MID], ib[MID]
-        if abs(x - y) > INDEX_TOL * max(abs(x), abs(y)):
+    if bool(ours_table.index_2) != bool(kit_table.index_2):
+        raise DatasheetError(f"{ours.lib.path}:{ours_table.group.line}: {what} {ours_table.name} has "
+                             f"{2 if ours_table.index_2 else 1} axes, the kit's "
+                             f"({kit.lib.path}:{kit_table.group.line}) {2 if kit_table.index_2 else 1}")
+    axes = [("index_1", ours_table.index_1, kit_table.index_1)]
+    if ours_table.index_2:
+        axes.append(("index_2", ours_table.index_2, kit_table.index_2))
+    for name, ours_index, kit_index in axes:
+        x, y = ours_index[MIDDLE], kit_index[MIDDLE]
+        if abs(x - y) > INDEX_TOLERANCE * max(abs(x), abs(y)):
             raise DatasheetError(
-                f"{ours.lib.path}:{a.group.line}: cell {ours.cell.name} {what} {a.name} {name}[{MID}] "
-                f"is {x}, {kit.lib.path}:{b.group.line} cell {kit.cell.name} has {y}: more than "
-                f"{INDEX_TOL:.1%} apart, so the middle points are not the same point")
+                f"{ours.lib.path}:{ours_table.group.line}: cell {ours.cell.name} {what} {ours_table.name} "
+                f"{name}[{MIDDLE}] is {x}, {kit.lib.path}:{kit_table.group.line} cell {kit.cell.name} has "
+                f"{y}: more than {INDEX_TOLERANCE:.1%} apart, so the middle points are not the same point")
 
+
+# --- one corner --------------------------------------------------------------------------------
 
 def _side(path: Path, label: str, cell: str, kit: bool) -> Side:
     if kit:
@@ -226,140 +220,156 @@ def _side(path: Path, label: str, cell: str, kit: bool) -> Side:
     return Side(lib, lib.cells[cell], label)
 
 
-def _run_comment(s: Side) -> str:
-    found = [" ".join(c.split()) for c in s.cell.comments if c.startswith(COMMENT)]
+def _run_comment(side: Side) -> str:
+    found = [" ".join(c.split()) for c in side.cell.comments if c.startswith(COMMENT)]
+    where = f"{side.lib.path}:{side.cell.group.line}: cell {side.cell.name}"
     if not found:
-        raise DatasheetError(f"{s.lib.path}:{s.cell.group.line}: cell {s.cell.name} has no comment "
-                             f"beginning '{COMMENT}', so the run that made its figures is unknown")
+        raise DatasheetError(f"{where} has no comment beginning '{COMMENT}', so the run that made its "
+                             f"figures is unknown")
     if len(found) > 1:
-        raise DatasheetError(f"{s.lib.path}:{s.cell.group.line}: cell {s.cell.name} has {len(found)} "
-                             f"comments beginning '{COMMENT}', where one names the run")
+        raise DatasheetError(f"{where} has {len(found)} comments beginning '{COMMENT}', where one names "
+                             f"the run")
     return found[0]
 
 
-def _pin_names(ours: Side, kit: Side, pred) -> list[str]:
-    names = [n for n, p in ours.cell.pins.items() if pred(p)]
-    return names + [n for n, p in kit.cell.pins.items() if pred(p) and n not in names]
+def _pin_names(ours: Side, kit: Side, keep) -> list[str]:
+    names = [n for n, p in ours.cell.pins.items() if keep(p)]
+    return names + [n for n, p in kit.cell.pins.items() if keep(p) and n not in names]
 
 
 def _arcs(side: Side, pin: str, attr: str) -> dict[tuple, object]:
-    p = side.cell.pins.get(pin)
+    """Timing or internal_power groups by (related pin, when, timing type)."""
+    pin_data = side.cell.pins.get(pin)
     out: dict[tuple, object] = {}
-    if p is None:
+    if pin_data is None:
         return out
-    for a in getattr(p, attr):
-        if not a.tables:
+    for arc in getattr(pin_data, attr):
+        if not arc.tables:
             continue
-        key = (a.related_pin, _when(a.when), getattr(a, "type", None))
+        key = (arc.related_pin, _when(arc.when), getattr(arc, "type", None))
         if key in out:
-            raise DatasheetError(f"{side.lib.path}:{a.group.line}: cell {side.cell.name} pin {pin} has "
-                                 f"two {attr[:-1]} groups from {a.related_pin} "
-                                 f"(when {a.when}, type {key[2]})")
-        out[key] = a
+            raise DatasheetError(f"{side.lib.path}:{arc.group.line}: cell {side.cell.name} pin {pin} has "
+                                 f"two {attr[:-1]} groups from {arc.related_pin} "
+                                 f"(when {arc.when}, type {key[2]})")
+        out[key] = arc
     return out
 
 
 def _arc_label(pin: str, key: tuple) -> str:
-    related, when, ttype = key
-    s = f"{related} to {pin}" if related else pin
+    related, when, timing_type = key
+    label = f"{related} to {pin}" if related else pin
     if when:
-        s += f", when {when}"
-    if ttype and ttype != "combinational":
-        s += f", {ttype}"
-    return s
+        label += f", when {when}"
+    if timing_type and timing_type != "combinational":
+        label += f", {timing_type}"
+    return label
 
 
-def _corner(c: Corner, cell: str, peer: str, root: Path, kit_dir: Path) -> list[str]:
-    ours = _side(root / ours_rel(c), ours_rel(c), cell, kit=False)
-    kit = _side(kit_dir / f"sky130_fd_sc_hd__{_suffix(c)}.lib", kit_rel(c), peer, kit=True)
+def _corner(corner: Corner, cell: str, peer: str, root: Path, kit_dir: Path, number: int) -> list[str]:
+    ours = _side(root / ours_label(corner), ours_label(corner), cell, kit=False)
+    kit = _side(kit_dir / f"sky130_fd_sc_hd__{_suffix(corner)}.lib", kit_label(corner), peer, kit=True)
+
+    # checks
     run = _run_comment(ours)
-    for s in (ours, kit):
-        _check_units(s)
-    _check_corner(c, ours, kit)
-    thr = _thresholds(ours, kit)
-    for s in (ours, kit):
-        if s.cell.area is None:
-            raise DatasheetError(f"{s.lib.path}:{s.cell.group.line}: cell {s.cell.name} has no area")
-    pts = _Points()
-    rows: list[tuple[str, str, str, str]] = [("area", _num(ours.cell.area), _num(kit.cell.area), "um2")]
+    for side in (ours, kit):
+        _check_units(side)
+    _check_corner(corner, ours, kit)
+    thresholds = _thresholds(ours, kit)
+    for side in (ours, kit):
+        if side.cell.area is None:
+            raise DatasheetError(f"{side.lib.path}:{side.cell.group.line}: cell {side.cell.name} has no area")
+    points = _Points()
 
+    # area and pin capacitance
+    rows: list[tuple[str, str, str, str]] = [("area", _number(ours.cell.area), _number(kit.cell.area), "um2")]
     for pin in _pin_names(ours, kit, lambda p: p.direction == "input"):
-        a, b = ours.cell.pins.get(pin), kit.cell.pins.get(pin)
+        our_pin, kit_pin = ours.cell.pins.get(pin), kit.cell.pins.get(pin)
         for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            rows.append((f"{pin} {attr}", _num(getattr(a, attr, None), 3), _num(getattr(b, attr, None), 3),
-                         "fF"))
+            rows.append((f"{pin} {attr}", _number(getattr(our_pin, attr, None), 3),
+                         _number(getattr(kit_pin, attr, None), 3), "fF"))
 
+    # delay, slew and internal energy
     delay_rows, energy_rows = [], []
     for pin in _pin_names(ours, kit, lambda p: True):
-        ta, tb = _arcs(ours, pin, "timings"), _arcs(kit, pin, "timings")
-        for key in list(ta) + [k for k in tb if k not in ta]:
+        our_timings, kit_timings = _arcs(ours, pin, "timings"), _arcs(kit, pin, "timings")
+        for key in list(our_timings) + [k for k in kit_timings if k not in our_timings]:
             label = _arc_label(pin, key)
             for table, what in (("cell_rise", f"delay {label}, {pin} rising"),
                                 ("cell_fall", f"delay {label}, {pin} falling"),
                                 ("rise_transition", f"slew {label}, {pin} rising"),
                                 ("fall_transition", f"slew {label}, {pin} falling")):
-                x = ta[key].tables.get(table) if key in ta else None
-                y = tb[key].tables.get(table) if key in tb else None
-                if x is None and y is None:
+                our_table = our_timings[key].tables.get(table) if key in our_timings else None
+                kit_table = kit_timings[key].tables.get(table) if key in kit_timings else None
+                if our_table is None and kit_table is None:
                     continue
-                _same_point(x, y, ours, kit, f"timing {label}", pts)
-                delay_rows.append((f"{what} ({table})", _ns(_mid(x, ours, label)), _ns(_mid(y, kit, label)),
-                                   "ns (ps)"))
-        pa, pb = _arcs(ours, pin, "internal_powers"), _arcs(kit, pin, "internal_powers")
-        for key in list(pa) + [k for k in pb if k not in pa]:
+                _same_point(our_table, kit_table, ours, kit, f"timing {label}", points)
+                delay_rows.append((f"{what} ({table})", _ns(_middle(our_table, ours, label)),
+                                   _ns(_middle(kit_table, kit, label)), "ns (ps)"))
+        our_powers, kit_powers = _arcs(ours, pin, "internal_powers"), _arcs(kit, pin, "internal_powers")
+        for key in list(our_powers) + [k for k in kit_powers if k not in our_powers]:
             label = _arc_label(pin, key[:2] + (None,))
             got = {}
             for table in ("rise_power", "fall_power"):
-                x = pa[key].tables.get(table) if key in pa else None
-                y = pb[key].tables.get(table) if key in pb else None
-                _same_point(x, y, ours, kit, f"internal_power {label}", pts)
-                got[table] = (_mid(x, ours, label), _mid(y, kit, label))
-                energy_rows.append((f"energy {label}, {table}", _num(got[table][0], 3),
-                                    _num(got[table][1], 3), "fJ"))
+                our_table = our_powers[key].tables.get(table) if key in our_powers else None
+                kit_table = kit_powers[key].tables.get(table) if key in kit_powers else None
+                _same_point(our_table, kit_table, ours, kit, f"internal_power {label}", points)
+                got[table] = (_middle(our_table, ours, label), _middle(kit_table, kit, label))
+                energy_rows.append((f"energy {label}, {table}", _number(got[table][0], 3),
+                                    _number(got[table][1], 3), "fJ"))
             sums = []
             for i in (0, 1):
-                r, f = got["rise_power"][i], got["fall_power"][i]
-                sums.append(ABSENT if r is None or f is None else _fmt(_dec(r) + _dec(f), 3))
+                rise, fall = got["rise_power"][i], got["fall_power"][i]
+                sums.append(ABSENT if rise is None or fall is None
+                            else _format(_decimal(rise) + _decimal(fall), 3))
             energy_rows.append((f"energy {label}, rise_power + fall_power", sums[0], sums[1], "fJ"))
     rows += delay_rows + energy_rows
 
-    la = {_when(w): v for w, v in ours.cell.leakage}
-    lb = {_when(w): v for w, v in kit.cell.leakage}
-    for w in list(la) + [w for w in lb if w not in la]:
-        rows.append((f"leakage, when {w}" if w else "leakage, no when", _num(la.get(w), 3),
-                     _num(lb.get(w), 3), "pW"))
-    rows.append(("leakage, cell mean (cell_leakage_power)", _num(ours.cell.cell_leakage_power, 3),
-                 _num(kit.cell.cell_leakage_power, 3), "pW"))
+    # leakage
+    our_leakage = {_when(w): v for w, v in ours.cell.leakage}
+    kit_leakage = {_when(w): v for w, v in kit.cell.leakage}
+    for when in list(our_leakage) + [w for w in kit_leakage if w not in our_leakage]:
+        rows.append((f"leakage, when {when}" if when else "leakage, no when",
+                     _number(our_leakage.get(when), 3), _number(kit_leakage.get(when), 3), "pW"))
+    rows.append(("leakage, cell mean (cell_leakage_power)", _number(ours.cell.cell_leakage_power, 3),
+                 _number(kit.cell.cell_leakage_power, 3), "pW"))
 
-    v = _fmt(_dec(_lib_number(ours, "nom_voltage")))
-    t = _fmt(_dec(_lib_number(ours, "nom_temperature")))
-    out = [f"## {c.name}: {c.vdd:.2f} V, {c.temp:g} C", "",
-           f"- Our figures: {ours.label}, cell {cell}. The run that made them: \"{run}\".",
-           f"- The kit's figures: {kit.label}, cell {peer}.",
-           f"- Both files: nom_voltage {v} V, nom_temperature {t} C.",
-           f"- Both files: delay at {_thr(thr, 'input_threshold_pct')}% of the input and "
-           f"{_thr(thr, 'output_threshold_pct')}% of the output; slew from "
-           f"{_thr(thr, 'slew_lower_threshold_pct')}% to {_thr(thr, 'slew_upper_threshold_pct')}%; "
-           f"slew_derate_from_library {_fmt(_dec(thr['slew_derate_from_library']))}."]
-    if pts.slew:
-        load = (f", load {_span(pts.load)} pF ({_span(pts.load, 3)} fF)" if pts.load else "")
-        out.append(f"- Table figures are at index {MID} of {GRID} on both axes: input slew "
-                   f"{_span(pts.slew)} ns{load}, as read from each table. Our file and the kit's "
-                   f"agree there within {INDEX_TOL:.1%}.")
-    out += ["", f"| figure | kslib {cell} | kit {peer} | unit |", "|---|---|---|---|"]
+    # text
+    voltage = _format(_decimal(_lib_number(ours, "nom_voltage")))
+    temperature = _format(_decimal(_lib_number(ours, "nom_temperature")))
+    out = [f"## {number}. {corner.name} at {corner.vdd:.2f} V and {corner.temp:g} C", "",
+           f"Our figures are read from {ours.label}, cell {cell}. The run that made them is named in "
+           f"its comment, \"{run}\". The kit's figures are read from {kit.label}, cell {peer}. "
+           f"Both files give nom_voltage {voltage} V and nom_temperature {temperature} C. Both take "
+           f"delay at {_threshold(thresholds, 'input_threshold_pct')}% of the input and "
+           f"{_threshold(thresholds, 'output_threshold_pct')}% of the output, and slew from "
+           f"{_threshold(thresholds, 'slew_lower_threshold_pct')}% to "
+           f"{_threshold(thresholds, 'slew_upper_threshold_pct')}% with "
+           f"slew_derate_from_library {_format(_decimal(thresholds['slew_derate_from_library']))}."]
+    if points.slew:
+        load = (f", load {_span(points.load)} pF ({_span(points.load, 3)} fF)" if points.load else "")
+        out.append(f"Table figures are at index {MIDDLE} of {GRID} on both axes, input slew "
+                   f"{_span(points.slew)} ns{load}, as read from each table. Our file and the kit's "
+                   f"agree there within {INDEX_TOLERANCE:.1%}.")
+    out += ["", f"The table below gives both cells' figures at {corner.name}.", "",
+            f"| figure | kslib {cell} | kit {peer} | unit |", "|---|---|---|---|"]
     out += [f"| {a} | {b} | {k} | {u} |" for a, b, k, u in rows]
     return out
 
 
-def _thr(thr: dict[str, float], stem: str) -> str:
-    r, f = _fmt(_dec(thr[stem + "_rise"])), _fmt(_dec(thr[stem + "_fall"]))
-    return r if r == f else f"{r} (rise), {f} (fall)"
+def _threshold(thresholds: dict[str, float], stem: str) -> str:
+    rise = _format(_decimal(thresholds[stem + "_rise"]))
+    fall = _format(_decimal(thresholds[stem + "_fall"]))
+    return rise if rise == fall else f"{rise} (rise), {fall} (fall)"
 
 
-def _span(vals: list[float], shift: int = 0) -> str:
-    lo, hi = min(vals), max(vals)
-    return _fmt(_dec(lo), shift) if lo == hi else f"{_fmt(_dec(lo), shift)} to {_fmt(_dec(hi), shift)}"
+def _span(values: list[float], shift: int = 0) -> str:
+    low, high = min(values), max(values)
+    if low == high:
+        return _format(_decimal(low), shift)
+    return f"{_format(_decimal(low), shift)} to {_format(_decimal(high), shift)}"
 
+
+# --- the datasheet -----------------------------------------------------------------------------
 
 def text(cell: str, root: Path) -> str:
     """The datasheet of `cell` (a kslib cell named in KIT_PEER), from root/lib and the kit's Liberty."""
@@ -369,35 +379,48 @@ def text(cell: str, root: Path) -> str:
     peer = KIT_PEER[cell]
     root = Path(root)
     kit_dir = tools.pdk_root() / KIT_LIB
+
+    # corners of the locked limits
     corners = load_corners(root)
-    files = [ours_rel(c) for c in corners] + [kit_rel(c) for c in corners]
+    files = [ours_label(c) for c in corners] + [kit_label(c) for c in corners]
+
+    # head
     head = [f"Generated by `kappa-slice datasheet {cell}` (src/kappa_slice/datasheet.py) from "
             f"{', '.join(files[:-1])} and {files[-1]}. Do not edit.",
             "",
             f"# {cell} beside {peer}",
             "",
-            f"{cell} is a kslib cell. Its nearest sky130_fd_sc_hd cell is {peer}.",
-            "Every figure below is read from the Liberty files named above. Both files declare time in "
-            "ns, capacitance in pF, voltage in V and leakage in nW, so internal energy is in pJ. Here "
-            "capacitance is shown in fF, delay and slew in ns and ps, energy in fJ and leakage in pW: the "
-            "file's figure with its decimal point moved, not rounded. "
-            f"{ABSENT} marks a pin, arc or figure that the file does not have.",
+            "## 1. Scope",
+            "",
+            f"{cell} is a kslib cell. Its nearest sky130_fd_sc_hd cell is {peer}. Every figure below "
+            "is read from the Liberty files named above.",
+            "",
+            "Both files declare time in ns, capacitance in pF, voltage in V and leakage in nW, so "
+            "internal energy is in pJ. Here capacitance is shown in fF, delay and slew in ns and ps, "
+            "energy in fJ and leakage in pW. Each is the file's figure with its decimal point moved, "
+            f"not rounded. {ABSENT} marks a pin, arc or figure that the file does not have.",
+            "",
+            "## 2. Internal energy",
             "",
             "The sum rise_power + fall_power is the internal energy of one output cycle, and it compares "
             "between the two files. The split between rise_power and fall_power does not compare. The kit "
             "books about +C V^2/2 of the load on rise_power and about -C V^2/2 on fall_power. kslib books "
             "rise_power as the supply energy less C V^2 of the load, and fall_power as the supply energy.",
             ""]
+    number = 3
     notes = NOTES.get(cell, [])
     if notes:
-        head += ["## Notes", "", *[f"- {n}" for n in notes], ""]
+        head += [f"## {number}. Devices and area", "", *[line for note in notes for line in (note, "")]]
+        number += 1
+
+    # a section a corner
     body: list[str] = []
-    for c in corners:
-        body += _corner(c, cell, peer, root, kit_dir) + [""]
+    for corner in corners:
+        body += _corner(corner, cell, peer, root, kit_dir, number) + [""]
+        number += 1
     return "\n".join(head + body)
 
 
 def write(cell: str, root: Path, out: Path) -> Path:
-    """Write out/CELL.md (out is a folder, created if absent) and return its path. The text is made
-    first and the file renamed into place, so a failure leaves no half-written datasheet."""
+    """out/CELL.md, renamed into place so that a failure leaves no half-written datasheet."""
     return tools.write_atomic(Path(out) / f"{cell}.md", text(cell, root))

@@ -14,6 +14,8 @@ class DrawError(Exception):
     pass
 
 
+# --- canvas ----------------------------------------------------------------------------------
+
 def _box(x0, y0, x1, y1) -> Rect:
     for v in (x0, y0, x1, y1):
         if not isinstance(v, int):
@@ -25,14 +27,12 @@ def _box(x0, y0, x1, y1) -> Rect:
 
 @dataclass
 class DrawnDevice:
-    """A transistor as drawn: its gate rectangle and the schematic device it stands for. A vertical
-    gate (orient "v") crosses a horizontal diffusion row; a horizontal gate ("h") crosses a
-    vertical diffusion strip, so its width runs along x."""
+    """A transistor as drawn, under its schematic device's name."""
 
-    name: str
-    kind: str  # n or p
-    gate: Rect
-    orient: str = "v"
+    name:   str
+    kind:   str                        # n or p
+    gate:   Rect
+    orient: str = "v"                  # v crosses a horizontal row; h a vertical strip, W along x
 
     @property
     def w_nm(self) -> int:
@@ -45,20 +45,20 @@ class DrawnDevice:
 
 @dataclass
 class Canvas:
-    name: str
-    t: RuleTable
-    width: int = 0
-    shapes: list[tuple[str, Rect]] = field(default_factory=list)
-    labels: list[tuple[str, str, int, int]] = field(default_factory=list)
-    pins: dict[str, list[tuple[str, Rect]]] = field(default_factory=dict)
+    name:    str
+    t:       RuleTable
+    width:   int = 0
+    shapes:  list[tuple[str, Rect]] = field(default_factory=list)
+    labels:  list[tuple[str, str, int, int]] = field(default_factory=list)
+    pins:    dict[str, list[tuple[str, Rect]]] = field(default_factory=dict)
     pin_use: dict[str, str] = field(default_factory=dict)
     devices: list[DrawnDevice] = field(default_factory=list)
 
     def rect(self, layer: str, x0, y0, x1, y1) -> Rect:
         self.t.layer(layer)  # the layer must be in the table
-        r = _box(x0, y0, x1, y1)
-        self.shapes.append((layer, r))
-        return r
+        box = _box(x0, y0, x1, y1)
+        self.shapes.append((layer, box))
+        return box
 
     def label(self, layer: str, text: str, x: int, y: int) -> None:
         self.t.layer(layer)
@@ -66,8 +66,7 @@ class Canvas:
 
     def pin(self, net: str, metal: str, r: Rect, at: tuple[int, int] | None = None,
             use: str = "SIGNAL", label: bool = True) -> None:
-        """A pin: the drawing shape, the same shape on the pin purpose, and a label (label=False
-        for a further shape of a pin that is labelled already)."""
+        """Drawing and pin shapes; label=False adds a shape to a pin that is labelled already."""
         self.rect(f"{metal}.drawing", *r)
         self.rect(f"{metal}.pin", *r)
         if label:
@@ -79,26 +78,27 @@ class Canvas:
         self.pin_use[net] = use
 
     def on(self, layer: str) -> list[Rect]:
-        return [r for l, r in self.shapes if l == layer]
+        return [r for name, r in self.shapes if name == layer]
 
 
-def snap_down(v: int, grid: int = GRID_NM) -> int:
-    return v - v % grid
+def snap_down(value: int, grid: int = GRID_NM) -> int:
+    return value - value % grid
 
+
+# --- contact rows ----------------------------------------------------------------------------
 
 def contact_column(c: Canvas, xc: int, y0: int, y1: int, end_enc: int) -> list[Rect]:
-    """licon1 cuts of licon.1 size at licon.1 + licon.2 pitch, centred on x = xc, centred in y
-    inside [y0 + end_enc, y1 - end_enc]. Returns the cuts (at least one, or an error)."""
+    """licon1 cuts on x = xc, centred in y0 + end_enc .. y1 - end_enc; at least one."""
     size, space = c.t.nm("licon.1"), c.t.nm("licon.2")
     lo, hi = y0 + end_enc, y1 - end_enc
-    n = (hi - lo + space) // (size + space)
-    if n < 1:
+    count = (hi - lo + space) // (size + space)
+    if count < 1:
         raise DrawError(f"{c.name}: no room for a licon between y = {y0} and {y1} nm")
-    span = n * size + (n - 1) * space
+    span = count * size + (count - 1) * space
     start = snap_down(lo + (hi - lo - span) // 2)
     half = size // 2
     cuts = []
-    for i in range(n):
+    for i in range(count):
         y = start + i * (size + space)
         cuts.append(c.rect("licon1.drawing", xc - half, y, xc + half, y + size))
     return cuts
@@ -107,10 +107,10 @@ def contact_column(c: Canvas, xc: int, y0: int, y1: int, end_enc: int) -> list[R
 def mcon_row(c: Canvas, yc: int, x0: int, x1: int) -> list[Rect]:
     """mcon cuts on the vertical tracks between x0 and x1, centred on y = yc."""
     size = c.t.nm("ct.1")
-    pitch, off = c.t.nm("vtrack_pitch"), c.t.nm("vtrack_offset")
+    pitch, offset = c.t.nm("vtrack_pitch"), c.t.nm("vtrack_offset")
     half = size // 2
     cuts = []
-    x = off
+    x = offset
     while x + half <= x1:
         if x - half >= x0:
             cuts.append(c.rect("mcon.drawing", x - half, yc - half, x + half, yc + half))
@@ -118,238 +118,313 @@ def mcon_row(c: Canvas, yc: int, x0: int, x1: int) -> list[Rect]:
     return cuts
 
 
+# --- diffusion rows --------------------------------------------------------------------------
+
 @dataclass
 class Row:
     """Where a diffusion row's contacts and gates landed."""
 
-    contacts: dict[int, list[Rect]]  # x centre -> licon cuts
-    gates: dict[str, Rect]           # device name -> gate rectangle
-    diff: Rect                       # the row's bounding box
-    runs: list[Rect] = field(default_factory=list)  # the diffusion rectangles, left to right
+    contacts: dict[int, list[Rect]]                     # x centre -> licon cuts
+    gates:    dict[str, Rect]                           # device name -> gate rectangle
+    diff:     Rect                                      # the row's bounding box
+    runs:     list[Rect] = field(default_factory=list)  # diffusion rectangles, left to right
 
 
 BARE = "-"  # a diffusion_row item: bare diffusion between two gates in series, no contact
 
 
 def long_gate_pitch(t: RuleTable, L: int) -> int:
-    """Contact centre to contact centre around a gate of length L: the poly pitch for the template's
-    gate length; for a longer gate what licon.1, licon.11 on both sides and L need, rounded up to
-    whole sites (1.28 um -> 1.38 um for L = 1.0 um)."""
+    """Contact centre to contact centre around a gate of length L."""
     if L == t.nm("gate_length"):
         return t.nm("poly_pitch")
+    # licon.1, licon.11 on both sides and L, rounded up to whole sites (1.38 um for L = 1.0 um)
     need = t.nm("licon.1") + 2 * t.nm("licon.11") + L
     site = t.nm("site_width")
     return -(-need // site) * site
 
 
-def diffusion_row(c: Canvas, kind: str, y0: int, w: int, x_first: int, items: list[str],
-                  gate_ext: tuple[int, int], widths: dict[str, int] | None = None,
-                  lengths: dict[str, int] | None = None) -> Row:
-    """A shared source/drain stripe. items is a left-to-right list: 'c' for a contact column, BARE
-    ('-') for bare diffusion between two gates in series, or a device name for a gate. A gate of the
-    template's length sits half a poly pitch from its neighbours; a longer gate (lengths, in nm) takes
-    long_gate_pitch() from contact to contact. The first item sits at x_first (a contact centre or a
-    gate centre).
+def _is_gate(item: str) -> bool:
+    return item not in ("c", BARE)
 
-    widths (nm, default w) gives each device its own width; the n row is aligned at its bottom y0,
-    the p row at its top y0 + w. A width step sits on a shared contact: the wider gate's diffusion
-    covers the whole contact column plus licon.5a, the narrower gate's poly keeps poly.4 from it and
-    the wider gate keeps poly.7 of diffusion. A long gate beside a step moves inside its pitch away
-    from the step, the slack shared evenly between poly.4 at the step and licon.11 on its other side.
-    A step at a gate on the poly pitch, or across bare diffusion, does not fit and is refused.
 
-    gate_ext gives how far every gate's poly runs below and above the row's diffusion (the union of
-    its devices' widths), at least poly.8. Returns the contact columns, gate rectangles and the
-    diffusion rectangles (one a run of equal width)."""
-    t = c.t
-    half_pitch = t.nm("poly_pitch") // 2
-    L0 = t.nm("gate_length")
-    lc = t.nm("licon.1")
-    a5 = t.nm("licon.5a")
-    p7, p4, l11 = t.nm("poly.7"), t.nm("poly.4"), t.nm("licon.11")
-    widths = widths or {}
-    lengths = lengths or {}
-    ext_lo, ext_hi = gate_ext
-    if min(ext_lo, ext_hi) < t.nm("poly.8"):
-        raise DrawError(f"{c.name}: poly ends {gate_ext} nm past the diffusion, under poly.8")
-    if kind not in ("n", "p"):
-        raise DrawError(f"{c.name}: diffusion row kind {kind!r} is not n or p")
-    if not items:
-        raise DrawError(f"{c.name}: an empty diffusion row")
-    gates_in = [it for it in items if it not in ("c", BARE)]
-    if not gates_in:
-        raise DrawError(f"{c.name}: a diffusion row without a gate: {items}")
-    for name in list(widths) + list(lengths):
-        if name not in gates_in:
-            raise DrawError(f"{c.name}: {name} has a width or length but is not in the row {items}")
-    # a contact next to a gate: licon.11
-    if half_pitch - L0 // 2 - lc // 2 < l11:
-        raise DrawError(f"{c.name}: the poly pitch leaves less than licon.11 between contact and gate")
+class _RowPlan:
+    """One diffusion_row call: its items and the rule values that place them."""
 
-    def length(it: str) -> int:
-        L = lengths.get(it, L0)
-        if L < L0 or L % GRID_NM:
-            raise DrawError(f"{c.name}: {it} L = {L} nm: the row draws {L0} nm or a longer gate on "
-                            f"the {GRID_NM} nm grid")
+    def __init__(self, c: Canvas, kind: str, y0: int, w: int, items: list[str],
+                 widths: dict[str, int], lengths: dict[str, int]):
+        t = c.t
+        self.c       = c
+        self.kind    = kind
+        self.y0      = y0
+        self.w       = w
+        self.items   = items
+        self.widths  = widths
+        self.lengths = lengths
+
+        # rule values
+        self.half_pitch  = t.nm("poly_pitch") // 2
+        self.gate_length = t.nm("gate_length")
+        self.cut         = t.nm("licon.1")
+        self.licon5a     = t.nm("licon.5a")
+        self.poly7       = t.nm("poly.7")
+        self.poly4       = t.nm("poly.4")
+        self.licon11     = t.nm("licon.11")
+
+    def length(self, item: str) -> int:
+        L = self.lengths.get(item, self.gate_length)
+        if L < self.gate_length or L % GRID_NM:
+            raise DrawError(f"{self.c.name}: {item} L = {L} nm: the row draws {self.gate_length} nm or "
+                            f"a longer gate on the {GRID_NM} nm grid")
         return L
 
-    def width(it: str) -> int:
-        wd = widths.get(it, w)
-        if wd < lc + 2 * t.nm("licon.5c"):
-            raise DrawError(f"{c.name}: {it}: diffusion {wd} nm is too narrow for a contact")
-        return wd
+    def width(self, item: str) -> int:
+        width = self.widths.get(item, self.w)
+        if width < self.cut + 2 * self.c.t.nm("licon.5c"):
+            raise DrawError(f"{self.c.name}: {item}: diffusion {width} nm is too narrow for a contact")
+        return width
 
-    def band(it: str) -> tuple[int, int]:
-        wd = width(it)
-        return (y0, y0 + wd) if kind == "n" else (y0 + w - wd, y0 + w)
+    def band(self, item: str) -> tuple[int, int]:
+        # the n row is aligned at its bottom y0, the p row at its top y0 + w
+        width = self.width(item)
+        if self.kind == "n":
+            return (self.y0, self.y0 + width)
+        return (self.y0 + self.w - width, self.y0 + self.w)
 
-    # x centres: half the contacted pitch of the gate between two neighbours
+    def neighbours(self, i: int) -> list[str]:
+        return [self.items[j] for j in (i - 1, i + 1) if 0 <= j < len(self.items)]
+
+    def widest(self, i: int) -> int:
+        return max(self.width(g) for g in self.neighbours(i))
+
+    def step_at(self, i: int) -> bool:
+        return self.items[i] == "c" and len({self.band(g) for g in self.neighbours(i)}) > 1
+
+
+def _check_arguments(plan: _RowPlan, gate_ext: tuple[int, int]) -> None:
+    c, items = plan.c, plan.items
+    ext_lo, ext_hi = gate_ext
+    if min(ext_lo, ext_hi) < c.t.nm("poly.8"):
+        raise DrawError(f"{c.name}: poly ends {gate_ext} nm past the diffusion, under poly.8")
+    if plan.kind not in ("n", "p"):
+        raise DrawError(f"{c.name}: diffusion row kind {plan.kind!r} is not n or p")
+    if not items:
+        raise DrawError(f"{c.name}: an empty diffusion row")
+    gates = [item for item in items if _is_gate(item)]
+    if not gates:
+        raise DrawError(f"{c.name}: a diffusion row without a gate: {items}")
+    for name in list(plan.widths) + list(plan.lengths):
+        if name not in gates:
+            raise DrawError(f"{c.name}: {name} has a width or length but is not in the row {items}")
+
+    # a contact next to a gate: licon.11
+    if plan.half_pitch - plan.gate_length // 2 - plan.cut // 2 < plan.licon11:
+        raise DrawError(f"{c.name}: the poly pitch leaves less than licon.11 between contact and gate")
+
+
+def _check_sequence(plan: _RowPlan) -> None:
+    c, items = plan.c, plan.items
     for a, b in zip(items, items[1:]):
-        if a in ("c", BARE) and b in ("c", BARE):
+        if not _is_gate(a) and not _is_gate(b):
             raise DrawError(f"{c.name}: items {a!r} and {b!r} side by side in {items}")
-        if a not in ("c", BARE) and b not in ("c", BARE):
+        if _is_gate(a) and _is_gate(b):
             raise DrawError(f"{c.name}: gates {a} and {b} side by side; put 'c' or {BARE!r} between")
-    for i, it in enumerate(items):
-        if it == BARE:
-            if i == 0 or i == len(items) - 1:
-                raise DrawError(f"{c.name}: bare diffusion at an end of the row {items}")
-            for g in (items[i - 1], items[i + 1]):
-                if length(g) != L0:
-                    raise DrawError(f"{c.name}: bare diffusion beside {g}, a gate longer than "
-                                    f"{L0} nm; a long gate needs contacts on both sides")
-            gap = 2 * half_pitch - L0
-            if gap < max(p7, t.nm("poly.2")):
-                raise DrawError(f"{c.name}: gates in series on the poly pitch are {gap} nm apart, "
-                                f"under poly.7 or poly.2")
-            if band(items[i - 1]) != band(items[i + 1]):
-                raise DrawError(f"{c.name}: a width step across bare diffusion between "
-                                f"{items[i - 1]} and {items[i + 1]}; steps sit on contacts")
-    xs = [x_first]
-    for a, b in zip(items, items[1:]):
-        g = a if a not in ("c", BARE) else b
-        xs.append(xs[-1] + long_gate_pitch(t, length(g)) // 2)
 
-    # each contact: the bands of its gates; the wider band covers the column
-    def neighbours(i: int) -> list[str]:
-        return [items[j] for j in (i - 1, i + 1) if 0 <= j < len(items)]
-
-    cband: dict[int, tuple[int, int]] = {}
-    for i, it in enumerate(items):
-        if it == "c":
-            bs = [band(g) for g in neighbours(i)]
-            lo, hi = min(b[0] for b in bs), max(b[1] for b in bs)
-            if any(b != (lo, hi) and not (b[0] >= lo and b[1] <= hi) for b in bs):
-                raise DrawError(f"{c.name}: the widths beside the contact at x = {xs[i]} nm do not nest")
-            cband[i] = (lo, hi)
-
-    def step_at(i: int) -> bool:
-        return items[i] == "c" and len({band(g) for g in neighbours(i)}) > 1
-
-    # gate x extents: a gate of length L0 centred; a long gate centred, or moved away from a step
-    gx: dict[int, tuple[int, int]] = {}
-    for i, it in enumerate(items):
-        if it in ("c", BARE):
+    # bare diffusion
+    for i, item in enumerate(items):
+        if item != BARE:
             continue
-        L = length(it)
-        if L == L0:
-            gx[i] = (xs[i] - L // 2, xs[i] + L // 2)
+        if i == 0 or i == len(items) - 1:
+            raise DrawError(f"{c.name}: bare diffusion at an end of the row {items}")
+        for g in (items[i - 1], items[i + 1]):
+            if plan.length(g) != plan.gate_length:
+                raise DrawError(f"{c.name}: bare diffusion beside {g}, a gate longer than "
+                                f"{plan.gate_length} nm; a long gate needs contacts on both sides")
+        gap = 2 * plan.half_pitch - plan.gate_length
+        if gap < max(plan.poly7, c.t.nm("poly.2")):
+            raise DrawError(f"{c.name}: gates in series on the poly pitch are {gap} nm apart, "
+                            f"under poly.7 or poly.2")
+        if plan.band(items[i - 1]) != plan.band(items[i + 1]):
+            raise DrawError(f"{c.name}: a width step across bare diffusion between "
+                            f"{items[i - 1]} and {items[i + 1]}; steps sit on contacts")
+
+
+def _centres(plan: _RowPlan, x_first: int) -> list[int]:
+    # half the contacted pitch of the gate between two neighbours
+    centres = [x_first]
+    for a, b in zip(plan.items, plan.items[1:]):
+        gate = a if _is_gate(a) else b
+        centres.append(centres[-1] + long_gate_pitch(plan.c.t, plan.length(gate)) // 2)
+    return centres
+
+
+def _column_bands(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, int]]:
+    # the bands of a contact's gates; the wider band covers the column
+    bands: dict[int, tuple[int, int]] = {}
+    for i, item in enumerate(plan.items):
+        if item != "c":
             continue
-        lo_min, hi_max = [], []
+        beside = [plan.band(g) for g in plan.neighbours(i)]
+        lo, hi = min(b[0] for b in beside), max(b[1] for b in beside)
+        if any(b != (lo, hi) and not (b[0] >= lo and b[1] <= hi) for b in beside):
+            raise DrawError(f"{plan.c.name}: the widths beside the contact at x = {centres[i]} nm "
+                            f"do not nest")
+        bands[i] = (lo, hi)
+    return bands
+
+
+def _gate_spans(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, int]]:
+    # A long gate beside a width step moves inside its pitch away from the step, the slack shared
+    # evenly between poly.4 at the step and licon.11 on its other side.
+    c, items = plan.c, plan.items
+    spans: dict[int, tuple[int, int]] = {}
+    for i, item in enumerate(items):
+        if not _is_gate(item):
+            continue
+        L = plan.length(item)
+        if L == plan.gate_length:
+            spans[i] = (centres[i] - L // 2, centres[i] + L // 2)
+            continue
+
+        # limits from the contacts on either side
+        lo = hi = None
         for j, side in ((i - 1, -1), (i + 1, 1)):
             if j < 0 or j >= len(items):
                 continue
             if items[j] != "c":
-                raise DrawError(f"{c.name}: long gate {it} needs a contact on both sides")
-            xc = xs[j]
-            edge = xc - side * (lc // 2 + l11)        # licon.11 from the contact
-            if step_at(j) and width(it) < max(width(g) for g in neighbours(j)):
-                step = xc - side * (lc // 2 + a5)      # the wider diffusion's end
-                edge = max(edge, step + p4) if side < 0 else min(edge, step - p4)
-            (lo_min if side < 0 else hi_max).append(edge)
-        lo = lo_min[0] if lo_min else None
-        hi = hi_max[0] if hi_max else None
+                raise DrawError(f"{c.name}: long gate {item} needs a contact on both sides")
+            xc = centres[j]
+            edge = xc - side * (plan.cut // 2 + plan.licon11)
+            if plan.step_at(j) and plan.width(item) < plan.widest(j):
+                step = xc - side * (plan.cut // 2 + plan.licon5a)    # the wider diffusion's end
+                edge = max(edge, step + plan.poly4) if side < 0 else min(edge, step - plan.poly4)
+            if side < 0:
+                lo = edge
+            else:
+                hi = edge
         if lo is None and hi is None:
-            raise DrawError(f"{c.name}: long gate {it} alone in its row")
+            raise DrawError(f"{c.name}: long gate {item} alone in its row")
         if lo is None:
             lo = hi - L
         if hi is None:
             hi = lo + L
+
+        # centred in the slack
         free = hi - lo - L
         if free < 0:
-            raise DrawError(f"{c.name}: long gate {it} (L = {L} nm) does not fit between its contacts "
-                            f"at x = {xs[i - 1]} and {xs[i + 1]} nm with licon.11 and poly.4")
+            raise DrawError(f"{c.name}: long gate {item} (L = {L} nm) does not fit between its contacts "
+                            f"at x = {centres[i - 1]} and {centres[i + 1]} nm with licon.11 and poly.4")
         x0 = lo + snap_down(free // 2)
-        gx[i] = (x0, x0 + L)
+        spans[i] = (x0, x0 + L)
+    return spans
 
-    # steps: the narrower gate's poly keeps poly.4 from the wider diffusion, the wider gate poly.7
-    for i, it in enumerate(items):
-        if not step_at(i):
+
+def _check_steps(plan: _RowPlan, centres: list[int], spans: dict[int, tuple[int, int]]) -> None:
+    # A width step sits on a shared contact: the wider gate's diffusion covers the column plus
+    # licon.5a, the narrower gate's poly keeps poly.4 from it, the wider gate keeps poly.7 of
+    # diffusion. A step beside a gate on the poly pitch does not fit.
+    c, items = plan.c, plan.items
+    reach = plan.cut // 2 + plan.licon5a
+    for i in range(len(items)):
+        if not plan.step_at(i):
             continue
-        xc = xs[i]
+        xc = centres[i]
         for j, side in ((i - 1, -1), (i + 1, 1)):
             g = items[j]
-            near = gx[j][1] if side < 0 else gx[j][0]
-            wider = width(g) == max(width(n) for n in neighbours(i))
-            if wider:
-                end = xc - side * (lc // 2 + a5)       # the far side of the column, seen from g
-                if -side * (end - near) < p7:
+            near = spans[j][1] if side < 0 else spans[j][0]
+            if plan.width(g) == plan.widest(i):
+                end = xc - side * reach                  # the far side of the column, seen from g
+                if -side * (end - near) < plan.poly7:
                     raise DrawError(f"{c.name}: width step at the contact at x = {xc} nm: {g} keeps "
-                                    f"{-side * (end - near)} nm of diffusion, under poly.7 = {p7} nm")
+                                    f"{-side * (end - near)} nm of diffusion, under poly.7 = "
+                                    f"{plan.poly7} nm")
             else:
-                end = xc + side * (lc // 2 + a5)       # the wider diffusion's end, on g's side
-                if side * (near - end) < p4:
+                end = xc + side * reach                  # the wider diffusion's end, on g's side
+                if side * (near - end) < plan.poly4:
                     raise DrawError(f"{c.name}: width step at the contact at x = {xc} nm: {g}'s poly "
                                     f"is {side * (near - end)} nm from the wider diffusion, under "
-                                    f"poly.4 = {p4} nm")
+                                    f"poly.4 = {plan.poly4} nm")
 
-    # diffusion: a rectangle a gate, to the far side of its contacts (the step's end where it is the
-    # narrower), or to the middle of bare diffusion; joined where the bands agree
+
+def _diffusion_runs(plan: _RowPlan, centres: list[int],
+                    spans: dict[int, tuple[int, int]]) -> list[list[int]]:
+    # A piece a gate: to the far side of its contacts (to the step's end where the gate is the
+    # narrower), poly.7 past a gate that ends the row, or to the middle of bare diffusion.
+    items = plan.items
+    reach = plan.cut // 2 + plan.licon5a
     pieces = []
-    for i, it in enumerate(items):
-        if it in ("c", BARE):
+    for i, item in enumerate(items):
+        if not _is_gate(item):
             continue
         ends = []
         for j, side in ((i - 1, -1), (i + 1, 1)):
             if j < 0 or j >= len(items):
-                ends.append(gx[i][0] - p7 if side < 0 else gx[i][1] + p7)
+                ends.append(spans[i][0] - plan.poly7 if side < 0 else spans[i][1] + plan.poly7)
             elif items[j] == BARE:
-                ends.append(xs[j])
+                ends.append(centres[j])
             else:
-                xc = xs[j]
-                narrower = width(it) < max(width(g) for g in neighbours(j))
-                reach = lc // 2 + a5
-                ends.append(xc + side * (-reach if narrower else reach))
-        pieces.append((ends[0], *band(it), ends[1]))
+                narrower = plan.width(item) < plan.widest(j)
+                ends.append(centres[j] + side * (-reach if narrower else reach))
+        pieces.append((ends[0], *plan.band(item), ends[1]))
+
+    # pieces joined where their bands agree
     runs: list[list[int]] = []
     for x0, b0, b1, x1 in pieces:
         if runs and runs[-1][1] == b0 and runs[-1][3] == b1 and runs[-1][2] >= x0:
             runs[-1][2] = max(runs[-1][2], x1)
         else:
             runs.append([x0, b0, x1, b1])
+    return runs
+
+
+def _draw_row(plan: _RowPlan, centres: list[int], bands: dict[int, tuple[int, int]],
+              spans: dict[int, tuple[int, int]], runs: list[list[int]],
+              gate_ext: tuple[int, int]) -> Row:
+    c = plan.c
+    ext_lo, ext_hi = gate_ext
     drawn = [c.rect("diff.drawing", *r) for r in runs]
     row_lo = min(r[1] for r in drawn)
     row_hi = max(r[3] for r in drawn)
+
+    # contact columns and gates, left to right
     contacts: dict[int, list[Rect]] = {}
     gates: dict[str, Rect] = {}
-    for i, (x, it) in enumerate(zip(xs, items)):
-        if it == "c":
-            lo, hi = cband[i]
-            contacts[x] = contact_column(c, x, lo, hi, t.nm("licon.5c"))
-        elif it != BARE:
-            gl, gr = gx[i]
-            b0, b1 = band(it)
-            g = (gl, b0, gr, b1)
-            c.rect("poly.drawing", gl, row_lo - ext_lo, gr, row_hi + ext_hi)
-            gates[it] = g
-            c.devices.append(DrawnDevice(it, kind, g))
+    for i, (x, item) in enumerate(zip(centres, plan.items)):
+        if item == "c":
+            lo, hi = bands[i]
+            contacts[x] = contact_column(c, x, lo, hi, c.t.nm("licon.5c"))
+        elif item != BARE:
+            left, right = spans[i]
+            bottom, top = plan.band(item)
+            gate = (left, bottom, right, top)
+            c.rect("poly.drawing", left, row_lo - ext_lo, right, row_hi + ext_hi)
+            gates[item] = gate
+            c.devices.append(DrawnDevice(item, plan.kind, gate))
     bbox = (min(r[0] for r in drawn), row_lo, max(r[2] for r in drawn), row_hi)
     return Row(contacts, gates, bbox, drawn)
 
 
+def diffusion_row(c: Canvas, kind: str, y0: int, w: int, x_first: int, items: list[str],
+                  gate_ext: tuple[int, int], widths: dict[str, int] | None = None,
+                  lengths: dict[str, int] | None = None) -> Row:
+    """A shared source/drain stripe: items left to right, 'c' a contact column, BARE or a gate."""
+    # The first item sits at x_first. widths and lengths (nm) give a device its own W or a longer
+    # L; gate_ext is how far gate poly runs below and above the row's diffusion, at least poly.8.
+    plan = _RowPlan(c, kind, y0, w, items, widths or {}, lengths or {})
+    _check_arguments(plan, gate_ext)
+    _check_sequence(plan)
+    centres = _centres(plan, x_first)
+    bands = _column_bands(plan, centres)
+    spans = _gate_spans(plan, centres)
+    _check_steps(plan, centres, spans)
+    runs = _diffusion_runs(plan, centres, spans)
+    return _draw_row(plan, centres, bands, spans, runs, gate_ext)
+
+
+# --- contacts and vias -----------------------------------------------------------------------
+
 def li1_over_column(c: Canvas, cuts: list[Rect], left: int = 0, right: int = 0,
                     down_to: int | None = None, up_to: int | None = None) -> Rect:
-    """li1 over a contact column: li.5 beyond the end cuts, `left`/`right` beyond its sides, and
-    stretched to down_to/up_to where it joins a rail or another wire."""
+    """li.5 beyond the end cuts, left and right beyond the sides, stretched to down_to and up_to."""
     enc = c.t.nm("li.5")
     x0 = min(r[0] for r in cuts) - left
     x1 = max(r[2] for r in cuts) + right
@@ -363,44 +438,41 @@ def li1_over_column(c: Canvas, cuts: list[Rect], left: int = 0, right: int = 0,
 
 
 def poly_contact(c: Canvas, xc: int, yc: int) -> tuple[Rect, Rect]:
-    """A licon1 on poly: the cut centred at (xc, yc) and its poly pad (licon.8a left and right,
-    licon.8 above and below). Returns (cut, pad). npc is the template's band, or the cell's own
-    (template.frame(npc=...)); build.check_drawing checks licon.15 and licon.13 against it."""
+    """A licon1 on poly and its pad, licon.8a left and right, licon.8 above and below."""
+    # npc is the template's band or the cell's own; build.check_npc checks it on the finished cell
     t = c.t
-    h = t.nm("licon.1") // 2
-    cut = c.rect("licon1.drawing", xc - h, yc - h, xc + h, yc + h)
-    ex, ey = t.nm("licon.8a"), t.nm("licon.8")
-    pad = c.rect("poly.drawing", xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
+    half = t.nm("licon.1") // 2
+    cut = c.rect("licon1.drawing", xc - half, yc - half, xc + half, yc + half)
+    past_x, past_y = t.nm("licon.8a"), t.nm("licon.8")
+    pad = c.rect("poly.drawing", xc - half - past_x, yc - half - past_y, xc + half + past_x,
+                 yc + half + past_y)
     return cut, pad
 
 
-# --- contacts and vias --------------------------------------------------------------------------
-
 def diff_contact(c: Canvas, xc: int, yc: int, enclose: str = "x") -> tuple[Rect, Rect]:
-    """One licon1 on diffusion centred at (xc, yc) and its li1 cover, li.5 past the cut on the two
-    sides that `enclose` names ("x": left and right, "y": below and above). Returns (cut, li1)."""
-    h = c.t.nm("licon.1") // 2
-    e = c.t.nm("li.5")
-    cut = c.rect("licon1.drawing", xc - h, yc - h, xc + h, yc + h)
-    ex, ey = (e, 0) if enclose == "x" else (0, e)
-    cover = c.rect("li1.drawing", xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
+    """A licon1 on diffusion and its li1, li.5 past the cut along x or along y."""
+    half = c.t.nm("licon.1") // 2
+    enclosure = c.t.nm("li.5")
+    cut = c.rect("licon1.drawing", xc - half, yc - half, xc + half, yc + half)
+    past_x, past_y = (enclosure, 0) if enclose == "x" else (0, enclosure)
+    cover = c.rect("li1.drawing", xc - half - past_x, yc - half - past_y, xc + half + past_x,
+                   yc + half + past_y)
     return cut, cover
 
 
 def mcon(c: Canvas, xc: int, yc: int, enclose: str = "x") -> tuple[Rect, Rect]:
-    """One mcon centred at (xc, yc) and its met1 pad: m1.5 past the cut on the two sides that
-    `enclose` names, m1.4 on the other two. The li1 under it is the caller's. Returns (cut, pad)."""
-    h = c.t.nm("ct.1") // 2
-    e5, e4 = c.t.nm("m1.5"), c.t.nm("m1.4")
-    ex, ey = (e5, e4) if enclose == "x" else (e4, e5)
-    cut = c.rect("mcon.drawing", xc - h, yc - h, xc + h, yc + h)
-    pad = c.rect("met1.drawing", xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
+    """An mcon and its met1 pad (m1.5 along `enclose`, m1.4 across); the li1 is the caller's."""
+    half = c.t.nm("ct.1") // 2
+    along, across = c.t.nm("m1.5"), c.t.nm("m1.4")
+    past_x, past_y = (along, across) if enclose == "x" else (across, along)
+    cut = c.rect("mcon.drawing", xc - half, yc - half, xc + half, yc + half)
+    pad = c.rect("met1.drawing", xc - half - past_x, yc - half - past_y, xc + half + past_x,
+                 yc + half + past_y)
     return cut, pad
 
 
 def npc_over(c: Canvas, cuts: list[Rect]) -> list[Rect]:
-    """npc over poly licons: each cut grown by licon.15, then boxes closer than npc.2 merged into
-    their bounding box, so that no two npc shapes sit nearer than the rule allows."""
+    """npc over poly licons: each cut grown by licon.15, boxes nearer than npc.2 merged."""
     grow, space = c.t.nm("licon.15"), c.t.nm("npc.2")
     boxes = [(x0 - grow, y0 - grow, x1 + grow, y1 + grow) for x0, y0, x1, y1 in cuts]
     merged = True

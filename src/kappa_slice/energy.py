@@ -1,31 +1,6 @@
-"""The first paper's energy method (architecture section 7), after "Resistance against power analysis
-of adiabatic, dynamic and differential logics", section III: all 16 transitions of a 2-input gate in
-one ngspice session, E per cycle from the cell's supply, then Emin, Emax, mean, sigma (population),
-NED = (Emax - Emin)/Emax and NSD = sigma/mean.
-
-    kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic
-    kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss
-    kappa-slice energy ks_sablxor2 --mode dc --signoff      (signoff's command bench, one corner)
-
-The deck is benches/energy16.sp filled here. Inputs come from the cell's pins: CLK is the precharge
-clock (precharge while CLK = 0); P and P_N together are a dual-rail input; any other pin but the
-supplies and the outputs X and Y is a single-rail input. A gate has two logical inputs.
-- Period: 20 ns for a cell with a dual-rail input or without CLK, 10 ns for a clocked cell whose
-  inputs are all single-rail (the dynamic ks_dnand2).
-- Cycle c starts at c T with CLK falling; CLK rises at T/2. Dual-rail inputs of a clocked cell sit at
-  the spacer (0,0) from the start of the cycle to 1 ns after CLK rises, then take the cycle's value.
-  A cell without CLK takes each new value at that same instant. Single-rail inputs of a clocked cell
-  take theirs at the start of the cycle, in precharge (the project's choice: the plan names none).
-- Cycle 0 is the warm-up and holds the first value of the de Bruijn order; cycle k + 1 ends
-  transition k (k = 1 to 16) from SEQUENCE[k - 1] to SEQUENCE[k].
-- E_k = - integral of v(VPWR) i(vvpwr) over cycle k + 1, VPB tied to VPWR. The CLK source's and the
-  input sources' energies are integrated apart and never added.
-- E_k is kept with its sign. A mean or an Emax at or below zero is an error, not a figure.
-
-Every failure is an EnergyError with one line: a cell that is neither a kslib schematic nor a kit
-cell, an unknown mode, a netlist without the cell, pins that are not a 2-input gate, an ngspice
-error, a record missing or not a number, a session that stops early.
-"""
+# ------------------------------------------------------------------------------------------
+# energy.py   supply energy per cycle over 16 transitions
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import csv
@@ -37,63 +12,72 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, tools
+from . import simulation, tools
+from .simulation import SimulationError, spice_number
 
 TEMPLATE = "benches/energy16.sp"
-# The de Bruijn order of section 7 (AB): each of the 16 ordered pairs once, 17 values.
+
+# The method of "Resistance against power analysis of adiabatic, dynamic and differential logics",
+# section III: all 16 transitions of a 2-input gate in one session. SEQUENCE is a de Bruijn order of
+# AB that holds each ordered pair once in 17 values.
 SEQUENCE = ("00", "00", "01", "00", "10", "00", "11", "01", "01", "10", "01", "11", "10", "10",
             "11", "11", "00")
-CYCLES = len(SEQUENCE) + 1          # the warm-up, then one cycle a value
-EDGE_NS = 0.05
+CYCLES   = len(SEQUENCE) + 1        # the warm-up, then one cycle a value
+
+EDGE_NS           = 0.05
 DATA_AFTER_CLK_NS = 1.0
-PERIOD_NS = 20.0                    # differential and static cells
+PERIOD_NS         = 20.0            # differential and static cells
 DYNAMIC_PERIOD_NS = 10.0            # single-rail clocked cells
 TSTEP_NS, TMAX_NS = 0.005, 0.01     # transient step and largest step
-TAIL_NS = 0.5                       # simulated past the last cycle, so that its end is inside
-LOAD_F = 2e-15
-CLOCK = "CLK"
-OUTPUTS = ("X", "Y")
+TAIL_NS           = 0.5             # simulated past the last cycle, so that its end is inside
+LOAD_F            = 2e-15
+
+CLOCK        = "CLK"
+OUTPUTS      = ("X", "Y")
 SUPPLY_NODES = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "0", "VNB": "0"}
-KIT_PREFIX = "sky130_fd_sc_hd__"
-MODES = ("dc", "powerclock")
-FIGURES = ("ned_pct", "nsd_pct", "emin_fj", "emax_fj", "mean_fj")
+KIT_PREFIX   = "sky130_fd_sc_hd__"
+MODES        = ("dc", "powerclock")
+FIGURES      = ("ned_pct", "nsd_pct", "emin_fj", "emax_fj", "mean_fj")
 
 
 class EnergyError(Exception):
     pass
 
 
-# --- the figures ----------------------------------------------------------------------------------
+# --- figures -----------------------------------------------------------------------------------
 
-def figures(e_fj: list[float]) -> dict[str, float]:
-    """Emin, Emax, mean, sigma (population), NED and NSD (percent) of the measured energies, kept
-    with their signs. A mean or an Emax at or below zero is an EnergyError."""
-    if not e_fj:
+def figures(energies_fj: list[float]) -> dict[str, float]:
+    # E_k = -integral of v(VPWR) i(vvpwr) over the cycle that ends transition k, kept with its sign,
+    # as a static gate can take charge back in a cycle. A mean or Emax at or below zero is refused.
+    if not energies_fj:
         raise EnergyError("no energy to take figures of")
-    n = len(e_fj)
-    lo, hi = min(e_fj), max(e_fj)
-    mean = sum(e_fj) / n
-    sigma = math.sqrt(sum((x - mean) ** 2 for x in e_fj) / n)
-    if hi <= 0:
-        raise EnergyError(f"Emax is {hi:.6g} fJ, at or below zero: no NED can be taken")
+    count = len(energies_fj)
+    lowest, highest = min(energies_fj), max(energies_fj)
+    mean = sum(energies_fj) / count
+
+    # population sigma
+    sigma = math.sqrt(sum((x - mean) ** 2 for x in energies_fj) / count)
+
+    if highest <= 0:
+        raise EnergyError(f"Emax is {highest:.6g} fJ, at or below zero: no NED can be taken")
     if mean <= 0:
         raise EnergyError(f"the mean energy is {mean:.6g} fJ, at or below zero: no NSD can be taken")
-    return {"emin_fj": lo, "emax_fj": hi, "mean_fj": mean, "sigma_fj": sigma,
-            "ned_pct": 100.0 * (hi - lo) / hi, "nsd_pct": 100.0 * sigma / mean}
+    return {"emin_fj": lowest, "emax_fj": highest, "mean_fj": mean, "sigma_fj": sigma,
+            "ned_pct": 100.0 * (highest - lowest) / highest, "nsd_pct": 100.0 * sigma / mean}
 
 
-# --- the cell's pins and the stimulus ---------------------------------------------------------------
+# --- pins and stimulus -------------------------------------------------------------------------
 
 @dataclass
 class Pins:
-    ports: list[str]
+    ports:   list[str]
     outputs: list[str]
-    clock: str | None
-    inputs: list[tuple[str, ...]]    # the two logical inputs: (P,) single-rail or (P, P_N) dual-rail
+    clock:   str | None
+    inputs:  list[tuple[str, ...]]   # the two logical inputs: (P,) single-rail or (P, P_N) dual-rail
 
     @property
     def dual(self) -> bool:
-        return any(len(i) == 2 for i in self.inputs)
+        return any(len(rails) == 2 for rails in self.inputs)
 
     @property
     def period_ns(self) -> float:
@@ -107,20 +91,25 @@ class Pins:
 
 
 def pins_of(ports: list[str], cell: str) -> Pins:
+    # CLK precharges while low; P with P_N is one dual-rail input, any other pin a single-rail one
     if "VPWR" not in ports or "VGND" not in ports:
         raise EnergyError(f"{cell}: no VPWR or no VGND among its ports {' '.join(ports)}")
-    outputs = [p for p in ports if p in OUTPUTS]
+    outputs = [port for port in ports if port in OUTPUTS]
     if not outputs:
         raise EnergyError(f"{cell}: no output X or Y among its ports {' '.join(ports)}")
     clock = CLOCK if CLOCK in ports else None
-    rest = [p for p in ports if p not in SUPPLY_NODES and p not in OUTPUTS and p != CLOCK]
+
+    # logical inputs
+    rest = [port for port in ports
+            if port not in SUPPLY_NODES and port not in OUTPUTS and port != CLOCK]
     inputs: list[tuple[str, ...]] = []
-    for p in rest:
-        if p.endswith("_N") and p[:-2] in rest:
+    for port in rest:
+        if port.endswith("_N") and port[:-2] in rest:
             continue
-        inputs.append((p, f"{p}_N") if f"{p}_N" in rest else (p,))
+        inputs.append((port, f"{port}_N") if f"{port}_N" in rest else (port,))
     if len(inputs) != 2:
-        raise EnergyError(f"{cell}: {len(inputs)} logical inputs ({' '.join('/'.join(i) for i in inputs)}); "
+        raise EnergyError(f"{cell}: {len(inputs)} logical inputs "
+                          f"({' '.join('/'.join(rails) for rails in inputs)}); "
                           "the 16-transition method is for 2-input gates")
     return Pins(list(ports), outputs, clock, inputs)
 
@@ -131,246 +120,263 @@ def transitions() -> list[tuple[str, str]]:
 
 
 def cycle_values() -> list[str]:
-    """The value of each cycle: the warm-up holds the first value of the order."""
+    # the warm-up holds the first value of the order
     return [SEQUENCE[0], *SEQUENCE]
 
 
 def levels(pins: Pins) -> dict[str, list[tuple[float, int]]]:
-    """For every driven pin, its level changes as (start of the edge in ns, 0 or 1), the first at
-    t = 0 being the level that the DC point sees."""
-    t, half = pins.period_ns, pins.period_ns / 2
-    vals = cycle_values()
-    out: dict[str, list[tuple[float, int]]] = {}
+    """Each driven pin's level changes as (start of the edge in ns, 0 or 1), the DC level first."""
+    # Cycle c starts at c T with CLK falling, and CLK rises at T/2. Dual-rail inputs of a clocked
+    # cell sit at the spacer (0, 0) until 1 ns after CLK rises, then take the cycle's value; a cell
+    # without CLK takes each value at that same instant. Single-rail inputs of a clocked cell change
+    # at the start of the cycle, in precharge, a choice of this project.
+    period, half = pins.period_ns, pins.period_ns / 2
+    values = cycle_values()
+    changes: dict[str, list[tuple[float, int]]] = {}
+
+    # clock
     if pins.clock:
-        ev = [(0.0, 0)]
+        events = [(0.0, 0)]
         for c in range(CYCLES):
-            ev += [(c * t, 0), (c * t + half, 1)]
-        out[pins.clock] = ev
+            events += [(c * period, 0), (c * period + half, 1)]
+        changes[pins.clock] = events
+
+    # inputs
     for i, rails in enumerate(pins.inputs):
-        bit = [int(v[i]) for v in vals]
+        bit = [int(value[i]) for value in values]
         if len(rails) == 2 and pins.clock:
-            ev_t, ev_f = [(0.0, 0)], [(0.0, 0)]
+            true_events, false_events = [(0.0, 0)], [(0.0, 0)]
             for c in range(CYCLES):
-                td = c * t + half + DATA_AFTER_CLK_NS
-                ev_t += [(c * t, 0), (td, bit[c])]
-                ev_f += [(c * t, 0), (td, 1 - bit[c])]
-            out[rails[0]], out[rails[1]] = ev_t, ev_f
+                data_at = c * period + half + DATA_AFTER_CLK_NS
+                true_events += [(c * period, 0), (data_at, bit[c])]
+                false_events += [(c * period, 0), (data_at, 1 - bit[c])]
+            changes[rails[0]], changes[rails[1]] = true_events, false_events
         else:
-            at = (lambda c: c * t) if pins.clock else (lambda c: c * t + half + DATA_AFTER_CLK_NS)
-            ev = [(0.0, bit[0])] + [(at(c), bit[c]) for c in range(CYCLES)]
-            out[rails[0]] = ev
+            events = [(0.0, bit[0])]
+            for c in range(CYCLES):
+                start = c * period if pins.clock else c * period + half + DATA_AFTER_CLK_NS
+                events.append((start, bit[c]))
+            changes[rails[0]] = events
             if len(rails) == 2:
-                out[rails[1]] = [(tt, 1 - b) for tt, b in ev]
-    return out
+                changes[rails[1]] = [(at, 1 - level) for at, level in events]
+    return changes
 
 
 def pwl(events: list[tuple[float, int]], vdd: float) -> str:
-    """A PWL source text from level changes: each change ramps over EDGE_NS from its start."""
+    # each change ramps over EDGE_NS from its start
     level = events[0][1]
-    pts = [f"0 {_g(level * vdd)}"]
-    for t, b in events[1:]:
-        if b != level:
-            pts += [f"{_g(t)}n {_g(level * vdd)}", f"{_g(t + EDGE_NS)}n {_g(b * vdd)}"]
-            level = b
-    return f"pwl({' '.join(pts)})"
+    points = [f"0 {spice_number(level * vdd)}"]
+    for at, new in events[1:]:
+        if new != level:
+            points += [f"{spice_number(at)}n {spice_number(level * vdd)}",
+                       f"{spice_number(at + EDGE_NS)}n {spice_number(new * vdd)}"]
+            level = new
+    return f"pwl({' '.join(points)})"
 
 
-def _g(v: float) -> str:
-    return f"{v:.6g}"
-
-
-# --- the deck ----------------------------------------------------------------------------------------
+# --- deck --------------------------------------------------------------------------------------
 
 FIELD = re.compile(r"@([A-Z_]+)@")
 
 
 def fill(template: str, fields: dict[str, str]) -> str:
-    """The template with every @FIELD@ replaced; a field that the template names and fields lack, or
-    one given that the template lacks, is an error."""
+    # a field named in only one of the template and fields is an error
     named = set(FIELD.findall(template))
     if named != set(fields):
         raise EnergyError(f"{TEMPLATE}: fields {sorted(named ^ set(fields))} are not both in the "
                           "template and given")
-    return FIELD.sub(lambda m: fields[m.group(1)], template)
+    return FIELD.sub(lambda match: fields[match.group(1)], template)
 
 
 def deck(template: str, title: str, header: list[str], cell: str, nodes: list[str], supply: str,
          loads: list[str], sources: list[str], p_clk: str, p_in: str, period_ns: float,
          outputs: list[str], cycles: int = CYCLES) -> str:
     return fill(template, {
-        "OUT_MEAS": "\n".join(f"  meas tran o_{o.lower()} find v({o}) at=$&to" for o in outputs),
-        "OUT_ECHO": "".join(f" v_{o}=$&o_{o.lower()}" for o in outputs),
-        "TITLE": title, "HEADER": "\n".join(header), "CELL": cell, "NODES": " ".join(nodes),
-        "SUPPLY": supply, "LOADS": "\n".join(loads), "SOURCES": "\n".join(sources),
-        "P_CLK": p_clk, "P_IN": p_in, "CYCLES": str(cycles), "PERIOD_NS": _g(period_ns),
-        "PERIOD": f"{_g(period_ns)}e-9", "TSTEP": f"{_g(TSTEP_NS)}n",
-        "TSTOP": f"{_g(cycles * period_ns + TAIL_NS)}n", "TMAX": f"{_g(TMAX_NS)}n"})
+        "OUT_MEAS":  "\n".join(f"  meas tran o_{o.lower()} find v({o}) at=$&to" for o in outputs),
+        "OUT_ECHO":  "".join(f" v_{o}=$&o_{o.lower()}" for o in outputs),
+        "TITLE":     title,
+        "HEADER":    "\n".join(header),
+        "CELL":      cell,
+        "NODES":     " ".join(nodes),
+        "SUPPLY":    supply,
+        "LOADS":     "\n".join(loads),
+        "SOURCES":   "\n".join(sources),
+        "P_CLK":     p_clk,
+        "P_IN":      p_in,
+        "CYCLES":    str(cycles),
+        "PERIOD_NS": spice_number(period_ns),
+        "PERIOD":    f"{spice_number(period_ns)}e-9",
+        "TSTEP":     f"{spice_number(TSTEP_NS)}n",
+        "TSTOP":     f"{spice_number(cycles * period_ns + TAIL_NS)}n",
+        "TMAX":      f"{spice_number(TMAX_NS)}n"})
 
 
 def cell_deck(template: str, cell: str, pins: Pins, header: list[str], vdd: float, load_f: float,
               title: str) -> str:
-    nodes = [SUPPLY_NODES.get(p, p) for p in pins.ports]
+    nodes = [SUPPLY_NODES.get(port, port) for port in pins.ports]
     driven = levels(pins)
-    sources = [f"v{p.lower()} {p} 0 {pwl(ev, vdd)}" for p, ev in driven.items()]
+    sources = [f"v{pin.lower()} {pin} 0 {pwl(events, vdd)}" for pin, events in driven.items()]
+
+    # The CLK source's and the input sources' energies are integrated apart from the supply's and
+    # never added to it.
     p_clk = f"-v({pins.clock})*i(v{pins.clock.lower()})" if pins.clock else "0*time"
-    ins = [p for p in driven if p != pins.clock]
-    p_in = "-(" + " + ".join(f"v({p})*i(v{p.lower()})" for p in ins) + ")"
+    inputs = [pin for pin in driven if pin != pins.clock]
+    p_in = "-(" + " + ".join(f"v({pin})*i(v{pin.lower()})" for pin in inputs) + ")"
+
     loads = [f"cload_{o.lower()} {o} 0 {load_f:.6g}" for o in pins.outputs]
-    return deck(template, title, header, cell, nodes, f"vvpwr VPWR 0 {_g(vdd)}", loads, sources,
-                p_clk, p_in, pins.period_ns, pins.outputs)
+    return deck(template, title, header, cell, nodes, f"vvpwr VPWR 0 {spice_number(vdd)}", loads,
+                sources, p_clk, p_in, pins.period_ns, pins.outputs)
 
 
-# --- running and reading -----------------------------------------------------------------------------
+# --- running and reading -----------------------------------------------------------------------
 
 def read_log(text: str, where: str, outputs: list[str], cycles: int = CYCLES) -> list[dict[str, float]]:
-    """The cycles' records (e, eclk, ein in J; v_OUT in V for each output) from an ngspice log;
-    every fault is an EnergyError."""
+    # e, eclk and ein in J, v_OUT in V for each output
     keys = ["e", "eclk", "ein"] + [f"v_{o}" for o in outputs]
     try:
-        recs = characterise.read_records(text, cycles, keys, where)
-    except characterise.CharError as e:
+        records = simulation.read_records(text, cycles, keys, where)
+    except SimulationError as e:
         raise EnergyError(str(e)) from None
-    return [recs[c] for c in range(cycles)]
+    return [records[c] for c in range(cycles)]
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    """The ports of `.subckt CELL` in a netlist ('+' lines joined)."""
-    if not netlist.is_file():
-        raise EnergyError(f"netlist {netlist} does not exist")
-    lines = netlist.read_text().splitlines()
-    for i, line in enumerate(lines):
-        w = line.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
-            ports = w[2:]
-            for more in lines[i + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise EnergyError(f"{netlist} holds no .subckt {cell}")
+    try:
+        return simulation.subckt_ports(netlist, cell)
+    except SimulationError as e:
+        raise EnergyError(str(e)) from None
 
 
 @dataclass
 class Result:
-    cell: str
-    mode: str
-    corner: str
-    vdd: float
-    temp: float
-    source: str
-    pins: Pins
-    load_f: float
+    cell:    str
+    mode:    str
+    corner:  str
+    vdd:     float
+    temp:    float
+    source:  str
+    pins:    Pins
+    load_f:  float
     records: list[dict[str, float]]
 
     @property
     def measured(self) -> list[dict[str, float]]:
+        # Cycle 0 is the warm-up and cycle 1 sets the first value, so cycle k + 1 ends transition k.
         return self.records[2:]
 
     @property
     def e_fj(self) -> list[float]:
-        return [r["e"] * 1e15 for r in self.measured]
+        return [record["e"] * 1e15 for record in self.measured]
 
     @property
     def figures(self) -> dict[str, float]:
         return figures(self.e_fj)
 
     def table(self) -> str:
-        """The corner's table: no '=' in it, as signoff reads every name=value line as a figure."""
-        f = self.figures
-        outs = ", ".join(self.pins.outputs)
+        # No '=' in the table, as signoff reads every name=value line as a figure.
+        summary = self.figures
+        outputs = ", ".join(self.pins.outputs)
         lines = [f"{self.cell}, mode {self.mode}, corner {self.corner} ({self.vdd:.2f} V, "
                  f"{self.temp:g} C): {self.source}",
                  f"  {self.pins.kind}; {self.pins.period_ns:g} ns a cycle; "
-                 f"{self.load_f * 1e15:g} fF on {outs}",
-                 f"  {'k':>3}  {'AB':>5}  {'E_k fJ':>10}  {'CLK fJ':>9}  {'inputs fJ':>9}  {outs} at end"]
-        for k, ((a, b), r) in enumerate(zip(transitions(), self.measured), 1):
-            clk = f"{r['eclk'] * 1e15:>9.4f}" if self.pins.clock else f"{'no CLK':>9}"
-            lines.append(f"  {k:>3}  {a}>{b}  {r['e'] * 1e15:>10.4f}  {clk}  {r['ein'] * 1e15:>9.4f}  "
-                         f"{self.bits(r)}")
-        lines += [f"  Emin   {f['emin_fj']:.4f} fJ",
-                  f"  Emax   {f['emax_fj']:.4f} fJ",
-                  f"  mean   {f['mean_fj']:.4f} fJ",
-                  f"  sigma  {f['sigma_fj']:.6f} fJ",
-                  f"  NED    {f['ned_pct']:.4f} %",
-                  f"  NSD    {f['nsd_pct']:.4f} %",
-                  f"  CLK source, mean of the 16 cycles     {_mean(r['eclk'] for r in self.measured):.4f} fJ"
-                  if self.pins.clock else "  CLK source: none, the cell has no CLK",
-                  f"  input sources, mean of the 16 cycles  {_mean(r['ein'] for r in self.measured):.4f} fJ"]
+                 f"{self.load_f * 1e15:g} fF on {outputs}",
+                 f"  {'k':>3}  {'AB':>5}  {'E_k fJ':>10}  {'CLK fJ':>9}  {'inputs fJ':>9}  "
+                 f"{outputs} at end"]
+        for k, ((a, b), record) in enumerate(zip(transitions(), self.measured), 1):
+            clock = f"{record['eclk'] * 1e15:>9.4f}" if self.pins.clock else f"{'no CLK':>9}"
+            lines.append(f"  {k:>3}  {a}>{b}  {record['e'] * 1e15:>10.4f}  {clock}  "
+                         f"{record['ein'] * 1e15:>9.4f}  {self.bits(record)}")
+
+        # figures, then the sources' means
+        if self.pins.clock:
+            clock_mean = _mean_fj(record["eclk"] for record in self.measured)
+            clock_line = f"  CLK source, mean of the 16 cycles     {clock_mean:.4f} fJ"
+        else:
+            clock_line = "  CLK source: none, the cell has no CLK"
+        input_mean = _mean_fj(record["ein"] for record in self.measured)
+        lines += [f"  Emin   {summary['emin_fj']:.4f} fJ",
+                  f"  Emax   {summary['emax_fj']:.4f} fJ",
+                  f"  mean   {summary['mean_fj']:.4f} fJ",
+                  f"  sigma  {summary['sigma_fj']:.6f} fJ",
+                  f"  NED    {summary['ned_pct']:.4f} %",
+                  f"  NSD    {summary['nsd_pct']:.4f} %",
+                  clock_line,
+                  f"  input sources, mean of the 16 cycles  {input_mean:.4f} fJ"]
         return "\n".join(lines)
 
-    def bits(self, r: dict[str, float]) -> str:
+    def bits(self, record: dict[str, float]) -> str:
         """Each output late in the cycle as 1 (above vdd/2) or 0."""
-        return " ".join("1" if r[f"v_{o}"] > self.vdd / 2 else "0" for o in self.pins.outputs)
+        return " ".join("1" if record[f"v_{o}"] > self.vdd / 2 else "0" for o in self.pins.outputs)
 
     def csv_text(self, command: str) -> str:
-        s = io.StringIO()
-        s.write(f"# generated by {command} (src/kappa_slice/energy.py): {self.cell}, mode {self.mode}, "
-                f"corner {self.corner}, {self.source}\n")
-        w = csv.writer(s, lineterminator="\n")
-        w.writerow(["name", "transition", "value", "unit"])
-        for (a, b), r in zip(transitions(), self.measured):
+        text = io.StringIO()
+        text.write(f"# generated by {command} (src/kappa_slice/energy.py): {self.cell}, mode "
+                   f"{self.mode}, corner {self.corner}, {self.source}\n")
+        writer = csv.writer(text, lineterminator="\n")
+        writer.writerow(["name", "transition", "value", "unit"])
+        for (a, b), record in zip(transitions(), self.measured):
             for key, name in (("e", "e"), ("eclk", "e_clk"), ("ein", "e_in")):
-                w.writerow([name, f"{a}>{b}", f"{r[key] * 1e15:.6g}", "fJ"])
+                writer.writerow([name, f"{a}>{b}", f"{record[key] * 1e15:.6g}", "fJ"])
             for o in self.pins.outputs:
-                w.writerow([f"v_{o}", f"{a}>{b}", f"{r[f'v_{o}']:.6g}", "V"])
-        for k, v in self.figures.items():
-            w.writerow([k, "", f"{v:.6g}", "%" if k.endswith("_pct") else "fJ"])
-        return s.getvalue()
+                writer.writerow([f"v_{o}", f"{a}>{b}", f"{record[f'v_{o}']:.6g}", "V"])
+        for name, value in self.figures.items():
+            writer.writerow([name, "", f"{value:.6g}", "%" if name.endswith("_pct") else "fJ"])
+        return text.getvalue()
 
 
-def _mean(xs) -> float:
-    xs = [x * 1e15 for x in xs]
-    return sum(xs) / len(xs)
+def _mean_fj(energies_j) -> float:
+    energies_fj = [x * 1e15 for x in energies_j]
+    return sum(energies_fj) / len(energies_fj)
 
 
 def simulate(cell: str, mode: str, corner: str, vdd: float, temp: float, header: list[str],
              netlist: Path, source: str, folder: Path, load_f: float, root: Path) -> Result:
-    """One corner in one ngspice session (one thread) in folder: energy16.sp, energy16.log."""
+    """One corner in one ngspice session in folder: energy16.sp and energy16.log."""
     check_mode(mode)
     pins = pins_of(subckt_ports(netlist, cell), cell)
-    tpl = root / TEMPLATE
-    if not tpl.is_file():
-        raise EnergyError(f"{tpl} does not exist")
+    template = root / TEMPLATE
+    if not template.is_file():
+        raise EnergyError(f"{template} does not exist")
     title = f"{cell}, mode {mode}, corner {corner}: {source}"
-    text = cell_deck(tpl.read_text(), cell, pins, header, vdd, load_f, title)
+    text = cell_deck(template.read_text(), cell, pins, header, vdd, load_f, title)
     try:
-        log = characterise.run_ngspice(text, folder, "energy16")
-    except characterise.CharError as e:
+        log = simulation.run_ngspice(text, folder, "energy16")
+    except SimulationError as e:
         raise EnergyError(str(e)) from None
-    recs = read_log(log, str(folder / "energy16.log"), pins.outputs)
-    res = Result(cell, mode, corner, vdd, temp, source, pins, load_f, recs)
-    res.figures     # a mean or Emax at or below zero fails here
-    return res
+    records = read_log(log, str(folder / "energy16.log"), pins.outputs)
+    result = Result(cell, mode, corner, vdd, temp, source, pins, load_f, records)
+    result.figures      # a mean or Emax at or below zero fails here
+    return result
 
 
 def check_mode(mode: str) -> None:
     if mode == "powerclock":
-        raise EnergyError("--mode powerclock is step 8 of the plan and not built yet; "
+        raise EnergyError("--mode powerclock is not built yet; "
                           "the *_pc rows stay open on signoff/pending")
     if mode not in MODES:
         raise EnergyError(f"unknown mode {mode}; the modes are {', '.join(MODES)}")
 
 
 def parse_load(text: str) -> float:
-    m = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fp]?)", text.strip().lower())
-    if not m:
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fp]?)", text.strip().lower())
+    if not match:
         raise EnergyError(f"cannot read the load {text!r}; give it as 2f or 0.002p")
-    v = float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "": 1.0}[m.group(2)]
-    if not 0 < v < 1e-9:
+    farads = float(match.group(1)) * {"f": 1e-15, "p": 1e-12, "": 1.0}[match.group(2)]
+    if not 0 < farads < 1e-9:
         raise EnergyError(f"load {text} is out of range")
-    return v
+    return farads
 
 
-# --- which netlist ----------------------------------------------------------------------------------
+# --- netlists ----------------------------------------------------------------------------------
 
 def kit_file(*parts: str) -> Path:
     return tools.pdk_root().joinpath("sky130A/libs.ref/sky130_fd_sc_hd", *parts)
 
 
 def netlist_for(cell: str, root: Path, schematic: bool) -> tuple[Path, str]:
-    """The netlist to simulate and its description: cells/CELL.spice with schematic; else the one
-    that `signoff extract signoff/kslib.toml CELL` writes, made again when missing or older than the
-    drawing (a kslib cell's build/cells/CELL.gds, or the kit's library GDS for a kit cell)."""
+    """The netlist to simulate and its description."""
+    # A kit cell is extracted from the kit's library GDS, a kslib cell from build/cells/CELL.gds,
+    # each again when the netlist is missing or older than the drawing.
     if cell.startswith(KIT_PREFIX):
         cdl = kit_file("cdl/sky130_fd_sc_hd.cdl")
         if not cdl.is_file():
@@ -382,58 +388,65 @@ def netlist_for(cell: str, root: Path, schematic: bool) -> tuple[Path, str]:
                               "--schematic")
         gds = kit_file("gds/sky130_fd_sc_hd.gds")
     else:
-        sch = root / "cells" / f"{cell}.spice"
-        if not sch.is_file():
-            have = ", ".join(sorted(p.stem for p in (root / "cells").glob("ks_*.spice")))
+        schematic_file = root / "cells" / f"{cell}.spice"
+        if not schematic_file.is_file():
+            have = ", ".join(sorted(path.stem for path in (root / "cells").glob("ks_*.spice")))
             raise EnergyError(f"unknown cell {cell}; kslib's schematics are {have}, and kit cells are "
                               f"named {KIT_PREFIX}*")
         if schematic:
-            return sch, f"schematic {sch.relative_to(root)}"
+            return schematic_file, f"schematic {schematic_file.relative_to(root)}"
         gds = root / "build/cells" / f"{cell}.gds"
         if not gds.is_file():
             raise EnergyError(f"{cell} is not drawn ({gds.relative_to(root)} does not exist); "
                               "--schematic simulates cells/" f"{cell}.spice")
     try:
-        net = characterise.extract(cell, root, gds)
-    except characterise.CharError as e:
+        extracted = simulation.extract(cell, root, gds)
+    except SimulationError as e:
         raise EnergyError(str(e)) from None
-    return net, f"extracted {net.relative_to(root)} (signoff extract)"
+    return extracted, f"extracted {extracted.relative_to(root)} (signoff extract)"
 
+
+# --- runs --------------------------------------------------------------------------------------
 
 def run_corner(cell: str, mode: str, corner, root: Path, out: Path, netlist: tuple[Path, str],
                load_f: float, command: str) -> Result:
-    """One corner on netlist (a path and its description, from netlist_for) into
-    out/CELL/MODE/CORNER/: the deck, the log and values.csv, written in a .CORNER.partial folder that
-    is renamed at the end."""
-    net, source = netlist
+    """One corner into out/CELL/MODE/CORNER/: the deck, the log and values.csv."""
+    path, source = netlist
+
+    # written in .CORNER.partial and renamed at the end
     final = out / cell / mode / corner.name
     work = final.parent / f".{corner.name}.partial"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    header = [h for h in characterise.header(corner, net) if not h.startswith(".option")]
-    res = simulate(cell, mode, corner.name, corner.vdd, corner.temp, header, net, source, work,
-                   load_f, root)
-    tools.write_atomic(work / "values.csv", res.csv_text(command))
+
+    header = [line for line in simulation.deck_header(corner, path) if not line.startswith(".option")]
+    result = simulate(cell, mode, corner.name, corner.vdd, corner.temp, header, path, source, work,
+                      load_f, root)
+    tools.write_atomic(work / "values.csv", result.csv_text(command))
     if final.exists():
         shutil.rmtree(final)
     os.replace(work, final)
-    return res
+    return result
 
 
 def run_signoff(cell: str, mode: str, root: Path, load_f: float) -> Result:
     """signoff's command bench: one corner on $SIGNOFF_NETLIST with $SIGNOFF_HEADER, in $SIGNOFF_DIR."""
-    env = {k: os.environ.get(f"SIGNOFF_{k}", "") for k in ("NETLIST", "HEADER", "CORNER", "VDD", "TEMP", "DIR")}
-    missing = [f"SIGNOFF_{k}" for k, v in env.items() if not v]
+    settings = {key: os.environ.get(f"SIGNOFF_{key}", "")
+                for key in ("NETLIST", "HEADER", "CORNER", "VDD", "TEMP", "DIR")}
+    missing = [f"SIGNOFF_{key}" for key, value in settings.items() if not value]
     if missing:
-        raise EnergyError(f"--signoff needs {', '.join(missing)}, which signoff sets for a command bench")
+        raise EnergyError(f"--signoff needs {', '.join(missing)}, which signoff sets for a "
+                          "command bench")
     try:
-        vdd, temp = float(env["VDD"]), float(env["TEMP"])
+        vdd, temp = float(settings["VDD"]), float(settings["TEMP"])
     except ValueError:
-        raise EnergyError(f"SIGNOFF_VDD {env['VDD']!r} or SIGNOFF_TEMP {env['TEMP']!r} is not a number") from None
-    net, hdr = Path(env["NETLIST"]), Path(env["HEADER"])
-    if not hdr.is_file():
-        raise EnergyError(f"SIGNOFF_HEADER {hdr} does not exist")
-    header = [f'.include "{hdr.resolve()}"', f'.include "{net.resolve()}"']
-    return simulate(cell, mode, env["CORNER"], vdd, temp, header, net, f"signoff's netlist {net.name}",
-                    Path(env["DIR"]) / "energy16", load_f, root)
+        raise EnergyError(f"SIGNOFF_VDD {settings['VDD']!r} or SIGNOFF_TEMP {settings['TEMP']!r} "
+                          "is not a number") from None
+    netlist, header_file = Path(settings["NETLIST"]), Path(settings["HEADER"])
+    if not header_file.is_file():
+        raise EnergyError(f"SIGNOFF_HEADER {header_file} does not exist")
+    header = [f'.include "{header_file.resolve()}"', f'.include "{netlist.resolve()}"']
+    return simulate(cell, mode, settings["CORNER"], vdd, temp, header, netlist,
+                    f"signoff's netlist {netlist.name}", Path(settings["DIR"]) / "energy16", load_f,
+                    root)

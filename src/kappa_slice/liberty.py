@@ -1,15 +1,6 @@
-"""Liberty for kslib: one file a corner, lib/kslib__tt_025C_1v80.lib and lib/kslib__ss_100C_1v60.lib,
-written from the characteriser's results in the kit's conventions (ns, pF, V, pJ, nW; delay at 50%,
-slew 20/80%, 7 by 7 tables on the kit's sky130_fd_sc_hd__inv_2 grid).
-
-A latch cell (a C-element) has its latch group, function "IQ", and each output edge of an arc in
-its own combinational_rise or combinational_fall group under `when` of the side states that make that
-edge; OpenSTA reads a latch's plain combinational arc as a D-to-Q arc with no enable and warns.
-
-Each cell group opens with a comment that names the commit and date of its characterisation and the
-sha256 of its inputs (characterise.input_hash). `kappa-slice lib` keeps a committed group whose
-inputs have not changed, byte for byte, and characterises only the others.
-"""
+# ------------------------------------------------------------------------------------------
+# liberty.py   Liberty text of kslib, one file a corner
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import datetime
@@ -18,10 +9,11 @@ from pathlib import Path
 
 from . import characterise as ch
 from . import logic
+from .simulation import Corner
 
-LIB_DIR = "lib"
+LIB_DIR        = "lib"
 SPECIFY_CORNER = "tt"          # the corner whose middle grid point gives the Verilog specify delays
-MIDDLE = 3                     # index of the middle point of 7
+MIDDLE         = 3             # index of the middle point of 7
 
 PG = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
       "VPB": ("nwell", None), "VNB": ("pwell", None)}
@@ -29,32 +21,39 @@ PG = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
 HASH = re.compile(r"inputs sha256 ([0-9a-f]{16})")
 
 
-def lib_path(root: Path, corner: ch.Corner) -> Path:
+def lib_path(root: Path, corner: Corner) -> Path:
     return root / LIB_DIR / f"{corner.lib_name}.lib"
 
 
-def _f(v: float) -> str:
-    return f"{v:.10f}"
+# --- numbers and tables ------------------------------------------------------------------------
+
+def _number(value: float) -> str:
+    return f"{value:.10f}"
 
 
 def _row(values) -> str:
-    return ", ".join(_f(v) for v in values)
+    return ", ".join(_number(v) for v in values)
 
 
-def _table(kind: str, template: str, index_1, index_2, values, ind: str) -> list[str]:
-    out = [f'{ind}{kind} ("{template}") {{',
-           f'{ind}    index_1("{_row(index_1)}");']
+def _table(kind: str, template: str, index_1, index_2, values, indent: str) -> list[str]:
+    out = [f'{indent}{kind} ("{template}") {{',
+           f'{indent}    index_1("{_row(index_1)}");']
     if index_2 is not None:
-        out.append(f'{ind}    index_2("{_row(index_2)}");')
+        out.append(f'{indent}    index_2("{_row(index_2)}");')
+
+    # one row a line, continued with a backslash
     rows = [f'"{_row(r)}"' for r in values]
-    out.append(f"{ind}    values({(', ' + chr(92) + chr(10) + ind + '        ').join(rows)});")
-    out.append(f"{ind}}}")
+    out.append(f"{indent}    values({(', ' + chr(92) + chr(10) + indent + '        ').join(rows)});")
+    out.append(f"{indent}}}")
     return out
 
 
-def header(corner: ch.Corner, command: str) -> str:
-    oc = corner.lib_name.removeprefix("kslib__")
-    v = _f(corner.vdd)
+# --- library header ----------------------------------------------------------------------------
+
+def header(corner: Corner, command: str) -> str:
+    # units, thresholds and 7 by 7 templates as in the kit's sky130_fd_sc_hd Liberty
+    conditions = corner.lib_name.removeprefix("kslib__")
+    volts = _number(corner.vdd)
     lines = [
         f"/* {corner.lib_name}: Liberty of kslib at {corner.name} ({corner.process}, {corner.vdd:.2f} V, "
         f"{corner.temp:g} C).",
@@ -76,29 +75,29 @@ def header(corner: ch.Corner, command: str) -> str:
         "    default_inout_pin_cap : 0.0000000000;",
         "    default_input_pin_cap : 0.0000000000;",
         "    default_output_pin_cap : 0.0000000000;",
-        f"    default_max_transition : {_f(max(corner.grid[0]))};",
-        f'    default_operating_conditions : "{oc}";',
-        f'    operating_conditions ("{oc}") {{',
+        f"    default_max_transition : {_number(max(corner.grid[0]))};",
+        f'    default_operating_conditions : "{conditions}";',
+        f'    operating_conditions ("{conditions}") {{',
         "        process : 1.0000000000;",
-        f"        temperature : {_f(corner.temp)};",
-        f"        voltage : {v};",
+        f"        temperature : {_number(corner.temp)};",
+        f"        voltage : {volts};",
         '        tree_type : "balanced_tree";',
         "    }",
         "    nom_process : 1.0000000000;",
-        f"    nom_temperature : {_f(corner.temp)};",
-        f"    nom_voltage : {v};",
-        f'    voltage_map ("VPWR", {v});',
+        f"    nom_temperature : {_number(corner.temp)};",
+        f"    nom_voltage : {volts};",
+        f'    voltage_map ("VPWR", {volts});',
         '    voltage_map ("VGND", 0.0000000000);',
-        f'    voltage_map ("VPB", {v});',
+        f'    voltage_map ("VPB", {volts});',
         '    voltage_map ("VNB", 0.0000000000);',
-        f"    input_threshold_pct_rise : {_f(ch.DELAY_PCT)};",
-        f"    input_threshold_pct_fall : {_f(ch.DELAY_PCT)};",
-        f"    output_threshold_pct_rise : {_f(ch.DELAY_PCT)};",
-        f"    output_threshold_pct_fall : {_f(ch.DELAY_PCT)};",
-        f"    slew_lower_threshold_pct_rise : {_f(ch.SLEW_LO_PCT)};",
-        f"    slew_lower_threshold_pct_fall : {_f(ch.SLEW_LO_PCT)};",
-        f"    slew_upper_threshold_pct_rise : {_f(ch.SLEW_HI_PCT)};",
-        f"    slew_upper_threshold_pct_fall : {_f(ch.SLEW_HI_PCT)};",
+        f"    input_threshold_pct_rise : {_number(ch.DELAY_PCT)};",
+        f"    input_threshold_pct_fall : {_number(ch.DELAY_PCT)};",
+        f"    output_threshold_pct_rise : {_number(ch.DELAY_PCT)};",
+        f"    output_threshold_pct_fall : {_number(ch.DELAY_PCT)};",
+        f"    slew_lower_threshold_pct_rise : {_number(ch.SLEW_LO_PCT)};",
+        f"    slew_lower_threshold_pct_fall : {_number(ch.SLEW_LO_PCT)};",
+        f"    slew_upper_threshold_pct_rise : {_number(ch.SLEW_HI_PCT)};",
+        f"    slew_upper_threshold_pct_fall : {_number(ch.SLEW_HI_PCT)};",
         "    slew_derate_from_library : 1.0000000000;",
         '    lu_table_template ("del_1_7_7") {',
         '        variable_1 : "input_net_transition";',
@@ -116,104 +115,132 @@ def header(corner: ch.Corner, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+# --- cell groups -------------------------------------------------------------------------------
+
 def provenance(commit: str, date: datetime.date, digest: str) -> str:
+    # the first line of each cell group
     return (f"/* characterised by kappa-slice lib at commit {commit} on {date.isoformat()}; "
             f"inputs sha256 {digest} */")
 
 
 def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str],
-               res: ch.CellResult | None, prov: str) -> str:
-    """One cell group. res is None for a cell with no output (a tap): area and supplies only."""
-    i4, i8, i12, i16 = " " * 4, " " * 8, " " * 12, " " * 16
-    out = [f'{i4}cell ("{name}") {{', f"{i8}{prov}", f"{i8}area : {_f(area_um2)};"]
-    if res is not None:
-        leak = res.leakage
-        out.append(f"{i8}cell_leakage_power : {_f(sum(leak.values()) / len(leak))};")
-        for w, v in leak.items():
-            out += [f"{i8}leakage_power () {{", f"{i12}value : {_f(v)};", f'{i12}when : "{w}";', f"{i8}}}"]
+               result: ch.CellResult | None, comment: str) -> str:
+    """result is None for a cell with no output (a tap): area and supplies only."""
+    indent1, indent2, indent3, indent4 = " " * 4, " " * 8, " " * 12, " " * 16
+    out = [f'{indent1}cell ("{name}") {{', f"{indent2}{comment}", f"{indent2}area : {_number(area_um2)};"]
+
+    # leakage
+    if result is not None:
+        leakage = result.leakage
+        out.append(f"{indent2}cell_leakage_power : {_number(sum(leakage.values()) / len(leakage))};")
+        for when, value in leakage.items():
+            out += [f"{indent2}leakage_power () {{", f"{indent3}value : {_number(value)};",
+                    f'{indent3}when : "{when}";', f"{indent2}}}"]
+
+    # supplies
     for p in ports:
         if p in PG:
             kind, bias = PG[p]
-            out += [f'{i8}pg_pin ("{p}") {{', f'{i12}pg_type : "{kind}";']
+            out += [f'{indent2}pg_pin ("{p}") {{', f'{indent3}pg_type : "{kind}";']
             if bias and bias in ports:
-                out.append(f'{i12}related_bias_pin : "{bias}";')
+                out.append(f'{indent3}related_bias_pin : "{bias}";')
             if kind in ("nwell", "pwell"):
-                out.append(f'{i12}physical_connection : "device_layer";')
-            out += [f'{i12}voltage_name : "{p}";', f"{i8}}}"]
-    if res is not None:
-        spec = res.spec
-        if spec.latch is not None:
-            out += [f'{i8}latch ("IQ", "IQ_N") {{', f'{i12}enable : "{spec.latch.enable_text}";',
-                    f'{i12}data_in : "{spec.latch.data_text}";', f"{i8}}}"]
-        for p in spec.inputs:
-            rise, fall = res.cap[p]
-            out += [f'{i8}pin ("{p}") {{', f'{i12}direction : "input";',
-                    f"{i12}capacitance : {_f((rise + fall) / 2)};",
-                    f"{i12}rise_capacitance : {_f(rise)};", f"{i12}fall_capacitance : {_f(fall)};",
-                    f"{i12}max_transition : {_f(max(res.slews))};",
-                    f'{i12}related_power_pin : "VPWR";', f'{i12}related_ground_pin : "VGND";', f"{i8}}}"]
-        for o in spec.outputs:
-            groups = [t for t in res.timing if t["out"] == o]
-            maxtr = max(max(max(r) for r in t[k]) for t in groups for k in ("rise_transition", "fall_transition"))
-            fn = "IQ" if spec.latch is not None else f"({_liberty_fn(spec.functions[o])})"
-            out += [f'{i8}pin ("{o}") {{', f'{i12}direction : "output";',
-                    f'{i12}function : "{fn}";',
-                    f"{i12}max_capacitance : {_f(max(res.loads))};",
-                    f"{i12}max_transition : {_f(maxtr)};",
-                    f'{i12}related_power_pin : "VPWR";', f'{i12}related_ground_pin : "VGND";']
-            for t in groups:
-                out += [f"{i12}internal_power () {{", f'{i16}related_pin : "{t["pin"]}";']
-                for k in ("rise_power", "fall_power"):
-                    out += _table(k, "power_outputs_1", res.slews, res.loads, t[k], i16)
-                out.append(f"{i12}}}")
-            for t in groups:
-                # one combinational group with both edges; a latch's arc as one group an output
-                # edge, under the side states that make it
-                if "when_rise" in t:
-                    parts = [("combinational_rise", t["when_rise"], ("cell_rise", "rise_transition")),
-                             ("combinational_fall", t["when_fall"], ("cell_fall", "fall_transition"))]
-                else:
-                    parts = [("combinational", None,
-                              ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))]
-                for ttype, when, tables in parts:
-                    out += [f"{i12}timing () {{", f'{i16}related_pin : "{t["pin"]}";',
-                            f'{i16}timing_sense : "{t["sense"]}";', f'{i16}timing_type : "{ttype}";']
-                    if when is not None:
-                        out.append(f'{i16}when : "{when}";')
-                    for k in tables:
-                        out += _table(k, "del_1_7_7", res.slews, res.loads, t[k], i16)
-                    out.append(f"{i12}}}")
-            out.append(f"{i8}}}")
-    out.append(f"{i4}}}")
+                out.append(f'{indent3}physical_connection : "device_layer";')
+            out += [f'{indent3}voltage_name : "{p}";', f"{indent2}}}"]
+    if result is None:
+        out.append(f"{indent1}}}")
+        return "\n".join(out) + "\n"
+
+    # latch
+    spec = result.spec
+    if spec.latch is not None:
+        out += [f'{indent2}latch ("IQ", "IQ_N") {{', f'{indent3}enable : "{spec.latch.enable_text}";',
+                f'{indent3}data_in : "{spec.latch.data_text}";', f"{indent2}}}"]
+
+    # inputs
+    for p in spec.inputs:
+        rise, fall = result.cap[p]
+        out += [f'{indent2}pin ("{p}") {{', f'{indent3}direction : "input";',
+                f"{indent3}capacitance : {_number((rise + fall) / 2)};",
+                f"{indent3}rise_capacitance : {_number(rise)};",
+                f"{indent3}fall_capacitance : {_number(fall)};",
+                f"{indent3}max_transition : {_number(max(result.slews))};",
+                f'{indent3}related_power_pin : "VPWR";', f'{indent3}related_ground_pin : "VGND";',
+                f"{indent2}}}"]
+
+    # outputs
+    for o in spec.outputs:
+        timings = [t for t in result.timing if t["out"] == o]
+        max_transition = max(max(max(row) for row in t[kind]) for t in timings
+                             for kind in ("rise_transition", "fall_transition"))
+        function = "IQ" if spec.latch is not None else f"({_liberty_function(spec.functions[o])})"
+        out += [f'{indent2}pin ("{o}") {{', f'{indent3}direction : "output";',
+                f'{indent3}function : "{function}";',
+                f"{indent3}max_capacitance : {_number(max(result.loads))};",
+                f"{indent3}max_transition : {_number(max_transition)};",
+                f'{indent3}related_power_pin : "VPWR";', f'{indent3}related_ground_pin : "VGND";']
+
+        # internal energy
+        for t in timings:
+            out += [f"{indent3}internal_power () {{", f'{indent4}related_pin : "{t["pin"]}";']
+            for kind in ("rise_power", "fall_power"):
+                out += _table(kind, "power_outputs_1", result.slews, result.loads, t[kind], indent4)
+            out.append(f"{indent3}}}")
+
+        # timing
+        for t in timings:
+            # A latch's arc goes out as one group an output edge, under the side states that make
+            # it: OpenSTA reads a latch's plain combinational arc as a D-to-Q arc with no enable,
+            # and warns.
+            if "when_rise" in t:
+                parts = [("combinational_rise", t["when_rise"], ("cell_rise", "rise_transition")),
+                         ("combinational_fall", t["when_fall"], ("cell_fall", "fall_transition"))]
+            else:
+                parts = [("combinational", None,
+                          ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))]
+            for timing_type, when, tables in parts:
+                out += [f"{indent3}timing () {{", f'{indent4}related_pin : "{t["pin"]}";',
+                        f'{indent4}timing_sense : "{t["sense"]}";',
+                        f'{indent4}timing_type : "{timing_type}";']
+                if when is not None:
+                    out.append(f'{indent4}when : "{when}";')
+                for kind in tables:
+                    out += _table(kind, "del_1_7_7", result.slews, result.loads, t[kind], indent4)
+                out.append(f"{indent3}}}")
+        out.append(f"{indent2}}}")
+    out.append(f"{indent1}}}")
     return "\n".join(out) + "\n"
 
 
-def _liberty_fn(e: logic.Expr) -> str:
-    """Liberty text of a function: the Verilog form with ~ written as !."""
-    return e.verilog().replace("~", "!")
+def _liberty_function(expression: logic.Expr) -> str:
+    """The Verilog form with ~ written as !."""
+    return expression.verilog().replace("~", "!")
 
 
-def assemble(corner: ch.Corner, groups: list[str], command: str) -> str:
+def assemble(corner: Corner, groups: list[str], command: str) -> str:
     return header(corner, command) + "".join(groups) + "}\n"
 
 
+# --- committed groups --------------------------------------------------------------------------
+
 def committed_group(path: Path, name: str) -> tuple[str, str] | None:
-    """The group of cell NAME in a Liberty file that this module wrote, with its inputs hash, or
-    None where the file or the cell is not there. A group without its hash comment is an error."""
+    """(group text, inputs hash) of cell NAME, or None where the file or the cell is not there."""
+    # `kappa-slice lib` keeps such a group byte for byte while the hash of its inputs is unchanged,
+    # so a group without its hash comment is an error.
     if not path.is_file():
         return None
     lines = path.read_text().splitlines(keepends=True)
-    start = f'    cell ("{name}") {{\n'
-    if start not in lines:
+    opening = f'    cell ("{name}") {{\n'
+    if opening not in lines:
         return None
-    a = lines.index(start)
-    for b in range(a + 1, len(lines)):
-        if lines[b] == "    }\n":
-            text = "".join(lines[a:b + 1])
-            m = HASH.search(lines[a + 1]) if a + 1 < b else None
-            if not m:
+    first = lines.index(opening)
+    for last in range(first + 1, len(lines)):
+        if lines[last] == "    }\n":
+            text = "".join(lines[first:last + 1])
+            match = HASH.search(lines[first + 1]) if first + 1 < last else None
+            if not match:
                 raise ch.CharError(f"{path}: cell {name} has no 'inputs sha256' comment on its first line")
-            return text, m.group(1)
-        if lines[b].startswith("    cell (") or lines[b] == "}\n":
+            return text, match.group(1)
+        if lines[last].startswith("    cell (") or lines[last] == "}\n":
             break
     raise ch.CharError(f"{path}: the group of cell {name} is not closed")

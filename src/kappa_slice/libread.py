@@ -1,21 +1,6 @@
-"""A small Liberty reader: the kit's sky130_fd_sc_hd files and kslib's own.
-
-    lib = libread.read("lib/kslib__tt_025C_1v80.lib")
-    inv = lib.cells["ks_inv_2"]
-    inv.area                                            # um2
-    inv.pins["A"].capacitance                           # in the file's capacitive_load_unit
-    inv.pins["Y"].timing("A").tables["cell_fall"].at(3, 3)
-
-Two layers. The generic layer parses every group into a Group: its type, its arguments, its simple
-attributes (`name : value ;`), its complex attributes (`name(args);`), its child groups and the
-comments found directly inside it. /* */ comments and backslash line continuations are handled.
-The typed layer (Library, Cell, Pin, Timing, Power, Table) reads what kappa-slice needs; each typed
-object keeps its Group as `.group` for anything else.
-
-Every failure is a LibertyError whose message is one line naming the file and the line: a missing
-file, unbalanced braces, a statement that does not parse, a number that does not read, a table whose
-values do not match its index lengths, a timing or power arc asked for that is absent or not alone.
-"""
+# ------------------------------------------------------------------------------------------
+# libread.py   a small Liberty reader
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import re
@@ -24,32 +9,32 @@ from pathlib import Path
 
 
 class LibertyError(Exception):
+    # one line: the file, the line and what is wrong there
     pass
 
 
-# ---------------------------------------------------------------------------------------------------
-# generic layer
+# --- generic layer: every group as a Group -----------------------------------------------------
 
-_WS = r'(?:\s|\\\r?\n)'                                  # white space, or a line continuation
-_STR = r'"[^"\\]*(?:\\.[^"\\]*)*"'                       # a quoted string
-_STMT = re.compile(                                    # leading white space, then one statement
-    _WS + r'*+(?:'
+_SPACE     = r'(?:\s|\\\r?\n)'                # white space, or a line continuation
+_STRING    = r'"[^"\\]*(?:\\.[^"\\]*)*"'      # a quoted string
+_STATEMENT = re.compile(                      # leading white space, then one statement
+    _SPACE + r'*+(?:'
     r'(?P<comment>/\*.*?\*/)'
     r'|(?P<close>\})'
-    r'|(?P<name>[A-Za-z_][\w.]*)' + _WS + r'*'
+    r'|(?P<name>[A-Za-z_][\w.]*)' + _SPACE + r'*'
     r'(?:'
-    r':' + _WS + r'*(?P<sval>' + _STR + r'|[^;"{}\n\\]*?)' + _WS + r'*;'
-    r'|\((?P<args>(?:' + _STR + r'|[^()"{};\\]++|\\\r?\n)*+)\)' + _WS + r'*(?P<end>[{;])'
+    r':' + _SPACE + r'*(?P<value>' + _STRING + r'|[^;"{}\n\\]*?)' + _SPACE + r'*;'
+    r'|\((?P<args>(?:' + _STRING + r'|[^()"{};\\]++|\\\r?\n)*+)\)' + _SPACE + r'*(?P<end>[{;])'
     r')'
     r'|(?P<eof>\Z))',
     re.S)
-_BLANK = " \t\r\n\\"                                   # what may stand beside quoted arguments
-_QUOTED = re.compile(r'"([^"\\]*)"')
-_ARG_TOKEN = re.compile(r'(?P<str>' + _STR + r')|(?P<bare>[^\s,"\\]+)|(?P<comma>,)'
-                        r'|' + _WS + r'+|(?P<bad>.)', re.S)
-_CONT = re.compile(r'\\\r?\n')
-_NUM = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
-_NUMBER = re.compile(r'\s*' + _NUM + r'\s*')
+_BLANK          = " \t\r\n\\"                 # what may stand beside quoted arguments
+_QUOTED         = re.compile(r'"([^"\\]*)"')
+_ARGUMENT_TOKEN = re.compile(r'(?P<string>' + _STRING + r')|(?P<bare>[^\s,"\\]+)|(?P<comma>,)'
+                             r'|' + _SPACE + r'+|(?P<bad>.)', re.S)
+_CONTINUATION   = re.compile(r'\\\r?\n')
+_NUMBER_TEXT    = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
+_NUMBER         = re.compile(r'\s*' + _NUMBER_TEXT + r'\s*')
 
 
 class _Source:
@@ -63,8 +48,8 @@ class _Source:
     def line(self, offset: int) -> int:
         return self.text.count("\n", 0, offset) + 1
 
-    def error(self, offset: int, msg: str) -> LibertyError:
-        return LibertyError(f"{self.path}:{self.line(offset)}: {msg}")
+    def error(self, offset: int, message: str) -> LibertyError:
+        return LibertyError(f"{self.path}:{self.line(offset)}: {message}")
 
 
 class Group:
@@ -72,7 +57,7 @@ class Group:
     __slots__ = ("type", "args", "attrs", "attr_offsets", "complex_attrs", "groups", "comments",
                  "offset", "src")
 
-    def __init__(self, type_: str, args: list[str], offset: int, src: _Source):
+    def __init__(self, type_: str, args: list[str], offset: int, source: _Source):
         self.type = type_
         self.args = args
         self.attrs: dict[str, str] = {}                  # simple attributes, quotes stripped
@@ -81,7 +66,7 @@ class Group:
         self.groups: list[Group] = []
         self.comments: list[str] = []                    # stripped of /* */ and outer blanks
         self.offset = offset
-        self.src = src
+        self.src = source
 
     @property
     def line(self) -> int:
@@ -91,139 +76,148 @@ class Group:
     def name(self) -> str | None:
         return self.args[0] if self.args else None
 
-    def error(self, msg: str, offset: int | None = None) -> LibertyError:
-        return self.src.error(self.offset if offset is None else offset, msg)
+    def error(self, message: str, offset: int | None = None) -> LibertyError:
+        return self.src.error(self.offset if offset is None else offset, message)
 
     def children(self, type_: str) -> list[Group]:
         return [g for g in self.groups if g.type == type_]
 
     def complex(self, name: str) -> list[str] | None:
         """The arguments of the first complex attribute `name(...)`, or None."""
-        for n, a, _ in self.complex_attrs:
-            if n == name:
-                return a
+        for attribute, arguments, _ in self.complex_attrs:
+            if attribute == name:
+                return arguments
         return None
 
     def complex_all(self, name: str) -> list[tuple[list[str], int]]:
         """Every complex attribute `name(...)`, as (arguments, offset)."""
-        return [(a, off) for n, a, off in self.complex_attrs if n == name]
+        return [(arguments, offset) for attribute, arguments, offset in self.complex_attrs
+                if attribute == name]
 
     def number(self, attr: str) -> float | None:
         """A simple attribute read as a number, None if absent; a LibertyError if it does not read."""
-        v = self.attrs.get(attr)
-        if v is None:
+        value = self.attrs.get(attr)
+        if value is None:
             return None
-        if not _NUMBER.fullmatch(v):
-            raise self.error(f"{attr} : {v!r} is not a number", self.attr_offsets[attr])
-        return float(v)
+        if not _NUMBER.fullmatch(value):
+            raise self.error(f"{attr} : {value!r} is not a number", self.attr_offsets[attr])
+        return float(value)
 
     def __repr__(self) -> str:
         return f"Group({self.type!r}, {self.args!r}, line {self.line})"
 
 
-def _unquote(s: str) -> str:
-    return _CONT.sub("", s[1:-1])
+def _unquote(text: str) -> str:
+    return _CONTINUATION.sub("", text[1:-1])
 
 
-def _split_args(src: _Source, raw: str, offset: int) -> list[str]:
+def _split_arguments(source: _Source, raw: str, offset: int) -> list[str]:
     """`"a, b", \\ "c"` -> ['a, b', 'c']; `1, 23.2` -> ['1', '23.2']. Quotes stripped."""
     if not raw.strip():
         return []
-    parts = _QUOTED.split(raw)                           # the common case: index_1, values
+
+    # the common case: index_1, values
+    parts = _QUOTED.split(raw)
     if len(parts) > 1 and parts[0].strip(_BLANK) == "" and parts[-1].strip(_BLANK) == "" \
-            and all(sep.strip(_BLANK) == "," for sep in parts[2:-1:2]):
+            and all(separator.strip(_BLANK) == "," for separator in parts[2:-1:2]):
         return parts[1::2]
+
+    # token by token
     out: list[str] = []
     want_item = True
-    for m in _ARG_TOKEN.finditer(raw):
-        kind = m.lastgroup
+    for match in _ARGUMENT_TOKEN.finditer(raw):
+        kind = match.lastgroup
         if kind is None:
             continue
         if kind == "bad" or (kind == "comma") == want_item:
-            raise src.error(offset, f"cannot parse the arguments ({raw.strip()[:60]})")
+            raise source.error(offset, f"cannot parse the arguments ({raw.strip()[:60]})")
         if kind == "comma":
             want_item = True
         else:
-            out.append(_unquote(m.group()) if kind == "str" else m.group())
+            out.append(_unquote(match.group()) if kind == "string" else match.group())
             want_item = False
     if want_item:
-        raise src.error(offset, f"cannot parse the arguments ({raw.strip()[:60]}): a trailing comma")
+        raise source.error(offset, f"cannot parse the arguments ({raw.strip()[:60]}): a trailing comma")
     return out
 
 
 def parse(text: str, path: Path | str = "<text>") -> Group:
     """The library group of a Liberty text. `path` only names the source in messages."""
-    src = _Source(Path(path), text)
-    match = _STMT.match
+    source = _Source(Path(path), text)
+    statement = _STATEMENT.match
     root: Group | None = None
     stack: list[Group] = []
     root_closed = 0
-    pos, n = 0, len(text)
-    while pos < n:
-        m = match(text, pos)
-        if m is None:
-            pos += len(text[pos:pos + 4096]) - len(text[pos:pos + 4096].lstrip())
-            bit = text[pos:pos + 60].split("\n", 1)[0]
-            raise src.error(pos, f"cannot parse the statement '{bit}'")
-        kind = m.lastgroup                               # eof, comment, close, or sval/end of a statement
-        pos = m.end()
-        if kind in ("sval", "end"):
+    position, length = 0, len(text)
+    while position < length:
+        match = statement(text, position)
+        if match is None:
+            position += len(text[position:position + 4096]) - len(text[position:position + 4096].lstrip())
+            snippet = text[position:position + 60].split("\n", 1)[0]
+            raise source.error(position, f"cannot parse the statement '{snippet}'")
+        kind = match.lastgroup                           # eof, comment, close, or value/end of a statement
+        position = match.end()
+        if kind in ("value", "end"):
             kind = "name"
-        start = m.start(kind)
+        start = match.start(kind)
         if kind == "eof":
             break
+
+        # comments and closing braces
         if kind == "comment":
             if stack:
-                stack[-1].comments.append(m.group("comment")[2:-2].strip())
+                stack[-1].comments.append(match.group("comment")[2:-2].strip())
             continue
         if kind == "close":
             if not stack:
-                closed = f"; the library group closed at line {src.line(root_closed)}" if root else ""
-                raise src.error(start, f"unbalanced braces: '}}' with no group open{closed}")
+                closed = f"; the library group closed at line {source.line(root_closed)}" if root else ""
+                raise source.error(start, f"unbalanced braces: '}}' with no group open{closed}")
             stack.pop()
             if not stack:
                 root_closed = start
             continue
-        name = m.group("name")
-        if not stack and (root is not None or m.group("end") != "{"):
-            raise src.error(start, f"'{name}' is outside the library group")
-        sval = m.group("sval")
-        if sval is not None:
-            g = stack[-1]
-            g.attrs[name] = _unquote(sval) if sval.startswith('"') else sval.strip()
-            g.attr_offsets[name] = start
+
+        # simple attribute
+        name = match.group("name")
+        if not stack and (root is not None or match.group("end") != "{"):
+            raise source.error(start, f"'{name}' is outside the library group")
+        value = match.group("value")
+        if value is not None:
+            group = stack[-1]
+            group.attrs[name] = _unquote(value) if value.startswith('"') else value.strip()
+            group.attr_offsets[name] = start
             continue
-        args = _split_args(src, m.group("args"), start)
-        if m.group("end") == ";":
-            stack[-1].complex_attrs.append((name, args, start))
+
+        # complex attribute or group
+        arguments = _split_arguments(source, match.group("args"), start)
+        if match.group("end") == ";":
+            stack[-1].complex_attrs.append((name, arguments, start))
             continue
-        g = Group(name, args, start, src)
+        group = Group(name, arguments, start, source)
         if stack:
-            stack[-1].groups.append(g)
+            stack[-1].groups.append(group)
         else:
-            root = g
-        stack.append(g)
+            root = group
+        stack.append(group)
     if stack:
-        g = stack[-1]
-        raise src.error(g.offset, f"unbalanced braces: group {g.type} ({', '.join(g.args)}) "
-                                  f"opened here is not closed at the end of the file")
+        group = stack[-1]
+        raise source.error(group.offset, f"unbalanced braces: group {group.type} ({', '.join(group.args)}) "
+                                      f"opened here is not closed at the end of the file")
     if root is None:
-        raise src.error(0, "no library group")
+        raise source.error(0, "no library group")
     return root
 
 
-# ---------------------------------------------------------------------------------------------------
-# typed layer
+# --- typed layer: what kappa-slice reads, each object with its Group ---------------------------
 
 @dataclass
 class Table:
-    """A lookup table. values holds one row per index_1 entry, each row one value per index_2 entry;
-    a 1-D table has index_2 empty and rows of one value; a scalar table has both indices empty and
-    one row of one value."""
     name: str
     template: str | None
     index_1: list[float]
     index_2: list[float]
+    # A row per index_1 entry, a value per index_2 entry. A 1-D table has rows of one value, a
+    # scalar table one row of one value.
     values: list[list[float]]
     group: Group = field(repr=False)
 
@@ -268,10 +262,10 @@ class Pin:
         hit = [a for a in arcs if a.related_pin == related_pin and a.when == when]
         if len(hit) == 1:
             return hit[0]
-        cond = f" when {when!r}" if when is not None else " with no when"
+        condition = f" when {when!r}" if when is not None else " with no when"
         got = "none" if not hit else f"{len(hit)}"
         raise self.group.error(f"cell {self.cell} pin {self.name}: {got} {what} groups from "
-                               f"{related_pin}{cond}, where one was asked for")
+                               f"{related_pin}{condition}, where one was asked for")
 
     def timing(self, related_pin: str, when: str | None = None) -> Timing:
         """The one timing group with this related_pin and this when (None: a group with no when)."""
@@ -307,115 +301,121 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
 
-def _numbers(g: Group, s: str, offset: int, what: str) -> list[float]:
+def _numbers(group: Group, text: str, offset: int, what: str) -> list[float]:
     try:
-        out = [float(x) for x in s.split(",")]
+        out = [float(x) for x in text.split(",")]
     except ValueError:
         out = None
     # float() also takes nan, inf and 1_000: those are refused here
-    if out is not None and not ("n" in s or "N" in s or "_" in s):
+    if out is not None and not ("n" in text or "N" in text or "_" in text):
         return out
-    bad = next((x.strip() for x in s.split(",") if not _NUMBER.fullmatch(x)), s.strip())
+    bad = next((x.strip() for x in text.split(",") if not _NUMBER.fullmatch(x)), text.strip())
     # name the line of the string that holds the bad number, not only the statement's first line
-    stmt = g.src.text.find(s, offset)
-    at = stmt + s.find(bad) if stmt >= 0 and bad else offset
-    raise g.src.error(at, f"{what}: {bad!r} is not a number")
+    statement = group.src.text.find(text, offset)
+    at = statement + text.find(bad) if statement >= 0 and bad else offset
+    raise group.src.error(at, f"{what}: {bad!r} is not a number")
 
 
-def _index(g: Group, name: str, templates: dict[str, Group]) -> list[float]:
-    found = g.complex_all(name)
-    src_g = g
+def _index(group: Group, name: str, templates: dict[str, Group]) -> list[float]:
+    # the table's own index, else its template's
+    found = group.complex_all(name)
+    source = group
     if not found:
-        t = templates.get(g.args[0]) if g.args else None
-        if t is None:
+        template = templates.get(group.args[0]) if group.args else None
+        if template is None:
             return []
-        found, src_g = t.complex_all(name), t
+        found, source = template.complex_all(name), template
         if not found:
             return []
-    args, off = found[0]
-    return _numbers(src_g, ",".join(args), off, f"{g.type} {name}")
+    arguments, offset = found[0]
+    return _numbers(source, ",".join(arguments), offset, f"{group.type} {name}")
 
 
-def _table(g: Group, templates: dict[str, Group]) -> Table:
-    template = g.args[0] if g.args else None
-    i1 = _index(g, "index_1", templates)
-    i2 = _index(g, "index_2", templates)
-    found = g.complex_all("values")
+def _table(group: Group, templates: dict[str, Group]) -> Table:
+    template = group.args[0] if group.args else None
+    index_1 = _index(group, "index_1", templates)
+    index_2 = _index(group, "index_2", templates)
+    found = group.complex_all("values")
     if not found:
-        raise g.error(f"{g.type} table has no values")
+        raise group.error(f"{group.type} table has no values")
     if len(found) > 1:
-        raise g.error(f"{g.type} table has {len(found)} values statements")
-    args, off = found[0]
-    rows = [_numbers(g, s, off, f"{g.type} values") for s in args]
-    if i2:
-        if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise group.error(f"{group.type} table has {len(found)} values statements")
+    arguments, offset = found[0]
+    rows = [_numbers(group, text, offset, f"{group.type} values") for text in arguments]
+
+    # shape against the indices
+    if index_2:
+        if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
             shape = " ".join(str(len(r)) for r in rows)
-            raise g.src.error(off, f"{g.type} values: rows of {shape} values, where index_1 and "
-                                   f"index_2 ask for {len(i1)} rows of {len(i2)}")
-    elif i1:
+            raise group.src.error(offset, f"{group.type} values: rows of {shape} values, where index_1 and "
+                                          f"index_2 ask for {len(index_1)} rows of {len(index_2)}")
+    elif index_1:
         flat = [v for r in rows for v in r]
-        if len(flat) != len(i1) or (len(rows) != 1 and any(len(r) != 1 for r in rows)):
-            raise g.src.error(off, f"{g.type} values: {len(flat)} values, where index_1 asks "
-                                   f"for {len(i1)}")
+        if len(flat) != len(index_1) or (len(rows) != 1 and any(len(r) != 1 for r in rows)):
+            raise group.src.error(offset, f"{group.type} values: {len(flat)} values, where index_1 asks "
+                                          f"for {len(index_1)}")
         rows = [[v] for v in flat]
     else:
         if len(rows) != 1 or len(rows[0]) != 1:
-            raise g.src.error(off, f"{g.type} values: a table with no index holds one value, "
-                                   f"not {sum(len(r) for r in rows)}")
-    return Table(g.type, template, i1, i2, rows, g)
+            raise group.src.error(offset, f"{group.type} values: a table with no index holds one value, "
+                                          f"not {sum(len(r) for r in rows)}")
+    return Table(group.type, template, index_1, index_2, rows, group)
 
 
-def _tables(g: Group, templates: dict[str, Group], keep: tuple[str, ...]) -> dict[str, Table]:
-    """Every child table is read (so that every table of the file is checked); `keep` are returned."""
+def _tables(group: Group, templates: dict[str, Group], keep: tuple[str, ...]) -> dict[str, Table]:
+    """Every child table is read, so that every table of the file is checked; `keep` are returned."""
     out = {}
-    for c in g.groups:
-        if c.complex("values") is None and c.type not in keep:
+    for child in group.groups:
+        if child.complex("values") is None and child.type not in keep:
             continue
-        t = _table(c, templates)
-        if c.type in keep:
-            if c.type in out:
-                raise c.error(f"{g.type} holds two {c.type} tables")
-            out[c.type] = t
+        table = _table(child, templates)
+        if child.type in keep:
+            if child.type in out:
+                raise child.error(f"{group.type} holds two {child.type} tables")
+            out[child.type] = table
     return out
 
 
-def _pin(g: Group, cell: str, templates: dict[str, Group]) -> list[Pin]:
+def _pin(group: Group, cell: str, templates: dict[str, Group]) -> list[Pin]:
     timings = [Timing(t.attrs.get("related_pin"), t.attrs.get("when"), t.attrs.get("timing_sense"),
                       t.attrs.get("timing_type"), _tables(t, templates, TIMING_TABLES), t)
-               for t in g.children("timing")]
+               for t in group.children("timing")]
     powers = [Power(p.attrs.get("related_pin"), p.attrs.get("when"),
                     _tables(p, templates, POWER_TABLES), p)
-              for p in g.children("internal_power")]
-    if not g.args:
-        raise g.error(f"cell {cell}: a pin group with no name")
-    common = dict(direction=g.attrs.get("direction"), function=g.attrs.get("function"),
-                  capacitance=g.number("capacitance"), rise_capacitance=g.number("rise_capacitance"),
-                  fall_capacitance=g.number("fall_capacitance"),
-                  max_transition=g.number("max_transition"),
-                  max_capacitance=g.number("max_capacitance"))
-    return [Pin(name, timings=timings, internal_powers=powers, cell=cell, group=g, **common)
-            for name in g.args]
+              for p in group.children("internal_power")]
+    if not group.args:
+        raise group.error(f"cell {cell}: a pin group with no name")
+
+    # one Pin a name of the group
+    common = dict(direction=group.attrs.get("direction"), function=group.attrs.get("function"),
+                  capacitance=group.number("capacitance"),
+                  rise_capacitance=group.number("rise_capacitance"),
+                  fall_capacitance=group.number("fall_capacitance"),
+                  max_transition=group.number("max_transition"),
+                  max_capacitance=group.number("max_capacitance"))
+    return [Pin(name, timings=timings, internal_powers=powers, cell=cell, group=group, **common)
+            for name in group.args]
 
 
-def _cell(g: Group, templates: dict[str, Group]) -> Cell:
-    if not g.args:
-        raise g.error("a cell group with no name")
-    name = g.args[0]
+def _cell(group: Group, templates: dict[str, Group]) -> Cell:
+    if not group.args:
+        raise group.error("a cell group with no name")
+    name = group.args[0]
     leakage = []
-    for lp in g.children("leakage_power"):
-        v = lp.number("value")
-        if v is None:
-            raise lp.error(f"cell {name}: a leakage_power group with no value")
-        leakage.append((lp.attrs.get("when"), v))
+    for leakage_group in group.children("leakage_power"):
+        value = leakage_group.number("value")
+        if value is None:
+            raise leakage_group.error(f"cell {name}: a leakage_power group with no value")
+        leakage.append((leakage_group.attrs.get("when"), value))
     pins: dict[str, Pin] = {}
-    for pg in g.children("pin"):
-        for p in _pin(pg, name, templates):
-            if p.name in pins:
-                raise pg.error(f"cell {name}: pin {p.name} is defined twice")
-            pins[p.name] = p
-    pg_pins = {pp.args[0]: pp.attrs.get("pg_type") for pp in g.children("pg_pin") if pp.args}
-    return Cell(name, g.number("area"), leakage, g.number("cell_leakage_power"), pins, pg_pins,
-                list(g.comments), g)
+    for pin_group in group.children("pin"):
+        for pin in _pin(pin_group, name, templates):
+            if pin.name in pins:
+                raise pin_group.error(f"cell {name}: pin {pin.name} is defined twice")
+            pins[pin.name] = pin
+    pg_pins = {p.args[0]: p.attrs.get("pg_type") for p in group.children("pg_pin") if p.args}
+    return Cell(name, group.number("area"), leakage, group.number("cell_leakage_power"), pins, pg_pins,
+                list(group.comments), group)
 
 
 def load(text: str, path: Path | str = "<text>") -> Library:
@@ -426,21 +426,21 @@ def load(text: str, path: Path | str = "<text>") -> Library:
     templates = {t.args[0]: t for t in root.groups
                  if t.type in ("lu_table_template", "power_lut_template") and t.args}
     cells: dict[str, Cell] = {}
-    for cg in root.children("cell"):
-        c = _cell(cg, templates)
-        if c.name in cells:
-            raise cg.error(f"cell {c.name} is defined twice")
-        cells[c.name] = c
+    for cell_group in root.children("cell"):
+        cell = _cell(cell_group, templates)
+        if cell.name in cells:
+            raise cell_group.error(f"cell {cell.name} is defined twice")
+        cells[cell.name] = cell
     return Library(root.name or "", dict(root.attrs), cells, Path(path), root)
 
 
 def read(path: Path | str) -> Library:
-    """Read a Liberty file. Every failure is a LibertyError naming the file and the line."""
-    p = Path(path)
+    """Every failure is a LibertyError naming the file and the line."""
+    file = Path(path)
     try:
-        text = p.read_text()
+        text = file.read_text()
     except FileNotFoundError:
-        raise LibertyError(f"{p}:0: no such file") from None
+        raise LibertyError(f"{file}:0: no such file") from None
     except (OSError, UnicodeDecodeError) as e:
-        raise LibertyError(f"{p}:0: cannot read: {e}") from None
-    return load(text, p)
+        raise LibertyError(f"{file}:0: cannot read: {e}") from None
+    return load(text, file)

@@ -1,25 +1,20 @@
-"""Boolean functions as Liberty writes them: pin names, 0 and 1, ! (not), & (and), | (or), ^ (xor)
-and parentheses; ! binds tightest, then &, then ^, then |.
-
-    f = parse("!(A & B)")
-    f.eval({"A": 1, "B": 0})  -> 1
-    f.verilog()               -> "~(A & B)"
-    f.pins()                  -> {"A", "B"}
-
-Anything else (an unknown character, a missing operand or parenthesis) is a LogicError naming the
-expression and the place.
-"""
+# ------------------------------------------------------------------------------------------
+# logic.py   Boolean functions as Liberty writes them
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import re
 from dataclasses import dataclass
 
+# pin names, 0 and 1, ! (not), & (and), | (or), ^ (xor) and parentheses
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|([!&|^()]))")
 
 
 class LogicError(Exception):
     pass
 
+
+# --- expressions -------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Expr:
@@ -28,21 +23,21 @@ class Expr:
     name: str = ""
     value: int = 0
 
-    def eval(self, v: dict[str, int]) -> int:
+    def eval(self, levels: dict[str, int]) -> int:
         if self.op == "pin":
-            if self.name not in v:
+            if self.name not in levels:
                 raise LogicError(f"no value for pin {self.name}")
-            return 1 if v[self.name] else 0
+            return 1 if levels[self.name] else 0
         if self.op == "const":
             return self.value
-        a = [x.eval(v) for x in self.args]
+        operands = [x.eval(levels) for x in self.args]
         if self.op == "!":
-            return 1 - a[0]
+            return 1 - operands[0]
         if self.op == "&":
-            return int(all(a))
+            return int(all(operands))
         if self.op == "|":
-            return int(any(a))
-        return a[0] ^ a[1]
+            return int(any(operands))
+        return operands[0] ^ operands[1]
 
     def pins(self) -> set[str]:
         if self.op == "pin":
@@ -57,79 +52,87 @@ class Expr:
         if self.op == "!":
             inner = self.args[0].verilog()
             return f"~{inner}" if self.args[0].op in ("pin", "const") else f"~({inner})"
+
+        # a different operator below is parenthesised
         parts = []
         for x in self.args:
-            s = x.verilog()
-            parts.append(f"({s})" if x.op in ("&", "|", "^") and x.op != self.op else s)
+            inner = x.verilog()
+            parts.append(f"({inner})" if x.op in ("&", "|", "^") and x.op != self.op else inner)
         return f" {self.op} ".join(parts)
 
 
+# --- parser ------------------------------------------------------------------------------------
+
 def _tokens(text: str) -> list[str]:
-    out, pos = [], 0
+    out, position = [], 0
     text = text.rstrip()
-    while pos < len(text):
-        m = TOKEN.match(text, pos)
-        if not m or m.end() == pos:
-            raise LogicError(f"{text!r}: cannot read from position {pos}")
-        out.append(m.group(m.lastindex))
-        pos = m.end()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            raise LogicError(f"{text!r}: cannot read from position {position}")
+        out.append(match.group(match.lastindex))
+        position = match.end()
     return out
 
 
 def parse(text: str) -> Expr:
-    toks = _tokens(text)
-    if not toks:
+    """A LogicError, naming the expression and the place, for anything that does not read."""
+    tokens = _tokens(text)
+    if not tokens:
         raise LogicError("an empty function")
-    pos = 0
+    position = 0
 
     def peek():
-        return toks[pos] if pos < len(toks) else None
+        return tokens[position] if position < len(tokens) else None
 
     def take():
-        nonlocal pos
-        if pos >= len(toks):
+        nonlocal position
+        if position >= len(tokens):
             raise LogicError(f"{text!r}: ends where an operand is expected")
-        pos += 1
-        return toks[pos - 1]
+        position += 1
+        return tokens[position - 1]
 
-    def binary(op, sub):
+    def binary(operator, operand):
         def rule():
-            left = sub()
-            while peek() == op:
+            left = operand()
+            while peek() == operator:
                 take()
-                left = Expr(op, (left, sub()))
+                left = Expr(operator, (left, operand()))
             return left
         return rule
 
     def atom():
-        t = take()
-        if t == "!":
+        token = take()
+        if token == "!":
             return Expr("!", (atom(),))
-        if t == "(":
-            e = orr()
+        if token == "(":
+            inner = disjunction()
             if take() != ")":
                 raise LogicError(f"{text!r}: a '(' is not closed")
-            return e
-        if t in ("0", "1"):
-            return Expr("const", value=int(t))
-        if t[0].isalpha() or t[0] == "_":
-            return Expr("pin", name=t)
-        raise LogicError(f"{text!r}: {t!r} where an operand is expected")
+            return inner
+        if token in ("0", "1"):
+            return Expr("const", value=int(token))
+        if token[0].isalpha() or token[0] == "_":
+            return Expr("pin", name=token)
+        raise LogicError(f"{text!r}: {token!r} where an operand is expected")
 
-    andd = binary("&", atom)
-    xor = binary("^", andd)
-    orr = binary("|", xor)
-    e = orr()
-    if pos != len(toks):
-        raise LogicError(f"{text!r}: {toks[pos]!r} is left over")
-    return e
+    # ! binds tightest, then &, then ^, then |
+    conjunction = binary("&", atom)
+    exclusive = binary("^", conjunction)
+    disjunction = binary("|", exclusive)
+    expression = disjunction()
+    if position != len(tokens):
+        raise LogicError(f"{text!r}: {tokens[position]!r} is left over")
+    return expression
 
+
+# --- states ------------------------------------------------------------------------------------
 
 def states(pins: list[str]):
     """Every assignment of 0/1 to the pins, the first pin the most significant."""
-    n = len(pins)
-    for k in range(2 ** n):
-        yield {p: (k >> (n - 1 - i)) & 1 for i, p in enumerate(pins)}
+    count = len(pins)
+    for k in range(2 ** count):
+        yield {p: (k >> (count - 1 - i)) & 1 for i, p in enumerate(pins)}
 
 
 def when(state: dict[str, int]) -> str:

@@ -29,8 +29,7 @@ class PairsError(Exception):
 
 @dataclass
 class Capacitance:
-    """The wiring capacitors of one extracted cell. Device capacitance (gates, junctions) is in
-    the models and is not counted here."""
+    """The wiring capacitors of one extracted cell; device capacitance stays in the models."""
 
     cell:     str
     path:     str
@@ -53,10 +52,10 @@ class Capacitance:
 
 
 def _farads(text: str, where: str) -> float:
-    m = NUMBER.match(text)
-    if not m:
+    match = NUMBER.match(text)
+    if not match:
         raise PairsError(f"{where}: cannot read the value {text!r}")
-    unit = m.group(2).lower()
+    unit = match.group(2).lower()
     if unit == "":
         scale = 1.0
     elif unit.startswith("meg"):
@@ -65,15 +64,14 @@ def _farads(text: str, where: str) -> float:
         scale = SCALE[unit[0]]
     else:
         raise PairsError(f"{where}: cannot read the unit of {text!r}")
-    value = float(m.group(1)) * scale
+    value = float(match.group(1)) * scale
     if value < 0:
         raise PairsError(f"{where}: negative capacitance {text}")
     return value
 
 
 def read(path: Path, cell: str) -> Capacitance:
-    """Every C card inside `.subckt CELL`, '+' lines joined. Devices (X, M) are passed over; any
-    other card, a capacitor without two nets and a value, or a missing subckt is an error."""
+    """Every C card inside `.subckt CELL`; any other card but a device (X, M) is an error."""
     path = Path(path)
     if not path.is_file():
         raise PairsError(f"netlist {path} does not exist")
@@ -99,6 +97,8 @@ def read(path: Path, cell: str) -> Capacitance:
             continue
         if not inside:
             continue
+
+        # devices, then capacitors
         if head[0] in "xm":
             continue
         if head[0] != "c":
@@ -120,8 +120,8 @@ def read(path: Path, cell: str) -> Capacitance:
 
 @dataclass
 class Pair:
-    true:  str
-    false: str
+    true:    str
+    false:   str
     c_true:  float
     c_false: float
 
@@ -134,57 +134,58 @@ class Pair:
         return abs(self.c_true - self.c_false) / big
 
 
-def pairs(cap: Capacitance, names=SABLXOR2_PAIRS) -> list[Pair]:
-    return [Pair(t, f, cap.total(t), cap.total(f)) for t, f in names]
+def pairs(capacitance: Capacitance, names=SABLXOR2_PAIRS) -> list[Pair]:
+    return [Pair(t, f, capacitance.total(t), capacitance.total(f)) for t, f in names]
 
 
 @dataclass
 class RailCoupling:
-    rail:  str
-    nodes: tuple[str, ...]
-    c:     dict[str, float]            # F, to each node
+    rail:     str
+    nodes:    tuple[str, ...]
+    coupling: dict[str, float]         # F, to each node
 
     def to(self, group: tuple[str, ...]) -> float:
-        return sum(self.c[n] for n in group)
+        return sum(self.coupling[n] for n in group)
 
 
-def rail_coupling(cap: Capacitance, rails=SABLXOR2_RAILS, sensed=SENSED) -> list[RailCoupling]:
+def rail_coupling(capacitance: Capacitance, rails=SABLXOR2_RAILS, sensed=SENSED) -> list[RailCoupling]:
     nodes = tuple(n for group in sensed for n in group)
-    return [RailCoupling(r, nodes, {n: cap.between(r, n) for n in nodes})
+    return [RailCoupling(r, nodes, {n: capacitance.between(r, n) for n in nodes})
             for pair in rails for r in pair]
 
 
-def unbalanced(cap: Capacitance, rails=SABLXOR2_RAILS, sensed=SENSED,
+def unbalanced(capacitance: Capacitance, rails=SABLXOR2_RAILS, sensed=SENSED,
                limit: float = INPUT_LIMIT) -> list[str]:
     """Each rail pair whose two rails couple to a sensed group more than limit apart."""
-    out = []
+    faults = []
     for a, b in rails:
         for group in sensed:
-            ca = sum(cap.between(a, n) for n in group)
-            cb = sum(cap.between(b, n) for n in group)
-            if abs(ca - cb) > limit:
-                out.append(f"{a} and {b} couple to {' + '.join(group)} with {ca * 1e15:.4f} and "
-                           f"{cb * 1e15:.4f} fF, more than {limit * 1e15:g} fF apart")
-    return out
+            to_a = sum(capacitance.between(a, n) for n in group)
+            to_b = sum(capacitance.between(b, n) for n in group)
+            if abs(to_a - to_b) > limit:
+                faults.append(f"{a} and {b} couple to {' + '.join(group)} with {to_a * 1e15:.4f} and "
+                              f"{to_b * 1e15:.4f} fF, more than {limit * 1e15:g} fF apart")
+    return faults
 
 
 # --- report ----------------------------------------------------------------------------------
 
-def report(cap: Capacitance) -> str:
-    lines = [f"{cap.cell}: wiring capacitance from {cap.path}", "",
+def report(capacitance: Capacitance, faults: list[str] | None = None) -> str:
+    lines = [f"{capacitance.cell}: wiring capacitance from {capacitance.path}", "",
              "| true | false | C true fF | C false fF | mismatch % |", "|---|---|---|---|---|"]
-    for p in pairs(cap):
+    for p in pairs(capacitance):
         lines.append(f"| {p.true} | {p.false} | {p.c_true * 1e15:.4f} | {p.c_false * 1e15:.4f} | "
                      f"{100 * p.mismatch:.2f} |")
-    rails = rail_coupling(cap)
+    rails = rail_coupling(capacitance)
     nodes = rails[0].nodes
     lines += ["", "| rail | " + " | ".join(f"{n} fF" for n in nodes) + " | sx + sy fF | X + Y fF |",
               "|---|" + "---|" * (len(nodes) + 2)]
     for r in rails:
-        cells = " | ".join(f"{r.c[n] * 1e15:.4f}" for n in nodes)
+        cells = " | ".join(f"{r.coupling[n] * 1e15:.4f}" for n in nodes)
         lines.append(f"| {r.rail} | {cells} | {r.to(SENSED[0]) * 1e15:.4f} | "
                      f"{r.to(SENSED[1]) * 1e15:.4f} |")
-    faults = unbalanced(cap)
+    if faults is None:
+        faults = unbalanced(capacitance)
     lines += [""] + (faults or [f"Each rail pair couples to sx + sy and to X + Y within "
                                 f"{INPUT_LIMIT * 1e15:g} fF."])
     return "\n".join(lines)

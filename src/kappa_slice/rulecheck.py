@@ -1,21 +1,6 @@
-"""Check a rule table against the kit's own decks, read from $PDK_ROOT at run time.
-
-Magic, $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech: a Rule's `magic` field holds one locator or
-several separated by ';'. A locator is the leading words of a statement of the drc section (keyword,
-first layer field, optionally more fields) and the rule name in parentheses that ends the statement's
-message: 'width *li (li.1)' finds `width *li 170 "Local interconnect width < %d (li.1)"`. The value
-is the statement's number field. Its unit is the cifoutput lambda ('scalefactor 10 nanometers') over
-the drc section's 'scalefactor 10', 1 nm; areas are in that unit squared.
-
-KLayout, $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc: `klayout` holds one .output("NAME",
-...) name or several separated by ';'. The value is the one at the end of that output's message text
-(': 0.17um', ': 0.0561um²'), not the argument of the check.
-
-Where several statements or outputs match one entry, the largest value (the strictest: every kind in
-the table is a minimum) is the deck's. A table value must equal it, or exceed it where the entry says
-stricter=True. A missing file or section, a matched line whose value does not parse, or an entry whose
-statement is not found is a failure, never a pass.
-"""
+# ------------------------------------------------------------------------------------------
+# rulecheck.py   rule table against the kit's Magic and KLayout decks
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -24,32 +9,37 @@ from pathlib import Path
 
 from kappa_slice.rules import MAGIC_LOCATOR, Layer, Rule
 
-KIT = "sky130A"
+KIT   = "sky130A"
 FILES = {
-    "magic": "libs.tech/magic/{kit}.tech",
+    "magic":   "libs.tech/magic/{kit}.tech",
     "klayout": "libs.tech/klayout/drc/{kit}_mr.drc",
-    "lyp": "libs.tech/klayout/tech/{kit}.lyp",
-    "models": "libs.tech/combined/continuous/models_fet.spice",
+    "lyp":     "libs.tech/klayout/tech/{kit}.lyp",
+    "models":  "libs.tech/combined/continuous/models_fet.spice",
 }
 
 # number field of each Magic drc keyword that the table uses (0 is the keyword)
 VALUE_FIELD = {"width": 2, "area": 2, "spacing": 3, "surround": 3, "overhang": 3, "extend": 3, "edge4way": 3}
+
 # Magic keywords that can hold each kind; edge4way is a general edge rule and may hold any length kind
 MAGIC_KIND = {"width": {"width"}, "exact": {"width"}, "spacing": {"spacing"}, "enclosure": {"surround"},
               "extension": {"overhang", "extend"}, "overhang": {"overhang"}, "length": {"extend"},
               "area": {"area"}}
+
 # words that a KLayout message of each kind holds
 KLAYOUT_KIND = {"width": ("width",), "exact": ("width", "length"), "spacing": ("spacing",),
                 "enclosure": ("enclosure",), "extension": ("extension",), "overhang": ("overhang",),
                 "length": ("length",), "area": ("area",)}
 
-OUTPUT = re.compile(r"""\.output\(\s*(["'])(.*?)\1\s*,\s*(["'])(.*?)\3\s*\)""")
+# a KLayout output and the value that ends its message (': 0.17um', ': 0.0561um²')
+OUTPUT        = re.compile(r"""\.output\(\s*(["'])(.*?)\1\s*,\s*(["'])(.*?)\3\s*\)""")
 MESSAGE_VALUE = re.compile(r":\s*(\d*\.?\d+)\s*um(²|\^2)?\s*$")
 
 
 class DeckError(Exception):
     """A deck that is missing, or a line that the check needs and cannot read."""
 
+
+# --- reading the decks ------------------------------------------------------------------------
 
 def pdk_file(key: str, kit: str = KIT, root: str | os.PathLike | None = None) -> Path:
     """Path of one kit file (magic, klayout, lyp, models) under $PDK_ROOT/KIT; it must exist."""
@@ -83,22 +73,22 @@ def _section(lines: list[str], name: str, path) -> list[tuple[int, str]]:
 
 
 def _statements(numbered: list[tuple[int, str]]) -> list[tuple[int, tuple[str, ...], str, str]]:
-    """Logical statements (backslash continuations joined, comments dropped):
-    (first line number, words before the message, rule name in the message's last parentheses, text)."""
-    out, buf, first = [], "", None
+    """Statements of a Magic tech file, backslash continuations joined, comments dropped."""
+    # (first line, words before the message, rule name in the message's last parentheses, text)
+    out, statement, first = [], "", None
     for n, line in numbered:
-        s = line.strip()
-        if not buf and (not s or s.startswith("#")):
+        stripped = line.strip()
+        if not statement and (not stripped or stripped.startswith("#")):
             continue
         first = n if first is None else first
-        buf += " " + s
-        if buf.endswith("\\"):
-            buf = buf[:-1]
+        statement += " " + stripped
+        if statement.endswith("\\"):
+            statement = statement[:-1]
             continue
-        head, _, message = buf.partition('"')
-        m = re.search(r"\(([^()]*)\)\s*\"?\s*$", message)
-        out.append((first, tuple(head.split()), m.group(1).strip() if m else "", buf.strip()))
-        buf, first = "", None
+        head, _, message = statement.partition('"')
+        name = re.search(r"\(([^()]*)\)\s*\"?\s*$", message)
+        out.append((first, tuple(head.split()), name.group(1).strip() if name else "", statement.strip()))
+        statement, first = "", None
     return out
 
 
@@ -108,15 +98,20 @@ class Decks:
     def __init__(self, magic, klayout):
         self.magic_path, self.klayout_path = Path(magic), Path(klayout)
         lines = _read(self.magic_path).splitlines()
-        lam = [w for _, l in _section(lines, "cifoutput", magic) if (w := l.split())[:1] == ["scalefactor"]]
+
+        # drc unit: the cifoutput lambda ('scalefactor 10 nanometers') over the drc 'scalefactor 10'
+        cifoutput = _section(lines, "cifoutput", magic)
+        cif_scale = [w for _, l in cifoutput if (w := l.split())[:1] == ["scalefactor"]]
         drc = _section(lines, "drc", magic)
-        sf = [w for _, l in drc if (w := l.split())[:1] == ["scalefactor"]]
-        if not lam or len(lam[0]) < 3 or lam[0][2] != "nanometers" or not sf or len(sf[0]) < 2:
+        drc_scale = [w for _, l in drc if (w := l.split())[:1] == ["scalefactor"]]
+        if (not cif_scale or len(cif_scale[0]) < 3 or cif_scale[0][2] != "nanometers" or not drc_scale
+                or len(drc_scale[0]) < 2):
             raise DeckError(f"{magic}: no 'scalefactor N nanometers' in cifoutput or no scalefactor in drc")
         try:
-            self.unit_nm = float(lam[0][1]) / float(sf[0][1])
+            self.unit_nm = float(cif_scale[0][1]) / float(drc_scale[0][1])
         except ValueError:
-            raise DeckError(f"{magic}: scalefactor lines {lam[0]} {sf[0]} do not parse") from None
+            raise DeckError(f"{magic}: scalefactor lines {cif_scale[0]} {drc_scale[0]} do not "
+                            f"parse") from None
         self.statements = _statements(drc)
         self.klayout = _read(self.klayout_path).splitlines()
 
@@ -126,39 +121,44 @@ class Decks:
 
     def magic_values(self, locator: str, area: bool = False) -> list[tuple[float, int, str]]:
         """(value in nm or nm², line, keyword) of every drc statement the locator finds."""
-        m = MAGIC_LOCATOR.fullmatch(locator.strip())
-        if not m:
+        # 'width *li (li.1)' finds `width *li 170 "Local interconnect width < %d (li.1)"`
+        match = MAGIC_LOCATOR.fullmatch(locator.strip())
+        if not match:
             raise DeckError(f"magic locator {locator!r} is not 'keyword layers (name)'")
-        words, name = tuple(m.group(1).split()), m.group(2).strip()
+        words, name = tuple(match.group(1).split()), match.group(2).strip()
         hits = []
-        for line, stwords, stname, text in self.statements:
-            if stwords[:len(words)] != words or stname != name:
+        for line, statement_words, statement_name, text in self.statements:
+            if statement_words[:len(words)] != words or statement_name != name:
                 continue
-            i = VALUE_FIELD.get(stwords[0])
-            if i is None or len(stwords) <= i or not stwords[i].isdigit():
+            field = VALUE_FIELD.get(statement_words[0])
+            if field is None or len(statement_words) <= field or not statement_words[field].isdigit():
                 raise DeckError(f"{self.magic_path}:{line}: no value field in {text!r}")
-            hits.append((int(stwords[i]) * self.unit_nm ** (2 if area else 1), line, stwords[0]))
+            hits.append((int(statement_words[field]) * self.unit_nm ** (2 if area else 1), line,
+                         statement_words[0]))
         return hits
 
     def klayout_values(self, name: str, area: bool = False) -> list[tuple[float, int, str]]:
         """(value in nm or nm², line, message) of every .output("name", ...) in the runset."""
+        # The value is the one that ends the message text, not the argument of the check.
         named = re.compile(r"""\.output\(\s*["']%s["']""" % re.escape(name))
         hits = []
         for n, line in enumerate(self.klayout, 1):
-            s = line.strip()
-            if s.startswith("#") or not named.search(s):
+            stripped = line.strip()
+            if stripped.startswith("#") or not named.search(stripped):
                 continue
-            found = [m for m in OUTPUT.finditer(s) if m.group(2) == name]
+            found = [m for m in OUTPUT.finditer(stripped) if m.group(2) == name]
             if not found:
                 raise DeckError(f"{self.klayout_path}:{n}: .output of {name} does not parse")
             for m in found:
-                v = MESSAGE_VALUE.search(m.group(4))
-                if not v or bool(v.group(2)) != area:
+                value = MESSAGE_VALUE.search(m.group(4))
+                if not value or bool(value.group(2)) != area:
                     raise DeckError(f"{self.klayout_path}:{n}: no {'area' if area else 'length'} value "
                                     f"at the end of {m.group(4)!r}")
-                hits.append((float(v.group(1)) * (1e6 if area else 1e3), n, m.group(4)))
+                hits.append((float(value.group(1)) * (1e6 if area else 1e3), n, m.group(4)))
         return hits
 
+
+# --- checks ----------------------------------------------------------------------------------
 
 def check_rule(rule: Rule, decks: Decks) -> list[str]:
     """What is wrong with one table entry against the decks it names; [] when nothing is."""
@@ -184,6 +184,8 @@ def check_rule(rule: Rule, decks: Decks) -> list[str]:
             hits += found
         if not hits:
             continue
+
+        # Every kind in the table is a minimum, so the largest of several matches is the deck's.
         value, line, _ = max(hits)
         have = round(value)
         where = f"{path.name}:{line}"
@@ -198,21 +200,20 @@ def check_rule(rule: Rule, decks: Decks) -> list[str]:
 
 
 def magic_calma(path) -> tuple[set[tuple[int, int]], set[tuple[int, int]]]:
-    """GDS pairs of the `calma` lines of the cifoutput section ('calma L D') and of the cifinput
-    section ('calma NAME L D') of a Magic tech file."""
+    """GDS pairs of a Magic tech file's cifoutput ('calma L D') and cifinput ('calma NAME L D')."""
     lines = _read(path).splitlines()
-    out, inp = set(), set()
-    for pairs, section, nwords in ((out, "cifoutput", 3), (inp, "cifinput", 4)):
+    outputs, inputs = set(), set()
+    for pairs, section, word_count in ((outputs, "cifoutput", 3), (inputs, "cifinput", 4)):
         for n, line in _section(lines, section, path):
-            w = line.split()
-            if w[:1] != ["calma"]:
+            words = line.split()
+            if words[:1] != ["calma"]:
                 continue
-            if len(w) != nwords or not (w[-2].isdigit() and w[-1].isdigit()):
+            if len(words) != word_count or not (words[-2].isdigit() and words[-1].isdigit()):
                 raise DeckError(f"{path}:{n}: calma line {line.strip()!r} does not parse")
-            pairs.add((int(w[-2]), int(w[-1])))
+            pairs.add((int(words[-2]), int(words[-1])))
         if not pairs:
             raise DeckError(f"{path}: no calma lines in {section}")
-    return out, inp
+    return outputs, inputs
 
 
 def lyp_layers(path) -> dict[str, tuple[int, int]]:
@@ -228,34 +229,34 @@ def check_layer(layer: Layer, calma_out, calma_in, lyp: dict) -> list[str]:
     pair = (layer.layer, layer.datatype)
     problems = [f"{layer.name}: {pair[0]}/{pair[1]} is in no calma line of {s}"
                 for s, pairs in (("cifoutput", calma_out), ("cifinput", calma_in)) if pair not in pairs]
-    kname = layer.lyp or layer.name
-    if lyp.get(kname) != pair:
-        problems.append(f"{layer.name}: the .lyp has {kname} = {lyp.get(kname)}, the table {pair}")
+    lyp_name = layer.lyp or layer.name
+    if lyp.get(lyp_name) != pair:
+        problems.append(f"{layer.name}: the .lyp has {lyp_name} = {lyp.get(lyp_name)}, the table {pair}")
     return problems
 
 
 def magic_devices(path, model: str) -> list[tuple[int, str]]:
     """(line, text) of every 'device ... MODEL ...' statement of a Magic tech file."""
-    st = _statements(list(enumerate(_read(path).splitlines(), 1)))
-    return [(n, text) for n, w, _, text in st if w[:1] == ("device",) and len(w) > 2 and w[2] == model]
+    statements = _statements(list(enumerate(_read(path).splitlines(), 1)))
+    return [(n, text) for n, w, _, text in statements
+            if w[:1] == ("device",) and len(w) > 2 and w[2] == model]
 
 
 def least_bin_width(path, subckt: str, l_um: float) -> tuple[float, str]:
-    """Least wmin (um) among the .model bins inside `.subckt SUBCKT` whose lmin..lmax holds l_um,
-    and that bin's name."""
+    """Least wmin (um) and its bin's name among the bins of SUBCKT whose lmin..lmax holds l_um."""
     text = _read(path)
-    m = re.search(r"^\.subckt\s+%s\s.*?^\.ends\s+%s\b" % ((re.escape(subckt),) * 2), text, re.S | re.M)
-    if not m:
+    match = re.search(r"^\.subckt\s+%s\s.*?^\.ends\s+%s\b" % ((re.escape(subckt),) * 2), text, re.S | re.M)
+    if not match:
         raise DeckError(f"{path}: no .subckt {subckt} ... .ends {subckt}")
     bins = []
-    for block in re.split(r"^\.model\s+", m.group(0), flags=re.M)[1:]:
-        p = re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", block)
-        if sorted(k for k, _ in p) != ["lmax", "lmin", "wmax", "wmin"]:
+    for block in re.split(r"^\.model\s+", match.group(0), flags=re.M)[1:]:
+        found = re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", block)
+        if sorted(k for k, _ in found) != ["lmax", "lmin", "wmax", "wmin"]:
             raise DeckError(f"{path}: bin {block.split()[0]} of {subckt} has not one each of lmin, lmax, "
                             "wmin, wmax")
-        p = {k: round(float(v) * 1e9) for k, v in p}  # nm
-        if p["lmin"] <= round(l_um * 1e3) <= p["lmax"]:
-            bins.append((p["wmin"] / 1e3, block.split()[0]))
+        limits = {k: round(float(v) * 1e9) for k, v in found}  # nm
+        if limits["lmin"] <= round(l_um * 1e3) <= limits["lmax"]:
+            bins.append((limits["wmin"] / 1e3, block.split()[0]))
     if not bins:
         raise DeckError(f"{path}: {subckt} has no bin at L = {l_um} um")
     return min(bins)

@@ -1,8 +1,6 @@
-"""A small reader for the cells' SPICE schematics (cells/CELL.spice).
-
-Only what the schematics use: one .subckt with its ports, X instances of sky130_fd_pr devices with
-w= and l= in um, comment lines, '+' continuations. Anything else is an error naming the line.
-"""
+# ------------------------------------------------------------------------------------------
+# spice.py   reader for the cells' SPICE schematics
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -20,14 +18,14 @@ class SpiceError(Exception):
 
 @dataclass(frozen=True)
 class Device:
-    name: str          # instance name as written (MN1 after the X: XMN1 -> MN1 is kept whole)
+    name:  str                         # the instance name without its X: XMN1 -> MN1
     model: str
-    d: str
-    g: str
-    s: str
-    b: str
-    w_um: float
-    l_um: float
+    d:     str
+    g:     str
+    s:     str
+    b:     str
+    w_um:  float
+    l_um:  float
 
     @property
     def kind(self) -> str:
@@ -44,10 +42,10 @@ class Device:
 
 @dataclass
 class Subckt:
-    name: str
-    ports: list[str]
+    name:    str
+    ports:   list[str]
     devices: list[Device] = field(default_factory=list)
-    path: Path | None = None
+    path:    Path | None = None
 
     def device(self, name: str) -> Device:
         for d in self.devices:
@@ -57,14 +55,15 @@ class Subckt:
 
 
 def _value(text: str, where: str) -> float:
-    t = text.lower()
+    # um, with an optional u or n
+    number = text.lower()
     scale = 1.0
-    if t.endswith("u"):
-        t = t[:-1]
-    elif t.endswith("n"):
-        t, scale = t[:-1], 1e-3
+    if number.endswith("u"):
+        number = number[:-1]
+    elif number.endswith("n"):
+        number, scale = number[:-1], 1e-3
     try:
-        return float(t) * scale
+        return float(number) * scale
     except ValueError:
         raise SpiceError(f"{where}: cannot read the value {text!r}") from None
 
@@ -86,52 +85,54 @@ def logical_lines(text: str):
 
 
 def read(path) -> Subckt:
+    # Only what the schematics use: one .subckt, X instances of sky130_fd_pr devices with w= and l=
+    # in um, comments and '+' continuations. Anything else is an error naming the line.
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"schematic {path} does not exist")
-    sub: Subckt | None = None
+    subckt: Subckt | None = None
     ended = False
     for n, line in logical_lines(path.read_text()):
         where = f"{path}:{n}"
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":
-            if sub is not None:
+            if subckt is not None:
                 raise SpiceError(f"{where}: a second .subckt; one cell a file")
             if len(words) < 2:
                 raise SpiceError(f"{where}: .subckt without a name")
-            sub = Subckt(words[1], words[2:], path=path)
+            subckt = Subckt(words[1], words[2:], path=path)
         elif key == ".ends":
-            if sub is None:
+            if subckt is None:
                 raise SpiceError(f"{where}: .ends before .subckt")
             ended = True
         elif key.startswith("x"):
-            if sub is None or ended:
+            if subckt is None or ended:
                 raise SpiceError(f"{where}: an instance outside the .subckt")
             params = {}
-            pos = []
+            positional = []
             for w in words[1:]:
                 if "=" in w:
                     k, v = w.split("=", 1)
                     params[k.lower()] = v
                 else:
-                    pos.append(w)
-            if len(pos) != 5:
-                raise SpiceError(f"{where}: expected 4 nodes and a model, read {pos}")
-            d, g, s, b, model = pos
+                    positional.append(w)
+            if len(positional) != 5:
+                raise SpiceError(f"{where}: expected 4 nodes and a model, read {positional}")
+            d, g, s, b, model = positional
             if model not in DEVICES:
                 raise SpiceError(f"{where}: model {model} is not one of {', '.join(DEVICES)}")
             for k in ("w", "l"):
                 if k not in params:
                     raise SpiceError(f"{where}: {words[0]} has no {k}=")
-            sub.devices.append(Device(words[0][1:], model, d, g, s, b,
+            subckt.devices.append(Device(words[0][1:], model, d, g, s, b,
                                       _value(params["w"], where), _value(params["l"], where)))
         elif key.startswith("."):
             raise SpiceError(f"{where}: {words[0]} is not read here")
         else:
             raise SpiceError(f"{where}: cannot read {line!r}")
-    if sub is None:
+    if subckt is None:
         raise SpiceError(f"{path}: no .subckt")
     if not ended:
-        raise SpiceError(f"{path}: .subckt {sub.name} has no .ends")
-    return sub
+        raise SpiceError(f"{path}: .subckt {subckt.name} has no .ends")
+    return subckt

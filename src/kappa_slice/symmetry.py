@@ -7,11 +7,12 @@ from bisect import bisect_left, bisect_right
 from dataclasses import dataclass
 
 from .draw import Canvas, DrawnDevice, Rect
+from .pairs import SABLXOR2_PAIRS
 from .rules import GRID_NM
 from .spice import Subckt
 
 # ks_sablxor2's true and false nets; A and A_N are compared although the mirror does not swap them
-PAIRS = (("sx", "sy"), ("dx", "dy"), ("u", "v"), ("X", "Y"), ("A", "A_N"), ("B", "B_N"))
+PAIRS = SABLXOR2_PAIRS
 
 # compared layers, as keys of net_areas()
 COMPARED = ("li1", "poly", "diff")
@@ -38,8 +39,7 @@ class SymmetryError(Exception):
 # --- merged regions -------------------------------------------------------------------------
 
 class Region:
-    """Rectangles merged on the grid of their own edges. Each piece is a set of cells joined edge to
-    edge; pieces that meet only at a corner stay apart."""
+    """Rectangles merged on the grid of their own edges."""
 
     def __init__(self, rects: list[Rect], holes: list[Rect] = (), within: list[Rect] | None = None):
         every = [*rects, *holes, *(within or [])]
@@ -58,7 +58,7 @@ class Region:
                 kept |= self._inside(r)
             covered &= kept
 
-        # pieces by flood fill
+        # pieces by flood fill, cells joined edge to edge; a corner alone joins nothing
         self.piece: dict[tuple[int, int], int] = {}
         self.count = 0
         for start in sorted(covered):
@@ -109,8 +109,8 @@ class Region:
                 found |= self.overlapping((x + dx, y + dy, x + dx + 1, y + dy + 1))
         return found
 
-    def first_cell(self, p: int) -> tuple[int, int]:
-        i, j = min(cell for cell, q in self.piece.items() if q == p)
+    def first_cell(self, index: int) -> tuple[int, int]:
+        i, j = min(cell for cell, q in self.piece.items() if q == index)
         return self.xs[i], self.ys[j]
 
 
@@ -148,16 +148,16 @@ class Nets:
         return node
 
     def join(self, a: tuple[str, int], b: tuple[str, int]) -> None:
-        ra, rb = self.root(a), self.root(b)
-        if ra != rb:
-            self.parent[max(ra, rb)] = min(ra, rb)
+        root_a, root_b = self.root(a), self.root(b)
+        if root_a != root_b:
+            self.parent[max(root_a, root_b)] = min(root_a, root_b)
 
     def roots(self, layer: str, r: Rect) -> set[tuple[str, int]]:
         return {self.root((layer, p)) for p in self.layers[layer].overlapping(r)}
 
     def where(self, node: tuple[str, int]) -> str:
-        layer, p = node
-        x, y = self.layers[layer].first_cell(p)
+        layer, index = node
+        x, y = self.layers[layer].first_cell(index)
         return f"{layer} at {x},{y}"
 
 

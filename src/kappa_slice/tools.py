@@ -1,5 +1,6 @@
-"""The machine's kit and tools: PDK_ROOT and programs on PATH. A missing one is an error naming it.
-And write_atomic, the one way a command writes a file it finishes: beside it, then renamed."""
+# ------------------------------------------------------------------------------------------
+# tools.py   the machine's kit, programs and atomic file writes
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -16,10 +17,10 @@ def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise ToolError("PDK_ROOT is not set")
-    p = Path(root)
-    if not (p / "sky130A").is_dir():
+    root_path = Path(root)
+    if not (root_path / "sky130A").is_dir():
         raise ToolError(f"PDK_ROOT={root} holds no sky130A")
-    return p
+    return root_path
 
 
 def require(tool: str) -> str:
@@ -30,18 +31,17 @@ def require(tool: str) -> str:
 
 
 def write_atomic(path: Path, text: str) -> Path:
-    """Write text to a temporary file beside path and rename it into place (mode 0644): a failure
-    leaves no half-written file, and the temporary one is removed."""
+    """Write beside path, then rename (mode 0644): a failure leaves no half-written file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    fd, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     try:
         with os.fdopen(fd, "w") as f:
             f.write(text)
-        os.chmod(tmp, 0o644)
-        os.replace(tmp, path)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
     except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
+        if os.path.exists(temporary):
+            os.unlink(temporary)
         raise
     return path

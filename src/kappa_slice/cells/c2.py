@@ -1,28 +1,6 @@
-"""ks_c2: Muller C-element, two inputs; Y follows A when A = B and holds otherwise. Nine sites.
-
-One n row and one p row in the same order, so that every gate is one poly column shared by its n and
-p device. Half-pitch positions i, x = 0.46 + 0.23 i um:
-
-    i0 Y | i1 MNO/MPO (state) | i2 VGND/VPWR | i3 MNA/MPA (A) | i4 bare (pd/pu) | i5 MNB/MPB (B)
-    | i6 state | i7..i11 MNK/MPK (fb, L = 1.0 um, three sites contact to contact) | i12 VGND/VPWR
-    | i13 MNI/MPI (state) | i14 fb
-
-The n row sits on N_BOTTOM, the p row hangs from P_TOP. The keeper and the loop inverter are
-0.42 um wide, so both rows step down at the state contact (i6); the keeper gate moves inside its
-pitch away from that step (draw.diffusion_row).
-
-Middle region, li1 only, each wire one li.3 from the next:
-- state: li1 over the n and p contacts at i6, jogging to the track at 2.07 um between the rows (B's
-  pin on 1.61 um keeps li.3 from it), and a horizontal li1 from a poly contact on gate i1 to one on
-  gate i13, just above the n row (licon.14 from its diffusion, li.3 from its li1). Labelled `state`
-  on li1 in the top cell; not a pin.
-- fb: li1 over the n and p contacts at i14, joined through the track at 3.91 um, and a horizontal
-  li1 one li.3 above the state wire to a poly contact inside the keeper's poly.
-- A and B: poly contacts on gates i3 and i5, one pad height plus poly.2 apart in y, under pins on the
-  tracks at 1.15 and 1.61 um that run from li.3 above the state wire to li.3 below the p row's li1.
-- Y: li1 over the contacts at i0, joined through the track at 0.23 um (the pin).
-The npc band covers the four poly contacts by licon.15.
-"""
+# ------------------------------------------------------------------------------------------
+# c2.py   ks_c2 on t16, n and p rows in one order
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from ..draw import BARE, Canvas, DrawError, diffusion_row, li1_over_column, poly_contact
@@ -30,14 +8,14 @@ from ..spice import Subckt
 from ..template import T16, frame
 
 SCHEMATIC = "cells/ks_c2.spice"
-SITES = 9
-PINS = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
-# Liberty's model (architecture section 4): a latch whose state IQ follows A while A = B and holds
-# otherwise; Y = IQ. The characteriser and the Liberty writer read it.
-LATCH = {"out": "Y", "enable": "A&B | !A&!B", "data_in": "A"}
-# The behavioural Verilog: the same latch. IQ starts at 0, the state that Liberty takes at power-up
-# and that the cell takes with both inputs low.
-VERILOG = [
+SITES     = 9
+PINS      = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
+# Liberty's latch: IQ follows A while A = B, and Y = IQ. The characteriser and the Liberty writer
+# read it.
+LATCH     = {"out": "Y", "enable": "A&B | !A&!B", "data_in": "A"}
+# The same latch in Verilog. IQ starts at 0, as Liberty takes it at power-up and as the cell holds
+# it with both inputs low.
+VERILOG   = [
     "reg IQ;",
     "initial IQ = 1'b0;",
     "always @(A or B)",
@@ -45,13 +23,22 @@ VERILOG = [
     "assign Y = IQ;",
 ]
 
-N_BOTTOM = 500    # nm: bottom of the n row, as ks_inv_2
-P_TOP = 4960      # nm: top of the p row, as ks_inv_2
-N_ITEMS = ["c", "MNO", "c", "MNA", BARE, "MNB", "c", "MNK", "c", "MNI", "c"]
-P_ITEMS = ["c", "MPO", "c", "MPA", BARE, "MPB", "c", "MPK", "c", "MPI", "c"]
-# vertical gates shared by the rows: n device -> p device
-SHARED = {"MNO": "MPO", "MNA": "MPA", "MNB": "MPB", "MNK": "MPK", "MNI": "MPI"}
+# --- placement ----------------------------------------------------------------------------
+# Both rows hold the same order, so that every gate is one poly column shared by its n and p
+# device. Half-pitch positions i, x = 0.46 + 0.23 i um:
+#   i0 Y, i1 MNO/MPO (state), i2 VGND/VPWR, i3 MNA/MPA (A), i4 bare (pd/pu), i5 MNB/MPB (B),
+#   i6 state, i7..i11 MNK/MPK (fb), i12 VGND/VPWR, i13 MNI/MPI (state), i14 fb
+# The keeper's L = 1.0 um takes three sites from contact to contact.
 
+N_BOTTOM  = 500                        # nm: bottom of the n row, as ks_inv_2
+P_TOP     = 4960                       # nm: top of the p row, as ks_inv_2
+N_ITEMS   = ["c", "MNO", "c", "MNA", BARE, "MNB", "c", "MNK", "c", "MNI", "c"]
+P_ITEMS   = ["c", "MPO", "c", "MPA", BARE, "MPB", "c", "MPK", "c", "MPI", "c"]
+# vertical gates shared by the rows: n device -> p device
+SHARED    = {"MNO": "MPO", "MNA": "MPA", "MNB": "MPB", "MNK": "MPK", "MNI": "MPI"}
+
+
+# --- drawing ------------------------------------------------------------------------------
 
 def draw(c: Canvas, sch: Subckt) -> None:
     t = c.t
@@ -69,6 +56,9 @@ def draw(c: Canvas, sch: Subckt) -> None:
     n_w, p_w = max(wn.values()), max(wp.values())
     n_top, p_bottom = N_BOTTOM + n_w, P_TOP - p_w
 
+    # rows: the n row on N_BOTTOM, the p row hung from P_TOP
+    # The keeper and the loop inverter are 0.42 um wide, so both rows step down at the state
+    # contact (i6); diffusion_row moves the keeper's gate inside its pitch away from that step.
     x0 = 2 * g.track_off
     bridge = p_bottom - n_top
     n = diffusion_row(c, "n", N_BOTTOM, n_w, x0, N_ITEMS, (t.nm("poly.8"), bridge), wn, ln)
@@ -88,15 +78,17 @@ def draw(c: Canvas, sch: Subckt) -> None:
         return (min(r[0] for r in cuts), min(r[1] for r in cuts) - enc,
                 max(r[2] for r in cuts), max(r[3] for r in cuts) + enc)
 
-    # heights in the middle region, from the bottom up: the state wire licon.14 above the n row's
-    # diffusion and li.3 above its li1; fb one li.3 above; A in the template's band, B one pad and
-    # poly.2 above A (their pads are closer than poly.2 in x)
+    # middle region, li1 only, from the bottom up
+    # The state wire sits licon.14 above the n row's diffusion and li.3 above its li1, fb one li.3
+    # above it. A is in the template's band and B one pad and poly.2 above A, because their pads
+    # are closer than poly.2 in x.
     n_li_top = max(col(n, x)[3] for x in xs)
     p_li_bottom = min(col(p, x)[1] for x in xs)
     y_state = max(n_top + t.nm("licon.14") + half, n_li_top + sp + lw)
     y_fb = y_state + 2 * lw + sp
     y_a = (g.npc_lo + g.npc_hi) // 2
     y_b = y_a + pad_h + t.nm("poly.2")
+    # npc over the four poly contacts, licon.15 past them
     lic15 = t.nm("licon.15")
     frame(c, SITES, npc=(y_state - half - lic15, y_b + half + lic15))
 
@@ -118,6 +110,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     c.pin("Y", "li1", (ty - lw, yp[1], yp[2], yp[3]), label=False)
 
     # state: both contact columns at i6, joined on the track to their right
+    # That track, at 2.07 um, is li.3 clear of B's pin on 1.61 um. state is labelled but not a pin.
     ts = track(x_state, right=True)
     sn, spp = col(n, x_state), col(p, x_state)
     c.rect("li1.drawing", sn[0], sn[1], ts + lw, sn[3])

@@ -1,10 +1,6 @@
-"""ks_inv_2: Y = !A, drive 2, three sites.
-
-n row and p row, each one finger: VGND/VPWR source column on x = 0.46 um, the gate on the track at
-0.69 um, the drain column on x = 0.92 um. Y is one li1 stripe over both drain columns, widened to
-cover the track at 1.15 um. A's poly contact sits in the template's npc band, under an li1 pad on the
-track at 0.23 um.
-"""
+# ------------------------------------------------------------------------------------------
+# inv_2.py   ks_inv_2 on t16, one finger in each row
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from ..draw import Canvas, diffusion_row, li1_over_column, poly_contact
@@ -12,12 +8,13 @@ from ..spice import Subckt
 from ..template import frame
 
 SCHEMATIC = "cells/ks_inv_2.spice"
-SITES = 3
-PINS = {"A": "INPUT", "Y": "OUTPUT"}
-FUNCTION = {"Y": "!A"}   # Liberty syntax; the Verilog model and the characteriser read it
+SITES     = 3
+PINS      = {"A": "INPUT", "Y": "OUTPUT"}
+# Liberty syntax; the Verilog model and the characteriser read it
+FUNCTION  = {"Y": "!A"}
 
-N_BOTTOM = 500    # nm: bottom of the n row
-P_TOP = 4960      # nm: top of the p row (H - N_BOTTOM - rail clearance kept equal)
+N_BOTTOM  = 500                        # nm: bottom of the n row
+P_TOP     = 4960                       # nm: top of the p row, 480 nm under the cell's top
 
 
 def draw(c: Canvas, sch: Subckt) -> None:
@@ -27,22 +24,27 @@ def draw(c: Canvas, sch: Subckt) -> None:
     p_bottom = P_TOP - mp.w_nm
     n_top = N_BOTTOM + mn.w_nm
     bridge = p_bottom - n_top  # the gate poly runs from row to row
+
+    # rows: source column on x = 0.46 um, the gate on the track at 0.69 um, drain column on 0.92 um
     n = diffusion_row(c, "n", N_BOTTOM, mn.w_nm, 2 * g.track_off, ["c", "MN", "c"],
                       (t.nm("poly.8"), bridge))
     p = diffusion_row(c, "p", p_bottom, mp.w_nm, 2 * g.track_off, ["c", "MP", "c"],
                       (bridge, t.nm("poly.8")))
     xs, xd = sorted(n.contacts)
     enc = t.nm("li.5")
+
     # sources to the rails
     li1_over_column(c, n.contacts[xs], right=enc, down_to=0)
     li1_over_column(c, p.contacts[xs], right=enc, up_to=g.height)
-    # Y: one stripe over both drain columns, reaching the next track to the right
+
+    # Y: one stripe over both drain columns, reaching the next track to the right, at 1.15 um
     track_y = xd + g.track_off
     lw = t.nm("li.1") // 2
     y_lo = min(r[1] for r in n.contacts[xd]) - enc
     y_hi = max(r[3] for r in p.contacts[xd]) + enc
     cut_x0 = n.contacts[xd][0][0]
     c.pin("Y", "li1", (cut_x0, y_lo, track_y + lw, y_hi), at=(track_y, g.height // 2))
+
     # A: poly contact in the npc band, its pad one poly.2 half-space in from the left edge
     yc = (g.npc_lo + g.npc_hi) // 2
     half = t.nm("licon.1") // 2
@@ -50,6 +52,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     cut, pad = poly_contact(c, xc, yc)
     gate = n.gates["MN"]
     c.rect("poly.drawing", pad[0], pad[1], gate[2], pad[3])
+
     # A's li1 pad: the track at 0.23 um, li.5 right of the cut, clear of the source columns by li.3
     src_top = max(r[3] for r in n.contacts[xs]) + enc
     src_bot = min(r[1] for r in p.contacts[xs]) - enc

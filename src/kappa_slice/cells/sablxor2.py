@@ -145,7 +145,8 @@ def draw(c: Canvas, sch: Subckt) -> None:
     H = g.height
     poly_cuts: list = []
 
-    # --- n diffusion: foot stem, cm bar, main strips, u/v bars, legs, top bar ---------------
+    # --- n diffusion ----------------------------------------------------------------------
+    # foot stem, cm bar, main strips, u/v bars, legs, top bar
     h.one("diff.drawing", -STEM_HALF, DIFF_BOTTOM, STEM_HALF, y["cm"][1])
     h.one("diff.drawing", MAIN[0], y["cm"][0], -MAIN[0], y["cm"][1])
     h.both("diff.drawing", MAIN[0], y["cm"][0], MAIN[1], y["strip_top"][1])
@@ -180,7 +181,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     h.both("poly.drawing", g1 - gl, y["sense"][0], MAIN[1] + p8, y["sense"][1])
     h.both("poly.drawing", g1 - gl, y["sense"][0], g1 + gl, CLK_JOG + L)
 
-    # --- output inverters and p row --------------------------------------------------------
+    # --- output inverters and p row -------------------------------------------------------
     n_top = t.nm("nwell_bottom") - t.nm("difftap.9")
     n_out_w, p_out_w = sch.device("MNOX").w_nm, sch.device("MPOX").w_nm
     rise = P_TOP - p_out_w - n_top
@@ -202,7 +203,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     pad_h = half + t.nm("licon.8")
     h.both("poly.drawing", OUT_ROW[1] - gl, oy - pad_h, ox, oy + pad_h)
 
-    # --- contacts on diffusion and their li1 -------------------------------------------------
+    # --- contacts on diffusion and their li1 ----------------------------------------------
 
     # foot's source to VGND
     h.one("licon1.drawing", -half, y["vgnd"][0], half, y["vgnd"][1])
@@ -236,7 +237,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     p_sx_lo = min(r[1] for r in rows["p", -1].contacts[a + P_ROW[2]])
     h.both("li1.drawing", P_ROW[2] - lw, SX_JOG, P_ROW[2] + lw, p_sx_lo)
 
-    # --- poly contacts -------------------------------------------------------------------------
+    # --- poly contacts --------------------------------------------------------------------
 
     def pc(x: int, yc: int, sides=(-1, 1)) -> list:
         cuts = []
@@ -259,7 +260,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     (tie_cut,) = pc(0, MBAL_TIE, sides=(-1,))
     npc_over(c, poly_cuts)
 
-    # --- li1 -----------------------------------------------------------------------------------
+    # --- li1 ------------------------------------------------------------------------------
 
     # B (B_N): contact cover inward to its pin
     h.both("li1.drawing", INPUT_X - half - li5, b_y - half, PIN_B[0] + lw, b_y + half)
@@ -284,7 +285,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     # MBAL's tie to the VPWR rail
     c.rect("li1.drawing", tie_cut[0] - li5, tie_cut[1], tie_cut[2] + li5, H)
 
-    # --- dx and dy over the top bar, twisted at the axis -----------------------------------
+    # --- dx and dy over the top bar, twisted at the axis ----------------------------------
     # dx rises beside the top bar at D_UP to the upper level and comes down to the top bar's
     # right contact on the lower level; dy mirrors it. At the axis one crosses in li1 and the
     # other hops over it in met1.
@@ -306,7 +307,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     c.rect("met1.drawing", a - m1w, lo_pad[1], a + m1w, hi_pad[3])
     c.rect("met1.drawing", min(a - m1w, lo_pad[0]), lo_pad[1], max(a + m1w, lo_pad[2]), lo_pad[3])
 
-    # --- met1 ----------------------------------------------------------------------------------
+    # --- met1 -----------------------------------------------------------------------------
 
     # A_N join: down from both contacts and across along the bottom
     an_via = sum(an_in) // 2
@@ -370,7 +371,8 @@ def draw(c: Canvas, sch: Subckt) -> None:
         mcon(c, h.x(PIN_X[0], s), X_BRANCH, "x")
     h.both("met1.drawing", OUT_ROW[0], X_BRANCH - m1w, PIN_X[0], X_BRANCH + m1w)
 
-    # --- pins: each pair on the two tracks beside the axis; A, A_N and CLK on both halves ---
+    # --- pins -----------------------------------------------------------------------------
+    # each pair on the two tracks beside the axis; A, A_N and CLK on both halves
     for net, (px, y0, y1) in (("B", PIN_B), ("X", PIN_X)):
         c.pin(net, "li1", (a + px - lw, y0, a + px + lw, y1))
         c.pin(TRUE_FALSE[net], "li1", (a - px - lw, y0, a - px + lw, y1))

@@ -1,140 +1,256 @@
 # CI time: `make test` on a clean clone, and characterisation
 
-## CI
+## 1. CI on a clean clone
 
-Command: `git clone main ci-clone && cd ci-clone && CI=true HOME=$(mktemp -d) bash .ci/run`, with a copy
-of shared/ beside the clone, on this machine (8 cores, 23 GiB), 2026-12-20. The 2-core column is the
-same command under `taskset -c 0,1`. Check times are the seconds that `signoff run signoff/kslib.toml`
-printed for each check.
+### 1.1 Method
 
-Step 5 (ks_sablxor2 drawn), at commit d6f6d9b on 8 cores (the 2-core run was not made for this step):
+Each CI figure below comes from the command `git clone main ci-clone && cd ci-clone && CI=true
+HOME=$(mktemp -d) bash .ci/run`, with a copy of shared/ beside the clone. The runs were made on this
+machine (8 cores, 23 GiB) on 2026-12-20, except that of step 1, whose date is given with it. The 2-core
+figures come from the same command under `taskset -c 0,1`. Check times are the seconds that `signoff run
+signoff/kslib.toml` printed for each check.
+
+CI must end within 60 minutes. The targets are 20 minutes on 8 cores and 45 minutes on 2 cores, and
+every run below is within them.
+
+### 1.2 Step 5 (ks_sablxor2 drawn), at commit d6f6d9b
+
+Step 5 was run at commit d6f6d9b on 8 cores only. The 2-core run was not made for this step. The table
+below gives its times.
 
 | what | 8 cores |
 |---|---|
 | whole `.ci/run` (pip install, `make gds`, pytest, signoff, pending) | 342 s |
-| pytest | 263 s: 422 passed, 4 xfailed |
+| pytest | 263 s (422 passed, 4 xfailed) |
 
-signoff checks at d6f6d9b, as printed by `signoff run` (verdict SIGNOFF OPEN): lock 2 s, lvs 2 s, pex
-2 s, rebuilt 2 s, original 4 s, liberty 4 s, lef 5 s, arcs 14 s, spec 15 s, drc 16 s, logic 16 s,
-abutment 22 s, faults 25 s, routed 0 s. The spec check now runs energy_sablxor2_dc on the drawn
-cell's extraction at tt and ss, and the faults check builds and runs one copy.
+The signoff checks of the same run took the times below, as printed by `signoff run`. The verdict was
+SIGNOFF OPEN.
 
-One fault copy, sablxor2_no_balance, from the file times of signoff's fault folder in the same run:
-the patch took under 0.01 s, `make gds` 2.7 s, and the copy's extraction and energy bench at tt and ss
-(`signoff run --only =spec -j 1` in the copy) 21.0 s, so 24 s in all. `signoff run signoff/kslib.toml
---only faults` alone also runs the clean project's spec check for comparison: 78 s in all at e628113.
+| check | 8 cores |
+|---|---|
+| lock | 2 s |
+| lvs | 2 s |
+| pex | 2 s |
+| rebuilt | 2 s |
+| original | 4 s |
+| liberty | 4 s |
+| lef | 5 s |
+| arcs | 14 s |
+| spec | 15 s |
+| drc | 16 s |
+| logic | 16 s |
+| abutment | 22 s |
+| faults | 25 s |
+| routed | 0 s |
 
-pytest grew by tests/test_pairs.py (12 tests, 5.4 s alone, one `signoff extract` of ks_sablxor2),
-tests/test_symmetry.py (27 tests, 0.9 s) and tests/test_faults.py (1 test, 1.3 s), each timed alone at
-c8703fe. In a `pytest --durations=25` run in the CI clone at d6f6d9b (259 s in all) the slowest
-tests are those of steps 2 to 4, led by tests/test_bins.py::test_every_cell_size_has_a_bin (23.7 s);
-the slowest new one is the extraction fixture of tests/test_pairs.py (2.6 s).
+The spec check now runs energy_sablxor2_dc on the drawn cell's extraction at tt and ss, and the faults
+check builds and runs one copy.
 
-Step 4 (the energy method, ks_sablxor2's schematic), at commit 4b2c7fb:
+The time of one fault copy, sablxor2_no_balance, is taken from the file times of signoff's fault folder
+in the same run, as below.
+
+| stage of the fault copy | time |
+|---|---|
+| the patch | under 0.01 s |
+| `make gds` | 2.7 s |
+| the copy's extraction and energy bench at tt and ss (`signoff run --only =spec -j 1` in the copy) | 21.0 s |
+| in all | 24 s |
+
+`signoff run signoff/kslib.toml --only faults` alone also runs the clean project's spec check for
+comparison. It took 78 s in all at e628113.
+
+pytest grew by three files, each timed alone at c8703fe, as below.
+
+| file | tests | time alone |
+|---|---|---|
+| tests/test_pairs.py | 12 | 5.4 s, with one `signoff extract` of ks_sablxor2 |
+| tests/test_symmetry.py | 27 | 0.9 s |
+| tests/test_faults.py | 1 | 1.3 s |
+
+A `pytest --durations=25` run in the CI clone at d6f6d9b took 259 s in all. Its slowest tests are those
+of steps 2 to 4, led by tests/test_bins.py::test_every_cell_size_has_a_bin (23.7 s). The slowest new one
+is the extraction fixture of tests/test_pairs.py (2.6 s).
+
+### 1.3 Step 4 (the energy method, ks_sablxor2's schematic), at commit 4b2c7fb
+
+Step 4 was run at commit 4b2c7fb on 8 and 2 cores, with the times below.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
 | whole `.ci/run` (pip install, `make gds`, pytest, signoff, pending) | 202 s | 281 s |
-| pytest | 169 s: 382 passed, 2 xfailed | 242 s: 382 passed, 2 xfailed |
+| pytest | 169 s (382 passed, 2 xfailed) | 242 s (382 passed, 2 xfailed) |
 
-pytest grew by tests/test_energy.py (51 tests) and two tests of tests/test_spec_names.py and
-tests/test_bins.py. Its ngspice work: two RC decks (under 0.1 s each), one 18-cycle run of
-ks_sablxor2's schematic at tt and a second 4-cycle deck (about 17 s together), one 18-cycle run of
-ks_c2's extraction at tt (about 8 s), `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic`
-at tt and ss on a copy (about 8 s) and at tt on the copy without MBAL (about 9 s). The bin test reads
-one more schematic (17 s in all on 8 cores). Times from `pytest --durations` on the 8-core machine at
-fcee82c; not taken alone.
+pytest grew by tests/test_energy.py (51 tests) and by two tests of tests/test_spec_names.py and
+tests/test_bins.py. The times of its ngspice work below are from `pytest --durations` on the 8-core
+machine at fcee82c, and were not taken alone.
 
-signoff checks at 4b2c7fb, as printed by `signoff run` (verdict SIGNOFF OPEN): lock 1 s and 0 s
-(8 and 2 cores), drc 8 s and 7 s, abutment 10 s and 18 s, lvs 2 s and 3 s, pex 2 s and 3 s, lef 3 s and
-3 s, original 2 s and 1 s, logic 5 s and 15 s, liberty 2 s and 1 s, arcs 6 s and 18 s, spec 10 s and
-13 s, rebuilt 2 s and 0 s, faults 1 s and 0 s, routed 0 s. The spec check now starts the bench
-energy_sablxor2_dc at tt and ss, which stops at once on the missing layout of ks_sablxor2; items
-passed as at step 3.
+| ngspice work | time |
+|---|---|
+| two RC decks | under 0.1 s each |
+| one 18-cycle run of ks_sablxor2's schematic at tt, and a second 4-cycle deck | about 17 s together |
+| one 18-cycle run of ks_c2's extraction at tt | about 8 s |
+| `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` at tt and ss on a copy | about 8 s |
+| the same at tt on the copy without MBAL | about 9 s |
 
-The energy command alone, at 2817676 on the quiet 8-core machine: `kappa-slice energy ks_sablxor2
---mode dc --corner tt,ss --schematic -o /tmp/et` took 10.8 s wall with both corners at once (one
-ngspice session each, 18 cycles of 20 ns, 5 ps step, 10 ps largest step); `kappa-slice energy
-sky130_fd_sc_hd__xor2_1 --corner tt,ss -o /tmp/et` took 8.5 s, the extraction already made. The same
-commands took 18.1 s and 11.6 s earlier in the session while other runs shared the machine.
+The bin test reads one more schematic, and took 17 s in all on 8 cores.
 
-Step 3 (ks_c2), at commit 7adb9cb:
+The signoff checks at 4b2c7fb took the times below, as printed by `signoff run`. The verdict was
+SIGNOFF OPEN. For routed the run gave one time, 0 s.
+
+| check | 8 cores | 2 cores |
+|---|---|---|
+| lock | 1 s | 0 s |
+| drc | 8 s | 7 s |
+| abutment | 10 s | 18 s |
+| lvs | 2 s | 3 s |
+| pex | 2 s | 3 s |
+| lef | 3 s | 3 s |
+| original | 2 s | 1 s |
+| logic | 5 s | 15 s |
+| liberty | 2 s | 1 s |
+| arcs | 6 s | 18 s |
+| spec | 10 s | 13 s |
+| rebuilt | 2 s | 0 s |
+| faults | 1 s | 0 s |
+| routed | 0 s | |
+
+The spec check now starts the bench energy_sablxor2_dc at tt and ss, which stops at once on the missing
+layout of ks_sablxor2. The items that passed are those that passed at step 3.
+
+The energy command was also timed alone at 2817676 on the quiet 8-core machine. The table below gives
+its wall times, and beside them the times of the same commands earlier in the session, while other runs
+shared the machine.
+
+| command | wall, quiet machine | wall, machine shared earlier |
+|---|---|---|
+| `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic -o /tmp/et` | 10.8 s | 18.1 s |
+| `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss -o /tmp/et` | 8.5 s | 11.6 s |
+
+The first command ran both corners at once, one ngspice session each, with 18 cycles of 20 ns, a 5 ps
+step and a 10 ps largest step. The second ran with the extraction already made.
+
+### 1.4 Step 3 (ks_c2), at commit 7adb9cb
+
+Step 3 was run at commit 7adb9cb on 8 and 2 cores, with the times below.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
 | whole `.ci/run` (pip install, `make gds`, pytest, signoff, pending) | 176 s | 260 s |
-| pytest | 141 s: 330 passed, 1 xfailed | 209 s: 330 passed, 1 xfailed |
+| pytest | 141 s (330 passed, 1 xfailed) | 209 s (330 passed, 1 xfailed) |
 
-The same command after two refactors of the characteriser and the Liberty writer (lib/ characterised
-again each time, with identical tables), on 8 cores: at a99afb7, 182 s in all, pytest 143 s; at
-09c3021, 146 s in all, pytest 114 s; each with 330 passed and 1 xfailed and the same signoff verdict.
+The same command was run again on 8 cores after each of two refactors of the characteriser and the
+Liberty writer. lib/ was characterised again each time, with identical tables. Each run had 330 passed
+and 1 xfailed and the same signoff verdict, and took the times below.
 
-Step 2 (the characteriser), at 28c8f6d: 95 s on 8 cores and 103 s on 2 cores (pytest 277 passed,
-1 xfailed); at e5c9c17, 106 s on 8 cores. Step 1 (279a44d, 2026-12-19): 52 s on 8 cores.
+| commit | whole `.ci/run` | pytest |
+|---|---|---|
+| a99afb7 | 182 s | 143 s |
+| 09c3021 | 146 s | 114 s |
 
-pytest grew by tests/test_c2.py (26 tests): the switching bench on the schematic, on the extraction
-and on the short-keeper copy at tt and ss (6 ngspice runs, and one more on an empty netlist), and
-`signoff sim signoff/kslib.toml state_c2 --schematic` twice, on the real and on the cut copy (both
-corners each). The other ngspice runs are those of step 2. Per-test times were not taken alone.
+pytest grew by tests/test_c2.py (26 tests). These run the switching bench on the schematic, on the
+extraction and on the short-keeper copy at tt and ss (6 ngspice runs, and one more on an empty netlist).
+They also run `signoff sim signoff/kslib.toml state_c2 --schematic` twice, on the real and on the cut
+copy, with both corners each. The other ngspice runs are those of step 2. Per-test times were not taken
+alone.
 
-signoff checks at 7adb9cb (verdict SIGNOFF OPEN, every open item on signoff/pending):
+The signoff checks at 7adb9cb took the times below. The verdict was SIGNOFF OPEN, with every open item
+on signoff/pending.
 
 | check | 8 cores | 2 cores | items passed |
 |---|---|---|---|
 | lock | 1 s | 2 s | 3 of 3 |
 | drc (KLayout sky130A_mr.drc and Magic full rules) | 10 s | 16 s | 3 of 13 |
-| abutment (rows_5.44um: 21 side-by-side junctions in 7 rows, three row cells) | 11 s | 20 s | 1 of 10 |
+| abutment (rows_5.44um, 21 side-by-side junctions in 7 rows, three row cells) | 11 s | 20 s | 1 of 10 |
 | lvs | 2 s | 3 s | 6 of 16 |
 | pex | 2 s | 3 s | 3 of 13 |
 | lef | 3 s | 4 s | 9 of 19 |
 | original | 2 s | 3 s | 2 of 12 |
-| logic (ks_inv_2 and ks_c2 at tt and ss: Liberty and Verilog) | 4 s | 22 s | 9 of 29 |
+| logic (Liberty and Verilog of ks_inv_2 and ks_c2 at tt and ss) | 4 s | 22 s | 9 of 29 |
 | liberty (OpenSTA, Yosys, pins, area, senses, specify) | 2 s | 3 s | 36 of 56 |
 | arcs (ks_inv_2 and ks_c2 at tt and ss) | 6 s | 24 s | 60 of 80 |
 | spec (c2_state on the extraction at tt and ss) | 9 s | 24 s | 1 of 23 |
 | rebuilt (lef/ and verilog/ against a fresh drawing) | 1 s | 0 s | 7 of 7 |
-| faults, routed | 1 s, 0 s | 1 s, 0 s | none: no patch or block yet |
+| faults | 1 s | 1 s | none, as there is no patch yet |
+| routed | 0 s | 0 s | none, as there is no block yet |
 
-Abutment (design review F13): three row cells give 21 junctions in 11 s (8 cores) and 20 s (2 cores);
-two gave 10 junctions in 8 to 14 s at step 2. Twelve row cells, extrapolated and not measured: about
-360 junctions (under the check's 500); scaled with the junctions from these figures, at most about
-3 minutes on 8 cores and 6 on 2. The real figure is measured at each landing that adds a row cell.
+### 1.5 Steps 1 and 2
 
-## Characterisation
+The first two steps gave the times below. A blank cell is a figure that was not recorded.
 
-CI never characterises (design review F11): `make test` and `.ci/run` call `make gds`, not `make lib`.
+| step | commit | 8 cores | 2 cores | pytest |
+|---|---|---|---|---|
+| 2 (the characteriser) | 28c8f6d | 95 s | 103 s | 277 passed, 1 xfailed |
+| 2 (the characteriser) | e5c9c17 | 106 s | | |
+| 1 | 279a44d, 2026-12-19 | 52 s | | |
 
-Measured: `python3 -m kappa_slice.cli char ks_inv_2 --corner C -o /tmp/ct --force`, one after the other
-on the quiet 8-core machine, 2026-12-20, at commit 28c8f6d:
+### 1.6 Abutment
 
-| cell, corner | wall | sessions | transients |
-|---|---|---|---|
-| ks_inv_2, tt | 24.4 s | 2: leakage (2 states), arc A to Y | 98 (49 points, 2 edges) |
-| ks_inv_2, ss | 21.3 s | 2 | 98 |
-| ks_tap, tt and ss | under 1 s | none: no output | 0 |
-| ks_c2, tt (step 3, at 4241f07) | 66.8 s | 4: leakage states (6 transients), leakage (op), arcs A to Y and B to Y | 196 (49 points, 2 edges, 2 arcs) |
-| ks_c2, ss (step 3, at 4241f07) | 76.0 s | 4 | 196 |
+The abutment check answers design review F13. At step 3, three row cells gave 21 junctions in 11 s on 8
+cores and 20 s on 2 cores. At step 2, two row cells gave 10 junctions in 8 to 14 s.
 
-Of the tt figure, loading the libs.tech/combined models takes about 6.6 s a session (measured alone:
-an `op` deck of the cell, 7.3 s; the leakage session, 6.6 s); the 98 transients take about 8 s, 75 ms
-each, at a max step of the ramp over 10. `kappa-slice lib --corner tt,ss -j 4 --force` with both cells
-took 21.4 s wall (the four fragments at once). Each ngspice session stays under 80 MB.
+Twelve row cells, extrapolated and not measured, give about 360 junctions, under the check's 500. Scaled
+with the junctions from these figures, the check takes at most about 3 minutes on 8 cores and 6 on 2.
+The real figure is measured at each landing that adds a row cell.
+
+## 2. Characterisation
+
+CI never characterises (design review F11). `make test` and `.ci/run` call `make gds`, not `make lib`.
+
+### 2.1 Measured
+
+The times below were measured with `python3 -m kappa_slice.cli char ks_inv_2 --corner C -o /tmp/ct
+--force`, one run after the other on the quiet 8-core machine, on 2026-12-20 at commit 28c8f6d. The
+ks_c2 rows come from step 3, at commit 4241f07, with the command given below the table.
+
+| cell, corner | wall | sessions | what the sessions run | transients |
+|---|---|---|---|---|
+| ks_inv_2, tt | 24.4 s | 2 | leakage (2 states), arc A to Y | 98 (49 points, 2 edges) |
+| ks_inv_2, ss | 21.3 s | 2 | | 98 |
+| ks_tap, tt and ss | under 1 s | none | no output | 0 |
+| ks_c2, tt (step 3, at 4241f07) | 66.8 s | 4 | leakage states (6 transients), leakage (op), arcs A to Y and B to Y | 196 (49 points, 2 edges, 2 arcs) |
+| ks_c2, ss (step 3, at 4241f07) | 76.0 s | 4 | | 196 |
+
+Of the tt figure of ks_inv_2, loading the libs.tech/combined models takes about 6.6 s a session.
+Measured alone, an `op` deck of the cell took 7.3 s and the leakage session 6.6 s. The 98 transients
+take about 8 s, 75 ms each, at a max step of the ramp over 10. `kappa-slice lib --corner tt,ss -j 4
+--force` with both cells took 21.4 s wall, with the four fragments at once. Each ngspice session stays
+under 80 MB.
 
 ks_c2 was measured with `PYTHONPATH=src python3 -m kappa_slice.cli char ks_c2 --corner C -o /tmp/ct
---force`, one corner after the other on the quiet machine, 2026-12-20, at commit 4241f07 (the
-characteriser as at 0461420); its tables hash as the committed ones. Each of its transients is about
-0.2 s: four model loads take about 26 s of the 67 s, and each transient first sets the held state (one
-more input step, 0.5 ns). `make lib` with all three cells at both corners took 91 s wall under make -j8
-(fragments of ks_inv_2 and ks_tap characterised again, as characterise.py changed).
+--force`, one corner after the other on the quiet machine, on 2026-12-20 at commit 4241f07 (the
+characteriser as at 0461420). Its tables hash as the committed ones. Each of its transients takes about
+0.2 s. Four model loads take about 26 s of the 67 s, and each transient first sets the held state with
+one more input step of 0.5 ns. `make lib` with all three cells at both corners took 91 s wall under
+make -j8. The fragments of ks_inv_2 and ks_tap were characterised again, as characterise.py changed.
 
-Extrapolated to the twelve cells, not measured. An arc state is one arc under one side state: 98
-transients in one session. Counted from the cells' functions in architecture section 4:
-ks_inv_2 1, ks_buf_8 1, ks_cd2 2, ks_c2 about 2 to 4, ks_c2p about 3, ks_dnand2 about 4 (CLK and two
-inputs), ks_dcvslxor2 about 8, ks_sablnand2 about 20, ks_sablxor2 about 24 (CLK under each legal
-data state, each data pin under the other pair's states, two outputs), ks_tie, ks_tap and ks_fill 0:
-about 67 arc states a corner, 134 for tt and ss, 13,000 transients. At the inverter's 75 ms a
-transient that is 16 CPU minutes; the review's probe gave 0.3 s a grid point for 24 devices, which
-gives 66 CPU minutes, and ks_c2's 0.2 s (measured above) gives 43, plus about 15 minutes of model
-loads (134 sessions). So 30 to 80 CPU minutes in
-all, 5 to 15 minutes of wall time under `make -j8`, 15 to 40 under `make -j2`. Each cell is measured
-when it is characterised (steps 3, 6, 8 to 12), and the figure here is replaced.
+### 2.2 Extrapolated to twelve cells
+
+The figures of this section are extrapolated, not measured. An arc state is one arc under one side
+state, which is 98 transients in one session. The table below counts the arc states of each cell from
+the cells' functions in the architecture's section 4 (Cells).
+
+| cell | arc states a corner |
+|---|---|
+| ks_inv_2 | 1 |
+| ks_buf_8 | 1 |
+| ks_cd2 | 2 |
+| ks_c2 | about 2 to 4 |
+| ks_c2p | about 3 |
+| ks_dnand2 | about 4 (CLK and two inputs) |
+| ks_dcvslxor2 | about 8 |
+| ks_sablnand2 | about 20 |
+| ks_sablxor2 | about 24 (CLK under each legal data state, each data pin under the other pair's states, two outputs) |
+| ks_tie, ks_tap and ks_fill | 0 |
+
+This is about 67 arc states a corner, 134 for tt and ss, and 13,000 transients. The table below gives
+the CPU time that three costs a transient give for them.
+
+| cost | where it comes from | CPU time |
+|---|---|---|
+| 75 ms a transient | the inverter, measured above | 16 CPU minutes |
+| 0.3 s a grid point for 24 devices | the review's probe | 66 CPU minutes |
+| 0.2 s a transient | ks_c2, measured above | 43 CPU minutes |
+
+About 15 minutes of model loads (134 sessions) come on top. So characterisation takes 30 to 80 CPU
+minutes in all, 5 to 15 minutes of wall time under `make -j8` and 15 to 40 under `make -j2`. Each cell is
+measured when it is characterised (steps 3, 6, 8 to 12), and the figure here is replaced.
