@@ -175,6 +175,15 @@ def test_write_puts_one_file_in_out(tmp_path, kit_texts, sheet):
     assert sorted(x.name for x in out.iterdir()) == [f"{CELL}.md"]
 
 
+# --- committed datasheets ------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", sorted(datasheet.KIT_PEER))
+def test_committed_datasheet_follows_lib(cell):
+    # A datasheet that lib/ has moved past fails here, so that it is written again with lib/.
+    committed = ROOT / "doc/datasheets" / f"{cell}.md"
+    assert committed.read_text() == datasheet.text(cell, ROOT)
+
+
 # --- refusals -----------------------------------------------------------------------------
 
 def test_missing_lib_file(tmp_path, kit_texts):
