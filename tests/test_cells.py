@@ -43,28 +43,28 @@ def test_same_sources_same_bytes(tmp_path):
 
 @pytest.mark.parametrize("name", cells.names())
 def test_grid_sites_tracks(name, table):
-    c, sch, mod = draw(name, table)
-    assert c.width == mod.SITES * table.nm("site_width")
-    assert all(v % 5 == 0 for _, r in c.shapes for v in r)
+    canvas, schematic, module = draw(name, table)
+    assert canvas.width == module.SITES * table.nm("site_width")
+    assert all(v % 5 == 0 for _, r in canvas.shapes for v in r)
     half = table.nm("li.1") // 2
-    tracks = range(table.nm("vtrack_offset"), c.width, table.nm("vtrack_pitch"))
-    for net in mod.PINS:
-        assert any(r[0] <= x - half and x + half <= r[2] for _, r in c.pins[net] for x in tracks), net
+    tracks = range(table.nm("vtrack_offset"), canvas.width, table.nm("vtrack_pitch"))
+    for net in module.PINS:
+        assert any(r[0] <= x - half and x + half <= r[2] for _, r in canvas.pins[net] for x in tracks), net
 
 
 def test_rails_on_edges(table):
-    c, _, _ = draw("ks_inv_2", table)
+    canvas, _, _ = draw("ks_inv_2", table)
     H, hw = table.nm("height"), table.nm("rail_width") // 2
-    assert c.pins["VGND"] == [("met1", (0, -hw, c.width, hw))]
-    assert c.pins["VPWR"] == [("met1", (0, H - hw, c.width, H + hw))]
+    assert canvas.pins["VGND"] == [("met1", (0, -hw, canvas.width, hw))]
+    assert canvas.pins["VPWR"] == [("met1", (0, H - hw, canvas.width, H + hw))]
     # nwell over the upper half, past the top edge
-    (nw,) = c.on("nwell.drawing")
+    (nw,) = canvas.on("nwell.drawing")
     assert nw[1] == H // 2 and nw[3] > H
 
 
 def test_inv_2_devices_as_schematic(table):
-    c, sch, _ = draw("ks_inv_2", table)
-    got = {d.name: (d.kind, d.w_nm, d.l_nm) for d in c.devices}
+    canvas, schematic, _ = draw("ks_inv_2", table)
+    got = {d.name: (d.kind, d.w_nm, d.l_nm) for d in canvas.devices}
     assert got == {"MN": ("n", 1300, 150), "MP": ("p", 2000, 150)}
 
 
@@ -75,15 +75,15 @@ INV_2_DIGEST = "7e7b2b1273b3512aed527453d85b46c9ffa9b01bd504f0c63179ac464ff25b94
 def test_inv_2_unchanged(table):
     import hashlib
     from kappa_slice import views
-    c, _, mod = draw("ks_inv_2", table)
-    assert hashlib.sha256(repr((c.shapes, c.labels)).encode()).hexdigest() == INV_2_DIGEST
-    assert views.lef_text(c, mod.PINS) == (ROOT / "lef/ks_inv_2.lef").read_text()
+    canvas, _, module = draw("ks_inv_2", table)
+    assert hashlib.sha256(repr((canvas.shapes, canvas.labels)).encode()).hexdigest() == INV_2_DIGEST
+    assert views.lef_text(canvas, module.PINS) == (ROOT / "lef/ks_inv_2.lef").read_text()
 
 
 def test_c2_devices_as_schematic(table):
-    c, sch, _ = draw("ks_c2", table)
-    got = {d.name: (d.kind, d.w_nm, d.l_nm) for d in c.devices}
-    assert got == {d.name: (d.kind, d.w_nm, d.l_nm) for d in sch.devices}
+    canvas, schematic, _ = draw("ks_c2", table)
+    got = {d.name: (d.kind, d.w_nm, d.l_nm) for d in canvas.devices}
+    assert got == {d.name: (d.kind, d.w_nm, d.l_nm) for d in schematic.devices}
     assert got == {"MPA": ("p", 1000, 150), "MPB": ("p", 1000, 150), "MNA": ("n", 650, 150),
                    "MNB": ("n", 650, 150), "MPI": ("p", 420, 150), "MNI": ("n", 420, 150),
                    "MPK": ("p", 420, 1000), "MNK": ("n", 420, 1000), "MPO": ("p", 1000, 150),
@@ -91,22 +91,22 @@ def test_c2_devices_as_schematic(table):
 
 
 def test_c2_state_labelled_not_a_pin(table):
-    c, _, mod = draw("ks_c2", table)
-    (lab,) = [l for l in c.labels if l[1] == "state"]
+    canvas, _, module = draw("ks_c2", table)
+    (lab,) = [l for l in canvas.labels if l[1] == "state"]
     layer, _, x, y = lab
     assert layer == "li1.label"
-    assert any(r[0] <= x <= r[2] and r[1] <= y <= r[3] for r in c.on("li1.drawing"))
-    assert "state" not in c.pins and "state" not in mod.PINS
+    assert any(r[0] <= x <= r[2] and r[1] <= y <= r[3] for r in canvas.on("li1.drawing"))
+    assert "state" not in canvas.pins and "state" not in module.PINS
     from kappa_slice import views
-    assert "PIN state" not in views.lef_text(c, mod.PINS)
+    assert "PIN state" not in views.lef_text(canvas, module.PINS)
 
 
 def test_c2_keeper_pitch_and_offset(table):
     """Keeper contacts three sites apart, its gate 30 nm off the middle, away from the width step."""
-    c, _, _ = draw("ks_c2", table)
-    gates = {d.name: d.gate for d in c.devices}
+    canvas, _, _ = draw("ks_c2", table)
+    gates = {d.name: d.gate for d in canvas.devices}
     assert gates["MNK"] == (2060, 500, 3060, 920) and gates["MPK"] == (2060, 4540, 3060, 4960)
-    cuts = {(r[0] + r[2]) // 2 for r in c.on("licon1.drawing") if r[3] <= 1150}
+    cuts = {(r[0] + r[2]) // 2 for r in canvas.on("licon1.drawing") if r[3] <= 1150}
     assert {1840, 3220} <= cuts and 3220 - 1840 == 3 * table.nm("site_width")
 
 
@@ -151,9 +151,9 @@ def test_long_gate_wider_side_of_step(table):
 @pytest.mark.parametrize("wd", [420, 650, 1000])
 def test_p_row_aligned_at_its_top(table, wd):
     """A p row hangs from y0 + w: a device narrower than w starts higher, one wider reaches below y0."""
-    c = Canvas("t", table)
+    canvas = Canvas("t", table)
     p8 = table.nm("poly.8")
-    row = diffusion_row(c, "p", 4000, 650, 460, ["c", "MA", "c"], (p8, p8), {"MA": wd})
+    row = diffusion_row(canvas, "p", 4000, 650, 460, ["c", "MA", "c"], (p8, p8), {"MA": wd})
     assert row.gates["MA"][1:4:2] == (4650 - wd, 4650)
 
 
@@ -176,12 +176,12 @@ def test_long_gate_beside_bare_diffusion_refused(table):
 def test_gate_length_accepted(table, tmp_path, l_um, ok):
     p = tmp_path / "x.spice"
     p.write_text(".subckt x A Y VGND VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=%g\n.ends\n" % l_um)
-    sch = spice.read(p)
+    schematic = spice.read(p)
     if ok:
-        build.check_schematic(sch, table)
+        build.check_schematic(schematic, table)
     else:
         with pytest.raises(DrawError, match="L = "):
-            build.check_schematic(sch, table)
+            build.check_schematic(schematic, table)
 
 
 def test_long_nfet_under_floor_refused(table, tmp_path):
@@ -192,11 +192,11 @@ def test_long_nfet_under_floor_refused(table, tmp_path):
 
 
 def test_poly_licon_outside_npc_refused(table):
-    c, sch, mod = draw("ks_c2", table)
-    c.shapes = [(l, r) for l, r in c.shapes if l != "npc.drawing"]
-    c.shapes.append(("npc.drawing", (0, 2065, c.width, 2535)))  # the template's band
+    canvas, schematic, module = draw("ks_c2", table)
+    canvas.shapes = [(l, r) for l, r in canvas.shapes if l != "npc.drawing"]
+    canvas.shapes.append(("npc.drawing", (0, 2065, canvas.width, 2535)))  # the template's band
     with pytest.raises(DrawError, match="licon.15"):
-        build.check_drawing(c, sch, mod.PINS)
+        build.check_drawing(canvas, schematic, module.PINS)
 
 
 # --- the generator's checks refuse what they guard ----------------------------------------
@@ -206,34 +206,34 @@ def _drawn(table):
 
 
 def test_off_grid_shape_refused(table):
-    c, sch, mod = _drawn(table)
-    c.shapes.append(("li1.drawing", (0, 1000, 172, 1170)))
+    canvas, schematic, module = _drawn(table)
+    canvas.shapes.append(("li1.drawing", (0, 1000, 172, 1170)))
     with pytest.raises(DrawError, match="off the 5 nm grid"):
-        build.check_drawing(c, sch, mod.PINS)
+        build.check_drawing(canvas, schematic, module.PINS)
 
 
 def test_part_site_width_refused(table):
-    c, sch, mod = _drawn(table)
-    c.width += 5
+    canvas, schematic, module = _drawn(table)
+    canvas.width += 5
     with pytest.raises(DrawError, match="whole number"):
-        build.check_drawing(c, sch, mod.PINS)
+        build.check_drawing(canvas, schematic, module.PINS)
 
 
 def test_pin_off_track_refused(table):
-    c, sch, mod = _drawn(table)
+    canvas, schematic, module = _drawn(table)
     # pin A 5 nm right, off its track
-    c.pins["A"] = [(m, (r[0] + 5, r[1], r[2] + 5, r[3])) for m, r in c.pins["A"]]
+    canvas.pins["A"] = [(m, (r[0] + 5, r[1], r[2] + 5, r[3])) for m, r in canvas.pins["A"]]
     with pytest.raises(DrawError, match="pin A covers no vertical track"):
-        build.check_drawing(c, sch, mod.PINS)
+        build.check_drawing(canvas, schematic, module.PINS)
 
 
 def test_drawn_width_differs_from_schematic(table):
-    c, sch, mod = _drawn(table)
-    d = c.devices[0]
+    canvas, schematic, module = _drawn(table)
+    d = canvas.devices[0]
     g = d.gate
-    c.devices[0] = dataclasses.replace(d, gate=(g[0], g[1], g[2], g[3] - 5))
+    canvas.devices[0] = dataclasses.replace(d, gate=(g[0], g[1], g[2], g[3] - 5))
     with pytest.raises(DrawError, match="schematic"):
-        build.check_drawing(c, sch, mod.PINS)
+        build.check_drawing(canvas, schematic, module.PINS)
 
 
 @pytest.mark.parametrize("w_um, ok", [(0.42, True), (0.415, False)])
@@ -241,12 +241,12 @@ def test_nfet_width_floor(table, tmp_path, w_um, ok):
     """nfet_w_min_used is 0.42 um; 5 nm under it is refused."""
     p = tmp_path / "x.spice"
     p.write_text(".subckt x A Y VGND VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=%g l=0.15\n.ends\n" % w_um)
-    sch = spice.read(p)
+    schematic = spice.read(p)
     if ok:
-        build.check_schematic(sch, table)
+        build.check_schematic(schematic, table)
     else:
         with pytest.raises(DrawError, match="nfet_w_min_used"):
-            build.check_schematic(sch, table)
+            build.check_schematic(schematic, table)
 
 
 # --- bad input: one line, non-zero exit, nothing written ----------------------------------
@@ -297,8 +297,8 @@ def test_failed_draw_leaves_nothing(tmp_path, capsys, monkeypatch):
     """A schematic under the nfet floor: the draw fails and no view of any cell is written."""
     root = tmp_path / "proj"
     shutil.copytree(ROOT / "cells", root / "cells")
-    sch = root / "cells/ks_inv_2.spice"
-    sch.write_text(sch.read_text().replace("w=1.3", "w=0.36"))
+    schematic = root / "cells/ks_inv_2.spice"
+    schematic.write_text(schematic.read_text().replace("w=1.3", "w=0.36"))
     monkeypatch.chdir(root)
     out = root / "o"
     code, err = run_cli(["cell", "all", "--rules", str(RULES), "-o", str(out)], capsys)
@@ -362,9 +362,9 @@ def test_openroad_reads_the_views(tmp_path):
 
 @pytest.mark.parametrize("name", cells.names())
 def test_schematic_parses(name):
-    mod = cells.module(name)
-    sch = spice.read(ROOT / mod.SCHEMATIC)
-    assert sch.name == name
+    module = cells.module(name)
+    schematic = spice.read(ROOT / module.SCHEMATIC)
+    assert schematic.name == name
 
 
 def test_schematic_garbled_line(tmp_path):

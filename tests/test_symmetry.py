@@ -76,13 +76,14 @@ def _gap(a: Rect, b: Rect) -> float:
     return (dx * dx + dy * dy) ** 0.5
 
 
-def lengthen_one(c: Canvas, sch, net: str) -> int:
+def lengthen_one(canvas: Canvas, schematic, net: str) -> int:
     """Lengthen one li1 rectangle of net by EXTRA nm at one end; returns the area added."""
-    nets, names = symmetry.name_nets(c, sch)
-    space = c.t.nm("li.3")
-    below = c.on("licon1.drawing") + c.on("mcon.drawing") + c.on("poly.drawing") + c.on("diff.drawing")
-    li1 = [(r, {names[n] for n in nets.roots("li1", r)}) for r in c.on("li1.drawing")]
-    for k, (layer, r) in enumerate(c.shapes):
+    nets, names = symmetry.name_nets(canvas, schematic)
+    space = canvas.table.nm("li.3")
+    below = [shape for layer in ("licon1.drawing", "mcon.drawing", "poly.drawing", "diff.drawing")
+             for shape in canvas.on(layer)]
+    li1 = [(r, {names[n] for n in nets.roots("li1", r)}) for r in canvas.on("li1.drawing")]
+    for k, (layer, r) in enumerate(canvas.shapes):
         if layer != "li1.drawing" or {names[n] for n in nets.roots("li1", r)} != {net}:
             continue
         x0, y0, x1, y1 = r
@@ -96,15 +97,15 @@ def lengthen_one(c: Canvas, sch, net: str) -> int:
             if any(_gap(added, s) == 0 or (owners != {net} and _gap(added, s) < space)
                    for s, owners in li1 if s != r):
                 continue
-            c.shapes[k] = (layer, grown)
+            canvas.shapes[k] = (layer, grown)
             return (added[2] - added[0]) * (added[3] - added[1])
     raise AssertionError(f"no li1 rectangle of {net} can grow by {EXTRA} nm on its own")
 
 
 def test_lengthened_stub_differs():
-    c, sch = drawn()
-    added = lengthen_one(c, sch, "sx")
-    rows = symmetry.compare(c, sch)
+    canvas, schematic = drawn()
+    added = lengthen_one(canvas, schematic, "sx")
+    rows = symmetry.compare(canvas, schematic)
     r = row(rows, ("sx", "sy"), "li1")
     assert not r.agrees and r.difference == added
     assert row(rows, ("sx", "sy"), "poly").agrees and row(rows, ("sx", "sy"), "diff").agrees
@@ -113,52 +114,52 @@ def test_lengthened_stub_differs():
 # --- garbled or missing input -------------------------------------------------------------
 
 def test_missing_net_of_a_pair():
-    c, sch = drawn()
+    canvas, schematic = drawn()
     with pytest.raises(symmetry.SymmetryError, match="nosuchnet is not in the drawing"):
-        symmetry.compare(c, sch, pairs=(("sx", "nosuchnet"),))
+        symmetry.compare(canvas, schematic, pairs=(("sx", "nosuchnet"),))
 
 
 def test_device_not_in_schematic():
-    c, sch = drawn()
-    c.devices[0] = replace(c.devices[0], name="MNOSUCH")
+    canvas, schematic = drawn()
+    canvas.devices[0] = replace(canvas.devices[0], name="MNOSUCH")
     with pytest.raises(symmetry.SymmetryError, match="drawn device MNOSUCH is not in the schematic"):
-        symmetry.compare(c, sch)
+        symmetry.compare(canvas, schematic)
 
 
 def test_schematic_device_not_drawn():
-    c, sch = drawn()
-    gone = c.devices.pop()
+    canvas, schematic = drawn()
+    gone = canvas.devices.pop()
     with pytest.raises(symmetry.SymmetryError, match=f"schematic device {gone.name} is not drawn"):
-        symmetry.compare(c, sch)
+        symmetry.compare(canvas, schematic)
 
 
 def test_label_off_its_layer():
-    c, sch = drawn()
-    k = next(i for i, lab in enumerate(c.labels) if lab[1] == "X")
-    c.labels[k] = ("li1.label", "X", -1000, -1000)
+    canvas, schematic = drawn()
+    k = next(i for i, lab in enumerate(canvas.labels) if lab[1] == "X")
+    canvas.labels[k] = ("li1.label", "X", -1000, -1000)
     with pytest.raises(symmetry.SymmetryError, match="label X at -1000,-1000 lies on no li1 shape"):
-        symmetry.compare(c, sch)
+        symmetry.compare(canvas, schematic)
 
 
 def test_pins_shorted():
-    c, sch = drawn()
-    x_pin = next(r for net, shapes in c.pins.items() if net == "X" for _, r in shapes)
-    c.rect("li1.drawing", x_pin[0], x_pin[1], x_pin[2] + 1000, x_pin[1] + 170)
+    canvas, schematic = drawn()
+    x_pin = next(r for net, shapes in canvas.pins.items() if net == "X" for _, r in shapes)
+    canvas.rect("li1.drawing", x_pin[0], x_pin[1], x_pin[2] + 1000, x_pin[1] + 170)
     with pytest.raises(symmetry.SymmetryError, match="label Y is net Y, but .* is X already"):
-        symmetry.compare(c, sch)
+        symmetry.compare(canvas, schematic)
 
 
 def test_floating_shape():
-    c, sch = drawn()
-    c.rect("li1.drawing", -1000, 2000, -800, 2200)
+    canvas, schematic = drawn()
+    canvas.rect("li1.drawing", -1000, 2000, -800, 2200)
     with pytest.raises(symmetry.SymmetryError, match="the li1 at -1000,2000 joins no named net"):
-        symmetry.compare(c, sch)
+        symmetry.compare(canvas, schematic)
 
 
 def test_poly_over_diffusion_without_device():
-    c, sch = drawn()
-    strip = next(r for r in c.on("diff.drawing") if r[3] - r[1] > 1000)
+    canvas, schematic = drawn()
+    strip = next(r for r in canvas.on("diff.drawing") if r[3] - r[1] > 1000)
     x, y = (strip[0] + strip[2]) // 2, strip[1] + 40
-    c.rect("poly.drawing", strip[0] - 200, y, strip[2] + 200, y + 50)
+    canvas.rect("poly.drawing", strip[0] - 200, y, strip[2] + 200, y + 50)
     with pytest.raises(symmetry.SymmetryError, match="where no device is drawn"):
-        symmetry.compare(c, sch)
+        symmetry.compare(canvas, schematic)

@@ -46,7 +46,7 @@ class DrawnDevice:
 @dataclass
 class Canvas:
     name:    str
-    t:       RuleTable
+    table:   RuleTable
     width:   int = 0
     shapes:  list[tuple[str, Rect]] = field(default_factory=list)
     labels:  list[tuple[str, str, int, int]] = field(default_factory=list)
@@ -55,13 +55,13 @@ class Canvas:
     devices: list[DrawnDevice] = field(default_factory=list)
 
     def rect(self, layer: str, x0, y0, x1, y1) -> Rect:
-        self.t.layer(layer)  # the layer must be in the table
+        self.table.layer(layer)  # the layer must be in the table
         box = _box(x0, y0, x1, y1)
         self.shapes.append((layer, box))
         return box
 
     def label(self, layer: str, text: str, x: int, y: int) -> None:
-        self.t.layer(layer)
+        self.table.layer(layer)
         self.labels.append((layer, text, x, y))
 
     def pin(self, net: str, metal: str, r: Rect, at: tuple[int, int] | None = None,
@@ -87,33 +87,33 @@ def snap_down(value: int, grid: int = GRID_NM) -> int:
 
 # --- contact rows ----------------------------------------------------------------------------
 
-def contact_column(c: Canvas, xc: int, y0: int, y1: int, end_enc: int) -> list[Rect]:
+def contact_column(canvas: Canvas, xc: int, y0: int, y1: int, end_enc: int) -> list[Rect]:
     """licon1 cuts on x = xc, centred in y0 + end_enc .. y1 - end_enc; at least one."""
-    size, space = c.t.nm("licon.1"), c.t.nm("licon.2")
+    size, space = canvas.table.nm("licon.1"), canvas.table.nm("licon.2")
     lo, hi = y0 + end_enc, y1 - end_enc
     count = (hi - lo + space) // (size + space)
     if count < 1:
-        raise DrawError(f"{c.name}: no room for a licon between y = {y0} and {y1} nm")
+        raise DrawError(f"{canvas.name}: no room for a licon between y = {y0} and {y1} nm")
     span = count * size + (count - 1) * space
     start = snap_down(lo + (hi - lo - span) // 2)
     half = size // 2
     cuts = []
     for i in range(count):
         y = start + i * (size + space)
-        cuts.append(c.rect("licon1.drawing", xc - half, y, xc + half, y + size))
+        cuts.append(canvas.rect("licon1.drawing", xc - half, y, xc + half, y + size))
     return cuts
 
 
-def mcon_row(c: Canvas, yc: int, x0: int, x1: int) -> list[Rect]:
+def mcon_row(canvas: Canvas, yc: int, x0: int, x1: int) -> list[Rect]:
     """mcon cuts on the vertical tracks between x0 and x1, centred on y = yc."""
-    size = c.t.nm("ct.1")
-    pitch, offset = c.t.nm("vtrack_pitch"), c.t.nm("vtrack_offset")
+    size = canvas.table.nm("ct.1")
+    pitch, offset = canvas.table.nm("vtrack_pitch"), canvas.table.nm("vtrack_offset")
     half = size // 2
     cuts = []
     x = offset
     while x + half <= x1:
         if x - half >= x0:
-            cuts.append(c.rect("mcon.drawing", x - half, yc - half, x + half, yc + half))
+            cuts.append(canvas.rect("mcon.drawing", x - half, yc - half, x + half, yc + half))
         x += pitch
     return cuts
 
@@ -133,13 +133,13 @@ class Row:
 BARE = "-"  # a diffusion_row item: bare diffusion between two gates in series, no contact
 
 
-def long_gate_pitch(t: RuleTable, L: int) -> int:
+def long_gate_pitch(table: RuleTable, L: int) -> int:
     """Contact centre to contact centre around a gate of length L."""
-    if L == t.nm("gate_length"):
-        return t.nm("poly_pitch")
+    if L == table.nm("gate_length"):
+        return table.nm("poly_pitch")
     # licon.1, licon.11 on both sides and L, rounded up to whole sites (1.38 um for L = 1.0 um)
-    need = t.nm("licon.1") + 2 * t.nm("licon.11") + L
-    site = t.nm("site_width")
+    need = table.nm("licon.1") + 2 * table.nm("licon.11") + L
+    site = table.nm("site_width")
     return -(-need // site) * site
 
 
@@ -150,10 +150,10 @@ def _is_gate(item: str) -> bool:
 class _RowPlan:
     """One diffusion_row call: its items and the rule values that place them."""
 
-    def __init__(self, c: Canvas, kind: str, y0: int, w: int, items: list[str],
+    def __init__(self, canvas: Canvas, kind: str, y0: int, w: int, items: list[str],
                  widths: dict[str, int], lengths: dict[str, int]):
-        t = c.t
-        self.c       = c
+        table = canvas.table
+        self.canvas  = canvas
         self.kind    = kind
         self.y0      = y0
         self.w       = w
@@ -162,25 +162,25 @@ class _RowPlan:
         self.lengths = lengths
 
         # rule values
-        self.half_pitch  = t.nm("poly_pitch") // 2
-        self.gate_length = t.nm("gate_length")
-        self.cut         = t.nm("licon.1")
-        self.licon5a     = t.nm("licon.5a")
-        self.poly7       = t.nm("poly.7")
-        self.poly4       = t.nm("poly.4")
-        self.licon11     = t.nm("licon.11")
+        self.half_pitch  = table.nm("poly_pitch") // 2
+        self.gate_length = table.nm("gate_length")
+        self.cut         = table.nm("licon.1")
+        self.licon5a     = table.nm("licon.5a")
+        self.poly7       = table.nm("poly.7")
+        self.poly4       = table.nm("poly.4")
+        self.licon11     = table.nm("licon.11")
 
     def length(self, item: str) -> int:
         L = self.lengths.get(item, self.gate_length)
         if L < self.gate_length or L % GRID_NM:
-            raise DrawError(f"{self.c.name}: {item} L = {L} nm: the row draws {self.gate_length} nm or "
+            raise DrawError(f"{self.canvas.name}: {item} L = {L} nm: the row draws {self.gate_length} nm or "
                             f"a longer gate on the {GRID_NM} nm grid")
         return L
 
     def width(self, item: str) -> int:
         width = self.widths.get(item, self.w)
-        if width < self.cut + 2 * self.c.t.nm("licon.5c"):
-            raise DrawError(f"{self.c.name}: {item}: diffusion {width} nm is too narrow for a contact")
+        if width < self.cut + 2 * self.canvas.table.nm("licon.5c"):
+            raise DrawError(f"{self.canvas.name}: {item}: diffusion {width} nm is too narrow for a contact")
         return width
 
     def band(self, item: str) -> tuple[int, int]:
@@ -201,50 +201,50 @@ class _RowPlan:
 
 
 def _check_arguments(plan: _RowPlan, gate_ext: tuple[int, int]) -> None:
-    c, items = plan.c, plan.items
+    canvas, items = plan.canvas, plan.items
     ext_lo, ext_hi = gate_ext
-    if min(ext_lo, ext_hi) < c.t.nm("poly.8"):
-        raise DrawError(f"{c.name}: poly ends {gate_ext} nm past the diffusion, under poly.8")
+    if min(ext_lo, ext_hi) < canvas.table.nm("poly.8"):
+        raise DrawError(f"{canvas.name}: poly ends {gate_ext} nm past the diffusion, under poly.8")
     if plan.kind not in ("n", "p"):
-        raise DrawError(f"{c.name}: diffusion row kind {plan.kind!r} is not n or p")
+        raise DrawError(f"{canvas.name}: diffusion row kind {plan.kind!r} is not n or p")
     if not items:
-        raise DrawError(f"{c.name}: an empty diffusion row")
+        raise DrawError(f"{canvas.name}: an empty diffusion row")
     gates = [item for item in items if _is_gate(item)]
     if not gates:
-        raise DrawError(f"{c.name}: a diffusion row without a gate: {items}")
+        raise DrawError(f"{canvas.name}: a diffusion row without a gate: {items}")
     for name in list(plan.widths) + list(plan.lengths):
         if name not in gates:
-            raise DrawError(f"{c.name}: {name} has a width or length but is not in the row {items}")
+            raise DrawError(f"{canvas.name}: {name} has a width or length but is not in the row {items}")
 
     # a contact next to a gate: licon.11
     if plan.half_pitch - plan.gate_length // 2 - plan.cut // 2 < plan.licon11:
-        raise DrawError(f"{c.name}: the poly pitch leaves less than licon.11 between contact and gate")
+        raise DrawError(f"{canvas.name}: the poly pitch leaves less than licon.11 between contact and gate")
 
 
 def _check_sequence(plan: _RowPlan) -> None:
-    c, items = plan.c, plan.items
+    canvas, items = plan.canvas, plan.items
     for a, b in zip(items, items[1:]):
         if not _is_gate(a) and not _is_gate(b):
-            raise DrawError(f"{c.name}: items {a!r} and {b!r} side by side in {items}")
+            raise DrawError(f"{canvas.name}: items {a!r} and {b!r} side by side in {items}")
         if _is_gate(a) and _is_gate(b):
-            raise DrawError(f"{c.name}: gates {a} and {b} side by side; put 'c' or {BARE!r} between")
+            raise DrawError(f"{canvas.name}: gates {a} and {b} side by side; put 'c' or {BARE!r} between")
 
     # bare diffusion
     for i, item in enumerate(items):
         if item != BARE:
             continue
         if i == 0 or i == len(items) - 1:
-            raise DrawError(f"{c.name}: bare diffusion at an end of the row {items}")
+            raise DrawError(f"{canvas.name}: bare diffusion at an end of the row {items}")
         for g in (items[i - 1], items[i + 1]):
             if plan.length(g) != plan.gate_length:
-                raise DrawError(f"{c.name}: bare diffusion beside {g}, a gate longer than "
+                raise DrawError(f"{canvas.name}: bare diffusion beside {g}, a gate longer than "
                                 f"{plan.gate_length} nm; a long gate needs contacts on both sides")
         gap = 2 * plan.half_pitch - plan.gate_length
-        if gap < max(plan.poly7, c.t.nm("poly.2")):
-            raise DrawError(f"{c.name}: gates in series on the poly pitch are {gap} nm apart, "
+        if gap < max(plan.poly7, canvas.table.nm("poly.2")):
+            raise DrawError(f"{canvas.name}: gates in series on the poly pitch are {gap} nm apart, "
                             f"under poly.7 or poly.2")
         if plan.band(items[i - 1]) != plan.band(items[i + 1]):
-            raise DrawError(f"{c.name}: a width step across bare diffusion between "
+            raise DrawError(f"{canvas.name}: a width step across bare diffusion between "
                             f"{items[i - 1]} and {items[i + 1]}; steps sit on contacts")
 
 
@@ -253,7 +253,7 @@ def _centres(plan: _RowPlan, x_first: int) -> list[int]:
     centres = [x_first]
     for a, b in zip(plan.items, plan.items[1:]):
         gate = a if _is_gate(a) else b
-        centres.append(centres[-1] + long_gate_pitch(plan.c.t, plan.length(gate)) // 2)
+        centres.append(centres[-1] + long_gate_pitch(plan.canvas.table, plan.length(gate)) // 2)
     return centres
 
 
@@ -266,7 +266,7 @@ def _column_bands(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, in
         beside = [plan.band(g) for g in plan.neighbours(i)]
         lo, hi = min(b[0] for b in beside), max(b[1] for b in beside)
         if any(b != (lo, hi) and not (b[0] >= lo and b[1] <= hi) for b in beside):
-            raise DrawError(f"{plan.c.name}: the widths beside the contact at x = {centres[i]} nm "
+            raise DrawError(f"{plan.canvas.name}: the widths beside the contact at x = {centres[i]} nm "
                             f"do not nest")
         bands[i] = (lo, hi)
     return bands
@@ -275,7 +275,7 @@ def _column_bands(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, in
 def _gate_spans(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, int]]:
     # A long gate beside a width step moves inside its pitch away from the step, the slack shared
     # evenly between poly.4 at the step and licon.11 on its other side.
-    c, items = plan.c, plan.items
+    canvas, items = plan.canvas, plan.items
     spans: dict[int, tuple[int, int]] = {}
     for i, item in enumerate(items):
         if not _is_gate(item):
@@ -291,7 +291,7 @@ def _gate_spans(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, int]
             if j < 0 or j >= len(items):
                 continue
             if items[j] != "c":
-                raise DrawError(f"{c.name}: long gate {item} needs a contact on both sides")
+                raise DrawError(f"{canvas.name}: long gate {item} needs a contact on both sides")
             xc = centres[j]
             edge = xc - side * (plan.cut // 2 + plan.licon11)
             if plan.step_at(j) and plan.width(item) < plan.widest(j):
@@ -302,7 +302,7 @@ def _gate_spans(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, int]
             else:
                 hi = edge
         if lo is None and hi is None:
-            raise DrawError(f"{c.name}: long gate {item} alone in its row")
+            raise DrawError(f"{canvas.name}: long gate {item} alone in its row")
         if lo is None:
             lo = hi - L
         if hi is None:
@@ -311,7 +311,7 @@ def _gate_spans(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, int]
         # centred in the slack
         free = hi - lo - L
         if free < 0:
-            raise DrawError(f"{c.name}: long gate {item} (L = {L} nm) does not fit between its contacts "
+            raise DrawError(f"{canvas.name}: long gate {item} (L = {L} nm) does not fit between its contacts "
                             f"at x = {centres[i - 1]} and {centres[i + 1]} nm with licon.11 and poly.4")
         x0 = lo + snap_down(free // 2)
         spans[i] = (x0, x0 + L)
@@ -322,7 +322,7 @@ def _check_steps(plan: _RowPlan, centres: list[int], spans: dict[int, tuple[int,
     # A width step sits on a shared contact: the wider gate's diffusion covers the column plus
     # licon.5a, the narrower gate's poly keeps poly.4 from it, the wider gate keeps poly.7 of
     # diffusion. A step beside a gate on the poly pitch does not fit.
-    c, items = plan.c, plan.items
+    canvas, items = plan.canvas, plan.items
     reach = plan.cut // 2 + plan.licon5a
     for i in range(len(items)):
         if not plan.step_at(i):
@@ -334,13 +334,13 @@ def _check_steps(plan: _RowPlan, centres: list[int], spans: dict[int, tuple[int,
             if plan.width(g) == plan.widest(i):
                 end = xc - side * reach                  # the far side of the column, seen from g
                 if -side * (end - near) < plan.poly7:
-                    raise DrawError(f"{c.name}: width step at the contact at x = {xc} nm: {g} keeps "
+                    raise DrawError(f"{canvas.name}: width step at the contact at x = {xc} nm: {g} keeps "
                                     f"{-side * (end - near)} nm of diffusion, under poly.7 = "
                                     f"{plan.poly7} nm")
             else:
                 end = xc + side * reach                  # the wider diffusion's end, on g's side
                 if side * (near - end) < plan.poly4:
-                    raise DrawError(f"{c.name}: width step at the contact at x = {xc} nm: {g}'s poly "
+                    raise DrawError(f"{canvas.name}: width step at the contact at x = {xc} nm: {g}'s poly "
                                     f"is {side * (near - end)} nm from the wider diffusion, under "
                                     f"poly.4 = {plan.poly4} nm")
 
@@ -379,9 +379,9 @@ def _diffusion_runs(plan: _RowPlan, centres: list[int],
 def _draw_row(plan: _RowPlan, centres: list[int], bands: dict[int, tuple[int, int]],
               spans: dict[int, tuple[int, int]], runs: list[list[int]],
               gate_ext: tuple[int, int]) -> Row:
-    c = plan.c
+    canvas = plan.canvas
     ext_lo, ext_hi = gate_ext
-    drawn = [c.rect("diff.drawing", *r) for r in runs]
+    drawn = [canvas.rect("diff.drawing", *r) for r in runs]
     row_lo = min(r[1] for r in drawn)
     row_hi = max(r[3] for r in drawn)
 
@@ -391,25 +391,25 @@ def _draw_row(plan: _RowPlan, centres: list[int], bands: dict[int, tuple[int, in
     for i, (x, item) in enumerate(zip(centres, plan.items)):
         if item == "c":
             lo, hi = bands[i]
-            contacts[x] = contact_column(c, x, lo, hi, c.t.nm("licon.5c"))
+            contacts[x] = contact_column(canvas, x, lo, hi, canvas.table.nm("licon.5c"))
         elif item != BARE:
             left, right = spans[i]
             bottom, top = plan.band(item)
             gate = (left, bottom, right, top)
-            c.rect("poly.drawing", left, row_lo - ext_lo, right, row_hi + ext_hi)
+            canvas.rect("poly.drawing", left, row_lo - ext_lo, right, row_hi + ext_hi)
             gates[item] = gate
-            c.devices.append(DrawnDevice(item, plan.kind, gate))
+            canvas.devices.append(DrawnDevice(item, plan.kind, gate))
     bbox = (min(r[0] for r in drawn), row_lo, max(r[2] for r in drawn), row_hi)
     return Row(contacts, gates, bbox, drawn)
 
 
-def diffusion_row(c: Canvas, kind: str, y0: int, w: int, x_first: int, items: list[str],
+def diffusion_row(canvas: Canvas, kind: str, y0: int, w: int, x_first: int, items: list[str],
                   gate_ext: tuple[int, int], widths: dict[str, int] | None = None,
                   lengths: dict[str, int] | None = None) -> Row:
     """A shared source/drain stripe: items left to right, 'c' a contact column, BARE or a gate."""
     # The first item sits at x_first. widths and lengths (nm) give a device its own W or a longer
     # L; gate_ext is how far gate poly runs below and above the row's diffusion, at least poly.8.
-    plan = _RowPlan(c, kind, y0, w, items, widths or {}, lengths or {})
+    plan = _RowPlan(canvas, kind, y0, w, items, widths or {}, lengths or {})
     _check_arguments(plan, gate_ext)
     _check_sequence(plan)
     centres = _centres(plan, x_first)
@@ -422,10 +422,10 @@ def diffusion_row(c: Canvas, kind: str, y0: int, w: int, x_first: int, items: li
 
 # --- contacts and vias -----------------------------------------------------------------------
 
-def li1_over_column(c: Canvas, cuts: list[Rect], left: int = 0, right: int = 0,
+def li1_over_column(canvas: Canvas, cuts: list[Rect], left: int = 0, right: int = 0,
                     down_to: int | None = None, up_to: int | None = None) -> Rect:
     """li.5 beyond the end cuts, left and right beyond the sides, stretched to down_to and up_to."""
-    enc = c.t.nm("li.5")
+    enc = canvas.table.nm("li.5")
     x0 = min(r[0] for r in cuts) - left
     x1 = max(r[2] for r in cuts) + right
     y0 = min(r[1] for r in cuts) - enc
@@ -434,46 +434,46 @@ def li1_over_column(c: Canvas, cuts: list[Rect], left: int = 0, right: int = 0,
         y0 = min(y0, down_to)
     if up_to is not None:
         y1 = max(y1, up_to)
-    return c.rect("li1.drawing", x0, y0, x1, y1)
+    return canvas.rect("li1.drawing", x0, y0, x1, y1)
 
 
-def poly_contact(c: Canvas, xc: int, yc: int) -> tuple[Rect, Rect]:
+def poly_contact(canvas: Canvas, xc: int, yc: int) -> tuple[Rect, Rect]:
     """A licon1 on poly and its pad, licon.8a left and right, licon.8 above and below."""
     # npc is the template's band or the cell's own; build.check_npc checks it on the finished cell
-    t = c.t
-    half = t.nm("licon.1") // 2
-    cut = c.rect("licon1.drawing", xc - half, yc - half, xc + half, yc + half)
-    past_x, past_y = t.nm("licon.8a"), t.nm("licon.8")
-    pad = c.rect("poly.drawing", xc - half - past_x, yc - half - past_y, xc + half + past_x,
-                 yc + half + past_y)
+    table = canvas.table
+    half = table.nm("licon.1") // 2
+    cut = canvas.rect("licon1.drawing", xc - half, yc - half, xc + half, yc + half)
+    past_x, past_y = table.nm("licon.8a"), table.nm("licon.8")
+    pad = canvas.rect("poly.drawing", xc - half - past_x, yc - half - past_y, xc + half + past_x,
+                      yc + half + past_y)
     return cut, pad
 
 
-def diff_contact(c: Canvas, xc: int, yc: int, enclose: str = "x") -> tuple[Rect, Rect]:
+def diff_contact(canvas: Canvas, xc: int, yc: int, enclose: str = "x") -> tuple[Rect, Rect]:
     """A licon1 on diffusion and its li1, li.5 past the cut along x or along y."""
-    half = c.t.nm("licon.1") // 2
-    enclosure = c.t.nm("li.5")
-    cut = c.rect("licon1.drawing", xc - half, yc - half, xc + half, yc + half)
+    half = canvas.table.nm("licon.1") // 2
+    enclosure = canvas.table.nm("li.5")
+    cut = canvas.rect("licon1.drawing", xc - half, yc - half, xc + half, yc + half)
     past_x, past_y = (enclosure, 0) if enclose == "x" else (0, enclosure)
-    cover = c.rect("li1.drawing", xc - half - past_x, yc - half - past_y, xc + half + past_x,
-                   yc + half + past_y)
+    cover = canvas.rect("li1.drawing", xc - half - past_x, yc - half - past_y, xc + half + past_x,
+                        yc + half + past_y)
     return cut, cover
 
 
-def mcon(c: Canvas, xc: int, yc: int, enclose: str = "x") -> tuple[Rect, Rect]:
+def mcon(canvas: Canvas, xc: int, yc: int, enclose: str = "x") -> tuple[Rect, Rect]:
     """An mcon and its met1 pad (m1.5 along `enclose`, m1.4 across); the li1 is the caller's."""
-    half = c.t.nm("ct.1") // 2
-    along, across = c.t.nm("m1.5"), c.t.nm("m1.4")
+    half = canvas.table.nm("ct.1") // 2
+    along, across = canvas.table.nm("m1.5"), canvas.table.nm("m1.4")
     past_x, past_y = (along, across) if enclose == "x" else (across, along)
-    cut = c.rect("mcon.drawing", xc - half, yc - half, xc + half, yc + half)
-    pad = c.rect("met1.drawing", xc - half - past_x, yc - half - past_y, xc + half + past_x,
-                 yc + half + past_y)
+    cut = canvas.rect("mcon.drawing", xc - half, yc - half, xc + half, yc + half)
+    pad = canvas.rect("met1.drawing", xc - half - past_x, yc - half - past_y, xc + half + past_x,
+                      yc + half + past_y)
     return cut, pad
 
 
-def npc_over(c: Canvas, cuts: list[Rect]) -> list[Rect]:
+def npc_over(canvas: Canvas, cuts: list[Rect]) -> list[Rect]:
     """npc over poly licons: each cut grown by licon.15, boxes nearer than npc.2 merged."""
-    grow, space = c.t.nm("licon.15"), c.t.nm("npc.2")
+    grow, space = canvas.table.nm("licon.15"), canvas.table.nm("npc.2")
     boxes = [(x0 - grow, y0 - grow, x1 + grow, y1 + grow) for x0, y0, x1, y1 in cuts]
     merged = True
     while merged:
@@ -490,4 +490,4 @@ def npc_over(c: Canvas, cuts: list[Rect]) -> list[Rect]:
                     break
             if merged:
                 break
-    return [c.rect("npc.drawing", *b) for b in sorted(boxes)]
+    return [canvas.rect("npc.drawing", *b) for b in sorted(boxes)]

@@ -119,14 +119,14 @@ class Region:
 class Nets:
     """Pieces of diffusion (cut by gates), poly, li1 and met1 joined through licon1 and mcon."""
 
-    def __init__(self, c: Canvas):
-        active = c.on("diff.drawing") + c.on("tap.drawing")
-        poly = c.on("poly.drawing")
+    def __init__(self, canvas: Canvas):
+        active = canvas.on("diff.drawing") + canvas.on("tap.drawing")
+        poly = canvas.on("poly.drawing")
         self.layers = {
             "diff": Region(active, holes=poly),
             "poly": Region(poly),
-            "li1":  Region(c.on("li1.drawing")),
-            "met1": Region(c.on("met1.drawing")),
+            "li1":  Region(canvas.on("li1.drawing")),
+            "met1": Region(canvas.on("met1.drawing")),
         }
         self.gates = Region(poly, within=active)
         self.parent: dict[tuple[str, int], tuple[str, int]] = {}
@@ -136,7 +136,7 @@ class Nets:
 
         # joins through cuts
         for cut_layer, joined in CUTS.items():
-            for cut in c.on(cut_layer):
+            for cut in canvas.on(cut_layer):
                 nodes = [(layer, p) for layer in joined for p in self.layers[layer].overlapping(cut)]
                 for node in nodes[1:]:
                     self.join(nodes[0], node)
@@ -187,52 +187,54 @@ class Naming:
                                 f"is {have} already")
 
 
-def name_nets(c: Canvas, sch: Subckt) -> tuple[Nets, dict[tuple[str, int], str]]:
+def name_nets(canvas: Canvas, schematic: Subckt) -> tuple[Nets, dict[tuple[str, int], str]]:
     """Every net of the drawing named from the pin labels and the devices' schematic nets."""
-    nets = Nets(c)
-    naming = Naming(c.name, nets)
+    nets = Nets(canvas)
+    naming = Naming(canvas.name, nets)
 
     # pins by their labels
-    for layer, text, x, y in c.labels:
+    for layer, text, x, y in canvas.labels:
         if layer in BODY_LABELS:
             continue
         if layer not in LABEL_LAYERS:
-            raise SymmetryError(f"{c.name}: label {text} is on {layer}, not on li1 or met1")
+            raise SymmetryError(f"{canvas.name}: label {text} is on {layer}, not on li1 or met1")
         pieces = nets.layers[LABEL_LAYERS[layer]].at(x, y)
         if not pieces:
-            raise SymmetryError(f"{c.name}: label {text} at {x},{y} lies on no {LABEL_LAYERS[layer]} shape")
+            raise SymmetryError(f"{canvas.name}: label {text} at {x},{y} lies on no "
+                                f"{LABEL_LAYERS[layer]} shape")
         for p in pieces:
             naming.give((LABEL_LAYERS[layer], p), text, f"label {text}")
 
     # drawn devices against the schematic
-    wanted = {d.name: d for d in sch.devices}
-    drawn = {d.name for d in c.devices}
-    for d in c.devices:
+    wanted = {d.name: d for d in schematic.devices}
+    drawn = {d.name for d in canvas.devices}
+    for d in canvas.devices:
         if d.name not in wanted:
-            raise SymmetryError(f"{c.name}: drawn device {d.name} is not in the schematic {sch.name}")
+            raise SymmetryError(f"{canvas.name}: drawn device {d.name} is not in the schematic "
+                                f"{schematic.name}")
     for name in wanted:
         if name not in drawn:
-            raise SymmetryError(f"{c.name}: schematic device {name} is not drawn")
+            raise SymmetryError(f"{canvas.name}: schematic device {name} is not drawn")
 
     # every gate region belongs to a drawn device
-    under_devices = set().union(*(nets.gates.overlapping(d.gate) for d in c.devices))
+    under_devices = set().union(*(nets.gates.overlapping(d.gate) for d in canvas.devices))
     for p in range(nets.gates.count):
         if p not in under_devices:
             x, y = nets.gates.first_cell(p)
-            raise SymmetryError(f"{c.name}: poly crosses diffusion at {x},{y} where no device is drawn")
+            raise SymmetryError(f"{canvas.name}: poly crosses diffusion at {x},{y} where no device is drawn")
 
     # gate nets
     pending = []
-    for d in c.devices:
+    for d in canvas.devices:
         want = wanted[d.name]
         gate = nets.roots("poly", d.gate)
         if len(gate) != 1:
-            raise SymmetryError(f"{c.name}: {d.name}'s gate lies on {len(gate)} poly nets, not one")
+            raise SymmetryError(f"{canvas.name}: {d.name}'s gate lies on {len(gate)} poly nets, not one")
         naming.give(gate.pop(), want.g, f"{d.name}'s gate")
         sides = [nets.roots("diff", r) for r in _sides(d)]
         for side in sides:
             if len(side) != 1:
-                raise SymmetryError(f"{c.name}: {d.name} has {len(side)} diffusion nets on one side "
+                raise SymmetryError(f"{canvas.name}: {d.name} has {len(side)} diffusion nets on one side "
                                     f"of its gate, not one")
         pending.append((d.name, want.d, want.s, [side.pop() for side in sides]))
 
@@ -245,13 +247,13 @@ def name_nets(c: Canvas, sch: Subckt) -> tuple[Nets, dict[tuple[str, int], str]]
             have = [naming.name.get(nets.root(s)) for s in sides]
             for net in have:
                 if net is not None and net not in (drain, source):
-                    raise SymmetryError(f"{c.name}: {name} joins net {net}; the schematic has "
+                    raise SymmetryError(f"{canvas.name}: {name} joins net {net}; the schematic has "
                                         f"{drain} and {source}")
             if have == [None, None] and drain != source:
                 continue
             if None not in have:
                 if sorted(have) != sorted((drain, source)):
-                    raise SymmetryError(f"{c.name}: {name} joins {have[0]} and {have[1]}; the "
+                    raise SymmetryError(f"{canvas.name}: {name} joins {have[0]} and {have[1]}; the "
                                         f"schematic has {drain} and {source}")
             for k, s in enumerate(sides):
                 other = have[1 - k]
@@ -262,26 +264,26 @@ def name_nets(c: Canvas, sch: Subckt) -> tuple[Nets, dict[tuple[str, int], str]]
             progress = True
     if pending:
         names = ", ".join(item[0] for item in pending)
-        raise SymmetryError(f"{c.name}: cannot tell source from drain of {names}")
+        raise SymmetryError(f"{canvas.name}: cannot tell source from drain of {names}")
 
     # each net drawn in one piece
     seen: dict[str, tuple[str, int]] = {}
     for node in nets.parent:
         root = nets.root(node)
         if root not in naming.name:
-            raise SymmetryError(f"{c.name}: the {nets.where(root)} joins no named net")
+            raise SymmetryError(f"{canvas.name}: the {nets.where(root)} joins no named net")
         name = naming.name[root]
         if seen.setdefault(name, root) != root:
-            raise SymmetryError(f"{c.name}: net {name} is drawn apart, at the {nets.where(seen[name])} "
+            raise SymmetryError(f"{canvas.name}: net {name} is drawn apart, at the {nets.where(seen[name])} "
                                 f"and the {nets.where(root)}")
     return nets, naming.name
 
 
 # --- areas and pairs ------------------------------------------------------------------------
 
-def net_areas(c: Canvas, sch: Subckt) -> dict[str, dict[str, int]]:
+def net_areas(canvas: Canvas, schematic: Subckt) -> dict[str, dict[str, int]]:
     """Net name -> layer -> merged area in nm^2 (diffusion without its gates, poly with them)."""
-    nets, names = name_nets(c, sch)
+    nets, names = name_nets(canvas, schematic)
     areas: dict[str, dict[str, int]] = {n: dict.fromkeys(nets.layers, 0) for n in names.values()}
     for layer, region in nets.layers.items():
         for p in range(region.count):
@@ -306,14 +308,14 @@ class Comparison:
         return abs(self.difference) <= AREA_TOLERANCE_NM2
 
 
-def compare(c: Canvas, sch: Subckt, pairs=PAIRS) -> list[Comparison]:
+def compare(canvas: Canvas, schematic: Subckt, pairs=PAIRS) -> list[Comparison]:
     """Each pair's areas on each compared layer; a net missing from the drawing is an error."""
-    areas = net_areas(c, sch)
+    areas = net_areas(canvas, schematic)
     rows = []
     for true_net, false_net in pairs:
         for net in (true_net, false_net):
             if net not in areas:
-                raise SymmetryError(f"{c.name}: net {net} is not in the drawing")
+                raise SymmetryError(f"{canvas.name}: net {net} is not in the drawing")
         for layer in COMPARED:
             rows.append(Comparison(true_net, false_net, layer, areas[true_net][layer],
                                    areas[false_net][layer]))

@@ -40,15 +40,15 @@ SHARED    = {"MNO": "MPO", "MNA": "MPA", "MNB": "MPB", "MNK": "MPK", "MNI": "MPI
 
 # --- drawing ------------------------------------------------------------------------------
 
-def draw(c: Canvas, sch: Subckt) -> None:
-    t = c.t
-    g = T16.of(t)
-    half, lw = t.nm("licon.1") // 2, t.nm("li.1") // 2
-    enc, sp = t.nm("li.5"), t.nm("li.3")
-    pad_h = t.nm("licon.1") + 2 * t.nm("licon.8")  # poly_contact's pad height
+def draw(canvas: Canvas, schematic: Subckt) -> None:
+    table = canvas.table
+    t16 = T16.of(table)
+    half, lw = table.nm("licon.1") // 2, table.nm("li.1") // 2
+    enc, sp = table.nm("li.5"), table.nm("li.3")
+    pad_h = table.nm("licon.1") + 2 * table.nm("licon.8")  # poly_contact's pad height
 
     def sizes(items):
-        devs = [sch.device(n) for n in items if n not in ("c", BARE)]
+        devs = [schematic.device(n) for n in items if n not in ("c", BARE)]
         return {d.name: d.w_nm for d in devs}, {d.name: d.l_nm for d in devs}
 
     wn, ln = sizes(N_ITEMS)
@@ -59,17 +59,17 @@ def draw(c: Canvas, sch: Subckt) -> None:
     # rows: the n row on N_BOTTOM, the p row hung from P_TOP
     # The keeper and the loop inverter are 0.42 um wide, so both rows step down at the state
     # contact (i6); diffusion_row moves the keeper's gate inside its pitch away from that step.
-    x0 = 2 * g.track_off
+    x0 = 2 * t16.track_off
     bridge = p_bottom - n_top
-    n = diffusion_row(c, "n", N_BOTTOM, n_w, x0, N_ITEMS, (t.nm("poly.8"), bridge), wn, ln)
-    p = diffusion_row(c, "p", p_bottom, p_w, x0, P_ITEMS, (bridge, t.nm("poly.8")), wp, lp)
+    n = diffusion_row(canvas, "n", N_BOTTOM, n_w, x0, N_ITEMS, (table.nm("poly.8"), bridge), wn, ln)
+    p = diffusion_row(canvas, "p", p_bottom, p_w, x0, P_ITEMS, (bridge, table.nm("poly.8")), wp, lp)
     for a, b in SHARED.items():
         if (n.gates[a][0], n.gates[a][2]) != (p.gates[b][0], p.gates[b][2]):
-            raise DrawError(f"{c.name}: gates {a} and {b} share a poly column but land at "
+            raise DrawError(f"{canvas.name}: gates {a} and {b} share a poly column but land at "
                             f"{n.gates[a]} and {p.gates[b]}")
     xs = sorted(n.contacts)
     if xs != sorted(p.contacts) or len(xs) != 5:
-        raise DrawError(f"{c.name}: the rows' contacts differ: {xs}, {sorted(p.contacts)}")
+        raise DrawError(f"{canvas.name}: the rows' contacts differ: {xs}, {sorted(p.contacts)}")
     x_y, x_s1, x_state, x_s2, x_fb = xs
 
     def col(row, x) -> tuple[int, int, int, int]:
@@ -84,59 +84,59 @@ def draw(c: Canvas, sch: Subckt) -> None:
     # are closer than poly.2 in x.
     n_li_top = max(col(n, x)[3] for x in xs)
     p_li_bottom = min(col(p, x)[1] for x in xs)
-    y_state = max(n_top + t.nm("licon.14") + half, n_li_top + sp + lw)
+    y_state = max(n_top + table.nm("licon.14") + half, n_li_top + sp + lw)
     y_fb = y_state + 2 * lw + sp
-    y_a = (g.npc_lo + g.npc_hi) // 2
-    y_b = y_a + pad_h + t.nm("poly.2")
+    y_a = (t16.npc_lo + t16.npc_hi) // 2
+    y_b = y_a + pad_h + table.nm("poly.2")
     # npc over the four poly contacts, licon.15 past them
-    lic15 = t.nm("licon.15")
-    frame(c, SITES, npc=(y_state - half - lic15, y_b + half + lic15))
+    lic15 = table.nm("licon.15")
+    frame(canvas, SITES, npc=(y_state - half - lic15, y_b + half + lic15))
 
     def track(x_from: int, right: bool) -> int:
         """The vertical track next to x_from, to the right or the left."""
-        tr = g.tracks(c.width)
+        tr = t16.tracks(canvas.width)
         return min(x for x in tr if x > x_from) if right else max(x for x in tr if x < x_from)
 
     # sources to the rails
     for x in (x_s1, x_s2):
-        li1_over_column(c, n.contacts[x], down_to=0)
-        li1_over_column(c, p.contacts[x], up_to=g.height)
+        li1_over_column(canvas, n.contacts[x], down_to=0)
+        li1_over_column(canvas, p.contacts[x], up_to=t16.height)
 
     # Y: both contact columns at i0, joined on the track to their left (the pin)
     ty = track(x_y, right=False)
     yn, yp = col(n, x_y), col(p, x_y)
-    c.pin("Y", "li1", (ty - lw, yn[1], ty + lw, yp[3]), at=(ty, g.height // 2))
-    c.pin("Y", "li1", (ty - lw, yn[1], yn[2], yn[3]), label=False)
-    c.pin("Y", "li1", (ty - lw, yp[1], yp[2], yp[3]), label=False)
+    canvas.pin("Y", "li1", (ty - lw, yn[1], ty + lw, yp[3]), at=(ty, t16.height // 2))
+    canvas.pin("Y", "li1", (ty - lw, yn[1], yn[2], yn[3]), label=False)
+    canvas.pin("Y", "li1", (ty - lw, yp[1], yp[2], yp[3]), label=False)
 
     # state: both contact columns at i6, joined on the track to their right
     # That track, at 2.07 um, is li.3 clear of B's pin on 1.61 um. state is labelled but not a pin.
     ts = track(x_state, right=True)
     sn, spp = col(n, x_state), col(p, x_state)
-    c.rect("li1.drawing", sn[0], sn[1], ts + lw, sn[3])
-    c.rect("li1.drawing", spp[0], spp[1], ts + lw, spp[3])
-    c.rect("li1.drawing", ts - lw, sn[1], ts + lw, spp[3])
-    c.label("li1.label", "state", ts, (y_b + p_bottom) // 2)
+    canvas.rect("li1.drawing", sn[0], sn[1], ts + lw, sn[3])
+    canvas.rect("li1.drawing", spp[0], spp[1], ts + lw, spp[3])
+    canvas.rect("li1.drawing", ts - lw, sn[1], ts + lw, spp[3])
+    canvas.label("li1.label", "state", ts, (y_b + p_bottom) // 2)
     # state to the gates of MNO/MPO and MNI/MPI: poly contacts on their gates, one horizontal li1
     xo = (n.gates["MNO"][0] + n.gates["MNO"][2]) // 2
     xi = (n.gates["MNI"][0] + n.gates["MNI"][2]) // 2
-    poly_contact(c, xo, y_state)
-    poly_contact(c, xi, y_state)
-    c.rect("li1.drawing", xo - half - enc, y_state - lw, xi + half + enc, y_state + lw)
+    poly_contact(canvas, xo, y_state)
+    poly_contact(canvas, xi, y_state)
+    canvas.rect("li1.drawing", xo - half - enc, y_state - lw, xi + half + enc, y_state + lw)
 
     # fb: both contact columns at i14, joined on the track to their right; a horizontal li1 to a
     # poly contact inside the keeper's gate poly
     tf = track(x_fb, right=True)
     fn, fp = col(n, x_fb), col(p, x_fb)
-    c.rect("li1.drawing", fn[0], fn[1], tf + lw, fn[3])
-    c.rect("li1.drawing", fp[0], fp[1], tf + lw, fp[3])
-    c.rect("li1.drawing", tf - lw, fn[1], tf + lw, fp[3])
+    canvas.rect("li1.drawing", fn[0], fn[1], tf + lw, fn[3])
+    canvas.rect("li1.drawing", fp[0], fp[1], tf + lw, fp[3])
+    canvas.rect("li1.drawing", tf - lw, fn[1], tf + lw, fp[3])
     kg = n.gates["MNK"]
     xk = (kg[0] + kg[2]) // 2
-    _, pad = poly_contact(c, xk, y_fb)
+    _, pad = poly_contact(canvas, xk, y_fb)
     if pad[0] < kg[0] or pad[2] > kg[2]:
-        raise DrawError(f"{c.name}: fb's poly contact pad {pad} leaves the keeper's gate poly")
-    c.rect("li1.drawing", xk - half - enc, y_fb - lw, tf + lw, y_fb + lw)
+        raise DrawError(f"{canvas.name}: fb's poly contact pad {pad} leaves the keeper's gate poly")
+    canvas.rect("li1.drawing", xk - half - enc, y_fb - lw, tf + lw, y_fb + lw)
 
     # A and B: poly contacts on their gates under pins on the gates' tracks, from li.3 above the
     # state wire to li.3 below the p row's li1
@@ -144,11 +144,11 @@ def draw(c: Canvas, sch: Subckt) -> None:
     pin_hi = p_li_bottom - sp
     for net, dev, yc in (("A", "MNA", y_a), ("B", "MNB", y_b)):
         gx = (n.gates[dev][0] + n.gates[dev][2]) // 2
-        if gx not in g.tracks(c.width):
-            raise DrawError(f"{c.name}: gate {dev} at x = {gx} nm is off the vertical tracks")
-        cut, _ = poly_contact(c, gx, yc)
+        if gx not in t16.tracks(canvas.width):
+            raise DrawError(f"{canvas.name}: gate {dev} at x = {gx} nm is off the vertical tracks")
+        cut, _ = poly_contact(canvas, gx, yc)
         if cut[1] - enc < pin_lo or cut[3] + enc > pin_hi:
-            raise DrawError(f"{c.name}: {net}'s poly contact at y = {yc} nm is outside its pin")
-        if cut[3] + t.nm("licon.9+psd.5a") > p_bottom:
-            raise DrawError(f"{c.name}: {net}'s poly contact is under licon.9+psd.5a from the p row")
-        c.pin(net, "li1", (gx - lw, pin_lo, gx + lw, pin_hi), at=(gx, yc))
+            raise DrawError(f"{canvas.name}: {net}'s poly contact at y = {yc} nm is outside its pin")
+        if cut[3] + table.nm("licon.9+psd.5a") > p_bottom:
+            raise DrawError(f"{canvas.name}: {net}'s poly contact is under licon.9+psd.5a from the p row")
+        canvas.pin(net, "li1", (gx - lw, pin_lo, gx + lw, pin_hi), at=(gx, yc))

@@ -73,14 +73,14 @@ PIN_CLK = (-2530, 300, 1100)
 class Halves:
     """Shapes given in the left half's coordinates, drawn there and mirrored into the right half."""
 
-    def __init__(self, c: Canvas):
-        self.c = c
-        self.axis = c.width // 2
+    def __init__(self, canvas: Canvas):
+        self.canvas = canvas
+        self.axis = canvas.width // 2
 
     def one(self, layer: str, x0: int, y0: int, x1: int, y1: int):
         if x0 > x1:
             x0, x1 = x1, x0
-        return self.c.rect(layer, self.axis + x0, y0, self.axis + x1, y1)
+        return self.canvas.rect(layer, self.axis + x0, y0, self.axis + x1, y1)
 
     def both(self, layer: str, x0: int, y0: int, x1: int, y1: int):
         self.one(layer, x0, y0, x1, y1)
@@ -89,18 +89,18 @@ class Halves:
     def device(self, name: str, kind: str, x0: int, y0: int, x1: int, y1: int, orient: str):
         self.both("poly.drawing", x0, y0, x1, y1)
         a = self.axis
-        self.c.devices.append(DrawnDevice(name, kind, (a + x0, y0, a + x1, y1), orient))
-        self.c.devices.append(DrawnDevice(TRUE_FALSE[name], kind, (a - x1, y0, a - x0, y1), orient))
+        self.canvas.devices.append(DrawnDevice(name, kind, (a + x0, y0, a + x1, y1), orient))
+        self.canvas.devices.append(DrawnDevice(TRUE_FALSE[name], kind, (a - x1, y0, a - x0, y1), orient))
 
     def x(self, x: int, side: int) -> int:
         """Left-half x on the left (side -1) or mirrored on the right (side +1)."""
         return self.axis + x if side < 0 else self.axis - x
 
 
-def levels(t) -> dict[str, tuple[int, int]]:
+def levels(table) -> dict[str, tuple[int, int]]:
     """The n region's stack from the bottom, each level (y0, y1) in nm."""
-    lc, e5a, e11 = t.nm("licon.1"), t.nm("licon.5a"), t.nm("licon.11")
-    L, p4, p7 = t.nm("gate_length"), t.nm("poly.4"), t.nm("poly.7")
+    lc, e5a, e11 = table.nm("licon.1"), table.nm("licon.5a"), table.nm("licon.11")
+    L, p4, p7 = table.nm("gate_length"), table.nm("poly.4"), table.nm("poly.7")
     y = {}
     y["vgnd"] = (DIFF_BOTTOM + e5a, DIFF_BOTTOM + e5a + lc)
     y["clk"] = (y["vgnd"][1] + e11, y["vgnd"][1] + e11 + L)
@@ -116,11 +116,11 @@ def levels(t) -> dict[str, tuple[int, int]]:
     y["strip_top"] = (y["sx"][1] + e5a, y["sx"][1] + e5a)
     mid = (y["a"][0] + y["a"][1]) // 2
     y["a_cut"] = (mid - lc // 2, mid + lc // 2)
-    bar0 = y["a_cut"][1] + t.nm("licon.8") + t.nm("poly.2") + t.nm("poly.8")
+    bar0 = y["a_cut"][1] + table.nm("licon.8") + table.nm("poly.2") + table.nm("poly.8")
     y["tbar"] = (bar0, bar0 + 420)
     mid = bar0 + 210
     y["tbar_cut"] = (mid - lc // 2, mid + lc // 2)
-    top = t.nm("nwell_bottom") - t.nm("difftap.9")
+    top = table.nm("nwell_bottom") - table.nm("difftap.9")
     if max(y["tbar"][1], y["strip_top"][1]) > top:
         raise DrawError(f"ks_sablxor2: the n region's stack reaches "
                         f"{max(y['tbar'][1], y['strip_top'][1])} nm, above {top} nm "
@@ -130,19 +130,19 @@ def levels(t) -> dict[str, tuple[int, int]]:
 
 # --- drawing ------------------------------------------------------------------------------
 
-def draw(c: Canvas, sch: Subckt) -> None:
-    t = c.t
-    g = frame(c, SITES, npc_band=False)
-    h = Halves(c)
-    y = levels(t)
+def draw(canvas: Canvas, schematic: Subckt) -> None:
+    table = canvas.table
+    t16 = frame(canvas, SITES, npc_band=False)
+    h = Halves(canvas)
+    y = levels(table)
     a = h.axis
-    half = t.nm("licon.1") // 2
-    li5, lw = t.nm("li.5"), t.nm("li.1") // 2
-    m1w = t.nm("m1.1") // 2
-    p8 = t.nm("poly.8")
-    L = t.nm("gate_length")
+    half = table.nm("licon.1") // 2
+    li5, lw = table.nm("li.5"), table.nm("li.1") // 2
+    m1w = table.nm("m1.1") // 2
+    p8 = table.nm("poly.8")
+    L = table.nm("gate_length")
     gl = L // 2
-    H = g.height
+    H = t16.height
     poly_cuts: list = []
 
     # --- n diffusion ----------------------------------------------------------------------
@@ -159,10 +159,11 @@ def draw(c: Canvas, sch: Subckt) -> None:
     h.device("MANX", "n", MAIN[0], y["a"][0], MAIN[1], y["a"][1], "h")
     h.device("MNX", "n", MAIN[0], y["sense"][0], MAIN[1], y["sense"][1], "h")
     h.device("MAY", "n", LEG[0], y["a"][0], LEG[1], y["a"][1], "h")
-    c.devices.append(DrawnDevice("MF", "n", (a - STEM_HALF, y["clk"][0], a + STEM_HALF, y["clk"][1]), "h"))
+    canvas.devices.append(DrawnDevice("MF", "n", (a - STEM_HALF, y["clk"][0], a + STEM_HALF, y["clk"][1]),
+                                      "h"))
 
     # MBAL across the top bar; its gate rises to a tie above the p row
-    c.devices.append(DrawnDevice("MBAL", "n", (a - gl, y["tbar"][0], a + gl, y["tbar"][1]), "v"))
+    canvas.devices.append(DrawnDevice("MBAL", "n", (a - gl, y["tbar"][0], a + gl, y["tbar"][1]), "v"))
     h.one("poly.drawing", -gl, y["tbar"][0] - p8, gl, MBAL_TIE)
 
     # clock: the foot's line, a column each side up to the precharge gates
@@ -171,7 +172,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     h.both("poly.drawing", CLK_X - gl, CLK_JOG, P_ROW[1] + gl, CLK_JOG + L)
 
     # input lines: B and A_N from the main strip out to their contacts, A across the legs
-    pad_w = half + t.nm("licon.8a")
+    pad_w = half + table.nm("licon.8a")
     h.both("poly.drawing", INPUT_X - pad_w, y["b"][0], MAIN[1] + p8, y["b"][1])
     h.both("poly.drawing", INPUT_X - pad_w, y["a"][0], MAIN[1] + p8, y["a"][1])
     h.one("poly.drawing", LEG[0] - p8, y["a"][0], -LEG[0] + p8, y["a"][1])
@@ -182,25 +183,25 @@ def draw(c: Canvas, sch: Subckt) -> None:
     h.both("poly.drawing", g1 - gl, y["sense"][0], g1 + gl, CLK_JOG + L)
 
     # --- output inverters and p row -------------------------------------------------------
-    n_top = t.nm("nwell_bottom") - t.nm("difftap.9")
-    n_out_w, p_out_w = sch.device("MNOX").w_nm, sch.device("MPOX").w_nm
+    n_top = table.nm("nwell_bottom") - table.nm("difftap.9")
+    n_out_w, p_out_w = schematic.device("MNOX").w_nm, schematic.device("MPOX").w_nm
     rise = P_TOP - p_out_w - n_top
     rows = {}
     for s, (xo, names) in ((-1, (a + OUT_ROW[0], ("MNOX", "MPOX"))),
                            (1, (a - OUT_ROW[2], ("MNOY", "MPOY")))):
-        rows["n", s] = diffusion_row(c, "n", n_top - n_out_w, n_out_w, xo, ["c", names[0], "c"],
+        rows["n", s] = diffusion_row(canvas, "n", n_top - n_out_w, n_out_w, xo, ["c", names[0], "c"],
                                      (p8, rise), {names[0]: n_out_w})
-        rows["po", s] = diffusion_row(c, "p", P_TOP - p_out_w, p_out_w, xo, ["c", names[1], "c"],
+        rows["po", s] = diffusion_row(canvas, "p", P_TOP - p_out_w, p_out_w, xo, ["c", names[1], "c"],
                                       (p8, p8), {names[1]: p_out_w})
-    pw = sch.device("MPX").w_nm
-    rows["p", -1] = diffusion_row(c, "p", P_TOP - pw, pw, a + P_ROW[0], ["c", "MPPX", "c", "MPX", "c"],
+    pw = schematic.device("MPX").w_nm
+    rows["p", -1] = diffusion_row(canvas, "p", P_TOP - pw, pw, a + P_ROW[0], ["c", "MPPX", "c", "MPX", "c"],
                                   (P_TOP - pw - CLK_JOG, p8))
-    rows["p", 1] = diffusion_row(c, "p", P_TOP - pw, pw, a - P_ROW[4], ["c", "MPY", "c", "MPPY", "c"],
+    rows["p", 1] = diffusion_row(canvas, "p", P_TOP - pw, pw, a - P_ROW[4], ["c", "MPY", "c", "MPPY", "c"],
                                  (P_TOP - pw - CLK_JOG, p8))
 
     # output gates' jog to their contact, as tall as the contact's pad
     ox, oy = OUT_CONTACT
-    pad_h = half + t.nm("licon.8")
+    pad_h = half + table.nm("licon.8")
     h.both("poly.drawing", OUT_ROW[1] - gl, oy - pad_h, ox, oy + pad_h)
 
     # --- contacts on diffusion and their li1 ----------------------------------------------
@@ -213,18 +214,18 @@ def draw(c: Canvas, sch: Subckt) -> None:
     strip_x = (MAIN[0] + MAIN[1]) // 2
     dx_y, sx_y, tb_y = sum(y["dx"]) // 2, sum(y["sx"]) // 2, sum(y["tbar_cut"]) // 2
     for s in (-1, 1):
-        diff_contact(c, h.x(strip_x, s), dx_y, "x")
-        diff_contact(c, h.x(strip_x, s), sx_y, "y")
-        diff_contact(c, h.x(TOP_CONTACT, s), tb_y, "y")
+        diff_contact(canvas, h.x(strip_x, s), dx_y, "x")
+        diff_contact(canvas, h.x(strip_x, s), sx_y, "y")
+        diff_contact(canvas, h.x(TOP_CONTACT, s), tb_y, "y")
 
     # output rows and p rows: rails up or down, drains covered
     for s in (-1, 1):
         for key, rail in (("n", {"down_to": 0}), ("po", {"up_to": H})):
-            li1_over_column(c, rows[key, s].contacts[h.x(OUT_ROW[2], s)], **rail)
-            li1_over_column(c, rows[key, s].contacts[h.x(OUT_ROW[0], s)])
+            li1_over_column(canvas, rows[key, s].contacts[h.x(OUT_ROW[2], s)], **rail)
+            li1_over_column(canvas, rows[key, s].contacts[h.x(OUT_ROW[0], s)])
         for x in (P_ROW[0], P_ROW[4]):
-            li1_over_column(c, rows["p", s].contacts[h.x(x, s)], up_to=H)
-        li1_over_column(c, rows["p", s].contacts[h.x(P_ROW[2], s)])
+            li1_over_column(canvas, rows["p", s].contacts[h.x(x, s)], up_to=H)
+        li1_over_column(canvas, rows["p", s].contacts[h.x(P_ROW[2], s)])
 
     # X (Y) from the n drain to the p drain
     n_lo = min(r[1] for r in rows["n", -1].contacts[a + OUT_ROW[0]]) - li5
@@ -242,12 +243,12 @@ def draw(c: Canvas, sch: Subckt) -> None:
     def pc(x: int, yc: int, sides=(-1, 1)) -> list:
         cuts = []
         for s in sides:
-            cut, _ = poly_contact(c, h.x(x, s), yc)
+            cut, _ = poly_contact(canvas, h.x(x, s), yc)
             poly_cuts.append(cut)
             cuts.append(cut)
         return cuts
 
-    an_in = (PIN_B[2] + t.nm("li.3"), PIN_B[2] + t.nm("li.3") + AN_IN_HEIGHT)
+    an_in = (PIN_B[2] + table.nm("li.3"), PIN_B[2] + table.nm("li.3") + AN_IN_HEIGHT)
     b_y = sum(y["b"]) // 2 - 5
     a_y = sum(y["a"]) // 2
     clk_y = sum(y["clk"]) // 2
@@ -258,7 +259,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     pc(ox, oy)
     (g_cut, _) = pc(g1, (LANES[1] + LANES[2]) // 2)
     (tie_cut,) = pc(0, MBAL_TIE, sides=(-1,))
-    npc_over(c, poly_cuts)
+    npc_over(canvas, poly_cuts)
 
     # --- li1 ------------------------------------------------------------------------------
 
@@ -283,7 +284,7 @@ def draw(c: Canvas, sch: Subckt) -> None:
     h.both("li1.drawing", g1 - half, g_cut[1] - li5, g1 + half, g_cut[3] + li5)
 
     # MBAL's tie to the VPWR rail
-    c.rect("li1.drawing", tie_cut[0] - li5, tie_cut[1], tie_cut[2] + li5, H)
+    canvas.rect("li1.drawing", tie_cut[0] - li5, tie_cut[1], tie_cut[2] + li5, H)
 
     # --- dx and dy over the top bar, twisted at the axis ----------------------------------
     # dx rises beside the top bar at D_UP to the upper level and comes down to the top bar's
@@ -301,25 +302,25 @@ def draw(c: Canvas, sch: Subckt) -> None:
     # hopping net: upper level to its contact, met1 over, lower level to the far contact
     h.one("li1.drawing", k * (D_DIVE - half), d_hi[0], k * (-D_UP + lw), d_hi[1])
     h.one("li1.drawing", k * (TOP_CONTACT - half), d_lo[0], -k * (D_DIVE - half), d_lo[1])
-    _, hi_pad = mcon(c, a + k * D_DIVE, D_HI, "x")
-    _, lo_pad = mcon(c, a - k * D_DIVE, D_LO, "x")
-    c.rect("met1.drawing", min(a - m1w, hi_pad[0]), hi_pad[1], max(a + m1w, hi_pad[2]), hi_pad[3])
-    c.rect("met1.drawing", a - m1w, lo_pad[1], a + m1w, hi_pad[3])
-    c.rect("met1.drawing", min(a - m1w, lo_pad[0]), lo_pad[1], max(a + m1w, lo_pad[2]), lo_pad[3])
+    _, hi_pad = mcon(canvas, a + k * D_DIVE, D_HI, "x")
+    _, lo_pad = mcon(canvas, a - k * D_DIVE, D_LO, "x")
+    canvas.rect("met1.drawing", min(a - m1w, hi_pad[0]), hi_pad[1], max(a + m1w, hi_pad[2]), hi_pad[3])
+    canvas.rect("met1.drawing", a - m1w, lo_pad[1], a + m1w, hi_pad[3])
+    canvas.rect("met1.drawing", min(a - m1w, lo_pad[0]), lo_pad[1], max(a + m1w, lo_pad[2]), lo_pad[3])
 
     # --- met1 -----------------------------------------------------------------------------
 
     # A_N join: down from both contacts and across along the bottom
     an_via = sum(an_in) // 2
     for s in (-1, 1):
-        mcon(c, h.x(INPUT_X, s), an_via, "y")
+        mcon(canvas, h.x(INPUT_X, s), an_via, "y")
     h.both("met1.drawing", INPUT_X - m1w, AN_LINE - m1w, INPUT_X + m1w, an_via)
     h.one("met1.drawing", INPUT_X - m1w, AN_LINE - m1w, -INPUT_X + m1w, AN_LINE + m1w)
 
     # A balancing line and stub. A_N's gates face the sense gates and A's gates do not, so
     # A carries met1 sized to give it A_N's coupling to sx + sy and to the nodes that VPWR
     # recharges; a falling rail draws that coupling's charge from VPWR in every precharge.
-    _, a_pad = mcon(c, a, a_y, "x")
+    _, a_pad = mcon(canvas, a, a_y, "x")
     h.one("met1.drawing", A_SPAN, A_LINE - m1w, -A_SPAN, A_LINE + m1w)
     h.one("met1.drawing", -m1w, a_pad[3], m1w, A_RISE)
 
@@ -331,16 +332,16 @@ def draw(c: Canvas, sch: Subckt) -> None:
     g_y = (y2 + y3) // 2
     for s in (-1, 1):
         for yy in (y1, y4):
-            mcon(c, h.x(strip_x, s), yy, "x")
-        mcon(c, h.x(g1, s), g_y, "y")
+            mcon(canvas, h.x(strip_x, s), yy, "x")
+        mcon(canvas, h.x(g1, s), g_y, "y")
     h.both("met1.drawing", g1 - m1w, y2 - m1w, g1 + m1w, y3 + m1w)
 
     def lane(x0: int, x1: int, yy: int) -> None:
         h.one("met1.drawing", x0, yy - m1w, x1, yy + m1w)
 
     def dive(x_from: int, y_from: int, x_to: int, y_to: int) -> None:
-        mcon(c, a + x_from, y_from, "x")
-        mcon(c, a + x_to, y_to, "x")
+        mcon(canvas, a + x_from, y_from, "x")
+        mcon(canvas, a + x_to, y_to, "x")
         ym = (y_from + y_to) // 2
         h.one("li1.drawing", x_from - half, min(y_from, ym) - half, x_from + half, max(y_from, ym) + half)
         h.one("li1.drawing", min(x_from, x_to) - half, ym - lw, max(x_from, x_to) + half, ym + lw)
@@ -362,20 +363,20 @@ def draw(c: Canvas, sch: Subckt) -> None:
     dive(-e, y4, e, y3)
     lane(e, -g1, y3)
     # between the crossings each dive's inner contact meets its own net's lane on that half
-    pad = half + t.nm("m1.5")
+    pad = half + table.nm("m1.5")
     h.both("met1.drawing", -e - pad, y2, -e + pad, y3)
 
     # X (Y) branch from the drain column to the pin
     for s in (-1, 1):
-        mcon(c, h.x(OUT_ROW[0], s), X_BRANCH, "x")
-        mcon(c, h.x(PIN_X[0], s), X_BRANCH, "x")
+        mcon(canvas, h.x(OUT_ROW[0], s), X_BRANCH, "x")
+        mcon(canvas, h.x(PIN_X[0], s), X_BRANCH, "x")
     h.both("met1.drawing", OUT_ROW[0], X_BRANCH - m1w, PIN_X[0], X_BRANCH + m1w)
 
     # --- pins -----------------------------------------------------------------------------
     # each pair on the two tracks beside the axis; A, A_N and CLK on both halves
     for net, (px, y0, y1) in (("B", PIN_B), ("X", PIN_X)):
-        c.pin(net, "li1", (a + px - lw, y0, a + px + lw, y1))
-        c.pin(TRUE_FALSE[net], "li1", (a - px - lw, y0, a - px + lw, y1))
+        canvas.pin(net, "li1", (a + px - lw, y0, a + px + lw, y1))
+        canvas.pin(TRUE_FALSE[net], "li1", (a - px - lw, y0, a - px + lw, y1))
     for net, (px, y0, y1) in (("A", PIN_A), ("A_N", PIN_AN), ("CLK", PIN_CLK)):
-        c.pin(net, "li1", (a + px - lw, y0, a + px + lw, y1))
-        c.pin(net, "li1", (a - px - lw, y0, a - px + lw, y1), label=False)
+        canvas.pin(net, "li1", (a + px - lw, y0, a + px + lw, y1))
+        canvas.pin(net, "li1", (a - px - lw, y0, a - px + lw, y1), label=False)

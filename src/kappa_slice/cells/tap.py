@@ -14,22 +14,22 @@ WELLTAP    = True
 TAP_LENGTH = 1020                      # nm: each tap's length along y, room for two licon1 cuts
 
 
-def draw(c: Canvas, sch: Subckt) -> None:
-    t = c.t
-    g = frame(c, SITES, kind="tap")
-    xc = c.width // 2
-    h = t.nm("licon.1") // 2
+def draw(canvas: Canvas, schematic: Subckt) -> None:
+    table = canvas.table
+    t16 = frame(canvas, SITES, kind="tap")
+    xc = canvas.width // 2
+    h = table.nm("licon.1") // 2
     # li1 beside the cuts: up to li.5, and at least li.3/2 short of the cell's sides
-    side = min(t.nm("li.5"), c.width // 2 - h - t.nm("li.3") // 2)
+    side = min(table.nm("li.5"), canvas.width // 2 - h - table.nm("li.3") // 2)
 
     # ptap: one licon1 wide, one implant enclosure above the nsdm band, licon.7 past its cuts
-    y0 = g.implant_band + t.nm("psd.5a")
-    c.rect("tap.drawing", xc - h, y0, xc + h, y0 + TAP_LENGTH)
-    cuts = contact_column(c, xc, y0, y0 + TAP_LENGTH, t.nm("licon.7"))
-    li1_over_column(c, cuts, left=side, right=side, down_to=0)
+    y0 = t16.implant_band + table.nm("psd.5a")
+    canvas.rect("tap.drawing", xc - h, y0, xc + h, y0 + TAP_LENGTH)
+    cuts = contact_column(canvas, xc, y0, y0 + TAP_LENGTH, table.nm("licon.7"))
+    li1_over_column(canvas, cuts, left=side, right=side, down_to=0)
 
     # ntap: mirrored under VPWR
-    y1 = g.height - g.implant_band - t.nm("nsd.5a")
-    c.rect("tap.drawing", xc - h, y1 - TAP_LENGTH, xc + h, y1)
-    cuts = contact_column(c, xc, y1 - TAP_LENGTH, y1, t.nm("licon.7"))
-    li1_over_column(c, cuts, left=side, right=side, up_to=g.height)
+    y1 = t16.height - t16.implant_band - table.nm("nsd.5a")
+    canvas.rect("tap.drawing", xc - h, y1 - TAP_LENGTH, xc + h, y1)
+    cuts = contact_column(canvas, xc, y1 - TAP_LENGTH, y1, table.nm("licon.7"))
+    li1_over_column(canvas, cuts, left=side, right=side, up_to=t16.height)

@@ -19,16 +19,17 @@ rules/t16.py's licon.15 (npc enclosure of a poly licon, 0.10 um) is found in nei
 is checked against. sky130A_mr.drc has only licon.6 (npc over a poly licon inside areaid:core,
 0.045 um). Magic writes npc itself as poly contacts grown by 100 nm and ignores npc on input.
 
-The 0.10 um value stands in libs.tech/klayout/drc/sky130A.lydrc (licon.15), a third deck that the brief
-does not name. The template's npc band encloses the poly licon of ks_inv_2 by 0.15 um.
+The 0.10 um value stands in libs.tech/klayout/drc/sky130A.lydrc (licon.15), a third deck that the rule test
+does not read. The template's npc band encloses the poly licon of ks_inv_2 by 0.15 um.
 
 ## 3. dx/dy in li1
 
 dx has 691900 nm² of li1 and dy 547400 nm². At the axis dx crosses dy in li1 while dy hops over it in
 met1, so the two nets do not carry the same li1.
 
-The extracted dx/dy mismatch is 13% (runs/energy-sablxor2.md, section 2). A probe on the schematic
-puts 0.05 fF on dx at 0.025% NSD, and the drawn cell meets sablxor2_nsd.
+The extracted dx/dy mismatch is 13% (runs/energy-sablxor2.md, section 2). An exploratory run on the
+schematic, which is not committed, put 0.05 fF on dx at 0.025% NSD. The drawn cell meets
+sablxor2_nsd.
 
 ## 4. A/A_N in li1
 
