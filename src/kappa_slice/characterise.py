@@ -315,25 +315,26 @@ def _sources_on(spec: CellSpec, v: dict[str, int]) -> list[str]:
     return [p for p in spec.ports if POWER_PORTS.get(p) == "vdd"] + [p for p in spec.inputs if v[p]]
 
 
-def _seq_pwl(sequence, p: str, vdd: float, edge: tuple[float, float, bool] | None = None) -> str:
-    """Input p through the vectors, then the measured edge (t0, ramp, rise) where p is the arc's pin."""
+def _seq_pwl(sequence, pin: str, vdd: float, edge: tuple[float, float, bool] | None = None) -> str:
+    """The pin's PWL through the vectors, then the measured edge (t0, ramp, rise) of the arc's pin."""
     # setting steps
-    knots = [(0.0, sequence[0][p] * vdd)]
+    knots = [(0.0, sequence[0][pin] * vdd)]
     for m in range(1, len(sequence)):
-        if sequence[m][p] != sequence[m - 1][p]:
-            t = (T_START_NS + (m - 1) * STEP_NS) * 1e-9
-            knots += [(t, sequence[m - 1][p] * vdd), (t + STEP_RAMP_NS * 1e-9, sequence[m][p] * vdd)]
-    last = sequence[-1][p] * vdd
+        if sequence[m][pin] != sequence[m - 1][pin]:
+            time = (T_START_NS + (m - 1) * STEP_NS) * 1e-9
+            knots += [(time, sequence[m - 1][pin] * vdd),
+                      (time + STEP_RAMP_NS * 1e-9, sequence[m][pin] * vdd)]
+    last = sequence[-1][pin] * vdd
 
     # measured edge
     if edge is not None:
         t0, ramp, rise = edge
         if last != (0.0 if rise else vdd):
-            raise CharError(f"input {p} is not at the rail its edge starts from")
+            raise CharError(f"input {pin} is not at the rail its edge starts from")
         last = vdd if rise else 0.0
         knots += [(t0, 0.0 if rise else vdd), (t0 + ramp, last)]
     knots.append((max(1.0, knots[-1][0] * 2), last))
-    return "[ " + " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in knots) + " ]"
+    return "[ " + " ".join(f"{spice_number(time)} {spice_number(v)}" for time, v in knots) + " ]"
 
 
 def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, arc_points: list[Point],

@@ -329,18 +329,18 @@ def _check_steps(plan: _RowPlan, centres: list[int], spans: dict[int, tuple[int,
             continue
         xc = centres[i]
         for j, side in ((i - 1, -1), (i + 1, 1)):
-            g = items[j]
+            gate = items[j]
             near = spans[j][1] if side < 0 else spans[j][0]
-            if plan.width(g) == plan.widest(i):
-                end = xc - side * reach                  # the far side of the column, seen from g
+            if plan.width(gate) == plan.widest(i):
+                end = xc - side * reach                  # the far side of the column, seen from the gate
                 if -side * (end - near) < plan.poly7:
-                    raise DrawError(f"{canvas.name}: width step at the contact at x = {xc} nm: {g} keeps "
+                    raise DrawError(f"{canvas.name}: width step at the contact at x = {xc} nm: {gate} keeps "
                                     f"{-side * (end - near)} nm of diffusion, under poly.7 = "
                                     f"{plan.poly7} nm")
             else:
-                end = xc + side * reach                  # the wider diffusion's end, on g's side
+                end = xc + side * reach                  # the wider diffusion's end, on the gate's side
                 if side * (near - end) < plan.poly4:
-                    raise DrawError(f"{canvas.name}: width step at the contact at x = {xc} nm: {g}'s poly "
+                    raise DrawError(f"{canvas.name}: width step at the contact at x = {xc} nm: {gate}'s poly "
                                     f"is {side * (near - end)} nm from the wider diffusion, under "
                                     f"poly.4 = {plan.poly4} nm")
 

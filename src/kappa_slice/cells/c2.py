@@ -48,7 +48,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     pad_h = table.nm("licon.1") + 2 * table.nm("licon.8")  # poly_contact's pad height
 
     def sizes(items):
-        devs = [schematic.device(n) for n in items if n not in ("c", BARE)]
+        devs = [schematic.device(item) for item in items if item not in ("c", BARE)]
         return {d.name: d.w_nm for d in devs}, {d.name: d.l_nm for d in devs}
 
     wn, ln = sizes(N_ITEMS)
@@ -61,15 +61,15 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     # contact (i6); diffusion_row moves the keeper's gate inside its pitch away from that step.
     x0 = 2 * t16.track_off
     bridge = p_bottom - n_top
-    n = diffusion_row(canvas, "n", N_BOTTOM, n_w, x0, N_ITEMS, (table.nm("poly.8"), bridge), wn, ln)
-    p = diffusion_row(canvas, "p", p_bottom, p_w, x0, P_ITEMS, (bridge, table.nm("poly.8")), wp, lp)
+    n_row = diffusion_row(canvas, "n", N_BOTTOM, n_w, x0, N_ITEMS, (table.nm("poly.8"), bridge), wn, ln)
+    p_row = diffusion_row(canvas, "p", p_bottom, p_w, x0, P_ITEMS, (bridge, table.nm("poly.8")), wp, lp)
     for a, b in SHARED.items():
-        if (n.gates[a][0], n.gates[a][2]) != (p.gates[b][0], p.gates[b][2]):
+        if (n_row.gates[a][0], n_row.gates[a][2]) != (p_row.gates[b][0], p_row.gates[b][2]):
             raise DrawError(f"{canvas.name}: gates {a} and {b} share a poly column but land at "
-                            f"{n.gates[a]} and {p.gates[b]}")
-    xs = sorted(n.contacts)
-    if xs != sorted(p.contacts) or len(xs) != 5:
-        raise DrawError(f"{canvas.name}: the rows' contacts differ: {xs}, {sorted(p.contacts)}")
+                            f"{n_row.gates[a]} and {p_row.gates[b]}")
+    xs = sorted(n_row.contacts)
+    if xs != sorted(p_row.contacts) or len(xs) != 5:
+        raise DrawError(f"{canvas.name}: the rows' contacts differ: {xs}, {sorted(p_row.contacts)}")
     x_y, x_s1, x_state, x_s2, x_fb = xs
 
     def col(row, x) -> tuple[int, int, int, int]:
@@ -82,8 +82,8 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     # The state wire sits licon.14 above the n row's diffusion and li.3 above its li1, fb one li.3
     # above it. A is in the template's band and B one pad and poly.2 above A, because their pads
     # are closer than poly.2 in x.
-    n_li_top = max(col(n, x)[3] for x in xs)
-    p_li_bottom = min(col(p, x)[1] for x in xs)
+    n_li_top = max(col(n_row, x)[3] for x in xs)
+    p_li_bottom = min(col(p_row, x)[1] for x in xs)
     y_state = max(n_top + table.nm("licon.14") + half, n_li_top + sp + lw)
     y_fb = y_state + 2 * lw + sp
     y_a = (t16.npc_lo + t16.npc_hi) // 2
@@ -99,12 +99,12 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
 
     # sources to the rails
     for x in (x_s1, x_s2):
-        li1_over_column(canvas, n.contacts[x], down_to=0)
-        li1_over_column(canvas, p.contacts[x], up_to=t16.height)
+        li1_over_column(canvas, n_row.contacts[x], down_to=0)
+        li1_over_column(canvas, p_row.contacts[x], up_to=t16.height)
 
     # Y: both contact columns at i0, joined on the track to their left (the pin)
     ty = track(x_y, right=False)
-    yn, yp = col(n, x_y), col(p, x_y)
+    yn, yp = col(n_row, x_y), col(p_row, x_y)
     canvas.pin("Y", "li1", (ty - lw, yn[1], ty + lw, yp[3]), at=(ty, t16.height // 2))
     canvas.pin("Y", "li1", (ty - lw, yn[1], yn[2], yn[3]), label=False)
     canvas.pin("Y", "li1", (ty - lw, yp[1], yp[2], yp[3]), label=False)
@@ -112,14 +112,14 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     # state: both contact columns at i6, joined on the track to their right
     # That track, at 2.07 um, is li.3 clear of B's pin on 1.61 um. state is labelled but not a pin.
     ts = track(x_state, right=True)
-    sn, spp = col(n, x_state), col(p, x_state)
+    sn, spp = col(n_row, x_state), col(p_row, x_state)
     canvas.rect("li1.drawing", sn[0], sn[1], ts + lw, sn[3])
     canvas.rect("li1.drawing", spp[0], spp[1], ts + lw, spp[3])
     canvas.rect("li1.drawing", ts - lw, sn[1], ts + lw, spp[3])
     canvas.label("li1.label", "state", ts, (y_b + p_bottom) // 2)
     # state to the gates of MNO/MPO and MNI/MPI: poly contacts on their gates, one horizontal li1
-    xo = (n.gates["MNO"][0] + n.gates["MNO"][2]) // 2
-    xi = (n.gates["MNI"][0] + n.gates["MNI"][2]) // 2
+    xo = (n_row.gates["MNO"][0] + n_row.gates["MNO"][2]) // 2
+    xi = (n_row.gates["MNI"][0] + n_row.gates["MNI"][2]) // 2
     poly_contact(canvas, xo, y_state)
     poly_contact(canvas, xi, y_state)
     canvas.rect("li1.drawing", xo - half - enc, y_state - lw, xi + half + enc, y_state + lw)
@@ -127,11 +127,11 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     # fb: both contact columns at i14, joined on the track to their right; a horizontal li1 to a
     # poly contact inside the keeper's gate poly
     tf = track(x_fb, right=True)
-    fn, fp = col(n, x_fb), col(p, x_fb)
+    fn, fp = col(n_row, x_fb), col(p_row, x_fb)
     canvas.rect("li1.drawing", fn[0], fn[1], tf + lw, fn[3])
     canvas.rect("li1.drawing", fp[0], fp[1], tf + lw, fp[3])
     canvas.rect("li1.drawing", tf - lw, fn[1], tf + lw, fp[3])
-    kg = n.gates["MNK"]
+    kg = n_row.gates["MNK"]
     xk = (kg[0] + kg[2]) // 2
     _, pad = poly_contact(canvas, xk, y_fb)
     if pad[0] < kg[0] or pad[2] > kg[2]:
@@ -143,7 +143,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     pin_lo = y_state + lw + sp
     pin_hi = p_li_bottom - sp
     for net, dev, yc in (("A", "MNA", y_a), ("B", "MNB", y_b)):
-        gx = (n.gates[dev][0] + n.gates[dev][2]) // 2
+        gx = (n_row.gates[dev][0] + n_row.gates[dev][2]) // 2
         if gx not in t16.tracks(canvas.width):
             raise DrawError(f"{canvas.name}: gate {dev} at x = {gx} nm is off the vertical tracks")
         cut, _ = poly_contact(canvas, gx, yc)

@@ -26,23 +26,23 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     bridge = p_bottom - n_top  # the gate poly runs from row to row
 
     # rows: source column on x = 0.46 um, the gate on the track at 0.69 um, drain column on 0.92 um
-    n = diffusion_row(canvas, "n", N_BOTTOM, mn.w_nm, 2 * t16.track_off, ["c", "MN", "c"],
+    n_row = diffusion_row(canvas, "n", N_BOTTOM, mn.w_nm, 2 * t16.track_off, ["c", "MN", "c"],
                       (table.nm("poly.8"), bridge))
-    p = diffusion_row(canvas, "p", p_bottom, mp.w_nm, 2 * t16.track_off, ["c", "MP", "c"],
+    p_row = diffusion_row(canvas, "p", p_bottom, mp.w_nm, 2 * t16.track_off, ["c", "MP", "c"],
                       (bridge, table.nm("poly.8")))
-    xs, xd = sorted(n.contacts)
+    xs, xd = sorted(n_row.contacts)
     enc = table.nm("li.5")
 
     # sources to the rails
-    li1_over_column(canvas, n.contacts[xs], right=enc, down_to=0)
-    li1_over_column(canvas, p.contacts[xs], right=enc, up_to=t16.height)
+    li1_over_column(canvas, n_row.contacts[xs], right=enc, down_to=0)
+    li1_over_column(canvas, p_row.contacts[xs], right=enc, up_to=t16.height)
 
     # Y: one stripe over both drain columns, reaching the next track to the right, at 1.15 um
     track_y = xd + t16.track_off
     lw = table.nm("li.1") // 2
-    y_lo = min(r[1] for r in n.contacts[xd]) - enc
-    y_hi = max(r[3] for r in p.contacts[xd]) + enc
-    cut_x0 = n.contacts[xd][0][0]
+    y_lo = min(r[1] for r in n_row.contacts[xd]) - enc
+    y_hi = max(r[3] for r in p_row.contacts[xd]) + enc
+    cut_x0 = n_row.contacts[xd][0][0]
     canvas.pin("Y", "li1", (cut_x0, y_lo, track_y + lw, y_hi), at=(track_y, t16.height // 2))
 
     # A: poly contact in the npc band, its pad one poly.2 half-space in from the left edge
@@ -50,11 +50,11 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     half = table.nm("licon.1") // 2
     xc = table.nm("poly.2") // 2 + table.nm("licon.8a") + half
     cut, pad = poly_contact(canvas, xc, yc)
-    gate = n.gates["MN"]
+    gate = n_row.gates["MN"]
     canvas.rect("poly.drawing", pad[0], pad[1], gate[2], pad[3])
 
     # A's li1 pad: the track at 0.23 um, li.5 right of the cut, clear of the source columns by li.3
-    src_top = max(r[3] for r in n.contacts[xs]) + enc
-    src_bot = min(r[1] for r in p.contacts[xs]) - enc
+    src_top = max(r[3] for r in n_row.contacts[xs]) + enc
+    src_bot = min(r[1] for r in p_row.contacts[xs]) - enc
     a = (t16.track_off - lw, src_top + table.nm("li.3"), cut[2] + enc, src_bot - table.nm("li.3"))
     canvas.pin("A", "li1", a, at=(t16.track_off, yc))
