@@ -17,32 +17,37 @@ space   := $(subst ,, )
 
 all: setup gds lib
 
-# set-up: the package and its test runner (gdstk, numpy, pytest) from the registry
+# set-up
+# pip installs the package with gdstk, numpy and pytest from the package registry.
 setup: $(BUILD)/.setup
 $(BUILD)/.setup: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	mkdir -p $(BUILD) && touch $@
 
-# drawing: GDS, LEF, CDL and Verilog of every cell, the site and technology LEF
-# No Liberty and no extraction, so that a fault's copy rebuilds in seconds.
+# drawing
+# This draws the GDS, LEF, CDL and Verilog of every cell and the site and technology LEF. It runs
+# no Liberty and no extraction, so that a fault's copy rebuilds in seconds.
 gds: setup
 	$(KS) cell all --rules $(RULES) -o $(BUILD)/cells
 	$(KS) techlef --rules $(RULES) -o $(BUILD)/cells
 
 # committed views
-# lef/ and verilog/ come from a fresh drawing; signoff's rebuilt check compares them with build/
-# on every run.
+# The files in lef/ and verilog/ come from a fresh drawing, and signoff's rebuilt check compares
+# them with build/ on every run.
 views: gds
 	cp $(BUILD)/cells/ks_*.lef lef/
 	cp $(BUILD)/cells/*.v verilog/
 
-# extraction: the netlists that characterisation and signoff simulate
+# extraction
+# This extracts the netlists that characterisation and signoff simulate.
 extract: gds
 	signoff extract signoff/kslib.toml $(CELLS)
 
-# Liberty: one fragment a static cell and corner, then the two files and the Verilog views
-# The fragments run under make -j, one ngspice thread and one run folder each. The Verilog
-# views come last because their specify blocks read the new files. CI never runs this target.
+# Liberty
+# One fragment is characterised for each static cell and corner, then the two Liberty files and
+# the Verilog views are written. The fragments run under make -j with one ngspice thread and one
+# run folder each. The Verilog views come last because their specify blocks read the new files.
+# CI never runs this target.
 lib: gds
 	$(MAKE) -j$(NPROC) frags
 	$(KS) lib --corner $(subst $(space),$(comma),$(CORNERS)) -o $(BUILD)/lib
@@ -55,7 +60,9 @@ $(BUILD)/lib/%.lbg: FORCE
 
 FORCE:
 
-# tests: drawing, pytest, then signoff with its open items listed
+# tests
+# signoff's exit status is kept as the target's, after the open items of signoff/pending are
+# listed.
 test: setup
 	$(MAKE) gds
 	$(PYTHON) -m pytest -q

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------------------
 * energy16.sp   supply energy per cycle, one session
 * ------------------------------------------------------------------------------------------
-* A template: src/kappa_slice/energy.py fills in its fields.
+* This is a template, and src/kappa_slice/energy.py fills in its fields.
 @HEADER@
 .option method=gear reltol=1e-5 chgtol=1e-16
 

@@ -3,6 +3,8 @@
 * state_c2.sp   ks_c2 held states, displaced and kicked
 * ------------------------------------------------------------------------------------------
 * signoff supplies the models, .temp, .param vdd and the cell, schematic or extracted.
+* In both rows, cases 1 and 2 hold Y = 1 with the state node at 0, and cases 3 and 4 hold Y = 0
+* with the state node at vdd.
 
 .param tkick = 10n
 .param tend  = 1.02u
@@ -12,13 +14,14 @@ vsup  vp   0  {vdd}
 vhi   hi   0  {vdd}
 vlo   lo   0  0
 
-* aggressors: falling against a held 1, rising against a held 0
+* aggressors
+* agf falls against a held 1 and agr rises against a held 0.
 vagf  agf  0  pwl(0 {vdd} {tkick} {vdd} {tkick+50p} 0)
 vagr  agr  0  pwl(0 0 {tkick} 0 {tkick+50p} {vdd})
 
-* cases 1 and 2 hold Y = 1 (state 0), cases 3 and 4 hold Y = 0 (state vdd)
-* row a: state a quarter of the supply off its rail
-* .ic without uic holds state there for the operating point; the transient then releases it.
+* row a, state displaced
+* Each state node starts a quarter of the supply off its rail. .ic without uic holds it there for
+* the operating point, and the transient then releases it.
 xa1  hi  lo  0  0  vp  vp  ya1  ks_c2
 xa2  lo  hi  0  0  vp  vp  ya2  ks_c2
 xa3  hi  lo  0  0  vp  vp  ya3  ks_c2
@@ -30,7 +33,7 @@ ca4  ya4  0  2f
 .ic v(xa1.state)={0.25*vdd} v(xa2.state)={0.25*vdd}
 .ic v(xa3.state)={0.75*vdd} v(xa4.state)={0.75*vdd}
 
-* row b: Y kicked through 6 fF
+* row b, output kicked
 xb1  hi  lo  0  0  vp  vp  yb1  ks_c2
 xb2  lo  hi  0  0  vp  vp  yb2  ks_c2
 xb3  hi  lo  0  0  vp  vp  yb3  ks_c2
@@ -56,13 +59,13 @@ run
 * supply
 meas tran supply find v(vp) at=1n
 
-* row a: state at 1 us
+* row a, final state
 meas tran a1_state_end find v(xa1.state) at=1u
 meas tran a2_state_end find v(xa2.state) at=1u
 meas tran a3_state_end find v(xa3.state) at=1u
 meas tran a4_state_end find v(xa4.state) at=1u
 
-* row b: state's excursion after the kick, Y at the end
+* row b, excursion and final Y
 meas tran b1_state_max max v(xb1.state) from=0 to=1.01u
 meas tran b2_state_max max v(xb2.state) from=0 to=1.01u
 meas tran b3_state_min min v(xb3.state) from=0 to=1.01u
@@ -72,7 +75,7 @@ meas tran b2_y_end find v(yb2) at=1.01u
 meas tran b3_y_end find v(yb3) at=1.01u
 meas tran b4_y_end find v(yb4) at=1.01u
 
-* cases within 10% of the supply of their rail
+* passing cases
 let tol = 0.1 * supply
 let pass = 0
 if a1_state_end < tol
@@ -100,7 +103,7 @@ if (b4_state_min > supply - tol) & (b4_y_end < tol)
   let pass = pass + 1
 end
 
-* held: all eight cases
+* held
 let held = 0
 if pass = 8
   let held = 1

@@ -10,10 +10,9 @@ vvpb   VPB   0  {vdd}
 vvgnd  VGND  0  0
 vvnb   VNB   0  0
 
-* inputs, 50 ps edges
-*   1 ns A rises, Y holds 0     2 ns B rises, Y rises
-*   4 ns A falls, Y holds 1     5 ns B falls, Y falls
-*   7 ns to 11 ns the same with A and B swapped
+* inputs
+* A rises at 1 ns and Y holds 0, then B rises at 2 ns and Y rises. A falls at 4 ns and Y holds 1,
+* then B falls at 5 ns and Y falls. From 7 ns to 11 ns the same happens with A and B swapped.
 va  A  0  pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0 8n 0 8.05n {vdd} 11n {vdd} 11.05n 0)
 vb  B  0  pwl(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 7n 0 7.05n {vdd} 10n {vdd} 10.05n 0)
 
@@ -25,7 +24,8 @@ cy    Y 0 2f
 set num_threads=1
 tran 1p 13n
 
-* Y where it holds, and 1 ns after each input edge that switches it
+* output levels
+* Y is read where it holds, and 1 ns after each input edge that switches it.
 meas tran supply find v(VPWR) at=0.5n
 meas tran y_hold_lo find v(Y) at=1.9n
 meas tran y_hold_hi find v(Y) at=4.9n
@@ -37,14 +37,15 @@ meas tran y_after_fall find v(Y) at=6.025n
 meas tran y_after_rise2 find v(Y) at=9.025n
 meas tran y_after_fall2 find v(Y) at=12.025n
 
-* delays, from the second input at 50% to Y at 50%
+* delays
+* Each delay runs from the second input at 50% to Y at 50%.
 let half = 0.5 * supply
 meas tran t_rise trig v(B) val=half rise=1 targ v(Y) val=half rise=1
 meas tran t_fall trig v(B) val=half fall=1 targ v(Y) val=half fall=1
 meas tran t_rise2 trig v(A) val=half rise=2 targ v(Y) val=half rise=2
 meas tran t_fall2 trig v(A) val=half fall=2 targ v(Y) val=half fall=2
 
-* pass: every level within 10% of the supply of its rail
+* pass
 let tol = 0.1 * supply
 let pass = 1
 if (y_hold_lo > tol) | (y_hold_lo2 > tol) | (y_hold_lo3 > tol)

@@ -7,7 +7,7 @@
 XMPPX  sx  CLK   VPWR  VPB  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 XMPPY  sy  CLK   VPWR  VPB  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 
-* sense amplifier, over dx and dy
+* sense amplifier
 XMPX   sx  sy    VPWR  VPB  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 XMPY   sy  sx    VPWR  VPB  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 XMNX   sx  sy    dx    VNB  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15

@@ -19,7 +19,7 @@ CELL, PEER  = "ks_inv_2", "sky130_fd_sc_hd__inv_2"
 RUN         = "characterised by kappa-slice lib at 0123abc, 2026-12-20 (stand-in, not kslib figures)"
 CORNER_LIBS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 
-# tt cell_rise and cell_fall at index (3, 3): the kit's, and the stand-in's
+# tt cell_rise and cell_fall at index (3, 3), the kit's and the stand-in's
 KIT_RISE, OUR_RISE = "0.1075488000", "0.1175488000"
 KIT_FALL, OUR_FALL = "0.0689207000", "0.0789207000"
 
@@ -76,7 +76,7 @@ TT_EDITS = ((KIT_RISE, OUR_RISE), (KIT_FALL, OUR_FALL))
 
 
 def project(tmp_path: Path, kit_texts, **per_corner) -> Path:
-    """tmp_path/proj with both stand-ins; per_corner replaces a file's text, None leaves it out."""
+    """tmp_path/proj with both stand-ins. per_corner replaces a file's text, and None leaves it out."""
     root = tmp_path / "proj"
     (root / "lib").mkdir(parents=True)
     (root / "signoff").mkdir()
@@ -96,7 +96,7 @@ def corner_section(md: str, corner: str) -> str:
 
 
 def rows(md: str, corner: str) -> dict[str, tuple[str, str, str]]:
-    """The table rows of one corner's section: figure -> (ours, kit's, unit)."""
+    """The table rows of one corner's section, as figure -> (ours, kit's, unit)."""
     section = corner_section(md, corner)
     table = {}
     for line in section.splitlines():
@@ -206,7 +206,7 @@ def test_missing_comment(tmp_path, kit_texts):
 
 
 def test_index_values_that_differ(tmp_path, kit_texts):
-    # cell_fall's index_1[3] 0.1224740 ns becomes 0.1230000 ns: 0.43% from the kit's
+    # cell_fall's index_1[3] moves from 0.1224740 ns to 0.1230000 ns, 0.43% off the kit's.
     head, cell = kit_texts["tt"]
     fall = cell.index("cell_fall (")
     idx = cell.index("0.1224740000", fall)
@@ -218,7 +218,7 @@ def test_index_values_that_differ(tmp_path, kit_texts):
 
 
 def test_index_values_within_tolerance(tmp_path, kit_texts):
-    # 0.1224740 ns to 0.1225900 ns is 0.095%: the same point
+    # A move from 0.1224740 ns to 0.1225900 ns, 0.095%, still counts as the same point.
     head, cell = kit_texts["tt"]
     idx = cell.index("0.1224740000", cell.index("cell_fall ("))
     kt = dict(kit_texts, tt=(head, cell[:idx] + "0.1225900000" + cell[idx + 12:]))

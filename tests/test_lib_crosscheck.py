@@ -14,8 +14,8 @@ import pytest
 
 from kappa_slice import libread
 
-# This check shares no code with characterise.py or liberty.py, so that it can catch their errors;
-# it reads the Liberty with libread only.
+# This check shares no code with characterise.py or liberty.py, so that it can catch their errors.
+# It reads the Liberty with libread only.
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/extracted/ks_inv_2.spice"
@@ -24,13 +24,14 @@ LIBS    = {"tt": ROOT / "lib/kslib__tt_025C_1v80.lib", "ss": ROOT / "lib/kslib__
 MODELS  = "sky130A/libs.tech/combined/sky130.lib.spice"
 CELL    = "ks_inv_2"
 
-SLEW_I, LOAD_I, BIG_I = 3, 3, 6        # index_1[3]; index_2[3] for timing, index_2[6] for energy
-SLOW_I, SMALL_I       = 6, 0           # xf: the slowest input and the smallest load (fall_power)
+SLEW_I, LOAD_I, BIG_I = 3, 3, 6        # index_1[3], index_2[3] for timing and index_2[6] for energy
+SLOW_I, SMALL_I       = 6, 0           # xf's slowest input and smallest load, for fall_power
 
 # Each edge gets a 30 ns window, because the largest load (0.33 pF) needs about 25 ns to settle at ss.
-T1, T2, TSTOP = 1e-9, 31e-9, 61e-9     # s: A rises at T1, falls at T2
+T1, T2, TSTOP = 1e-9, 31e-9, 61e-9     # s, A rises at T1 and falls at T2
 
-# A 1 ps step: 0.5 ps and 2 ps move every figure by under 0.04 ps, 0.001 fF and 0.002 fJ.
+# The largest step is 1 ps. Steps of 0.5 ps and 2 ps move every figure by under 0.04 ps, 0.001 fF
+# and 0.002 fJ.
 TMAX = 1e-12                           # s
 
 # One instance per group of figures, each with its own input and supply. VGND and VNB are node 0,
@@ -94,7 +95,7 @@ def run_deck(deck: str, folder: Path) -> dict[str, float]:
     if executable is None:
         pytest.fail("ngspice is not on PATH")
 
-    # run, one thread
+    # one-thread run
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
@@ -139,13 +140,13 @@ def corner(request, tmp_path_factory):
         if not path.is_file():
             pytest.fail(f"{path} does not exist ({how})")
 
-    # the file is the corner it is named for
+    # corner of the file
     lib = libread.read(LIBS[name])
     vdd, temp = float(entry["vdd"]), float(entry["temp"])
     assert float(lib.attrs["nom_voltage"]) == pytest.approx(vdd), lib.path
     assert float(lib.attrs["nom_temperature"]) == pytest.approx(temp), lib.path
 
-    # Y-from-A tables, all on one grid
+    # Y-from-A tables
     cell = lib.cells[CELL]
     pin_y = cell.pins["Y"]
     tables = dict(pin_y.timing("A").tables, **pin_y.power("A").tables)
@@ -165,7 +166,8 @@ def corner(request, tmp_path_factory):
                        v50=0.5 * vdd, v20=0.2 * vdd, v80=0.8 * vdd)
     figures = run_deck(deck, tmp_path_factory.mktemp(f"crosscheck_{name}"))
 
-    # Each window must settle to within 0.01% of VDD (0.18 mV at tt, about 0.1 fJ left on 0.33 pF).
+    # Each window must settle to within 0.01% of VDD, which is 0.18 mV at tt and leaves about 0.1 fJ
+    # on 0.33 pF.
     for key, rail in (("yd_low", 0.0), ("yd_high", vdd), ("ye_low", 0.0), ("ye_high", vdd),
                       ("yf_low", 0.0), ("yf_high", vdd)):
         assert abs(figures[key] - rail) < 1e-4 * vdd, f"{name}: {key} = {figures[key]} V, not settled"
@@ -173,7 +175,7 @@ def corner(request, tmp_path_factory):
 
 
 def check(rows: list[tuple[str, float, float, float]], corner: str) -> None:
-    """rows of (figure, Liberty, deck, bound); fails naming every row outside its bound."""
+    """Fails naming every row of (figure, Liberty, deck, bound) that is outside its bound."""
     bad = [f"{corner} {f}: Liberty {lib:.6g}, deck {ours:.6g}, difference {ours - lib:+.4g}, "
            f"bound {bound:.4g}" for f, lib, ours, bound in rows if not abs(ours - lib) <= bound]
     assert not bad, "\n".join(bad)
@@ -183,11 +185,11 @@ def test_delay_and_slew(corner):
     """Delay (50% to 50%) and 20-80% output slew at slew index 3, load index 3, in ns."""
     name, vdd, cell, t, m = corner
     i, j = SLEW_I, LOAD_I
-    # 3% or 1 ps, the larger: a factor of 2 is 50-100% off
+    # The bound is 3% or 1 ps, whichever is larger, well below the 50 to 100% error of a factor of 2.
     bound = lambda x: max(0.03 * abs(x), 1e-3)       # ns
     for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
         ra, rb = t[a].at(i, j), t[b].at(i, j)
-        # a swap of the two tables must be caught: they differ by more than either bound
+        # The two tables must differ by more than either bound, so that a swap of them is caught.
         assert abs(ra - rb) > max(bound(ra), bound(rb)), f"{name}: {a} {ra} and {b} {rb} too close"
     rows = [("cell_fall (A rise, Y fall)", t["cell_fall"].at(i, j), m["tphl"] * 1e9),
             ("cell_rise (A fall, Y rise)", t["cell_rise"].at(i, j), m["tplh"] * 1e9),
@@ -197,13 +199,14 @@ def test_delay_and_slew(corner):
 
 
 def test_pin_capacitance(corner):
-    """A's capacitance in pF: the input source's charge over a settled edge, over VDD, within 5%."""
+    """A's capacitance in pF, within 5%, as the input source's charge on a settled edge over VDD."""
     # The two edges move the same charge within 0.01%, so a swap of rise and fall cannot show.
     name, vdd, cell, t, m = corner
     a = cell.pins["A"]
     if a.rise_capacitance is None or a.fall_capacitance is None:
         pytest.fail(f"{name}: pin A has no rise_capacitance or fall_capacitance")
-    # ngspice's i(vad) is positive into the source's + node: a source charging the pin reads < 0
+    # ngspice's i(vad) is positive into the source's + node, so a source that charges the pin reads
+    # below zero.
     c_rise = -m["qa_rise"] / vdd * 1e12
     c_fall = m["qa_fall"] / vdd * 1e12
     check([("rise_capacitance (A)", a.rise_capacitance, c_rise, 0.05 * a.rise_capacitance),
@@ -212,20 +215,21 @@ def test_pin_capacitance(corner):
 
 def test_internal_energy(corner):
     """rise_power (less C*VDD^2) and fall_power at slew index 3, load index 6, in pJ."""
-    # fall_power is under 1.1 fJ at this point, below the 2 fJ floor: its factor and sign are
+    # fall_power is under 1.1 fJ at this point, below the 2 fJ floor, so its factor and sign are
     # checked in test_fall_power_slow_input.
     name, vdd, cell, t, m = corner
     i, j = SLEW_I, BIG_I
     cv2 = t["rise_power"].index_2[j] * vdd * vdd          # pJ
     e_rise = -m["qe_rise"] * vdd * 1e12                   # pJ delivered by VPWR and VPB
     e_fall = -m["qe_fall"] * vdd * 1e12
-    # a factor of 2 gives 2.0, a sign error a negative figure
+    # A factor of 2 would give a ratio of 2.0, and a sign error a negative one.
     assert 1.0 * cv2 <= e_rise <= 1.25 * cv2, (
         f"{name}: E_rise {e_rise:.6g} pJ is {e_rise / cv2:.4g} times C*VDD^2 = {cv2:.6g} pJ")
-    # 10% or 2 fJ, the larger
+    # The bound is 10% or 2 fJ, whichever is larger.
     bound = lambda x: max(0.10 * abs(x), 2e-3)          # pJ
     ours_rise = e_rise - cv2
-    # a swap of rise_power and fall_power must be caught: the deck's figures differ by more
+    # The deck's two figures must differ by more than either bound, so that a swap of rise_power and
+    # fall_power is caught.
     assert abs(ours_rise - e_fall) > max(bound(ours_rise), bound(e_fall)), (
         f"{name}: deck rise {ours_rise} and fall {e_fall} pJ too close to tell a swap")
     lib_rise, lib_fall = t["rise_power"].at(i, j), t["fall_power"].at(i, j)

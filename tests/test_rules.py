@@ -13,7 +13,8 @@ from kappa_slice.rules import Layer, Rule, RuleError, load
 
 TABLE = load(Path(__file__).resolve().parents[1] / "rules" / "t16.py")
 
-# listed misses (tests/misses.md)
+# listed misses
+# tests/misses.md describes each one.
 MISSES = {
     "licon.15": "npc enclosure of poly licon (0.1 um) is in neither deck: sky130A_mr.drc has no licon.15, "
                 "Magic writes NPC itself and has no drc statement for it",
@@ -55,9 +56,9 @@ def test_layer_pair(name):
 
 
 def test_magic_drc_unit_is_1_nm(decks):
-    # cifoutput 'scalefactor 10 nanometers' (lambda 0.01 um) over drc 'scalefactor 10'
+    # cifoutput 'scalefactor 10 nanometers' (lambda 0.01 um) over drc 'scalefactor 10' gives 1 nm.
     assert decks.unit_nm == 1.0
-    # the deck's own message agrees: area 70110 is '< 0.07011um^2' (nsd.10b)
+    # The deck's own nsd.10b message agrees, as its area 70110 reads '< 0.07011um^2'.
     assert [v for v, _, _ in decks.magic_values("area *nsd,*mvnsd (nsd.10b)", area=True)] == [70110.0]
 
 
@@ -80,7 +81,8 @@ def test_nfet_w_min_used_source():
 
 @pytest.mark.parametrize("name", [n for n in TABLE.rules if n not in MISSES])
 def test_looser_by_5nm_fails(decks, name):
-    # 5 nm under the deck's value (0.005 um^2 for the area rules), with and without stricter=True
+    # A value 5 nm under the deck's (0.005 um^2 for an area rule) fails, with and without
+    # stricter=True.
     rule = TABLE.rule(name)
     assert rc.check_rule(replace(rule, um=round(rule.um - 0.005, 6)), decks)
     assert rc.check_rule(replace(rule, um=round(rule.um - 0.005, 6), stricter=True, reason="test"), decks)
@@ -110,7 +112,7 @@ def test_unknown_rule_name_fails(decks):
 
 
 def test_wrong_kind_fails(decks):
-    # sky130A_mr.drc's nsdm.1 is the spacing, not the width
+    # sky130A_mr.drc's nsdm.1 is the spacing, not the width.
     assert rc.check_rule(replace(TABLE.rule("nsd.1"), klayout="nsdm.1"), decks)
 
 
@@ -196,7 +198,8 @@ def test_magic_takes_strictest_in_either_order(tmp_path, tech, swap):
 
 @pytest.mark.parametrize("which", [0, 1])
 def test_klayout_takes_strictest_in_either_order(tmp_path, runset, which):
-    # sky130A_mr.drc has two nsdm.1 outputs (SRAM_EXCLUDE and not), both 0.38 um; raise one to 0.39 um
+    # sky130A_mr.drc has two nsdm.1 outputs, with and without SRAM_EXCLUDE, both 0.38 um. Each in
+    # turn is raised to 0.39 um.
     lines = runset.split("\n")
     hits = [k for k, l in enumerate(lines) if '.output("nsdm.1"' in l]
     assert len(hits) == 2
@@ -211,7 +214,7 @@ def test_klayout_takes_strictest_in_either_order(tmp_path, runset, which):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_strictest_over_locators_in_either_order(decks, reverse):
-    # licon.11: 55 nm to nfet/pfet gates, 50 nm to standard-cell gates
+    # licon.11 is 55 nm to nfet and pfet gates and 50 nm to standard-cell gates.
     locs = [l.strip() for l in TABLE.rule("licon.11").magic.split(";")]
     rule = replace(TABLE.rule("licon.11"), magic="; ".join(reversed(locs) if reverse else locs))
     assert rc.check_rule(rule, decks) == []

@@ -17,8 +17,8 @@ from .template import T16
 # --- checks ----------------------------------------------------------------------------------
 
 def check_schematic(schematic: spice.Subckt, table: RuleTable) -> None:
-    # nfet_w_min_used is the narrowest model bin at the template's L; a longer L on the grid is
-    # drawn as a long gate (draw.diffusion_row).
+    # nfet_w_min_used is the narrowest model bin at the template's L. A longer L on the grid is
+    # drawn as a long gate by draw.diffusion_row.
     width_min = table.nm("nfet_w_min_used")
     gate_length = table.nm("gate_length")
     for d in schematic.devices:
@@ -53,7 +53,8 @@ def check_npc(canvas: Canvas) -> None:
         if min(r[2] - r[0], r[3] - r[1]) < width_min:
             raise DrawError(f"{canvas.name}: npc {r} is under npc.1 = {width_min} nm")
 
-    # licons: diffusion or tap below the cut, or else poly
+    # diffusion and poly licons
+    # A licon over neither diffusion nor tap is taken to be on poly.
     for cut in canvas.on("licon1.drawing"):
         if any(_overlaps(cut, a) for a in active):
             near = [r for r in npc if _gap(cut, r) < space]
@@ -77,7 +78,7 @@ def check_drawing(canvas: Canvas, schematic: spice.Subckt, pins: dict[str, str])
             raise DrawError(f"{canvas.name}: label {text} at {x},{y} is off the {GRID} nm grid")
     check_npc(canvas)
 
-    # whole sites, signal pins over a vertical track
+    # whole sites and pins on tracks
     site = table.nm("site_width")
     if canvas.width <= 0 or canvas.width % site:
         raise DrawError(f"{canvas.name}: width {canvas.width} nm is not a whole number of {site} nm sites")
@@ -91,7 +92,7 @@ def check_drawing(canvas: Canvas, schematic: spice.Subckt, pins: dict[str, str])
         if not on_track:
             raise DrawError(f"{canvas.name}: pin {net} covers no vertical track")
 
-    # pins against ports, devices against the schematic's names, kinds, W and L
+    # pins and devices against the schematic
     for net in canvas.pins:
         if net not in schematic.ports:
             raise DrawError(f"{canvas.name}: pin {net} is not a port of {schematic.path}")

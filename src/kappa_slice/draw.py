@@ -32,7 +32,7 @@ class DrawnDevice:
     name:   str
     kind:   str                        # n or p
     gate:   Rect
-    orient: str = "v"                  # v crosses a horizontal row; h a vertical strip, W along x
+    orient: str = "v"                  # v on a horizontal row, h on a vertical strip with W along x
 
     @property
     def w_nm(self) -> int:
@@ -130,14 +130,15 @@ class Row:
     runs:     list[Rect] = field(default_factory=list)  # diffusion rectangles, left to right
 
 
-BARE = "-"  # a diffusion_row item: bare diffusion between two gates in series, no contact
+BARE = "-"  # diffusion_row item for bare diffusion between gates in series, with no contact
 
 
 def long_gate_pitch(table: RuleTable, L: int) -> int:
     """Contact centre to contact centre around a gate of length L."""
     if L == table.nm("gate_length"):
         return table.nm("poly_pitch")
-    # licon.1, licon.11 on both sides and L, rounded up to whole sites (1.38 um for L = 1.0 um)
+    # The pitch holds licon.1, licon.11 on both sides and L, rounded up to whole sites. That is
+    # 1.38 um for L = 1.0 um.
     need = table.nm("licon.1") + 2 * table.nm("licon.11") + L
     site = table.nm("site_width")
     return -(-need // site) * site
@@ -184,7 +185,7 @@ class _RowPlan:
         return width
 
     def band(self, item: str) -> tuple[int, int]:
-        # the n row is aligned at its bottom y0, the p row at its top y0 + w
+        # The n row is aligned at its bottom y0 and the p row at its top y0 + w.
         width = self.width(item)
         if self.kind == "n":
             return (self.y0, self.y0 + width)
@@ -216,7 +217,7 @@ def _check_arguments(plan: _RowPlan, gate_ext: tuple[int, int]) -> None:
         if name not in gates:
             raise DrawError(f"{canvas.name}: {name} has a width or length but is not in the row {items}")
 
-    # a contact next to a gate: licon.11
+    # licon.11 between contact and gate
     if plan.half_pitch - plan.gate_length // 2 - plan.cut // 2 < plan.licon11:
         raise DrawError(f"{canvas.name}: the poly pitch leaves less than licon.11 between contact and gate")
 
@@ -249,7 +250,7 @@ def _check_sequence(plan: _RowPlan) -> None:
 
 
 def _centres(plan: _RowPlan, x_first: int) -> list[int]:
-    # half the contacted pitch of the gate between two neighbours
+    # half-pitch steps from x_first
     centres = [x_first]
     for a, b in zip(plan.items, plan.items[1:]):
         gate = a if _is_gate(a) else b
@@ -258,7 +259,7 @@ def _centres(plan: _RowPlan, x_first: int) -> list[int]:
 
 
 def _column_bands(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, int]]:
-    # the bands of a contact's gates; the wider band covers the column
+    # column bands from the gates beside them
     bands: dict[int, tuple[int, int]] = {}
     for i, item in enumerate(plan.items):
         if item != "c":
@@ -319,8 +320,8 @@ def _gate_spans(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, int]
 
 
 def _check_steps(plan: _RowPlan, centres: list[int], spans: dict[int, tuple[int, int]]) -> None:
-    # A width step sits on a shared contact: the wider gate's diffusion covers the column plus
-    # licon.5a, the narrower gate's poly keeps poly.4 from it, the wider gate keeps poly.7 of
+    # A width step sits on a shared contact. The wider gate's diffusion covers the column plus
+    # licon.5a, the narrower gate's poly keeps poly.4 from it, and the wider gate keeps poly.7 of
     # diffusion. A step beside a gate on the poly pitch does not fit.
     canvas, items = plan.canvas, plan.items
     reach = plan.cut // 2 + plan.licon5a
@@ -347,8 +348,8 @@ def _check_steps(plan: _RowPlan, centres: list[int], spans: dict[int, tuple[int,
 
 def _diffusion_runs(plan: _RowPlan, centres: list[int],
                     spans: dict[int, tuple[int, int]]) -> list[list[int]]:
-    # A piece a gate: to the far side of its contacts (to the step's end where the gate is the
-    # narrower), poly.7 past a gate that ends the row, or to the middle of bare diffusion.
+    # Each gate gets one piece. It reaches the far side of its contacts (the step's end where the
+    # gate is the narrower), poly.7 past a gate that ends the row, or the middle of bare diffusion.
     items = plan.items
     reach = plan.cut // 2 + plan.licon5a
     pieces = []
@@ -408,7 +409,7 @@ def diffusion_row(canvas: Canvas, kind: str, y0: int, w: int, x_first: int, item
                   lengths: dict[str, int] | None = None) -> Row:
     """A shared source/drain stripe: items left to right, 'c' a contact column, BARE or a gate."""
     # The first item sits at x_first. widths and lengths (nm) give a device its own W or a longer
-    # L; gate_ext is how far gate poly runs below and above the row's diffusion, at least poly.8.
+    # L. gate_ext is how far gate poly runs below and above the row's diffusion, at least poly.8.
     plan = _RowPlan(canvas, kind, y0, w, items, widths or {}, lengths or {})
     _check_arguments(plan, gate_ext)
     _check_sequence(plan)
@@ -439,7 +440,8 @@ def li1_over_column(canvas: Canvas, cuts: list[Rect], left: int = 0, right: int 
 
 def poly_contact(canvas: Canvas, xc: int, yc: int) -> tuple[Rect, Rect]:
     """A licon1 on poly and its pad, licon.8a left and right, licon.8 above and below."""
-    # npc is the template's band or the cell's own; build.check_npc checks it on the finished cell
+    # This draws no npc. The template's band or the cell's own npc covers the cut, and
+    # build.check_npc checks it on the finished cell.
     table = canvas.table
     half = table.nm("licon.1") // 2
     cut = canvas.rect("licon1.drawing", xc - half, yc - half, xc + half, yc + half)

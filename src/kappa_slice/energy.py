@@ -18,8 +18,8 @@ from .simulation import SimulationError, spice_number
 TEMPLATE = "benches/energy16.sp"
 
 # The method of "Resistance against power analysis of adiabatic, dynamic and differential logics",
-# section III: all 16 transitions of a 2-input gate in one session. SEQUENCE is a de Bruijn order of
-# AB that holds each ordered pair once in 17 values.
+# section III, measures all 16 transitions of a 2-input gate in one session. SEQUENCE is a de Bruijn
+# order of AB that holds each ordered pair once in 17 values.
 SEQUENCE = ("00", "00", "01", "00", "10", "00", "11", "01", "01", "10", "01", "11", "10", "10",
             "11", "11", "00")
 CYCLES   = len(SEQUENCE) + 1        # the warm-up, then one cycle a value
@@ -47,8 +47,8 @@ class EnergyError(Exception):
 # --- figures -----------------------------------------------------------------------------------
 
 def figures(energies_fj: list[float]) -> dict[str, float]:
-    # E_k = -integral of v(VPWR) i(vvpwr) over the cycle that ends transition k, kept with its sign,
-    # as a static gate can take charge back in a cycle. A mean or Emax at or below zero is refused.
+    # E_k, the energy that vvpwr delivers over the cycle that ends transition k, keeps its sign, as
+    # a static gate can take charge back in a cycle. A mean or Emax at or below zero is refused.
     if not energies_fj:
         raise EnergyError("no energy to take figures of")
     count = len(energies_fj)
@@ -73,7 +73,7 @@ class Pins:
     ports:   list[str]
     outputs: list[str]
     clock:   str | None
-    inputs:  list[tuple[str, ...]]   # the two logical inputs: (P,) single-rail or (P, P_N) dual-rail
+    inputs:  list[tuple[str, ...]]   # two logical inputs, each (P,) or (P, P_N)
 
     @property
     def dual(self) -> bool:
@@ -91,7 +91,8 @@ class Pins:
 
 
 def pins_of(ports: list[str], cell: str) -> Pins:
-    # CLK precharges while low; P with P_N is one dual-rail input, any other pin a single-rail one
+    # CLK precharges while low. P with P_N is one dual-rail input, and any other pin is a
+    # single-rail input.
     if "VPWR" not in ports or "VGND" not in ports:
         raise EnergyError(f"{cell}: no VPWR or no VGND among its ports {' '.join(ports)}")
     outputs = [port for port in ports if port in OUTPUTS]
@@ -115,7 +116,7 @@ def pins_of(ports: list[str], cell: str) -> Pins:
 
 
 def transitions() -> list[tuple[str, str]]:
-    """The 16 measured transitions, in order: (from, to)."""
+    """The 16 measured transitions in order, each as (from, to)."""
     return list(zip(SEQUENCE, SEQUENCE[1:]))
 
 
@@ -127,9 +128,9 @@ def cycle_values() -> list[str]:
 def levels(pins: Pins) -> dict[str, list[tuple[float, int]]]:
     """Each driven pin's level changes as (start of the edge in ns, 0 or 1), the DC level first."""
     # Cycle c starts at c T with CLK falling, and CLK rises at T/2. Dual-rail inputs of a clocked
-    # cell sit at the spacer (0, 0) until 1 ns after CLK rises, then take the cycle's value; a cell
-    # without CLK takes each value at that same instant. Single-rail inputs of a clocked cell change
-    # at the start of the cycle, in precharge, a choice of this project.
+    # cell sit at the spacer (0, 0) until 1 ns after CLK rises and then take the cycle's value. A
+    # cell without CLK takes each value at that same instant. This project changes the single-rail
+    # inputs of a clocked cell at the start of the cycle, in precharge.
     period, half = pins.period_ns, pins.period_ns / 2
     values = cycle_values()
     changes: dict[str, list[tuple[float, int]]] = {}
@@ -163,7 +164,7 @@ def levels(pins: Pins) -> dict[str, list[tuple[float, int]]]:
 
 
 def pwl(events: list[tuple[float, int]], vdd: float) -> str:
-    # each change ramps over EDGE_NS from its start
+    # Each change ramps over EDGE_NS from the start of its edge.
     level = events[0][1]
     points = [f"0 {spice_number(level * vdd)}"]
     for at, new in events[1:]:
@@ -180,7 +181,6 @@ FIELD = re.compile(r"@([A-Z_]+)@")
 
 
 def fill(template: str, fields: dict[str, str]) -> str:
-    # a field named in only one of the template and fields is an error
     named = set(FIELD.findall(template))
     if named != set(fields):
         raise EnergyError(f"{TEMPLATE}: fields {sorted(named ^ set(fields))} are not both in the "
@@ -231,7 +231,7 @@ def cell_deck(template: str, cell: str, pins: Pins, header: list[str], vdd: floa
 # --- running and reading -----------------------------------------------------------------------
 
 def read_log(text: str, where: str, outputs: list[str], cycles: int = CYCLES) -> list[dict[str, float]]:
-    # e, eclk and ein in J, v_OUT in V for each output
+    # e, eclk and ein are in J, and each output's v_OUT is in V.
     keys = ["e", "eclk", "ein"] + [f"v_{o}" for o in outputs]
     try:
         records = simulation.read_records(text, cycles, keys, where)
@@ -273,7 +273,7 @@ class Result:
         return figures(self.e_fj)
 
     def table(self) -> str:
-        # No '=' in the table, as signoff reads every name=value line as a figure.
+        # The table holds no '=', as signoff reads every name=value line as a figure.
         summary = self.figures
         outputs = ", ".join(self.pins.outputs)
         lines = [f"{self.cell}, mode {self.mode}, corner {self.corner} ({self.vdd:.2f} V, "
@@ -287,7 +287,7 @@ class Result:
             lines.append(f"  {k:>3}  {a}>{b}  {record['e'] * 1e15:>10.4f}  {clock}  "
                          f"{record['ein'] * 1e15:>9.4f}  {self.bits(record)}")
 
-        # figures, then the sources' means
+        # figures and source means
         if self.pins.clock:
             clock_mean = _mean_fj(record["eclk"] for record in self.measured)
             clock_line = f"  CLK source, mean of the 16 cycles     {clock_mean:.4f} fJ"
@@ -331,7 +331,7 @@ def _mean_fj(energies_j) -> float:
 
 def simulate(cell: str, mode: str, corner: str, vdd: float, temp: float, header: list[str],
              netlist: Path, source: str, folder: Path, load_f: float, root: Path) -> Result:
-    """One corner in one ngspice session in folder: energy16.sp and energy16.log."""
+    """One corner in one ngspice session, as energy16.sp and energy16.log in folder."""
     check_mode(mode)
     pins = pins_of(subckt_ports(netlist, cell), cell)
     template = root / TEMPLATE
@@ -410,10 +410,10 @@ def netlist_for(cell: str, root: Path, schematic: bool) -> tuple[Path, str]:
 
 def run_corner(cell: str, mode: str, corner, root: Path, out: Path, netlist: tuple[Path, str],
                load_f: float, command: str) -> Result:
-    """One corner into out/CELL/MODE/CORNER/: the deck, the log and values.csv."""
+    """One corner's deck, log and values.csv, in out/CELL/MODE/CORNER/."""
     path, source = netlist
 
-    # written in .CORNER.partial and renamed at the end
+    # The corner is written in .CORNER.partial and renamed into place at the end.
     final = out / cell / mode / corner.name
     work = final.parent / f".{corner.name}.partial"
     if work.exists():
@@ -431,7 +431,7 @@ def run_corner(cell: str, mode: str, corner, root: Path, out: Path, netlist: tup
 
 
 def run_signoff(cell: str, mode: str, root: Path, load_f: float) -> Result:
-    """signoff's command bench: one corner on $SIGNOFF_NETLIST with $SIGNOFF_HEADER, in $SIGNOFF_DIR."""
+    """signoff's command bench, one corner on $SIGNOFF_NETLIST with $SIGNOFF_HEADER, in $SIGNOFF_DIR."""
     settings = {key: os.environ.get(f"SIGNOFF_{key}", "")
                 for key in ("NETLIST", "HEADER", "CORNER", "VDD", "TEMP", "DIR")}
     missing = [f"SIGNOFF_{key}" for key, value in settings.items() if not value]

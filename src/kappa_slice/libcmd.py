@@ -44,7 +44,9 @@ def fragment(name: str, corner: Corner, root: Path, build: Path, force: bool = F
     digest = ch.input_hash(name, corner, root, gds)
     path = fragment_path(build, corner, name)
 
-    # kept: up to date, or unchanged since the committed Liberty
+    # kept fragment
+    # An up-to-date fragment stays, and a group whose inputs are unchanged is copied from the
+    # committed Liberty.
     if not force and fresh(name, corner, root, build, digest):
         log(f"{name} at {corner.name}: {path} is up to date (sha256 {digest})")
         return path
@@ -56,7 +58,7 @@ def fragment(name: str, corner: Corner, root: Path, build: Path, force: bool = F
                 f"{lib_path(root, corner).relative_to(root)}")
             return path
 
-    # characterised afresh, in BUILD/CORNER/CELL/
+    # characterised afresh
     module = cells.module(name)
     schematic = spice.read(root / module.SCHEMATIC)
     spec = ch.cell_spec(name, root)
@@ -75,7 +77,7 @@ def fragment(name: str, corner: Corner, root: Path, build: Path, force: bool = F
 
 
 def write_library(corner: Corner, names: list[str], root: Path, build: Path, command: str) -> Path:
-    """lib/LIBNAME.lib from the fragments of the named cells, in that order; none may be stale."""
+    """lib/LIBNAME.lib from the fragments of the named cells, in that order. None may be stale."""
     groups = []
     for name in names:
         fragment_file = fragment_path(build, corner, name)
@@ -91,9 +93,9 @@ def write_library(corner: Corner, names: list[str], root: Path, build: Path, com
 # --- Verilog specify from the committed Liberty ------------------------------------------------
 
 def specify(name: str, root: Path) -> tuple[list[str], str | None]:
-    """(specify lines, note) of cell NAME; ([], None) where the file or the cell is not there."""
-    # (PIN => OUT) = (rise, fall) in ns at the middle grid point of the SPECIFY_CORNER's tables;
-    # the note names the file, the point and the characterisation.
+    """(specify lines, note) of cell NAME, or ([], None) where the file or the cell is not there."""
+    # Each line is (PIN => OUT) = (rise, fall) in ns, at the middle grid point of the
+    # SPECIFY_CORNER's tables. The note names the file, the point and the characterisation.
     (corner,) = simulation.load_corners(root, [SPECIFY_CORNER])
     path = lib_path(root, corner)
     if not path.is_file():
@@ -107,8 +109,9 @@ def specify(name: str, root: Path) -> tuple[list[str], str | None]:
         return [], None
     lines, point = [], None
     for pin in cell.pins.values():
-        # cell_rise and cell_fall by related pin: one combinational group holds both; a latch's
-        # combinational_rise and combinational_fall groups hold one each
+        # tables by related pin
+        # A combinational group holds both cell_rise and cell_fall, and a latch's combinational_rise
+        # and combinational_fall groups hold one each.
         by_pin: dict[str, dict] = {}
         for timing in pin.timings:
             for kind in ("cell_rise", "cell_fall"):

@@ -9,11 +9,12 @@ from pathlib import Path
 
 
 class LibertyError(Exception):
-    # one line: the file, the line and what is wrong there
+    # The message is one line that names the file, the line and what is wrong there.
     pass
 
 
-# --- generic layer: every group as a Group -----------------------------------------------------
+# --- generic layer -----------------------------------------------------------------------------
+# Every group of the file is read as a Group.
 
 _SPACE     = r'(?:\s|\\\r?\n)'                # white space, or a line continuation
 _STRING    = r'"[^"\\]*(?:\\.[^"\\]*)*"'      # a quoted string
@@ -53,7 +54,7 @@ class _Source:
 
 
 class Group:
-    """One Liberty group: `type (args) { ... }`."""
+    """One Liberty group, `type (args) { ... }`."""
     __slots__ = ("type", "args", "attrs", "attr_offsets", "complex_attrs", "groups", "comments",
                  "offset", "src")
 
@@ -95,7 +96,7 @@ class Group:
                 if attribute == name]
 
     def number(self, attr: str) -> float | None:
-        """A simple attribute read as a number, None if absent; a LibertyError if it does not read."""
+        """A simple attribute as a number, or None if absent. A bad number is a LibertyError."""
         value = self.attrs.get(attr)
         if value is None:
             return None
@@ -116,7 +117,8 @@ def _split_arguments(source: _Source, raw: str, offset: int) -> list[str]:
     if not raw.strip():
         return []
 
-    # the common case: index_1, values
+    # quoted arguments
+    # index_1 and values take this path, the common case.
     parts = _QUOTED.split(raw)
     if len(parts) > 1 and parts[0].strip(_BLANK) == "" and parts[-1].strip(_BLANK) == "" \
             and all(separator.strip(_BLANK) == "," for separator in parts[2:-1:2]):
@@ -208,7 +210,8 @@ def parse(text: str, path: Path | str = "<text>") -> Group:
     return root
 
 
-# --- typed layer: what kappa-slice reads, each object with its Group ---------------------------
+# --- typed layer -------------------------------------------------------------------------------
+# These classes hold what kappa-slice reads, each object with its Group.
 
 @dataclass
 class Table:
@@ -268,11 +271,11 @@ class Pin:
                                f"{related_pin}{condition}, where one was asked for")
 
     def timing(self, related_pin: str, when: str | None = None) -> Timing:
-        """The one timing group with this related_pin and this when (None: a group with no when)."""
+        """The one timing group with this related_pin and this when (None for no when)."""
         return self._one("timing", self.timings, related_pin, when)
 
     def power(self, related_pin: str, when: str | None = None) -> Power:
-        """The one internal_power group with this related_pin and this when (None: no when)."""
+        """The one internal_power group with this related_pin and this when (None for no when)."""
         return self._one("internal_power", self.internal_powers, related_pin, when)
 
 
@@ -306,18 +309,18 @@ def _numbers(group: Group, text: str, offset: int, what: str) -> list[float]:
         out = [float(x) for x in text.split(",")]
     except ValueError:
         out = None
-    # float() also takes nan, inf and 1_000: those are refused here
+    # float() also takes nan, inf and 1_000, so those are refused here.
     if out is not None and not ("n" in text or "N" in text or "_" in text):
         return out
     bad = next((x.strip() for x in text.split(",") if not _NUMBER.fullmatch(x)), text.strip())
-    # name the line of the string that holds the bad number, not only the statement's first line
+    # The error names the line that holds the bad number, not only the statement's first line.
     statement = group.src.text.find(text, offset)
     at = statement + text.find(bad) if statement >= 0 and bad else offset
     raise group.src.error(at, f"{what}: {bad!r} is not a number")
 
 
 def _index(group: Group, name: str, templates: dict[str, Group]) -> list[float]:
-    # the table's own index, else its template's
+    # own index, else the template's
     found = group.complex_all(name)
     source = group
     if not found:
@@ -363,7 +366,7 @@ def _table(group: Group, templates: dict[str, Group]) -> Table:
 
 
 def _tables(group: Group, templates: dict[str, Group], keep: tuple[str, ...]) -> dict[str, Table]:
-    """Every child table is read, so that every table of the file is checked; `keep` are returned."""
+    """Reads every child table, so that each one is checked, and returns those in `keep`."""
     out = {}
     for child in group.groups:
         if child.complex("values") is None and child.type not in keep:
@@ -419,7 +422,7 @@ def _cell(group: Group, templates: dict[str, Group]) -> Cell:
 
 
 def load(text: str, path: Path | str = "<text>") -> Library:
-    """A Library from Liberty text; `path` names the source in messages."""
+    """A Library from Liberty text. `path` names the source in messages."""
     root = parse(text, path)
     if root.type != "library":
         raise root.error(f"the outer group is {root.type}, not library")

@@ -6,7 +6,8 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass
 
-# pin names, 0 and 1, ! (not), & (and), | (or), ^ (xor) and parentheses
+# A token is a pin name, 0 or 1, one of the operators ! (not), & (and), | (or) and ^ (xor), or a
+# parenthesis.
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|([!&|^()]))")
 
 
@@ -53,7 +54,7 @@ class Expr:
             inner = self.args[0].verilog()
             return f"~{inner}" if self.args[0].op in ("pin", "const") else f"~({inner})"
 
-        # a different operator below is parenthesised
+        # An operand with another binary operator is parenthesised.
         parts = []
         for x in self.args:
             inner = x.verilog()
@@ -116,7 +117,8 @@ def parse(text: str) -> Expr:
             return Expr("pin", name=token)
         raise LogicError(f"{text!r}: {token!r} where an operand is expected")
 
-    # ! binds tightest, then &, then ^, then |
+    # precedence
+    # ! binds tightest, then &, then ^, then |.
     conjunction = binary("&", atom)
     exclusive = binary("^", conjunction)
     disjunction = binary("|", exclusive)
@@ -136,5 +138,5 @@ def states(pins: list[str]):
 
 
 def when(state: dict[str, int]) -> str:
-    """A Liberty `when` string: "A&!B"; "" for no pins."""
+    """A Liberty `when` string such as "A&!B", or "" for no pins."""
     return "&".join(p if v else f"!{p}" for p, v in state.items())

@@ -17,20 +17,22 @@ FILES = {
     "models":  "libs.tech/combined/continuous/models_fet.spice",
 }
 
-# number field of each Magic drc keyword that the table uses (0 is the keyword)
+# value field of each Magic drc keyword, counted from the keyword as 0
 VALUE_FIELD = {"width": 2, "area": 2, "spacing": 3, "surround": 3, "overhang": 3, "extend": 3, "edge4way": 3}
 
-# Magic keywords that can hold each kind; edge4way is a general edge rule and may hold any length kind
+# Magic keywords for each kind
+# edge4way is a general edge rule, and check_rule accepts it for any kind but area.
 MAGIC_KIND = {"width": {"width"}, "exact": {"width"}, "spacing": {"spacing"}, "enclosure": {"surround"},
               "extension": {"overhang", "extend"}, "overhang": {"overhang"}, "length": {"extend"},
               "area": {"area"}}
 
-# words that a KLayout message of each kind holds
+# KLayout message words for each kind
 KLAYOUT_KIND = {"width": ("width",), "exact": ("width", "length"), "spacing": ("spacing",),
                 "enclosure": ("enclosure",), "extension": ("extension",), "overhang": ("overhang",),
                 "length": ("length",), "area": ("area",)}
 
-# a KLayout output and the value that ends its message (': 0.17um', ': 0.0561um²')
+# KLayout outputs and message values
+# A message ends in its value, such as ': 0.17um' or ': 0.0561um²'.
 OUTPUT        = re.compile(r"""\.output\(\s*(["'])(.*?)\1\s*,\s*(["'])(.*?)\3\s*\)""")
 MESSAGE_VALUE = re.compile(r":\s*(\d*\.?\d+)\s*um(²|\^2)?\s*$")
 
@@ -74,7 +76,8 @@ def _section(lines: list[str], name: str, path) -> list[tuple[int, str]]:
 
 def _statements(numbered: list[tuple[int, str]]) -> list[tuple[int, tuple[str, ...], str, str]]:
     """Statements of a Magic tech file, backslash continuations joined, comments dropped."""
-    # (first line, words before the message, rule name in the message's last parentheses, text)
+    # Each statement is (first line, words before the message, rule name in the message's last
+    # parentheses, text).
     out, statement, first = [], "", None
     for n, line in numbered:
         stripped = line.strip()
@@ -99,7 +102,9 @@ class Decks:
         self.magic_path, self.klayout_path = Path(magic), Path(klayout)
         lines = _read(self.magic_path).splitlines()
 
-        # drc unit: the cifoutput lambda ('scalefactor 10 nanometers') over the drc 'scalefactor 10'
+        # drc unit
+        # It is the cifoutput lambda ('scalefactor 10 nanometers') over the drc section's
+        # 'scalefactor 10'.
         cifoutput = _section(lines, "cifoutput", magic)
         cif_scale = [w for _, l in cifoutput if (w := l.split())[:1] == ["scalefactor"]]
         drc = _section(lines, "drc", magic)
@@ -121,7 +126,8 @@ class Decks:
 
     def magic_values(self, locator: str, area: bool = False) -> list[tuple[float, int, str]]:
         """(value in nm or nm², line, keyword) of every drc statement the locator finds."""
-        # 'width *li (li.1)' finds `width *li 170 "Local interconnect width < %d (li.1)"`
+        # For example, the locator 'width *li (li.1)' finds this statement.
+        #   width *li 170 "Local interconnect width < %d (li.1)"
         match = MAGIC_LOCATOR.fullmatch(locator.strip())
         if not match:
             raise DeckError(f"magic locator {locator!r} is not 'keyword layers (name)'")

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import spice, tools
 
-# Input slew (ns) by output load (pF) of each corner: the index_1 and index_2 of the
+# Each corner's grid of input slew (ns) by output load (pF) is the index_1 and index_2 of the
 # sky130_fd_sc_hd__inv_2 timing tables in the kit's Liberty of that corner.
 GRIDS = {
     "tt": ((0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5),
@@ -27,7 +27,7 @@ LIMITS    = "signoff/kslib.limits.toml"
 MODELS    = "sky130A/libs.tech/combined/sky130.lib.spice"
 OPTIONS   = ".option method=gear reltol=1e-4 chgtol=1e-16"
 
-# Far above a normal session; a time-out is a failure, never a skip.
+# The time-out is far above a normal session, and reaching it is a failure, never a skip.
 TIMEOUT_S = 1800
 
 RECORD = re.compile(r"^KS (\d+|end) ?(.*)$")
@@ -177,7 +177,7 @@ def inner_nodes(netlist: Path, cell: str) -> list[str]:
 # --- sessions ----------------------------------------------------------------------------------
 
 def run_ngspice(deck: str, folder: Path, stem: str) -> str:
-    """FOLDER/STEM.sp in batch mode, its log kept as STEM.log; returns the log."""
+    """Runs FOLDER/STEM.sp in batch mode and returns its log, kept as STEM.log."""
     ngspice = tools.require("ngspice")
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log = folder / f"{stem}.sp", folder / f"{stem}.log"

@@ -11,21 +11,23 @@ from .pairs import SABLXOR2_PAIRS
 from .rules import GRID_NM
 from .spice import Subckt
 
-# ks_sablxor2's true and false nets; A and A_N are compared although the mirror does not swap them
+# ks_sablxor2's true and false nets
+# A and A_N are compared although the mirror does not swap them.
 PAIRS = SABLXOR2_PAIRS
 
 # compared layers, as keys of net_areas()
 COMPARED = ("li1", "poly", "diff")
 
 # Every drawn edge sits on the grid, so every area is a whole number of grid squares and mirrored
-# shapes give equal areas; one square of slack still catches an edge moved by a single grid step.
+# shapes give equal areas. One square of slack still catches an edge moved by a single grid step.
 AREA_TOLERANCE_NM2 = GRID_NM * GRID_NM
 
-# label layer -> conducting layer; body labels name wells, which carry no compared shape
+# conducting layer of each label layer
+# Body labels name wells, which carry no compared shape.
 LABEL_LAYERS = {"li1.label": "li1", "met1.label": "met1"}
 BODY_LABELS  = {"pwell.label", "nwell.label"}
 
-# cut layer -> conducting layers it joins
+# layers that each cut joins
 CUTS = {
     "licon1.drawing": ("diff", "poly", "li1"),
     "mcon.drawing":   ("li1", "met1"),
@@ -58,7 +60,8 @@ class Region:
                 kept |= self._inside(r)
             covered &= kept
 
-        # pieces by flood fill, cells joined edge to edge; a corner alone joins nothing
+        # pieces by flood fill
+        # Cells join edge to edge, and a corner alone joins nothing.
         self.piece: dict[tuple[int, int], int] = {}
         self.count = 0
         for start in sorted(covered):
@@ -216,7 +219,7 @@ def name_nets(canvas: Canvas, schematic: Subckt) -> tuple[Nets, dict[tuple[str, 
         if name not in drawn:
             raise SymmetryError(f"{canvas.name}: schematic device {name} is not drawn")
 
-    # every gate region belongs to a drawn device
+    # gate regions under devices
     under_devices = set().union(*(nets.gates.overlapping(d.gate) for d in canvas.devices))
     for p in range(nets.gates.count):
         if p not in under_devices:
@@ -238,7 +241,7 @@ def name_nets(canvas: Canvas, schematic: Subckt) -> tuple[Nets, dict[tuple[str, 
                                     f"of its gate, not one")
         pending.append((d.name, want.d, want.s, [side.pop() for side in sides]))
 
-    # source and drain nets, until no device names another net
+    # source and drain nets
     progress = True
     while pending and progress:
         progress = False

@@ -63,7 +63,7 @@ def frame(canvas: Canvas, sites: int, kind: str = "logic", npc: tuple[int, int] 
     canvas.rect("prBoundary.boundary", 0, 0, width, height)
     canvas.rect("areaid.sc", 0, 0, width, height)
 
-    # rails: met1 centred on the edges, li1 under them, mcons on every track
+    # rails
     half_rail, half_li_rail = t16.rail_w // 2, t16.li_rail_w // 2
     for net, y in (("VGND", 0), ("VPWR", height)):
         canvas.pin(net, "met1", (0, y - half_rail, width, y + half_rail), at=(t16.track_off, y),
@@ -71,7 +71,7 @@ def frame(canvas: Canvas, sites: int, kind: str = "logic", npc: tuple[int, int] 
         canvas.rect("li1.drawing", 0, y - half_li_rail, width, y + half_li_rail)
         mcon_row(canvas, y, 0, width)
 
-    # nwell over the upper half, past the top edge and the sides so that neighbours merge
+    # nwell over the upper half
     over = t16.well_over
     canvas.rect("nwell.drawing", -over, t16.nwell_y, width + over, height + over)
 
@@ -80,12 +80,13 @@ def frame(canvas: Canvas, sites: int, kind: str = "logic", npc: tuple[int, int] 
     if kind == "logic":
         canvas.rect("nsdm.drawing", 0, -band, width, t16.nwell_y)
         canvas.rect("psdm.drawing", 0, t16.nwell_y, width, height + band)
-        # The band runs the full width, so that it joins its neighbours' bands. With npc_band=False
-        # the cell draws npc over each poly contact itself (draw.npc_over).
+        # npc band
+        # With npc_band=False the cell draws npc over each poly contact itself (draw.npc_over).
         if npc_band:
             canvas.rect("npc.drawing", 0, npc_lo, width, npc_hi)
 
-        # body pins: VNB on the substrate, VPB on the nwell, labelled as the kit labels them
+        # body pins
+        # VNB sits on the substrate and VPB on the nwell, both labelled as the kit labels them.
         half_pin = table.nm("li.1") // 2
         x = t16.track_off
         canvas.rect("pwell.pin", x - half_pin, -half_pin, x + half_pin, half_pin)

@@ -10,11 +10,11 @@ from ..template import T16, frame
 SCHEMATIC = "cells/ks_c2.spice"
 SITES     = 9
 PINS      = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
-# Liberty's latch: IQ follows A while A = B, and Y = IQ. The characteriser and the Liberty writer
-# read it.
+# Liberty latch
+# IQ follows A while A = B, and Y = IQ. The characteriser and the Liberty writer read it.
 LATCH     = {"out": "Y", "enable": "A&B | !A&!B", "data_in": "A"}
-# The same latch in Verilog. IQ starts at 0, as Liberty takes it at power-up and as the cell holds
-# it with both inputs low.
+# the latch in Verilog
+# IQ starts at 0, as Liberty takes it at power-up and as the cell holds it with both inputs low.
 VERILOG   = [
     "reg IQ;",
     "initial IQ = 1'b0;",
@@ -25,16 +25,25 @@ VERILOG   = [
 
 # --- placement ----------------------------------------------------------------------------
 # Both rows hold the same order, so that every gate is one poly column shared by its n and p
-# device. Half-pitch positions i, x = 0.46 + 0.23 i um:
-#   i0 Y, i1 MNO/MPO (state), i2 VGND/VPWR, i3 MNA/MPA (A), i4 bare (pd/pu), i5 MNB/MPB (B),
-#   i6 state, i7..i11 MNK/MPK (fb), i12 VGND/VPWR, i13 MNI/MPI (state), i14 fb
+# device. Position i, in half poly pitches, lies at x = 0.46 + 0.23 i um.
+#   i0        Y
+#   i1        MNO and MPO, gate state
+#   i2        VGND and VPWR
+#   i3        MNA and MPA, gate A
+#   i4        bare diffusion, pd and pu
+#   i5        MNB and MPB, gate B
+#   i6        state
+#   i7..i11   MNK and MPK, gate fb
+#   i12       VGND and VPWR
+#   i13       MNI and MPI, gate state
+#   i14       fb
 # The keeper's L = 1.0 um takes three sites from contact to contact.
 
-N_BOTTOM  = 500                        # nm: bottom of the n row, as ks_inv_2
-P_TOP     = 4960                       # nm: top of the p row, as ks_inv_2
+N_BOTTOM  = 500                        # bottom of the n row in nm, as in ks_inv_2
+P_TOP     = 4960                       # top of the p row in nm, as in ks_inv_2
 N_ITEMS   = ["c", "MNO", "c", "MNA", BARE, "MNB", "c", "MNK", "c", "MNI", "c"]
 P_ITEMS   = ["c", "MPO", "c", "MPA", BARE, "MPB", "c", "MPK", "c", "MPI", "c"]
-# vertical gates shared by the rows: n device -> p device
+# gates shared by the rows
 SHARED    = {"MNO": "MPO", "MNA": "MPA", "MNB": "MPB", "MNK": "MPK", "MNI": "MPI"}
 
 
@@ -56,9 +65,9 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     n_w, p_w = max(wn.values()), max(wp.values())
     n_top, p_bottom = N_BOTTOM + n_w, P_TOP - p_w
 
-    # rows: the n row on N_BOTTOM, the p row hung from P_TOP
-    # The keeper and the loop inverter are 0.42 um wide, so both rows step down at the state
-    # contact (i6); diffusion_row moves the keeper's gate inside its pitch away from that step.
+    # rows
+    # The keeper and the loop inverter are 0.42 um wide, so both rows narrow at the state contact
+    # (i6). diffusion_row moves the keeper's gate inside its pitch, away from that step.
     x0 = 2 * t16.track_off
     bridge = p_bottom - n_top
     n_row = diffusion_row(canvas, "n", N_BOTTOM, n_w, x0, N_ITEMS, (table.nm("poly.8"), bridge), wn, ln)
@@ -78,17 +87,17 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
         return (min(r[0] for r in cuts), min(r[1] for r in cuts) - enc,
                 max(r[2] for r in cuts), max(r[3] for r in cuts) + enc)
 
-    # middle region, li1 only, from the bottom up
-    # The state wire sits licon.14 above the n row's diffusion and li.3 above its li1, fb one li.3
-    # above it. A is in the template's band and B one pad and poly.2 above A, because their pads
-    # are closer than poly.2 in x.
+    # middle region in li1
+    # The state wire sits licon.14 above the n row's diffusion and li.3 above its li1, and fb one
+    # li.3 above the state wire. A sits in the template's npc band and B one pad and poly.2 above A,
+    # because their pads are closer than poly.2 in x.
     n_li_top = max(col(n_row, x)[3] for x in xs)
     p_li_bottom = min(col(p_row, x)[1] for x in xs)
     y_state = max(n_top + table.nm("licon.14") + half, n_li_top + sp + lw)
     y_fb = y_state + 2 * lw + sp
     y_a = (t16.npc_lo + t16.npc_hi) // 2
     y_b = y_a + pad_h + table.nm("poly.2")
-    # npc over the four poly contacts, licon.15 past them
+    # npc over the four poly contacts
     lic15 = table.nm("licon.15")
     frame(canvas, SITES, npc=(y_state - half - lic15, y_b + half + lic15))
 
@@ -102,30 +111,30 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
         li1_over_column(canvas, n_row.contacts[x], down_to=0)
         li1_over_column(canvas, p_row.contacts[x], up_to=t16.height)
 
-    # Y: both contact columns at i0, joined on the track to their left (the pin)
+    # Y pin left of i0
     ty = track(x_y, right=False)
     yn, yp = col(n_row, x_y), col(p_row, x_y)
     canvas.pin("Y", "li1", (ty - lw, yn[1], ty + lw, yp[3]), at=(ty, t16.height // 2))
     canvas.pin("Y", "li1", (ty - lw, yn[1], yn[2], yn[3]), label=False)
     canvas.pin("Y", "li1", (ty - lw, yp[1], yp[2], yp[3]), label=False)
 
-    # state: both contact columns at i6, joined on the track to their right
-    # That track, at 2.07 um, is li.3 clear of B's pin on 1.61 um. state is labelled but not a pin.
+    # state
+    # The columns at i6 join on the track to their right, at 2.07 um, which is li.3 clear of B's
+    # pin on 1.61 um. state is labelled but is not a pin.
     ts = track(x_state, right=True)
     sn, spp = col(n_row, x_state), col(p_row, x_state)
     canvas.rect("li1.drawing", sn[0], sn[1], ts + lw, sn[3])
     canvas.rect("li1.drawing", spp[0], spp[1], ts + lw, spp[3])
     canvas.rect("li1.drawing", ts - lw, sn[1], ts + lw, spp[3])
     canvas.label("li1.label", "state", ts, (y_b + p_bottom) // 2)
-    # state to the gates of MNO/MPO and MNI/MPI: poly contacts on their gates, one horizontal li1
+    # state to the MNO and MNI gates
     xo = (n_row.gates["MNO"][0] + n_row.gates["MNO"][2]) // 2
     xi = (n_row.gates["MNI"][0] + n_row.gates["MNI"][2]) // 2
     poly_contact(canvas, xo, y_state)
     poly_contact(canvas, xi, y_state)
     canvas.rect("li1.drawing", xo - half - enc, y_state - lw, xi + half + enc, y_state + lw)
 
-    # fb: both contact columns at i14, joined on the track to their right; a horizontal li1 to a
-    # poly contact inside the keeper's gate poly
+    # fb to the keeper's gate
     tf = track(x_fb, right=True)
     fn, fp = col(n_row, x_fb), col(p_row, x_fb)
     canvas.rect("li1.drawing", fn[0], fn[1], tf + lw, fn[3])
@@ -138,8 +147,8 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
         raise DrawError(f"{canvas.name}: fb's poly contact pad {pad} leaves the keeper's gate poly")
     canvas.rect("li1.drawing", xk - half - enc, y_fb - lw, tf + lw, y_fb + lw)
 
-    # A and B: poly contacts on their gates under pins on the gates' tracks, from li.3 above the
-    # state wire to li.3 below the p row's li1
+    # A and B pins over their gates
+    # Each pin runs from li.3 above the state wire to li.3 below the p row's li1.
     pin_lo = y_state + lw + sp
     pin_hi = p_li_bottom - sp
     for net, dev, yc in (("A", "MNA", y_a), ("B", "MNB", y_b)):

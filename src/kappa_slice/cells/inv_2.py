@@ -10,11 +10,12 @@ from ..template import frame
 SCHEMATIC = "cells/ks_inv_2.spice"
 SITES     = 3
 PINS      = {"A": "INPUT", "Y": "OUTPUT"}
-# Liberty syntax; the Verilog model and the characteriser read it
+# Liberty function
+# The Verilog model and the characteriser read it.
 FUNCTION  = {"Y": "!A"}
 
-N_BOTTOM  = 500                        # nm: bottom of the n row
-P_TOP     = 4960                       # nm: top of the p row, 480 nm under the cell's top
+N_BOTTOM  = 500                        # bottom of the n row in nm
+P_TOP     = 4960                       # top of the p row in nm, 480 nm under the cell's top
 
 
 def draw(canvas: Canvas, schematic: Subckt) -> None:
@@ -25,7 +26,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     n_top = N_BOTTOM + mn.w_nm
     bridge = p_bottom - n_top  # the gate poly runs from row to row
 
-    # rows: source column on x = 0.46 um, the gate on the track at 0.69 um, drain column on 0.92 um
+    # rows
     n_row = diffusion_row(canvas, "n", N_BOTTOM, mn.w_nm, 2 * t16.track_off, ["c", "MN", "c"],
                       (table.nm("poly.8"), bridge))
     p_row = diffusion_row(canvas, "p", p_bottom, mp.w_nm, 2 * t16.track_off, ["c", "MP", "c"],
@@ -37,7 +38,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     li1_over_column(canvas, n_row.contacts[xs], right=enc, down_to=0)
     li1_over_column(canvas, p_row.contacts[xs], right=enc, up_to=t16.height)
 
-    # Y: one stripe over both drain columns, reaching the next track to the right, at 1.15 um
+    # Y pin over both drains
     track_y = xd + t16.track_off
     lw = table.nm("li.1") // 2
     y_lo = min(r[1] for r in n_row.contacts[xd]) - enc
@@ -45,7 +46,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     cut_x0 = n_row.contacts[xd][0][0]
     canvas.pin("Y", "li1", (cut_x0, y_lo, track_y + lw, y_hi), at=(track_y, t16.height // 2))
 
-    # A: poly contact in the npc band, its pad one poly.2 half-space in from the left edge
+    # A's poly contact in the npc band
     yc = (t16.npc_lo + t16.npc_hi) // 2
     half = table.nm("licon.1") // 2
     xc = table.nm("poly.2") // 2 + table.nm("licon.8a") + half
@@ -53,7 +54,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     gate = n_row.gates["MN"]
     canvas.rect("poly.drawing", pad[0], pad[1], gate[2], pad[3])
 
-    # A's li1 pad: the track at 0.23 um, li.5 right of the cut, clear of the source columns by li.3
+    # A pin on the first track
     src_top = max(r[3] for r in n_row.contacts[xs]) + enc
     src_bot = min(r[1] for r in p_row.contacts[xs]) - enc
     a = (t16.track_off - lw, src_top + table.nm("li.3"), cut[2] + enc, src_bot - table.nm("li.3"))

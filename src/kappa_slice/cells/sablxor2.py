@@ -19,8 +19,8 @@ VERILOG   = [
 ]
 
 # --- placement ----------------------------------------------------------------------------
-# x in nm from the cell's vertical axis, given for the left (true) half; the right half is its
-# mirror image under the false half's names. y in nm from the cell's bottom edge.
+# x is in nm from the cell's vertical axis and given for the left (true) half, which the right
+# half mirrors under the false half's names. y is in nm from the cell's bottom edge.
 
 TRUE_FALSE = {
     "MB": "MBN", "MANX": "MANY", "MNX": "MNY", "MAY": "MAX", "MNOX": "MNOY", "MPOX": "MPOY",
@@ -45,24 +45,24 @@ CLK_JOG     = 4200
 SX_JOG      = 4230
 MBAL_TIE    = 5110
 
-# crossings over the top bar: dx and dy, then the sense nodes' lanes
+# crossings over the top bar
 D_LO        = 2580
 D_HI        = 2920
 D_UP        = -1050                    # dx's li1 beside the top bar
 D_DIVE      = 340                      # met1 hop's contacts
-D_HOP       = 1                        # +1: dy hops over dx in met1, -1: dx over dy
+D_HOP       = 1                        # 1 when dy hops over dx in met1, -1 when dx hops over dy
 LANES       = (3290, 3630, 3910, 4250)
 LANE_DIVE   = 360                      # li1 dives' contacts
 X_BRANCH    = 4700
 
-# A_N's join and A's balancing line, met1
+# met1 lines of A and A_N
 AN_LINE      = 450
 AN_IN_HEIGHT = 170                     # A_N's li1 from its contacts in to its pins
 A_LINE       = 1500
 A_SPAN       = -1590
 A_RISE       = 1850                    # A's stub up the axis
 
-# pins: (x, y0, y1), left half
+# pins as (x, y0, y1)
 PIN_B   = (-230, 540, 1080)
 PIN_A   = (-230, 1250, 1590)
 PIN_AN  = (-690, 1250, 1590)
@@ -146,7 +146,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     poly_cuts: list = []
 
     # --- n diffusion ----------------------------------------------------------------------
-    # foot stem, cm bar, main strips, u/v bars, legs, top bar
+    # from the foot's stem up to the top bar
     h.one("diff.drawing", -STEM_HALF, DIFF_BOTTOM, STEM_HALF, y["cm"][1])
     h.one("diff.drawing", MAIN[0], y["cm"][0], -MAIN[0], y["cm"][1])
     h.both("diff.drawing", MAIN[0], y["cm"][0], MAIN[1], y["strip_top"][1])
@@ -154,7 +154,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     h.both("diff.drawing", LEG[0], y["ubar"][0], LEG[1], y["tbar"][0])
     h.one("diff.drawing", LEG[0], y["tbar"][0], -LEG[0], y["tbar"][1])
 
-    # horizontal gates: width along x
+    # horizontal gates
     h.device("MB", "n", MAIN[0], y["b"][0], MAIN[1], y["b"][1], "h")
     h.device("MANX", "n", MAIN[0], y["a"][0], MAIN[1], y["a"][1], "h")
     h.device("MNX", "n", MAIN[0], y["sense"][0], MAIN[1], y["sense"][1], "h")
@@ -162,22 +162,23 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     canvas.devices.append(DrawnDevice("MF", "n", (a - STEM_HALF, y["clk"][0], a + STEM_HALF, y["clk"][1]),
                                       "h"))
 
-    # MBAL across the top bar; its gate rises to a tie above the p row
+    # MBAL across the top bar
+    # Its gate poly runs up the axis to a tie above the p row, where li1 joins it to VPWR.
     canvas.devices.append(DrawnDevice("MBAL", "n", (a - gl, y["tbar"][0], a + gl, y["tbar"][1]), "v"))
     h.one("poly.drawing", -gl, y["tbar"][0] - p8, gl, MBAL_TIE)
 
-    # clock: the foot's line, a column each side up to the precharge gates
+    # clock to the foot and precharge gates
     h.one("poly.drawing", CLK_X - gl, y["clk"][0], -CLK_X + gl, y["clk"][1])
     h.both("poly.drawing", CLK_X - gl, y["clk"][0], CLK_X + gl, CLK_JOG + L)
     h.both("poly.drawing", CLK_X - gl, CLK_JOG, P_ROW[1] + gl, CLK_JOG + L)
 
-    # input lines: B and A_N from the main strip out to their contacts, A across the legs
+    # input lines
     pad_w = half + table.nm("licon.8a")
     h.both("poly.drawing", INPUT_X - pad_w, y["b"][0], MAIN[1] + p8, y["b"][1])
     h.both("poly.drawing", INPUT_X - pad_w, y["a"][0], MAIN[1] + p8, y["a"][1])
     h.one("poly.drawing", LEG[0] - p8, y["a"][0], -LEG[0] + p8, y["a"][1])
 
-    # sense lines: MNX's gate (sy) out to the column that rises to MPX
+    # sy from MNX's gate up to MPX's
     g1 = P_ROW[3]
     h.both("poly.drawing", g1 - gl, y["sense"][0], MAIN[1] + p8, y["sense"][1])
     h.both("poly.drawing", g1 - gl, y["sense"][0], g1 + gl, CLK_JOG + L)
@@ -199,7 +200,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     rows["p", 1] = diffusion_row(canvas, "p", P_TOP - pw, pw, a - P_ROW[4], ["c", "MPY", "c", "MPPY", "c"],
                                  (P_TOP - pw - CLK_JOG, p8))
 
-    # output gates' jog to their contact, as tall as the contact's pad
+    # output gates' jog to their contact
     ox, oy = OUT_CONTACT
     pad_h = half + table.nm("licon.8")
     h.both("poly.drawing", OUT_ROW[1] - gl, oy - pad_h, ox, oy + pad_h)
@@ -210,7 +211,9 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     h.one("licon1.drawing", -half, y["vgnd"][0], half, y["vgnd"][1])
     h.one("li1.drawing", -half - li5, 0, half + li5, y["vgnd"][1])
 
-    # main strip: dx and sx (dy and sy); top bar: dy and dx either side of MBAL
+    # main strips and top bar
+    # Each main strip has dx below and sx above (dy and sy on the right). The top bar's contacts
+    # either side of MBAL are dy on the left and dx on the right.
     strip_x = (MAIN[0] + MAIN[1]) // 2
     dx_y, sx_y, tb_y = sum(y["dx"]) // 2, sum(y["sx"]) // 2, sum(y["tbar_cut"]) // 2
     for s in (-1, 1):
@@ -218,7 +221,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
         diff_contact(canvas, h.x(strip_x, s), sx_y, "y")
         diff_contact(canvas, h.x(TOP_CONTACT, s), tb_y, "y")
 
-    # output rows and p rows: rails up or down, drains covered
+    # row sources and drains
     for s in (-1, 1):
         for key, rail in (("n", {"down_to": 0}), ("po", {"up_to": H})):
             li1_over_column(canvas, rows[key, s].contacts[h.x(OUT_ROW[2], s)], **rail)
@@ -227,12 +230,12 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
             li1_over_column(canvas, rows["p", s].contacts[h.x(x, s)], up_to=H)
         li1_over_column(canvas, rows["p", s].contacts[h.x(P_ROW[2], s)])
 
-    # X (Y) from the n drain to the p drain
+    # X (Y) between the drains
     n_lo = min(r[1] for r in rows["n", -1].contacts[a + OUT_ROW[0]]) - li5
     p_hi = max(r[3] for r in rows["po", -1].contacts[a + OUT_ROW[0]]) + li5
     h.both("li1.drawing", OUT_ROW[0] - lw, n_lo, OUT_ROW[0] + lw, p_hi)
 
-    # sx (sy): strip's top contact up to the jog, over to the p row's drain
+    # sx (sy) up to the p row
     h.both("li1.drawing", strip_x - lw, sx_y, strip_x + lw, SX_JOG + 2 * lw)
     h.both("li1.drawing", P_ROW[2] - lw, SX_JOG, strip_x + lw, SX_JOG + 2 * lw)
     p_sx_lo = min(r[1] for r in rows["p", -1].contacts[a + P_ROW[2]])
@@ -263,24 +266,24 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
 
     # --- li1 ------------------------------------------------------------------------------
 
-    # B (B_N): contact cover inward to its pin
+    # B (B_N) to its pin
     h.both("li1.drawing", INPUT_X - half - li5, b_y - half, PIN_B[0] + lw, b_y + half)
 
-    # A_N: contact covers, down and in to the pins under the u bars
+    # A_N down and in to its pins
     h.both("li1.drawing", INPUT_X - half, an_in[0], INPUT_X + half, a_y + half + li5)
     h.both("li1.drawing", INPUT_X - half, an_in[0], PIN_AN[0] + lw, an_in[1])
 
-    # A: the pad at the axis out to both pins
+    # A from the axis to both pins
     h.one("li1.drawing", PIN_A[0] - lw, a_cut[1], -PIN_A[0] + lw, a_cut[3])
 
-    # clock: contact covers out to the pins
+    # clock out to its pins
     h.both("li1.drawing", PIN_CLK[0] - lw, clk_y - half, CLK_X + half + li5, clk_y + half)
 
-    # output gates' contact over to sx (sy)
+    # output gates' contact to sx (sy)
     h.both("li1.drawing", ox - half, oy - half - li5, ox + half, oy + half + li5)
     h.both("li1.drawing", ox - half, oy - half, strip_x + lw, oy + half)
 
-    # sense lines' contacts under the lanes' met1
+    # sense lines' contacts under the lanes
     h.both("li1.drawing", g1 - half, g_cut[1] - li5, g1 + half, g_cut[3] + li5)
 
     # MBAL's tie to the VPWR rail
@@ -288,18 +291,18 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
 
     # --- dx and dy over the top bar, twisted at the axis ----------------------------------
     # dx rises beside the top bar at D_UP to the upper level and comes down to the top bar's
-    # right contact on the lower level; dy mirrors it. At the axis one crosses in li1 and the
+    # right contact on the lower level, and dy mirrors it. At the axis one crosses in li1 and the
     # other hops over it in met1.
     k = D_HOP
     d_lo, d_hi = (D_LO - lw, D_LO + lw), (D_HI - lw, D_HI + lw)
     h.both("li1.drawing", strip_x - half - li5, y["dx"][0], D_UP + lw, y["dx"][1])
     h.both("li1.drawing", D_UP - lw, y["dx"][0], D_UP + lw, d_hi[1])
     h.both("li1.drawing", TOP_CONTACT - half, y["tbar_cut"][0] - li5, TOP_CONTACT + half, d_lo[1])
-    # crossing net: upper level to the axis, down, lower level to the far contact
+    # crossing net in li1
     h.one("li1.drawing", k * (D_UP - lw), d_hi[0], k * lw, d_hi[1])
     h.one("li1.drawing", -lw, d_lo[0], lw, d_hi[1])
     h.one("li1.drawing", -k * lw, d_lo[0], k * (-TOP_CONTACT + half), d_lo[1])
-    # hopping net: upper level to its contact, met1 over, lower level to the far contact
+    # hopping net over it in met1
     h.one("li1.drawing", k * (D_DIVE - half), d_hi[0], k * (-D_UP + lw), d_hi[1])
     h.one("li1.drawing", k * (TOP_CONTACT - half), d_lo[0], -k * (D_DIVE - half), d_lo[1])
     _, hi_pad = mcon(canvas, a + k * D_DIVE, D_HI, "x")
@@ -310,24 +313,26 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
 
     # --- met1 -----------------------------------------------------------------------------
 
-    # A_N join: down from both contacts and across along the bottom
+    # A_N join along the bottom
     an_via = sum(an_in) // 2
     for s in (-1, 1):
         mcon(canvas, h.x(INPUT_X, s), an_via, "y")
     h.both("met1.drawing", INPUT_X - m1w, AN_LINE - m1w, INPUT_X + m1w, an_via)
     h.one("met1.drawing", INPUT_X - m1w, AN_LINE - m1w, -INPUT_X + m1w, AN_LINE + m1w)
 
-    # A balancing line and stub. A_N's gates face the sense gates and A's gates do not, so
-    # A carries met1 sized to give it A_N's coupling to sx + sy and to the nodes that VPWR
-    # recharges; a falling rail draws that coupling's charge from VPWR in every precharge.
+    # A's balancing line and stub
+    # A_N's gates face the sense gates and A's gates do not, so A carries met1 sized to give it
+    # A_N's coupling to sx + sy and to the nodes that VPWR recharges. A falling rail draws that
+    # coupling's charge from VPWR in every precharge.
     _, a_pad = mcon(canvas, a, a_y, "x")
     h.one("met1.drawing", A_SPAN, A_LINE - m1w, -A_SPAN, A_LINE + m1w)
     h.one("met1.drawing", -m1w, a_pad[3], m1w, A_RISE)
 
-    # sense nodes' lanes: two levels for each net on each half, the near net outside and the far
-    # net inside, so that every mirrored neighbour sees them alike. The lanes swap halves at two
-    # crossings on the axis; in the lower one sx jogs up in met1 and sy dives under it in li1,
-    # in the upper one the roles are reversed, so that each net has one jog and one dive.
+    # sense nodes' lanes
+    # Each net has two levels on each half, the near net outside and the far net inside, so that
+    # every mirrored neighbour sees them alike. The lanes swap halves at two crossings on the axis.
+    # At the lower one sx jogs up in met1 and sy dives under it in li1, and at the upper one the
+    # roles are reversed, so that each net has one jog and one dive.
     y1, y2, y3, y4 = LANES
     g_y = (y2 + y3) // 2
     for s in (-1, 1):
@@ -348,32 +353,32 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
         h.one("li1.drawing", x_to - half, min(y_to, ym) - half, x_to + half, max(y_to, ym) + half)
 
     e = LANE_DIVE
-    # lower crossing: sx from (left, y1) up the axis to (right, y2); sy dives from (right, y1)
+    # lower crossing, sx jogs and sy dives
     lane(strip_x, m1w, y1)
     h.one("met1.drawing", -m1w, y1 - m1w, m1w, y2 + m1w)
     lane(-m1w, -g1, y2)
     lane(e, -strip_x, y1)
     dive(e, y1, -e, y2)
     lane(g1, -e, y2)
-    # upper crossing: sy from (left, y3) up the axis to (right, y4); sx dives from (left, y4)
+    # upper crossing, sy jogs and sx dives
     lane(g1, m1w, y3)
     h.one("met1.drawing", -m1w, y3 - m1w, m1w, y4 + m1w)
     lane(-m1w, -strip_x, y4)
     lane(strip_x, -e, y4)
     dive(-e, y4, e, y3)
     lane(e, -g1, y3)
-    # between the crossings each dive's inner contact meets its own net's lane on that half
+    # dives' inner contacts to their own lanes
     pad = half + table.nm("m1.5")
     h.both("met1.drawing", -e - pad, y2, -e + pad, y3)
 
-    # X (Y) branch from the drain column to the pin
+    # X (Y) branch to the pin
     for s in (-1, 1):
         mcon(canvas, h.x(OUT_ROW[0], s), X_BRANCH, "x")
         mcon(canvas, h.x(PIN_X[0], s), X_BRANCH, "x")
     h.both("met1.drawing", OUT_ROW[0], X_BRANCH - m1w, PIN_X[0], X_BRANCH + m1w)
 
     # --- pins -----------------------------------------------------------------------------
-    # each pair on the two tracks beside the axis; A, A_N and CLK on both halves
+    # pins, mirrored about the axis
     for net, (px, y0, y1) in (("B", PIN_B), ("X", PIN_X)):
         canvas.pin(net, "li1", (a + px - lw, y0, a + px + lw, y1))
         canvas.pin(TRUE_FALSE[net], "li1", (a - px - lw, y0, a - px + lw, y1))

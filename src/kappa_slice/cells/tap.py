@@ -11,7 +11,7 @@ SCHEMATIC  = "cells/ks_tap.spice"
 SITES      = 1
 PINS: dict[str, str] = {}
 WELLTAP    = True
-TAP_LENGTH = 1020                      # nm: each tap's length along y, room for two licon1 cuts
+TAP_LENGTH = 1020                      # each tap's length along y in nm, room for two licon1 cuts
 
 
 def draw(canvas: Canvas, schematic: Subckt) -> None:
@@ -19,16 +19,18 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     t16 = frame(canvas, SITES, kind="tap")
     xc = canvas.width // 2
     h = table.nm("licon.1") // 2
-    # li1 beside the cuts: up to li.5, and at least li.3/2 short of the cell's sides
+    # li1 beside the cuts
+    # It reaches at most li.5 past the cuts and stays at least half an li.3 space inside the cell's
+    # sides.
     side = min(table.nm("li.5"), canvas.width // 2 - h - table.nm("li.3") // 2)
 
-    # ptap: one licon1 wide, one implant enclosure above the nsdm band, licon.7 past its cuts
+    # ptap above the nsdm band
     y0 = t16.implant_band + table.nm("psd.5a")
     canvas.rect("tap.drawing", xc - h, y0, xc + h, y0 + TAP_LENGTH)
     cuts = contact_column(canvas, xc, y0, y0 + TAP_LENGTH, table.nm("licon.7"))
     li1_over_column(canvas, cuts, left=side, right=side, down_to=0)
 
-    # ntap: mirrored under VPWR
+    # ntap, mirrored under VPWR
     y1 = t16.height - t16.implant_band - table.nm("nsd.5a")
     canvas.rect("tap.drawing", xc - h, y1 - TAP_LENGTH, xc + h, y1)
     cuts = contact_column(canvas, xc, y1 - TAP_LENGTH, y1, table.nm("licon.7"))
