@@ -117,8 +117,8 @@ The table below gives findings F1 to F15 of the first review and what shows each
    * - F9
      - The first steps were several issues each.
      - The steps of architecture section 14 are one issue each. Steps 1, 2 (the characteriser), 3
-       (ks_c2) and 4 (the energy method) each landed alone. This landing is step 5 (ks_sablxor2
-       drawn) alone.
+       (ks_c2), 4 (the energy method) and 5 (ks_sablxor2 drawn) each landed alone. The house-style
+       repair that followed step 5 landed alone too.
    * - F10
      - The slice's default routing stalls the router.
      - Step 13 brings the fix. The slice routes every net itself and writes regular ROUTED nets, with
@@ -132,14 +132,15 @@ The table below gives findings F1 to F15 of the first review and what shows each
        ``signoff/kslib.toml``. ``make test`` and ``.ci/run`` call ``make gds`` and never ``make lib``
        (Makefile). In every run, signoff's arcs check simulates the committed tables again on a fresh
        extraction. At 7adb9cb, 60 of its 80 items passed, those of ks_inv_2 and ks_c2 at tt and ss
-       (``runs/ci-time.md``, section 1.4). Each arc's grid
-       runs in one ngspice session with ``destroy all`` after every transient
-       (``characterise.arc_deck``). ``tests/test_characterise.py::test_unchanged_cell_is_kept``
-       requires that a cell whose schematic, drawing and characteriser are unchanged is kept from the
-       committed Liberty without a simulation, and that a changed schematic makes it stale. As
-       measured, ks_inv_2 takes 24.4 s at tt and 21.3 s at ss, of which about 6.6 s a session is the
-       model load. Extrapolated to twelve cells, characterisation takes 30 to 80 CPU minutes
-       (``runs/ci-time.md``, section 2, Characterisation).
+       (``runs/ci-time.md``, section 1.4). Each arc's grid runs in one ngspice session with ``destroy
+       all`` after every transient (``characterise.arc_deck``).
+       ``tests/test_characterise.py::test_unchanged_cell_is_kept`` requires that a cell whose
+       schematic, drawing and characteriser are unchanged is kept from the committed Liberty without a
+       simulation, and that a changed schematic makes it stale.
+       ``tests/test_datasheet.py::test_committed_datasheet_follows_lib`` fails a committed datasheet
+       that lib/ has moved past. As measured, ks_inv_2 takes 24.4 s at tt and 21.3 s at ss, of which
+       about 6.6 s a session is the model load. Extrapolated to twelve cells, characterisation takes
+       30 to 80 CPU minutes (``runs/ci-time.md``, section 2, Characterisation).
    * - F12
      - Fault rebuilds were unbounded.
      - ``make gds`` draws only, with no Liberty and no extraction. In the fault copy of the run at
@@ -288,7 +289,7 @@ and R5 and R8 minor. Revision 4 takes each fix. The table below gives R4 to R8 a
    * - R4
      - A mirror does not balance the input pair that it leaves in place. A coupled 0.05 fF to sx and
        sy with nothing on A_N fails both rows.
-     - Step 5 (this landing) brings the fix. A carries a met1 line and a stub up the axis so that A
+     - Step 5 brought the fix. A carries a met1 line and a stub up the axis so that A
        and A_N couple alike to sx + sy and X + Y (``src/kappa_slice/cells/sablxor2.py``).
        ``kappa-slice pairs ks_sablxor2`` prints each rail's coupling and exits 2 past 0.01 fF.
        ``tests/test_pairs.py::test_input_rails_couple_alike`` passes on the extraction, where A and
@@ -298,7 +299,7 @@ and R5 and R8 minor. Revision 4 takes each fix. The table below gives R4 to R8 a
        ``runs/energy-sablxor2.md``, section 2, gives the rails' couplings.
    * - R5
      - Mismatches on one half add. sx and X each 0.03 fF larger give 0.27%.
-     - Step 5 (this landing) brings the fix, and the budget is taken on the whole cell after
+     - Step 5 brought the fix, and the budget is taken on the whole cell after
        extraction. sx/sy differ by 0.4% (0.012 fF) and X/Y by 0.05%. ``signoff run`` passes
        sablxor2_nsd and sablxor2_ned at tt and ss, with NSD 0.10% and 0.16% and NED 0.32% and 0.47%
        (``runs/energy-sablxor2.md``).

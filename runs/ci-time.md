@@ -192,6 +192,17 @@ Twelve row cells, extrapolated and not measured, give about 360 junctions, under
 with the junctions from these figures, the check takes at most about 3 minutes on 8 cores and 6 on 2.
 The real figure is measured at each landing that adds a row cell.
 
+### 1.7 House-style repair, at commit 21f1239
+
+The house-style repair, which added no check and no bench, was run at commit 21f1239 on 8 cores only.
+The table below gives its times. The verdict was SIGNOFF OPEN, with every open item on signoff/pending.
+
+| what | 8 cores |
+|---|---|
+| whole `.ci/run` (pip install, `make gds`, pytest, signoff, pending) | 221 s |
+| pytest | 170 s (427 passed, 4 xfailed) |
+| faults, as printed by `signoff run` | 20 s |
+
 ## 2. Characterisation
 
 CI never characterises (design review F11). `make test` and `.ci/run` call `make gds`, not `make lib`.
