@@ -166,10 +166,10 @@ class _RowPlan:
         self.half_pitch  = table.nm("poly_pitch") // 2
         self.gate_length = table.nm("gate_length")
         self.cut         = table.nm("licon.1")
-        self.licon5a     = table.nm("licon.5a")
         self.poly7       = table.nm("poly.7")
         self.poly4       = table.nm("poly.4")
         self.licon11     = table.nm("licon.11")
+        self.reach       = self.cut // 2 + table.nm("licon.5a")   # diffusion past a column's centre
 
     def length(self, item: str) -> int:
         L = self.lengths.get(item, self.gate_length)
@@ -296,7 +296,7 @@ def _gate_spans(plan: _RowPlan, centres: list[int]) -> dict[int, tuple[int, int]
             xc = centres[j]
             edge = xc - side * (plan.cut // 2 + plan.licon11)
             if plan.step_at(j) and plan.width(item) < plan.widest(j):
-                step = xc - side * (plan.cut // 2 + plan.licon5a)    # the wider diffusion's end
+                step = xc - side * plan.reach                        # the wider diffusion's end
                 edge = max(edge, step + plan.poly4) if side < 0 else min(edge, step - plan.poly4)
             if side < 0:
                 lo = edge
@@ -323,8 +323,7 @@ def _check_steps(plan: _RowPlan, centres: list[int], spans: dict[int, tuple[int,
     # A width step sits on a shared contact. The wider gate's diffusion covers the column plus
     # licon.5a, the narrower gate's poly keeps poly.4 from it, and the wider gate keeps poly.7 of
     # diffusion. A step beside a gate on the poly pitch does not fit.
-    canvas, items = plan.canvas, plan.items
-    reach = plan.cut // 2 + plan.licon5a
+    canvas, items, reach = plan.canvas, plan.items, plan.reach
     for i in range(len(items)):
         if not plan.step_at(i):
             continue
@@ -350,8 +349,7 @@ def _diffusion_runs(plan: _RowPlan, centres: list[int],
                     spans: dict[int, tuple[int, int]]) -> list[list[int]]:
     # Each gate gets one piece. It reaches the far side of its contacts (the step's end where the
     # gate is the narrower), poly.7 past a gate that ends the row, or the middle of bare diffusion.
-    items = plan.items
-    reach = plan.cut // 2 + plan.licon5a
+    items, reach = plan.items, plan.reach
     pieces = []
     for i, item in enumerate(items):
         if not _is_gate(item):

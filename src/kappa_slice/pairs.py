@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import simulation
 
 GROUND      = "0"
 INPUT_LIMIT = 0.01e-15                 # F, a rail pair's coupling to sx + sy or to X + Y
@@ -73,30 +73,18 @@ def _farads(text: str, where: str) -> float:
 def read(path: Path, cell: str) -> Capacitance:
     """Every C card inside `.subckt CELL`; any other card but a device (X, M) is an error."""
     path = Path(path)
-    if not path.is_file():
-        raise PairsError(f"netlist {path} does not exist")
-    coupling: dict[frozenset, float] = {}
-    nets: set[str] = set()
-    inside = found = False
     try:
-        logical = spice.logical_lines(path.read_text())
-    except spice.SpiceError as e:
-        raise PairsError(f"{path}: {e}") from None
-    for n, line in logical:
+        ports, body = simulation.subckt(path, cell)
+    except simulation.NoSubckt:
+        raise PairsError(f"{path} holds no .subckt {cell}") from None
+    except simulation.SimulationError as e:
+        raise PairsError(str(e)) from None
+    coupling: dict[frozenset, float] = {}
+    nets: set[str] = set(ports)
+    for n, line in body:
         where = f"{path}:{n}"
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            if inside:
-                found = True
-                nets.update(w for w in words[2:] if "=" not in w)
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
 
         # devices, then capacitors
         if head[0] in "xm":
@@ -111,8 +99,6 @@ def read(path: Path, cell: str) -> Capacitance:
         key = frozenset((a, b))
         coupling[key] = coupling.get(key, 0.0) + _farads(words[3], where)
         nets.update(x for x in (a, b) if x != GROUND)
-    if not found:
-        raise PairsError(f"{path} holds no .subckt {cell}")
     return Capacitance(cell, str(path), coupling, nets)
 
 

@@ -40,6 +40,10 @@ class SimulationError(Exception):
     pass
 
 
+class NoSubckt(SimulationError):
+    pass
+
+
 def spice_number(value: float) -> str:
     return f"{value:.6g}"
 
@@ -126,8 +130,8 @@ def extract(name: str, root: Path, gds: Path | None = None) -> Path:
     return out
 
 
-def _subckt_lines(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
-    """The ports of subckt CELL and its body lines, continuations joined."""
+def subckt(netlist: Path, cell: str) -> tuple[list[str], list[tuple[int, str]]]:
+    """The ports of subckt CELL and its body lines with their line numbers, continuations joined."""
     if not netlist.is_file():
         raise SimulationError(f"netlist {netlist} does not exist")
     try:
@@ -135,7 +139,7 @@ def _subckt_lines(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
     except spice.SpiceError as e:
         raise SimulationError(f"{netlist}: {e}") from None
     ports, body = None, []
-    for _, line in lines:
+    for number, line in lines:
         words = line.split()
         key = words[0].lower()
         if ports is None:
@@ -144,21 +148,21 @@ def _subckt_lines(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
             continue
         if key == ".ends":
             return ports, body
-        body.append(line)
+        body.append((number, line))
     if ports is None:
-        raise SimulationError(f"{netlist} has no subckt {cell}")
+        raise NoSubckt(f"{netlist} has no subckt {cell}")
     raise SimulationError(f"{netlist}: .subckt {cell} has no .ends")
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    return _subckt_lines(netlist, cell)[0]
+    return subckt(netlist, cell)[0]
 
 
 def inner_nodes(netlist: Path, cell: str) -> list[str]:
     """Nets of subckt CELL that are not ports, in order of first use."""
-    ports, body = _subckt_lines(netlist, cell)
+    ports, body = subckt(netlist, cell)
     nodes: list[str] = []
-    for line in body:
+    for _, line in body:
         words = line.split()
         key = words[0].lower()
         if key[0] == "x":
