@@ -8,8 +8,7 @@ KS      := PYTHONPATH=src $(PYTHON) -m kappa_slice.cli
 NPROC   := $(shell nproc)
 CORNERS := tt ss
 CELLS    = $(shell $(KS) cells)
-STATIC   = $(shell $(KS) cells --static)
-FRAGS    = $(foreach c,$(CORNERS),$(foreach n,$(STATIC),$(BUILD)/lib/$(c)/$(n).lbg))
+FRAGS    = $(foreach c,$(CORNERS),$(foreach n,$(CELLS),$(BUILD)/lib/$(c)/$(n).lbg))
 comma   := ,
 space   := $(subst ,, )
 
@@ -44,7 +43,7 @@ extract: gds
 	signoff extract signoff/kslib.toml $(CELLS)
 
 # Liberty
-# One fragment is characterised for each static cell and corner, then the two Liberty files and
+# One fragment is characterised for each cell and corner, then the two Liberty files and
 # the Verilog views are written. The fragments run under make -j with one ngspice thread and one
 # run folder each. The Verilog views come last because their specify blocks read the new files.
 # CI never runs this target.

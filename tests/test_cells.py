@@ -386,20 +386,3 @@ def test_constant_listed_twice(tmp_path):
     bad.write_text(RULES.read_text() + '\nCONSTANTS = CONSTANTS + [C("height", 2.72, "um", "twice")]\n')
     with pytest.raises(rules.RuleError, match="constant height is listed twice"):
         rules.load(bad)
-
-
-# --- precharged cells and the static characteriser ----------------------------------------
-
-def test_static_list_leaves_out_precharged_cells(capsys):
-    assert cli.main(["cells", "--static"]) == 0
-    static = capsys.readouterr().out.split()
-    assert "ks_sablxor2" not in static and {"ks_inv_2", "ks_c2", "ks_tap"} <= set(static)
-    assert cli.main(["cells"]) == 0
-    assert "ks_sablxor2" in capsys.readouterr().out.split()
-
-
-def test_char_refuses_a_precharged_cell(tmp_path, capsys):
-    assert cli.main(["char", "ks_sablxor2", "--corner", "tt", "-o", str(tmp_path)]) == 2
-    err = capsys.readouterr().err.strip().splitlines()
-    assert len(err) == 1 and "precharged" in err[0]
-    assert not any(tmp_path.iterdir())

@@ -127,10 +127,12 @@ def _one_point(rise=True):
     return spec, arc, points
 
 
-def _record(vend, rise=True):
-    # input rises: the inverter's output falls to 0 V
-    return {"tin": 1e-10, "tout": 1.3e-10, "ts1": 1.1e-10, "ts2": 1.5e-10, "vend": vend,
-            "qin": -8.7e-15 if rise else 8.7e-15, "qvpwr": -2e-15, "qvpb": 0.0}
+def _record(vend, rise=True, vstart=None):
+    # input rises: the inverter's output falls from 1.8 V to 0 V
+    if vstart is None:
+        vstart = 1.8 if rise else 0.0
+    return {"tin": 1e-10, "tout": 1.3e-10, "ts1": 1.1e-10, "ts2": 1.5e-10, "vstart": vstart,
+            "vend": vend, "qin": -8.7e-15 if rise else 8.7e-15, "qvpwr": -2e-15, "qvpb": 0.0}
 
 
 def test_unsettled_output_fails():
@@ -140,6 +142,21 @@ def test_unsettled_output_fails():
     assert ok.delay[True][0][0][0] == pytest.approx(0.03)
     with pytest.raises(ch.CharError, match="not within"):
         ch.reduce_arc(spec, arc, TT, pts, {pts[0].k: _record(0.05)}, leak, (0.1,), (0.01,))
+
+
+def test_output_off_its_rail_before_the_edge_fails():
+    """2% of 1.8 V is 36 mV: an output 30 mV off its rail passes, 40 mV off fails."""
+    spec, arc, pts = _one_point()
+    leak = {"!A": 0.004, "A": 0.67}
+    ch.reduce_arc(spec, arc, TT, pts, {pts[0].k: _record(0.0, vstart=1.77)}, leak, (0.1,), (0.01,))
+    with pytest.raises(ch.CharError, match="when the input edge starts"):
+        ch.reduce_arc(spec, arc, TT, pts, {pts[0].k: _record(0.0, vstart=1.76)}, leak, (0.1,), (0.01,))
+
+
+def test_static_cell_needs_both_leakage_states():
+    spec, arc, pts = _one_point()
+    with pytest.raises(ch.CharError, match="no leakage"):
+        ch.reduce_arc(spec, arc, TT, pts, {pts[0].k: _record(0.0)}, {"A": 0.67}, (0.1,), (0.01,))
 
 
 def test_energy_and_charge_signs():

@@ -3,25 +3,22 @@
 # ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
-import os
-import re
-import shutil
-import subprocess
-import tomllib
+import sys
 from pathlib import Path
 
 import pytest
 
 from kappa_slice import libread
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crosscheck import DECK_HEAD, check, corner_of, models, run_deck  # noqa: E402
+
 # This check shares no code with characterise.py or liberty.py, so that it can catch their errors.
 # It reads the Liberty with libread only.
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/extracted/ks_inv_2.spice"
-LIMITS  = ROOT / "signoff/kslib.limits.toml"
 LIBS    = {"tt": ROOT / "lib/kslib__tt_025C_1v80.lib", "ss": ROOT / "lib/kslib__ss_100C_1v60.lib"}
-MODELS  = "sky130A/libs.tech/combined/sky130.lib.spice"
 CELL    = "ks_inv_2"
 
 SLEW_I, LOAD_I, BIG_I = 3, 3, 6        # index_1[3], index_2[3] for timing and index_2[6] for energy
@@ -38,11 +35,7 @@ TMAX = 1e-12                           # s
 # where they deliver no energy.
 DECK = """\
 * kslib crosscheck: ks_inv_2 at {corner} ({process}, {vdd} V, {temp} C), slew {slew} ns
-.lib "{models}" {process}
-.include "{netlist}"
-.temp {temp}
-.options num_threads=1
-* xd: delay, output slew, pin capacitance; load {cd} pF
+{head}* xd: delay, output slew, pin capacitance; load {cd} pF
 vpd pd 0 {vdd}
 vad ad 0 pwl(0 0 {t1:.6e} 0 {t1e:.6e} {vdd} {t2:.6e} {vdd} {t2e:.6e} 0)
 xd ad 0 0 pd pd yd ks_inv_2
@@ -77,50 +70,6 @@ cf yf 0 {cf}p
 """
 MEASURES = ("tphl", "tplh", "tf", "tr", "qa_rise", "qa_fall", "qe_fall", "qe_rise", "qf_fall",
             "yd_low", "yd_high", "ye_low", "ye_high", "yf_low", "yf_high")
-_MEAS = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
-
-def corner_of(name: str) -> dict:
-    if not LIMITS.is_file():
-        pytest.fail(f"{LIMITS} does not exist")
-    hit = [c for c in tomllib.loads(LIMITS.read_text()).get("corner", []) if c.get("name") == name]
-    if len(hit) != 1:
-        pytest.fail(f"{LIMITS}: {len(hit)} [[corner]] entries named {name!r}, where one is needed")
-    return hit[0]
-
-
-def run_deck(deck: str, folder: Path) -> dict[str, float]:
-    """Every name of MEASURES from `ngspice -b deck.sp` in folder."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        pytest.fail("ngspice is not on PATH")
-
-    # one-thread run
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=600)
-    output = result.stdout + result.stderr
-    (folder / "deck.log").write_text(output)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice -b deck.sp exited {result.returncode} in {folder}:\n{output[-2000:]}")
-
-    # name = value lines
-    got: dict[str, list[str]] = {}
-    for line in output.splitlines():
-        m = _MEAS.match(line)
-        if m and m.group(1).lower() in MEASURES:
-            got.setdefault(m.group(1).lower(), []).append(m.group(2))
-    values = {}
-    for name in MEASURES:
-        if len(got.get(name, [])) != 1:
-            pytest.fail(f"{folder}/deck.log: {len(got.get(name, []))} lines '{name} = ...', "
-                        f"where one is needed:\n{output[-2000:]}")
-        try:
-            values[name] = float(got[name][0])
-        except ValueError:
-            pytest.fail(f"{folder}/deck.log: '{name} = {got[name][0]}' does not read as a number")
-    return values
 
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
@@ -128,13 +77,10 @@ def corner(request, tmp_path_factory):
     """(corner name, VDD in V, the Liberty cell, its Y-from-A tables, the deck's figures in V, s, C)."""
     name = request.param
     entry = corner_of(name)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
 
     # inputs present
-    models = Path(root) / MODELS
-    for path, how in ((models, "the kit's models"),
+    model_file = models()
+    for path, how in ((model_file, "the kit's models"),
                       (NETLIST, "`make gds`, then `signoff extract signoff/kslib.toml ks_inv_2`"),
                       (LIBS[name], "`make lib`")):
         if not path.is_file():
@@ -158,13 +104,14 @@ def corner(request, tmp_path_factory):
     slew      = reference.index_1[SLEW_I]               # ns, 20-80%
     ramp      = slew / 0.6 * 1e-9                       # s, rail to rail
     ramp_slow = reference.index_1[SLOW_I] / 0.6 * 1e-9  # s, the slowest input's ramp
-    deck = DECK.format(corner=name, process=entry["process"], vdd=vdd, temp=entry["temp"], slew=slew,
-                       models=models, netlist=NETLIST, cd=reference.index_2[LOAD_I],
+    head = DECK_HEAD.format(models=model_file, process=entry["process"], netlist=NETLIST, temp=entry["temp"])
+    deck = DECK.format(head=head, corner=name, process=entry["process"], vdd=vdd, temp=entry["temp"], slew=slew,
+                       cd=reference.index_2[LOAD_I],
                        ce=reference.index_2[BIG_I], cf=reference.index_2[SMALL_I],
                        t1f=T1 + ramp_slow, t2f=T2 + ramp_slow,
                        t1=T1, t1e=T1 + ramp, t2=T2, t2e=T2 + ramp, tstop=TSTOP, tmax=TMAX,
                        v50=0.5 * vdd, v20=0.2 * vdd, v80=0.8 * vdd)
-    figures = run_deck(deck, tmp_path_factory.mktemp(f"crosscheck_{name}"))
+    figures = run_deck(deck, tmp_path_factory.mktemp(f"crosscheck_{name}"), MEASURES)
 
     # Each window must settle to within 0.01% of VDD, which is 0.18 mV at tt and leaves about 0.1 fJ
     # on 0.33 pF.
@@ -172,13 +119,6 @@ def corner(request, tmp_path_factory):
                       ("yf_low", 0.0), ("yf_high", vdd)):
         assert abs(figures[key] - rail) < 1e-4 * vdd, f"{name}: {key} = {figures[key]} V, not settled"
     return name, vdd, cell, tables, figures
-
-
-def check(rows: list[tuple[str, float, float, float]], corner: str) -> None:
-    """Fails naming every row of (figure, Liberty, deck, bound) that is outside its bound."""
-    bad = [f"{corner} {f}: Liberty {lib:.6g}, deck {ours:.6g}, difference {ours - lib:+.4g}, "
-           f"bound {bound:.4g}" for f, lib, ours, bound in rows if not abs(ours - lib) <= bound]
-    assert not bad, "\n".join(bad)
 
 
 def test_delay_and_slew(corner):

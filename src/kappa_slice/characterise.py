@@ -48,6 +48,9 @@ class Arc:
     # a latch's arcs: the side states for the input rising (True) and falling (False), which differ;
     # None for a combinational arc, whose every side state serves both edges
     edge_sides: dict[bool, list[dict[str, int]]] | None = None
+    # a precharged cell's arcs: "clock", one Liberty group a side state and both edges, or "data",
+    # the input's rising edge while the cell evaluates
+    role: str = ""
 
     def sides_for(self, rise: bool) -> list[dict[str, int]]:
         return self.sides if self.edge_sides is None else self.edge_sides[rise]
@@ -75,6 +78,19 @@ class Latch:
         return f"{inputs}&{'IQ' if q else '!IQ'}" if self.held(v) else inputs
 
 
+@dataclass(frozen=True)
+class Precharge:
+    """A precharged cell: while the clock is at its precharge level every output rests."""
+
+    clock: str
+    evaluate: int                  # the clock level that evaluates
+    legal: logic.Expr              # the input vectors that may occur
+    rest: dict[str, int]           # each output's level in precharge
+
+    def is_legal(self, v: dict[str, int]) -> bool:
+        return bool(self.legal.eval(v))
+
+
 @dataclass
 class CellSpec:
     name: str
@@ -85,6 +101,7 @@ class CellSpec:
     arcs: list[Arc] = field(default_factory=list)
     settle_ns_per_pf: float = SETTLE_NS_PER_PF
     latch: Latch | None = None
+    precharge: Precharge | None = None
 
     @property
     def signal(self) -> list[str]:
@@ -119,11 +136,18 @@ def cell_spec(name: str, root: Path) -> CellSpec | None:
     spec = CellSpec(name, schematic.ports, inputs, outputs,
                     {o: logic.parse(functions[o]) for o in outputs}, settle_ns_per_pf=settle)
     for o in outputs:
-        function = spec.functions[o]
-        extra = function.pins() - set(inputs)
+        extra = spec.functions[o].pins() - set(inputs)
         if extra:
             raise CharError(f"{name}: the function of {o} reads {sorted(extra)}, which are not inputs")
-        spec.arcs += arcs_of(function, inputs, o, name)
+
+    # precharged
+    if hasattr(module, "PRECHARGE"):
+        spec.precharge = precharge_of(name, module.PRECHARGE, getattr(module, "LEGAL", "1"), inputs,
+                                      spec.functions)
+        spec.arcs = precharged_arcs(spec.functions, inputs, spec.precharge, name)
+        return spec
+    for o in outputs:
+        spec.arcs += arcs_of(spec.functions[o], inputs, o, name)
     return spec
 
 
@@ -220,18 +244,94 @@ def arcs_of(function: logic.Expr, inputs: list[str], out: str, cell: str = "") -
     # An input that moves the output both ways (xor) is refused, as its arcs need `when` groups.
     arcs = []
     for p in inputs:
-        others = [q for q in inputs if q != p]
-        sides, senses = [], set()
-        for s in logic.states(others):
-            low, high = function.eval({**s, p: 0}), function.eval({**s, p: 1})
-            if low != high:
-                sides.append(s)
-                senses.add("positive_unate" if high > low else "negative_unate")
-        if not sides:
+        sides, sense = unate_sides(function, p, [q for q in inputs if q != p], out, cell)
+        if sides:
+            arcs.append(Arc(p, out, sense, sides))
+    return arcs
+
+
+def unate_sides(function: logic.Expr, pin: str, others: list[str], out: str, cell: str = "",
+                allowed=None) -> tuple[list[dict[str, int]], str | None]:
+    """(side states in which pin moves out, sense), over the states that allowed(low, high) keeps."""
+    sides, senses = [], set()
+    for s in logic.states(others):
+        low_vector, high_vector = {**s, pin: 0}, {**s, pin: 1}
+        if allowed is not None and not allowed(low_vector, high_vector):
             continue
+        low, high = function.eval(low_vector), function.eval(high_vector)
+        if low != high:
+            sides.append(s)
+            senses.add("positive_unate" if high > low else "negative_unate")
+    if len(senses) > 1:
+        raise CharError(f"{cell}: {pin} to {out} is not unate; non-unate arcs are not characterised yet")
+    return sides, (senses.pop() if senses else None)
+
+
+def precharge_of(cell: str, precharge: str, legal: str, inputs: list[str],
+                 functions: dict[str, logic.Expr]) -> Precharge:
+    # The precharge condition reads one input, the clock, and holds at one of its levels.
+    condition = logic.parse(precharge)
+    pins = condition.pins()
+    if len(pins) != 1 or not pins <= set(inputs):
+        raise CharError(f"{cell}: PRECHARGE {precharge!r} must read one input, the clock")
+    (clock,) = pins
+    levels = [condition.eval({clock: level}) for level in (0, 1)]
+    if levels[0] == levels[1]:
+        raise CharError(f"{cell}: PRECHARGE {precharge!r} does not depend on {clock}")
+    evaluate = 0 if levels[1] else 1
+
+    # legal vectors
+    legal_expression = logic.parse(legal)
+    extra = legal_expression.pins() - set(inputs)
+    if extra:
+        raise CharError(f"{cell}: LEGAL reads {sorted(extra)}, which are not inputs")
+
+    # Each output rests at one level in precharge, whatever the legal data.
+    data = [p for p in inputs if p != clock]
+    rest = {}
+    for out, function in functions.items():
+        levels_at_rest = {function.eval({**s, clock: 1 - evaluate}) for s in logic.states(data)
+                          if legal_expression.eval({**s, clock: 1 - evaluate})}
+        if len(levels_at_rest) != 1:
+            raise CharError(f"{cell}: {out} does not rest at one level in precharge")
+        rest[out] = levels_at_rest.pop()
+    return Precharge(clock, evaluate, legal_expression, rest)
+
+
+def precharged_arcs(functions: dict[str, logic.Expr], inputs: list[str], precharge: Precharge,
+                    cell: str = "") -> list[Arc]:
+    # The clock moves an output where the legal data evaluate it, one side state a data vector.
+    # A data input only rises while the cell evaluates, so its arc has that one edge; a data
+    # vector that is not legal before or after the edge is never a side state.
+    clock, evaluate = precharge.clock, precharge.evaluate
+    data = [p for p in inputs if p != clock]
+    arcs = []
+    for out, function in functions.items():
+        # clock arc
+        sides, senses = [], set()
+        for s in logic.states(data):
+            evaluated = {**s, clock: evaluate}
+            if not precharge.is_legal(evaluated):
+                continue
+            level = function.eval(evaluated)
+            if level != precharge.rest[out]:
+                sides.append(s)
+                senses.add("positive_unate" if (level > precharge.rest[out]) == (evaluate == 1)
+                           else "negative_unate")
+        if not sides:
+            raise CharError(f"{cell}: {clock} moves {out} in no legal data vector")
         if len(senses) > 1:
-            raise CharError(f"{cell}: {p} to {out} is not unate; non-unate arcs are not characterised yet")
-        arcs.append(Arc(p, out, senses.pop(), sides))
+            raise CharError(f"{cell}: {clock} to {out} is not unate")
+        arcs.append(Arc(clock, out, senses.pop(), sides, {True: sides, False: sides}, "clock"))
+
+        # data arcs
+        def evaluating(before, after):
+            return before[clock] == evaluate and precharge.is_legal(before) and precharge.is_legal(after)
+
+        for p in data:
+            sides, sense = unate_sides(function, p, [q for q in inputs if q != p], out, cell, evaluating)
+            if sides:
+                arcs.append(Arc(p, out, sense, sides, {True: sides, False: []}, "data"))
     return arcs
 
 
@@ -247,7 +347,8 @@ class Point:
     t0: float       # s: the input ramp starts
     ramp: float     # s: whole ramp, 0 to 100%
     tstop: float    # s
-    seq: tuple = () # input vectors before the edge: seq[0] at DC, seq[m] from T_START + (m-1) STEP
+    seq: tuple = () # input vectors before the edge: seq[0] at DC, seq[m] from T_START + (m-1) step
+    step: float = STEP_NS   # ns: one setting step
 
 
 def _vector(spec: CellSpec, side: dict[str, int], pin: str, level: int) -> dict[str, int]:
@@ -259,6 +360,8 @@ def _vector(spec: CellSpec, side: dict[str, int], pin: str, level: int) -> dict[
 def _before_edge(spec: CellSpec, arc: Arc, side: dict[str, int], rise: bool) -> list[dict[str, int]]:
     """The vectors that lead to the edge."""
     target = _vector(spec, side, arc.pin, 0 if rise else 1)
+    if spec.precharge is not None:
+        return _precharged_path(spec, target, _vector(spec, side, arc.pin, 1 if rise else 0))
     if spec.latch is None:
         return [target]
 
@@ -267,19 +370,45 @@ def _before_edge(spec: CellSpec, arc: Arc, side: dict[str, int], rise: bool) -> 
     return state_path(spec.latch, spec.inputs, target, 0 if out_rises else 1)
 
 
+def _precharged_path(spec: CellSpec, target: dict[str, int],
+                     after: dict[str, int] | None = None) -> list[dict[str, int]]:
+    # A precharged cell starts in precharge with the target's data, where its DC point has one
+    # solution; a target that evaluates is then reached by the clock's one step. The vector after
+    # the measured edge must be legal too.
+    clock, evaluate = spec.precharge.clock, spec.precharge.evaluate
+    for vector in ({**target, clock: 1 - evaluate}, target, after or target):
+        if not spec.precharge.is_legal(vector):
+            raise CharError(f"{spec.name}: the input vector {logic.when(vector)} is not legal, and is "
+                            "not simulated")
+    if target[clock] != evaluate:
+        return [target]
+    return [{**target, clock: 1 - evaluate}, target]
+
+
+def _moves_an_output(spec: CellSpec, sequence) -> bool:
+    """Some output's function changes along the setting steps; a latch's state path keeps its state."""
+    if spec.latch is not None:
+        return False
+    return any(spec.functions[o].eval(sequence[m]) != spec.functions[o].eval(sequence[m - 1])
+               for o in spec.outputs for m in range(1, len(sequence)))
+
+
 def points(spec: CellSpec, arc: Arc, slews, loads) -> list[Point]:
     out, k = [], 0
     for rise in (True, False):
         for side, side_state in enumerate(arc.sides_for(rise)):
             sequence = tuple(_before_edge(spec, arc, side_state, rise))
-            t0 = (T_START_NS + (len(sequence) - 1) * STEP_NS) * 1e-9
             for i, slew in enumerate(slews):
                 # A straight ramp from rail to rail whose 20-80% time is the slew, so the whole ramp
                 # takes slew / 0.6.
                 ramp = slew * 1e-9 / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
                 for j, load in enumerate(loads):
-                    settle = (SETTLE_BASE_NS + spec.settle_ns_per_pf * load) * 1e-9
-                    out.append(Point(k, side, i, j, rise, t0, ramp, t0 + ramp + settle, sequence))
+                    # A setting step that moves an output into the load lasts a settling window.
+                    settle_ns = SETTLE_BASE_NS + spec.settle_ns_per_pf * load
+                    step = settle_ns if _moves_an_output(spec, sequence) else STEP_NS
+                    t0 = (T_START_NS + (len(sequence) - 1) * step) * 1e-9
+                    out.append(Point(k, side, i, j, rise, t0, ramp, t0 + ramp + settle_ns * 1e-9,
+                                     sequence, step))
                     k += 1
     return out
 
@@ -315,13 +444,14 @@ def _sources_on(spec: CellSpec, v: dict[str, int]) -> list[str]:
     return [p for p in spec.ports if POWER_PORTS.get(p) == "vdd"] + [p for p in spec.inputs if v[p]]
 
 
-def _seq_pwl(sequence, pin: str, vdd: float, edge: tuple[float, float, bool] | None = None) -> str:
+def _seq_pwl(sequence, pin: str, vdd: float, edge: tuple[float, float, bool] | None = None,
+             step: float = STEP_NS) -> str:
     """The pin's PWL through the vectors, then the measured edge (t0, ramp, rise) of the arc's pin."""
-    # setting steps
+    # setting steps, step ns apart
     knots = [(0.0, sequence[0][pin] * vdd)]
     for m in range(1, len(sequence)):
         if sequence[m][pin] != sequence[m - 1][pin]:
-            time = (T_START_NS + (m - 1) * STEP_NS) * 1e-9
+            time = (T_START_NS + (m - 1) * step) * 1e-9
             knots += [(time, sequence[m - 1][pin] * vdd),
                       (time + STEP_RAMP_NS * 1e-9, sequence[m][pin] * vdd)]
     last = sequence[-1][pin] * vdd
@@ -353,7 +483,8 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, arc_points
         # stimulus and load
         for name in spec.inputs:
             edge = (point.t0, point.ramp, point.rise) if name == pin else None
-            lines.append(f"alter @v{name.lower()}[pwl] = {_seq_pwl(point.seq, name, vdd, edge)}")
+            wave = _seq_pwl(point.seq, name, vdd, edge, point.step)
+            lines.append(f"alter @v{name.lower()}[pwl] = {wave}")
         lines.append(f"alter cload_{output.lower()} = {spice_number(loads[point.j] * 1e-12)}")
 
         # transient
@@ -369,6 +500,7 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, arc_points
             f"meas tran tout when v({output})={spice_number(half)} {output_edge}=1",
             f"meas tran ts1 when v({output})={spice_number(first)} {output_edge}=1",
             f"meas tran ts2 when v({output})={spice_number(second)} {output_edge}=1",
+            f"meas tran vstart find v({output}) at={spice_number(point.t0)}",
             f"let vend = v({output})[length(v({output})) - 1]",
             f"meas tran qin integ i(v{pin.lower()}) from={spice_number(point.t0)} "
             f"to={spice_number(point.tstop)}",
@@ -383,8 +515,8 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, arc_points
                 supply_items.append(f"q{supply.lower()}=$&q{supply.lower()}")
 
         # record
-        lines.append(f'echo "KS {point.k} tin=$&tin tout=$&tout ts1=$&ts1 ts2=$&ts2 vend=$&vend '
-                     f'qin=$&qin {" ".join(supply_items)}"')
+        lines.append(f'echo "KS {point.k} tin=$&tin tout=$&tout ts1=$&ts1 ts2=$&ts2 vstart=$&vstart '
+                     f'vend=$&vend qin=$&qin {" ".join(supply_items)}"')
         lines.append("destroy all")
     lines += [f'echo "KS end {len(arc_points)}"', "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -418,10 +550,43 @@ def latch_states(spec: CellSpec) -> list[tuple[dict[str, int], int]]:
     return out
 
 
-def latch_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path):
-    """(first deck, its record keys, the function that makes the second from its records, states)"""
+@dataclass(frozen=True)
+class HeldState:
+    """A leakage state that a transient sets: its `when`, its vectors and its outputs' levels."""
+
+    when: str
+    sequence: tuple
+    levels: dict[str, int]
+
+
+def latch_held_states(spec: CellSpec) -> list[HeldState]:
+    return [HeldState(spec.latch.leak_key(v, q), tuple(state_path(spec.latch, spec.inputs, v, q)),
+                      {spec.latch.out: q}) for v, q in latch_states(spec)]
+
+
+def precharged_states(spec: CellSpec) -> list[HeldState]:
+    # Every legal data vector in precharge, and each one that the cell evaluates to outputs away
+    # from rest. A vector that leaves the outputs at rest while the cell evaluates floats the sense
+    # nodes, and has no steady leakage.
+    precharge = spec.precharge
+    clock, evaluate = precharge.clock, precharge.evaluate
+    data = [p for p in spec.inputs if p != clock]
+    out = []
+    for level in (1 - evaluate, evaluate):
+        for s in logic.states(data):
+            v = _vector(spec, s, clock, level)
+            if not precharge.is_legal(v):
+                continue
+            levels = {o: spec.functions[o].eval(v) for o in spec.outputs}
+            if level == evaluate and levels == precharge.rest:
+                continue
+            out.append(HeldState(logic.when(v), tuple(_precharged_path(spec, v)), levels))
+    return out
+
+
+def held_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path, states: list[HeldState]):
+    """(first deck, its record keys, the function that makes the second from its records)"""
     vdd = corner.vdd
-    states = latch_states(spec)
     nodes = inner_nodes(netlist, spec.name)
 
     # first deck: states set by transients
@@ -429,11 +594,10 @@ def latch_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path):
                       "pwl(0 0 1 0)")
     probes = [(f"n{i}", f"xdut.{node}") for i, node in enumerate(nodes)]
     probes += [(f"o_{o}", o) for o in spec.outputs]
-    for k, (v, q) in enumerate(states):
-        sequence = state_path(spec.latch, spec.inputs, v, q)
-        end_time = (T_START_NS + (len(sequence) - 1) * STEP_NS + LEAK_SETTLE_NS) * 1e-9
+    for k, state in enumerate(states):
+        end_time = (T_START_NS + (len(state.sequence) - 1) * STEP_NS + LEAK_SETTLE_NS) * 1e-9
         for p in spec.inputs:
-            lines.append(f"alter @v{p.lower()}[pwl] = {_seq_pwl(sequence, p, vdd)}")
+            lines.append(f"alter @v{p.lower()}[pwl] = {_seq_pwl(state.sequence, p, vdd)}")
         lines.append(f"tran 10p {spice_number(end_time)}")
         for key, node in probes:
             lines.append(f"let {key} = v({node})[length(v({node})) - 1]")
@@ -447,7 +611,8 @@ def latch_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path):
         deck = [f"* {spec.name}: leakage in each input vector and held state at {corner.name} "
                 f"({corner.process}, {vdd:.2f} V, {spice_number(corner.temp)} C), one instance a state",
                 *deck_header(corner, netlist)]
-        for k, (v, q) in enumerate(states):
+        for k, state in enumerate(states):
+            v = state.sequence[-1]
             deck.append(f".subckt ks_state{k}")
             deck.append(f"xdut {' '.join(spec.ports)} {spec.name}")
             deck += _supplies(spec, vdd)
@@ -459,15 +624,16 @@ def latch_leakage_decks(spec: CellSpec, corner: Corner, netlist: Path):
             nodesets += [f"v(xs{k}.{o})={spice_number(records[k][f'o_{o}'])}" for o in spec.outputs]
             deck.append(".nodeset " + " ".join(nodesets))
         deck += [".control", "set num_threads=1", "set noaskquit", "op"]
-        for k, (v, q) in enumerate(states):
-            terms = [f"{spice_number(vdd)}*i(v.xs{k}.v{p.lower()})" for p in _sources_on(spec, v)]
+        for k, state in enumerate(states):
+            terms = [f"{spice_number(vdd)}*i(v.xs{k}.v{p.lower()})"
+                     for p in _sources_on(spec, state.sequence[-1])]
             deck.append(f"let pleak = -({' + '.join(terms)})")
             output_items = " ".join(f"v_{o}=$&v(xs{k}.{o})" for o in spec.outputs)
             deck.append(f'echo "KS {k} pleak=$&pleak {output_items}"')
         deck += [f'echo "KS end {len(states)}"', "quit", ".endc", ".end", ""]
         return "\n".join(deck)
 
-    return "\n".join(lines), [key for key, _ in probes], second, states
+    return "\n".join(lines), [key for key, _ in probes], second
 
 
 # --- running and reading -----------------------------------------------------------------------
@@ -493,10 +659,64 @@ def measure_arc(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, folder:
     text = run_ngspice(arc_deck(spec, arc, corner, netlist, arc_points, loads), folder, stem)
 
     # records
-    keys = ["tin", "tout", "ts1", "ts2", "vend", "qin"] + [f"q{s.lower()}" for s in SUPPLIES
+    keys = ["tin", "tout", "ts1", "ts2", "vstart", "vend", "qin"] + [f"q{s.lower()}" for s in SUPPLIES
                                                          if s in spec.ports]
     records = read_records(text, len(arc_points), keys, str(folder / f"{stem}.sp"))
     return reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads)
+
+
+def release_deck(spec: CellSpec, corner: Corner, netlist: Path, slews) -> tuple[str, list[tuple[str, float]]]:
+    # Each data input falls in precharge, back to the spacer, at each slew; the outputs rest.
+    precharge, vdd = spec.precharge, corner.vdd
+    clock = precharge.clock
+    lines = _prologue(spec, corner, netlist, "data inputs falling in precharge", "pwl(0 0 1 0)")
+    cases = []
+    for pin in spec.inputs:
+        if pin == clock:
+            continue
+        start = next((v for v in logic.states(spec.inputs)
+                      if v[pin] == 1 and v[clock] != precharge.evaluate and precharge.is_legal(v)
+                      and precharge.is_legal({**v, pin: 0})), None)
+        if start is None:
+            raise CharError(f"{spec.name}: no legal vector in precharge lets {pin} fall")
+        for slew in slews:
+            ramp = slew * 1e-9 / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
+            t0 = T_START_NS * 1e-9
+            tstop = t0 + ramp + SETTLE_BASE_NS * 1e-9
+            for name in spec.inputs:
+                edge = (t0, ramp, False) if name == pin else None
+                lines.append(f"alter @v{name.lower()}[pwl] = {_seq_pwl((start,), name, vdd, edge)}")
+            max_step = max(min(ramp / 10, tstop / 2000), 0.2e-12)
+            lines.append(f"tran {spice_number(max_step)} {spice_number(tstop)} 0 {spice_number(max_step)}")
+            lines.append(f"meas tran qin integ i(v{pin.lower()}) from={spice_number(t0)} "
+                         f"to={spice_number(tstop)}")
+            output_items = []
+            for o in spec.outputs:
+                lines.append(f"let v_{o} = v({o})[length(v({o})) - 1]")
+                output_items.append(f"v_{o}=$&v_{o}")
+            lines.append(f'echo "KS {len(cases)} qin=$&qin {" ".join(output_items)}"')
+            lines.append("destroy all")
+            cases.append((pin, slew))
+    lines += [f'echo "KS end {len(cases)}"', "quit", ".endc", ".end", ""]
+    return "\n".join(lines), cases
+
+
+def measure_release(spec: CellSpec, corner: Corner, netlist: Path, folder: Path,
+                    slews) -> dict[str, list[float]]:
+    """Each data input's capacitance in pF as it falls in precharge, one value a slew."""
+    deck, cases = release_deck(spec, corner, netlist, slews)
+    text = run_ngspice(deck, folder, "release")
+    keys = ["qin"] + [f"v_{o}" for o in spec.outputs]
+    records = read_records(text, len(cases), keys, str(folder / "release.sp"))
+    out: dict[str, list[float]] = {}
+    for k, (pin, slew) in enumerate(cases):
+        for o in spec.outputs:
+            want = spec.precharge.rest[o] * corner.vdd
+            if abs(records[k][f"v_{o}"] - want) > corner.vdd * SETTLE_PCT / 100:
+                raise CharError(f"{spec.name} at {corner.name}: {o} leaves its precharge level as {pin} "
+                                f"falls at slew {slew} ns")
+        out.setdefault(pin, []).append(records[k]["qin"] / corner.vdd * 1e12)
+    return out
 
 
 def reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads) -> ArcResult:
@@ -512,8 +732,15 @@ def reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads) ->
     for point in arc_points:
         record = records[point.k]
 
-        # settled output
+        # output at its rail before the edge
         out_rises = point.rise == (arc.sense == "positive_unate")
+        start = 0.0 if out_rises else vdd
+        if abs(record["vstart"] - start) > vdd * SETTLE_PCT / 100:
+            raise CharError(f"{spec.name} {arc.pin}->{arc.out} at {corner.name}: the output is at "
+                            f"{record['vstart']:.3f} V, not within {SETTLE_PCT}% of {start} V, when the "
+                            f"input edge starts at slew {slews[point.i]} ns, load {loads[point.j]} pF")
+
+        # settled output
         target = vdd if out_rises else 0.0
         if abs(record["vend"] - target) > vdd * SETTLE_PCT / 100:
             raise CharError(f"{spec.name} {arc.pin}->{arc.out} at {corner.name}: the output is at "
@@ -529,7 +756,12 @@ def reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads) ->
         else:
             when_before = spec.latch.leak_key(before, 0 if out_rises else 1)
             when_after = spec.latch.leak_key(after, 1 if out_rises else 0)
-        p_leak = 0.5 * (leak_nw[when_before] + leak_nw[when_after]) * 1e-9                  # W
+        # A precharged cell has no leakage for a vector that evaluates incomplete data, as its sense
+        # nodes float there; the window then takes the leakage of the state on the other side.
+        known = [leak_nw[when] for when in (when_before, when_after) if when in leak_nw]
+        if not known or (spec.precharge is None and len(known) < 2):
+            raise CharError(f"{spec.name}: no leakage for the states {when_before} and {when_after}")
+        p_leak = sum(known) / len(known) * 1e-9                                             # W
 
         # Energy is what VPWR and VPB deliver over the window, less the leakage of the states
         # before and after the edge over that time. Pin capacitance is the input's charge over the
@@ -549,7 +781,9 @@ def reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads) ->
 def measure_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder: Path) -> dict[str, float]:
     """Leakage in nW by `when` string."""
     if spec.latch is not None:
-        return measure_latch_leakage(spec, corner, netlist, folder)
+        return measure_held_leakage(spec, corner, netlist, folder, latch_held_states(spec))
+    if spec.precharge is not None:
+        return measure_held_leakage(spec, corner, netlist, folder, precharged_states(spec))
     deck, states = leakage_deck(spec, corner, netlist)
     text = run_ngspice(deck, folder, "leakage")
 
@@ -575,15 +809,15 @@ def _leakage(spec: CellSpec, corner: Corner, text: str, folder: Path,
     return out
 
 
-def measure_latch_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder: Path) -> dict[str, float]:
-    first, keys, second, states = latch_leakage_decks(spec, corner, netlist)
+def measure_held_leakage(spec: CellSpec, corner: Corner, netlist: Path, folder: Path,
+                         states: list[HeldState]) -> dict[str, float]:
+    first, keys, second = held_leakage_decks(spec, corner, netlist, states)
 
     # states set, then held at op
     text = run_ngspice(first, folder, "leakage_states")
     records = read_records(text, len(states), keys, str(folder / "leakage_states.sp"))
     text = run_ngspice(second(records), folder, "leakage")
-    cases = [(spec.latch.leak_key(v, q), {spec.latch.out: q}) for v, q in states]
-    return _leakage(spec, corner, text, folder, cases)
+    return _leakage(spec, corner, text, folder, [(state.when, state.levels) for state in states])
 
 
 def when_of(sides: list[dict[str, int]], others: list[str]) -> str | None:
@@ -642,24 +876,30 @@ def characterise(spec: CellSpec, corner: Corner, netlist: Path, folder: Path,
     leakage = measure_leakage(spec, corner, netlist, folder)
     result = CellResult(spec.name, corner, spec, leakage, tuple(slews), tuple(loads))
     capacitances: dict[str, dict[bool, list[float]]] = {p: {True: [], False: []} for p in spec.inputs}
+
+    # The supply charges the load on the rising edge: rise_power is the supply energy less C V^2 of
+    # the load, fall_power the supply energy. Their sum is the cell's own energy for one cycle.
+    load_energy = [[c * corner.vdd ** 2 for c in loads] for _ in slews]           # pF V^2 = pJ
+
+    def less_load(energy):
+        return [[energy[i][j] - load_energy[i][j] for j in range(len(loads))] for i in range(len(slews))]
+
     for arc in spec.arcs:
         measured = measure_arc(spec, arc, corner, netlist, folder, leakage, slews, loads)
         raising_edge = arc.sense == "positive_unate"      # the input edge that raises the output
+        for rise in (True, False):
+            for side in measured.cin[rise]:
+                capacitances[arc.pin][rise] += [v for row in side for v in row]
+        if arc.role:
+            result.timing.append(precharged_timing(spec, arc, measured, less_load))
+            continue
 
         # worst delay, mean energy
         cell_rise, rise_transition = worst(measured.delay[raising_edge], measured.slew[raising_edge])
         cell_fall, fall_transition = worst(measured.delay[not raising_edge],
                                            measured.slew[not raising_edge])
-        e_rise = mean(measured.energy[raising_edge])
+        rise_power = less_load(mean(measured.energy[raising_edge]))
         e_fall = mean(measured.energy[not raising_edge])
-
-        # The supply charges the load on the rising edge: rise_power is the supply energy less
-        # C V^2 of the load, fall_power the supply energy. Their sum is the cell's own energy for
-        # one cycle.
-        load_energy = [[c * corner.vdd ** 2 for c in loads] for _ in slews]        # pF V^2 = pJ
-        rise_power = [[e_rise[i][j] - load_energy[i][j] for j in range(len(loads))]
-                      for i in range(len(slews))]
-
         timing = {"pin": arc.pin, "out": arc.out, "sense": arc.sense,
                   "cell_rise": cell_rise, "rise_transition": rise_transition, "cell_fall": cell_fall,
                   "fall_transition": fall_transition, "rise_power": rise_power, "fall_power": e_fall}
@@ -670,19 +910,52 @@ def characterise(spec: CellSpec, corner: Corner, netlist: Path, folder: Path,
             timing["when_rise"] = when_of(arc.sides_for(raising_edge), others)
             timing["when_fall"] = when_of(arc.sides_for(not raising_edge), others)
         result.timing.append(timing)
-        for rise in (True, False):
-            for side in measured.cin[rise]:
-                capacitances[arc.pin][rise] += [v for row in side for v in row]
+
+    # data inputs falling in precharge
+    if spec.precharge is not None:
+        for p, values in measure_release(spec, corner, netlist, folder, slews).items():
+            capacitances[p][False] += values
 
     # pin capacitance, median
     for p in spec.inputs:
-        if not capacitances[p][True]:
+        if not capacitances[p][True] or not capacitances[p][False]:
             raise CharError(f"{spec.name}: input {p} moves no output; its capacitance is not measured")
         rise, fall = median(capacitances[p][True]), median(capacitances[p][False])
         every = capacitances[p][True] + capacitances[p][False]
         result.cap[p] = (rise, fall)
         result.cap_spread[p] = (max(every) - min(every)) / median(every)
     return result
+
+
+def precharged_timing(spec: CellSpec, arc: Arc, measured: ArcResult, less_load) -> dict:
+    """An arc of a precharged cell as timing and internal_power groups, each with its `when`."""
+    raising_edge = arc.sense == "positive_unate"
+    timing = {"pin": arc.pin, "out": arc.out, "sense": arc.sense, "groups": [], "powers": []}
+
+    # clock: one group a data vector, both edges
+    if arc.role == "clock":
+        for k, side in enumerate(arc.sides):
+            up, down = measured.delay[raising_edge][k], measured.delay[not raising_edge][k]
+            up_slew, down_slew = measured.slew[raising_edge][k], measured.slew[not raising_edge][k]
+            when = logic.when(side)
+            timing["groups"].append(("combinational", when, {
+                "cell_rise": up, "rise_transition": up_slew, "cell_fall": down, "fall_transition": down_slew}))
+            timing["powers"].append((when, {"rise_power": less_load(measured.energy[raising_edge][k]),
+                                            "fall_power": measured.energy[not raising_edge][k]}))
+        return timing
+
+    # data: the input's rising edge, worst over its side states
+    others = [q for q in spec.inputs if q != arc.pin]
+    when = when_of(arc.sides, others)
+    delay, slew = worst(measured.delay[True], measured.slew[True])
+    energy = mean(measured.energy[True])
+    if raising_edge:
+        timing["groups"].append(("combinational_rise", when, {"cell_rise": delay, "rise_transition": slew}))
+        timing["powers"].append((when, {"rise_power": less_load(energy)}))
+    else:
+        timing["groups"].append(("combinational_fall", when, {"cell_fall": delay, "fall_transition": slew}))
+        timing["powers"].append((when, {"fall_power": energy}))
+    return timing
 
 
 # --- inputs ------------------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from . import (build, cells, characterise, datasheet, energy, libcmd, libread, l
                simulation, spice, tools, views)
 from .draw import DrawError
 
-ERRORS = (rules.RuleError, cells.UnknownCell, cells.Precharged, DrawError, spice.SpiceError,
+ERRORS = (rules.RuleError, cells.UnknownCell, DrawError, spice.SpiceError,
           tools.ToolError, OSError, simulation.SimulationError, logic.LogicError, libread.LibertyError,
           datasheet.DatasheetError, energy.EnergyError, pairs.PairsError)
 
@@ -53,7 +53,7 @@ def cmd_techlef(args) -> None:
 
 
 def cmd_cells(args) -> None:
-    print(" ".join(cells.static_names() if args.static else cells.names()))
+    print(" ".join(cells.names()))
 
 
 # --- characterisation --------------------------------------------------------------------------
@@ -62,7 +62,6 @@ def cmd_char(args) -> None:
     """One cell at one corner: BUILD/CORNER/CELL.lbg, kept or characterised afresh."""
     root = _root()
     (corner,) = simulation.load_corners(root, [args.corner])
-    cells.check_static(args.name)
     libcmd.fragment(args.name, corner, root, Path(args.out), force=args.force)
 
 
@@ -80,7 +79,7 @@ def cmd_lib(args) -> None:
     from concurrent.futures import ProcessPoolExecutor
     root = _root()
     corners = simulation.load_corners(root, args.corner.split(","))
-    names = cells.static_names()
+    names = cells.names()
     out = Path(args.out)
 
     # fragments where missing or stale
@@ -179,8 +178,6 @@ def main(argv=None) -> int:
     command.set_defaults(run=cmd_techlef)
 
     command = commands.add_parser("cells", help="print the names of every cell")
-    command.add_argument("--static", action="store_true",
-                         help="only the cells that the static characteriser models (no precharged cell)")
     command.set_defaults(run=cmd_cells)
 
     command = commands.add_parser(

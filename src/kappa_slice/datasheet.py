@@ -3,14 +3,26 @@
 # ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from . import libread, tools
+from . import cells, libread, logic, tools
+from .libcmd import slowest
 from .simulation import Corner, load_corners
 
-KIT_PEER = {"ks_inv_2": "sky130_fd_sc_hd__inv_2"}
+KIT_PEER = {"ks_inv_2": "sky130_fd_sc_hd__inv_2", "ks_sablxor2": "sky130_fd_sc_hd__xor2_1"}
+
+# A dual-rail cell's kit peer gives one rail; this kit cell makes the second from it.
+SECOND_RAIL = {"ks_sablxor2": "sky130_fd_sc_hd__inv_1"}
+
+# 16-transition energy of a dual-rail cell and of its kit peer: (report, leading cells of the row,
+# with {corner} for the corner)
+ENERGY_ROWS = {
+    "ks_sablxor2": [("runs/energy-sablxor2.md", ("{corner}", "extracted")),
+                    ("runs/energy-schematic.md", ("sky130_fd_sc_hd__xor2_1, extracted", "{corner}"))],
+}
 
 # What a reader needs to weigh the two columns; each sentence says how it was found.
 NOTES = {
@@ -26,6 +38,22 @@ NOTES = {
         "The kit's figures come from its own characterisation, with its own models and netlists. They "
         "were not simulated again here.",
     ],
+    "ks_sablxor2": [
+        "ks_sablxor2 takes both rails of A and B and the clock CLK, and gives both rails X and Y. While "
+        "CLK = 0 it precharges, and X and Y are both 0. While CLK = 1 the data inputs may only rise, "
+        "from the spacer (0, 0) to a valid pair. Its Liberty has the arcs from CLK under each data "
+        "vector that evaluates an output, and the arc of each data input rising while CLK = 1.",
+        "sky130_fd_sc_hd__xor2_1 takes one rail of A and of B and gives X alone, in both directions. "
+        "To give both rails, the kit side also needs sky130_fd_sc_hd__inv_1 after X, whose area, "
+        "capacitance, delay and energy are in the third column. The rails A_N and B_N that ks_sablxor2 "
+        "takes come from the stage before it and are counted on neither side.",
+        "The area differs by the template as well. t16 cells are 5.44 um high and sky130_fd_sc_hd cells "
+        "2.72 um. ks_sablxor2 is 16 sites of 0.46 um wide. The Magic extractions name 18 transistors in "
+        "ks_sablxor2 and 10 in sky130_fd_sc_hd__xor2_1.",
+        "The kit's figures come from its own characterisation, with its own models and netlists. They "
+        "were not simulated again here. The 16-transition figures of both cells come from the energy "
+        "bench on the Magic extraction of each, with 2 fF on each output.",
+    ],
 }
 
 KIT_LIB         = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -40,6 +68,7 @@ THRESHOLDS      = ("input_threshold_pct_rise", "input_threshold_pct_fall",
                    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
                    "slew_derate_from_library")
 ABSENT          = "–"
+EDGE            = {"rise": "rising", "fall": "falling"}
 
 
 class DatasheetError(Exception):
@@ -356,6 +385,216 @@ def _corner(corner: Corner, cell: str, peer: str, root: Path, kit_dir: Path, num
     return out
 
 
+# --- a precharged dual-rail cell ---------------------------------------------------------------
+
+def _clock(cell: str) -> str:
+    module = cells.module(cell)
+    if not hasattr(module, "PRECHARGE"):
+        raise DatasheetError(f"{cell} is not precharged")
+    pins = logic.parse(module.PRECHARGE).pins()
+    if len(pins) != 1:
+        raise DatasheetError(f"{cell}: PRECHARGE {module.PRECHARGE!r} reads {len(pins)} pins, not the clock alone")
+    return pins.pop()
+
+
+def _output_delays(side: Side, out: str, related: list[str], edge: str) -> tuple[float, float] | None:
+    """(delay, slew) at the middle point of the slowest group from any of the related pins into an
+    output edge ('rise' or 'fall'), or None where the side has no such group."""
+    pin = side.cell.pins.get(out)
+    if pin is None:
+        return None
+    found = []
+    for timing in pin.timings:
+        if timing.related_pin in related and f"cell_{edge}" in timing.tables:
+            delay = _middle(timing.tables[f"cell_{edge}"], side, f"{timing.related_pin} to {out}")
+            slew = _middle(timing.tables.get(f"{edge}_transition"), side, f"{timing.related_pin} to {out}")
+            found.append((delay, slew))
+    if not found:
+        return None
+    delay = slowest([d for d, _ in found])
+    return delay, next(slew for d, slew in found if d == delay)
+
+
+def _energies(side: Side, out: str, related: list[str], tables: tuple[str, ...]) -> list[float]:
+    """At the middle point, the sum of the named tables of each internal_power group from the pins."""
+    pin = side.cell.pins.get(out)
+    values = []
+    for power in (pin.internal_powers if pin else []):
+        if power.related_pin in related and all(t in power.tables for t in tables):
+            figures = [_middle(power.tables[t], side, f"{power.related_pin} to {out}") for t in tables]
+            values.append(float(sum(_decimal(figure) for figure in figures)))
+    return values
+
+
+def _leakages(side: Side) -> tuple[float | None, float | None, float | None]:
+    """(cell_leakage_power, lowest state, highest state) in nW."""
+    states = [value for _, value in side.cell.leakage]
+    return (side.cell.cell_leakage_power, min(states) if states else None, max(states) if states else None)
+
+
+def energy_report(root: Path, path: str, leading: tuple[str, ...]) -> tuple[dict[str, str], str]:
+    """(the table row of a run report whose first cells are `leading`, by column, and the sentence
+    that names its run)."""
+    report = root / path
+    if not report.is_file():
+        raise DatasheetError(f"{report} does not exist: its generator under scripts/ writes it")
+    lines = report.read_text().splitlines()
+    hits = [k for k, line in enumerate(lines)
+            if line.startswith("|") and [c.strip() for c in line.strip("|").split("|")][:len(leading)]
+            == list(leading)]
+    if len(hits) != 1:
+        raise DatasheetError(f"{path}: {len(hits)} table rows begin {' | '.join(leading)}, where one "
+                             "is needed")
+    row = hits[0]
+
+    # header of its table
+    top = row
+    while top > 0 and lines[top - 1].startswith("|"):
+        top -= 1
+    header = [c.strip() for c in lines[top].strip("|").split("|")]
+    cells_ = [c.strip() for c in lines[row].strip("|").split("|")]
+    if len(header) != len(cells_):
+        raise DatasheetError(f"{path}:{row + 1}: {len(cells_)} cells under a header of {len(header)}")
+
+    # the run: the last sentence above the table that names a commit
+    paragraph = next((line for line in reversed(lines[:top]) if " at commit " in line), None)
+    if paragraph is None:
+        raise DatasheetError(f"{path}: no sentence above line {top + 1} names the run's commit")
+    run = next(sentence for sentence in re.split(r"(?<=\.) (?=[A-Z`])", paragraph) if " at commit " in sentence)
+    return dict(zip(header, cells_)), run
+
+
+def _report_figure(row: dict[str, str], column: str, path: str) -> str:
+    if column not in row:
+        raise DatasheetError(f"{path}: the table has no column '{column}'")
+    try:
+        return _format(Decimal(row[column]))
+    except ArithmeticError:
+        raise DatasheetError(f"{path}: '{column}' is {row[column]!r}, not a number") from None
+
+
+def _precharged_corner(corner: Corner, cell: str, peer: str, second: str, root: Path, kit_dir: Path,
+                       number: int) -> list[str]:
+    ours = _side(root / ours_label(corner), ours_label(corner), cell, kit=False)
+    kit_file = kit_dir / f"sky130_fd_sc_hd__{_suffix(corner)}.lib"
+    kit = _side(kit_file, kit_label(corner), peer, kit=True)
+    rail = _side(kit_file, kit_label(corner), second, kit=True)
+
+    # checks
+    run = _run_comment(ours)
+    for side in (ours, kit):
+        _check_units(side)
+    _check_corner(corner, ours, kit)
+    thresholds = _thresholds(ours, kit)
+    for side in (ours, kit, rail):
+        if side.cell.area is None:
+            raise DatasheetError(f"{side.lib.path}:{side.cell.group.line}: cell {side.cell.name} has no area")
+    clock = _clock(cell)
+    data = [n for n, p in ours.cell.pins.items() if p.direction == "input" and n != clock]
+    kit_inputs = [n for n, p in kit.cell.pins.items() if p.direction == "input"]
+    outputs = [n for n, p in ours.cell.pins.items() if p.direction == "output"]
+    kit_out = next(n for n, p in kit.cell.pins.items() if p.direction == "output")
+    rail_out = next(n for n, p in rail.cell.pins.items() if p.direction == "output")
+    rail_in = next(n for n, p in rail.cell.pins.items() if p.direction == "input")
+
+    # area and pins
+    both = _format(_decimal(kit.cell.area) + _decimal(rail.cell.area))
+    pins = [("area", _number(ours.cell.area), _number(kit.cell.area), _number(rail.cell.area), "um2"),
+            (f"area for both output rails (kit: {peer} and {second})", _number(ours.cell.area), both,
+             ABSENT, "um2")]
+    for pin in [n for n, p in ours.cell.pins.items() if p.direction == "input"]:
+        kit_pin = kit.cell.pins.get(pin)
+        pins.append((f"{pin} capacitance", _number(ours.cell.pins[pin].capacitance, 3),
+                     _number(kit_pin.capacitance if kit_pin else None, 3), ABSENT, "fF"))
+    pins.append((f"{rail_in} capacitance of {second}", ABSENT, ABSENT,
+                 _number(rail.cell.pins[rail_in].capacitance, 3), "fF"))
+
+    # delay and slew
+    timing = []
+    for out in outputs:
+        for edge, what in (("rise", "evaluation"), ("fall", "precharge")):
+            got = _output_delays(ours, out, [clock], edge)
+            timing.append((f"{clock} to {out}, {out} {EDGE[edge]} ({what}), slowest data vector",
+                           got, None, None))
+        got = _output_delays(ours, out, data, "rise")
+        timing.append((f"{', '.join(data)} to {out}, {out} rising, slowest input", got, None, None))
+    for edge in ("rise", "fall"):
+        timing.append((f"{' or '.join(kit_inputs)} to {kit_out} of {peer}, {kit_out} {EDGE[edge]}, "
+                       "slowest arc", None, _output_delays(kit, kit_out, kit_inputs, edge), None))
+        timing.append((f"{rail_in} to {rail_out} of {second}, {rail_out} {EDGE[edge]}", None, None,
+                       _output_delays(rail, rail_out, [rail_in], edge)))
+    delays = []
+    for label, *sides in timing:
+        delays.append((f"delay, {label}", *[_ns(v[0]) if v else ABSENT for v in sides], "ns (ps)"))
+        delays.append((f"slew, {label}", *[_ns(v[1]) if v else ABSENT for v in sides], "ns (ps)"))
+
+    # internal energy
+    energy = []
+    for out in outputs:
+        cycles = _energies(ours, out, [clock], ("rise_power", "fall_power"))
+        energy.append((f"{clock} to {out}, rise_power + fall_power (one evaluation and precharge), "
+                       f"{len(cycles)} data vectors", _span(cycles, 3) if cycles else ABSENT, ABSENT, ABSENT, "fJ"))
+        rises = _energies(ours, out, data, ("rise_power",))
+        energy.append((f"{', '.join(data)} to {out}, rise_power, {len(rises)} inputs",
+                       _span(rises, 3) if rises else ABSENT, ABSENT, ABSENT, "fJ"))
+    cycles = _energies(kit, kit_out, kit_inputs, ("rise_power", "fall_power"))
+    energy.append((f"{' or '.join(kit_inputs)} to {kit_out} of {peer}, rise_power + fall_power",
+                   ABSENT, _span(cycles, 3) if cycles else ABSENT, ABSENT, "fJ"))
+    cycles = _energies(rail, rail_out, [rail_in], ("rise_power", "fall_power"))
+    energy.append((f"{rail_in} to {rail_out} of {second}, rise_power + fall_power", ABSENT, ABSENT,
+                   _span(cycles, 3) if cycles else ABSENT, "fJ"))
+
+    # 16-transition energy
+    bench, runs = [], []
+    reports = [energy_report(root, path, tuple(c.format(corner=corner.name) for c in leading)) + (path,)
+               for path, leading in ENERGY_ROWS[cell]]
+    for column, label in (("mean fJ", "mean energy a cycle"), ("Emin fJ", "least energy a cycle"),
+                          ("Emax fJ", "greatest energy a cycle"), ("NED %", "NED"), ("NSD %", "NSD")):
+        unit = "%" if column.endswith("%") else "fJ"
+        values = [_report_figure(row, column, path) for row, _, path in reports]
+        bench.append((f"16 transitions, {label}", values[0], values[1], ABSENT, unit))
+    for (_, sentence, path), who in zip(reports, (cell, peer)):
+        runs.append(f"For {who}, {path} says: \"{sentence}\"")
+
+    # leakage
+    leakage = []
+    for label, k in (("cell mean (cell_leakage_power)", 0), ("lowest state", 1), ("highest state", 2)):
+        leakage.append((f"leakage, {label}", *[_number(_leakages(side)[k], 3) for side in (ours, kit, rail)],
+                        "pW"))
+
+    # text
+    voltage = _format(_decimal(_lib_number(ours, "nom_voltage")))
+    temperature = _format(_decimal(_lib_number(ours, "nom_temperature")))
+    head = f"| figure | kslib {cell} | kit {peer} | kit {second} | unit |"
+    rule = "|---|---|---|---|---|"
+
+    def table(rows) -> list[str]:
+        return [head, rule, *[f"| {' | '.join(row)} |" for row in rows], ""]
+
+    out = [f"## {number}. {corner.name} at {corner.vdd:.2f} V and {corner.temp:g} C", "",
+           f"Our Liberty figures are read from {ours.label}, cell {cell}. The run that made them is named "
+           f"in its comment, \"{run}\". The kit's are read from {kit.label}, cells {peer} and {second}. "
+           f"Both files give nom_voltage {voltage} V and nom_temperature {temperature} C, delay at "
+           f"{_threshold(thresholds, 'input_threshold_pct')}% of the input and "
+           f"{_threshold(thresholds, 'output_threshold_pct')}% of the output, and slew from "
+           f"{_threshold(thresholds, 'slew_lower_threshold_pct')}% to "
+           f"{_threshold(thresholds, 'slew_upper_threshold_pct')}%.", "",
+           f"The table below gives the area and the input capacitance at {corner.name}.", "",
+           *table(pins),
+           f"The table below gives delay and slew at index {MIDDLE} of {GRID} on both axes of each table. "
+           "Where several groups lead into one output edge, the slowest is given, with its own slew.", "",
+           *table(delays),
+           f"The table below gives internal energy at the same point. Where several groups are read, the "
+           "lowest and the highest are given.", "",
+           *table(energy),
+           "The table below gives the energy that the supply delivers in each cycle of the 16-transition "
+           f"bench at {corner.name}, as the run reports hold it. {' '.join(runs)}", "",
+           *table(bench),
+           f"The table below gives leakage at {corner.name}, over the states that each file lists.", "",
+           *table(leakage)]
+    return out[:-1]
+
+
 def _threshold(thresholds: dict[str, float], stem: str) -> str:
     rise = _format(_decimal(thresholds[stem + "_rise"]))
     fall = _format(_decimal(thresholds[stem + "_fall"]))
@@ -383,6 +622,7 @@ def text(cell: str, root: Path) -> str:
     # corners of the locked limits
     corners = load_corners(root)
     files = [ours_label(c) for c in corners] + [kit_label(c) for c in corners]
+    files += [path for path, _ in ENERGY_ROWS.get(cell, [])]
 
     # head
     head = [f"Generated by `kappa-slice datasheet {cell}` (src/kappa_slice/datasheet.py) from "
@@ -393,7 +633,7 @@ def text(cell: str, root: Path) -> str:
             "## 1. Scope",
             "",
             f"{cell} is a kslib cell. Its nearest sky130_fd_sc_hd cell is {peer}. Every figure below "
-            "is read from the Liberty files named above.",
+            "is read from the files named above.",
             "",
             "Both files declare time in ns, capacitance in pF, voltage in V and leakage in nW, so "
             "internal energy is in pJ. Here capacitance is shown in fF, delay and slew in ns and ps, "
@@ -416,7 +656,10 @@ def text(cell: str, root: Path) -> str:
     # a section a corner
     body: list[str] = []
     for corner in corners:
-        body += _corner(corner, cell, peer, root, kit_dir, number) + [""]
+        if cell in SECOND_RAIL:
+            body += _precharged_corner(corner, cell, peer, SECOND_RAIL[cell], root, kit_dir, number) + [""]
+        else:
+            body += _corner(corner, cell, peer, root, kit_dir, number) + [""]
         number += 1
     return "\n".join(head + body)
 

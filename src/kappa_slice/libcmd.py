@@ -6,7 +6,7 @@ from __future__ import annotations
 import datetime
 from pathlib import Path
 
-from . import cells, libread, rules, simulation, spice, tools
+from . import cells, libread, logic, rules, simulation, spice, tools
 from . import characterise as ch
 from .simulation import Corner
 from .liberty import MIDDLE, SPECIFY_CORNER, assemble, cell_group, committed_group, lib_path, provenance
@@ -95,7 +95,9 @@ def write_library(corner: Corner, names: list[str], root: Path, build: Path, com
 def specify(name: str, root: Path) -> tuple[list[str], str | None]:
     """(specify lines, note) of cell NAME, or ([], None) where the file or the cell is not there."""
     # Each line is (PIN => OUT) = (rise, fall) in ns, at the middle grid point of the
-    # SPECIFY_CORNER's tables. The note names the file, the point and the characterisation.
+    # SPECIFY_CORNER's tables, the slowest of the groups under different `when`s. A precharged
+    # cell's data input has one edge and one delay. The note names the file, the point and the
+    # characterisation.
     (corner,) = simulation.load_corners(root, [SPECIFY_CORNER])
     path = lib_path(root, corner)
     if not path.is_file():
@@ -107,27 +109,33 @@ def specify(name: str, root: Path) -> tuple[list[str], str | None]:
     cell = lib.cells.get(name)
     if cell is None:
         return [], None
+    module = cells.module(name)
+    clock = None
+    if hasattr(module, "PRECHARGE"):
+        (clock,) = logic.parse(module.PRECHARGE).pins()
     lines, point = [], None
     for pin in cell.pins.values():
         # tables by related pin
-        # A combinational group holds both cell_rise and cell_fall, and a latch's combinational_rise
-        # and combinational_fall groups hold one each.
-        by_pin: dict[str, dict] = {}
+        by_pin: dict[str, dict[str, list]] = {}
         for timing in pin.timings:
             for kind in ("cell_rise", "cell_fall"):
                 if kind in timing.tables:
-                    if kind in by_pin.setdefault(timing.related_pin, {}):
-                        raise ch.CharError(f"{path}: cell {name} has two {kind} tables from "
-                                           f"{timing.related_pin}")
-                    by_pin[timing.related_pin][kind] = timing.tables[kind]
+                    by_pin.setdefault(timing.related_pin, {}).setdefault(kind, []).append(timing.tables[kind])
         for related, tables in by_pin.items():
-            if set(tables) != {"cell_rise", "cell_fall"}:
+            one_edge = clock is not None and related != clock
+            if one_edge and len(tables) != 1:
+                raise ch.CharError(f"{path}: cell {name}: data input {related} to {pin.name} has both "
+                                   "edges, where a precharged cell's data input only rises")
+            if not one_edge and set(tables) != {"cell_rise", "cell_fall"}:
                 raise ch.CharError(f"{path}: cell {name}: {related} to {pin.name} lacks "
                                    f"{({'cell_rise', 'cell_fall'} - set(tables)).pop()}")
-            rise, fall = tables["cell_rise"], tables["cell_fall"]
-            point = (rise.index_1[MIDDLE], rise.index_2[MIDDLE])
-            lines.append(f"({related} => {pin.name}) = ({rise.at(MIDDLE, MIDDLE):.3f}, "
-                         f"{fall.at(MIDDLE, MIDDLE):.3f});")
+            first = next(iter(tables.values()))[0]
+            point = (first.index_1[MIDDLE], first.index_2[MIDDLE])
+            delays = [slowest([table.at(MIDDLE, MIDDLE) for table in tables[kind]])
+                      for kind in ("cell_rise", "cell_fall") if kind in tables]
+            values = ", ".join(f"{delay:.3f}" for delay in delays)
+            lines.append(f"({related} => {pin.name}) = ({values});" if len(delays) > 1
+                         else f"({related} => {pin.name}) = {values};")
     if not lines:
         return [], None
 
@@ -138,3 +146,10 @@ def specify(name: str, root: Path) -> tuple[list[str], str | None]:
     note = (f"specify: delays (ns) at the middle grid point (slew {point[0]:g} ns, load {point[1]:g} pF) "
             f"of {path.relative_to(root)}, {characterised}")
     return lines, note
+
+
+def slowest(delays: list[float]) -> float:
+    """The largest of the delays of one path under its `when` groups."""
+    if not delays:
+        raise ch.CharError("a path with no delay")
+    return max(delays)

@@ -171,8 +171,9 @@ def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str
     # outputs
     for o in spec.outputs:
         timings = [t for t in result.timing if t["out"] == o]
-        max_transition = max(max(max(row) for row in t[kind]) for t in timings
-                             for kind in ("rise_transition", "fall_transition"))
+        groups = [(t, group) for t in timings for group in timing_groups(t)]
+        max_transition = max(max(max(row) for row in tables[kind]) for _, (_, _, tables) in groups
+                             for kind in ("rise_transition", "fall_transition") if kind in tables)
         function = "IQ" if spec.latch is not None else f"({_liberty_function(spec.functions[o])})"
         out += [f'{indent2}pin ("{o}") {{', f'{indent3}direction : "output";',
                 f'{indent3}function : "{function}";',
@@ -182,34 +183,53 @@ def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str
 
         # internal energy
         for t in timings:
-            out += [f"{indent3}internal_power () {{", f'{indent4}related_pin : "{t["pin"]}";']
-            for kind in ("rise_power", "fall_power"):
-                out += _table(kind, "power_outputs_1", result.slews, result.loads, t[kind], indent4)
-            out.append(f"{indent3}}}")
-
-        # timing
-        for t in timings:
-            # A latch's arc goes out as one group an output edge, under the side states that make
-            # it: OpenSTA reads a latch's plain combinational arc as a D-to-Q arc with no enable,
-            # and warns.
-            if "when_rise" in t:
-                parts = [("combinational_rise", t["when_rise"], ("cell_rise", "rise_transition")),
-                         ("combinational_fall", t["when_fall"], ("cell_fall", "fall_transition"))]
-            else:
-                parts = [("combinational", None,
-                          ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))]
-            for timing_type, when, tables in parts:
-                out += [f"{indent3}timing () {{", f'{indent4}related_pin : "{t["pin"]}";',
-                        f'{indent4}timing_sense : "{t["sense"]}";',
-                        f'{indent4}timing_type : "{timing_type}";']
+            for when, tables in power_groups(t):
+                out += [f"{indent3}internal_power () {{", f'{indent4}related_pin : "{t["pin"]}";']
                 if when is not None:
                     out.append(f'{indent4}when : "{when}";')
-                for kind in tables:
-                    out += _table(kind, "del_1_7_7", result.slews, result.loads, t[kind], indent4)
+                for kind in ("rise_power", "fall_power"):
+                    if kind in tables:
+                        out += _table(kind, "power_outputs_1", result.slews, result.loads, tables[kind],
+                                      indent4)
                 out.append(f"{indent3}}}")
+
+        # timing
+        for t, (timing_type, when, tables) in groups:
+            out += [f"{indent3}timing () {{", f'{indent4}related_pin : "{t["pin"]}";',
+                    f'{indent4}timing_sense : "{t["sense"]}";',
+                    f'{indent4}timing_type : "{timing_type}";']
+            if when is not None:
+                out.append(f'{indent4}when : "{when}";')
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if kind in tables:
+                    out += _table(kind, "del_1_7_7", result.slews, result.loads, tables[kind], indent4)
+            out.append(f"{indent3}}}")
         out.append(f"{indent2}}}")
     out.append(f"{indent1}}}")
     return "\n".join(out) + "\n"
+
+
+def timing_groups(timing: dict) -> list[tuple[str, str | None, dict]]:
+    """(timing_type, when, tables) of each timing group of one arc."""
+    if "groups" in timing:
+        return timing["groups"]
+
+    # A latch's arc goes out as one group an output edge, under the side states that make it:
+    # OpenSTA reads a latch's plain combinational arc as a D-to-Q arc with no enable, and warns.
+    if "when_rise" in timing:
+        return [("combinational_rise", timing["when_rise"],
+                 {kind: timing[kind] for kind in ("cell_rise", "rise_transition")}),
+                ("combinational_fall", timing["when_fall"],
+                 {kind: timing[kind] for kind in ("cell_fall", "fall_transition")})]
+    return [("combinational", None, {kind: timing[kind] for kind in
+                                     ("cell_rise", "rise_transition", "cell_fall", "fall_transition")})]
+
+
+def power_groups(timing: dict) -> list[tuple[str | None, dict]]:
+    """(when, tables) of each internal_power group of one arc."""
+    if "powers" in timing:
+        return timing["powers"]
+    return [(None, {"rise_power": timing["rise_power"], "fall_power": timing["fall_power"]})]
 
 
 def _liberty_function(expression: logic.Expr) -> str:

@@ -18,10 +18,6 @@ class UnknownCell(Exception):
     pass
 
 
-class Precharged(Exception):
-    pass
-
-
 def module(name: str):
     try:
         return import_module(f"kappa_slice.cells.{MODULES[name]}")
@@ -31,19 +27,3 @@ def module(name: str):
 
 def names() -> list[str]:
     return sorted(MODULES)
-
-
-def precharged(name: str) -> bool:
-    return hasattr(module(name), "PRECHARGE")
-
-
-def static_names() -> list[str]:
-    """The cells that the static characteriser models: all but the precharged ones."""
-    return [n for n in names() if not precharged(n)]
-
-
-def check_static(name: str) -> None:
-    if not precharged(name):
-        return
-    raise Precharged(f"{name} is precharged (CLK = 0 precharges it); its Liberty and timing arcs "
-                     f"come from the dynamic characteriser, which is not built yet")

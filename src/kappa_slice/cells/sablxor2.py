@@ -12,11 +12,11 @@ SCHEMATIC = "cells/ks_sablxor2.spice"
 SITES     = 16
 PINS      = {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "CLK": "INPUT",
              "X": "OUTPUT", "Y": "OUTPUT"}
+# Liberty function, precharge and legal inputs
+# The Verilog model and the characteriser read them. The spacer (0,0) of a rail pair is legal.
+FUNCTION  = {"X": "CLK & (A & B_N | A_N & B)", "Y": "CLK & (A & B | A_N & B_N)"}
 PRECHARGE = "!CLK"
-VERILOG   = [
-    "assign X = CLK & (A & B_N | A_N & B);",
-    "assign Y = CLK & (A & B | A_N & B_N);",
-]
+LEGAL     = "!(A & A_N) & !(B & B_N)"
 
 # --- placement ----------------------------------------------------------------------------
 # x is in nm from the cell's vertical axis and given for the left (true) half, which the right

@@ -17,6 +17,7 @@ each step built so far.
 | 3 | ks_c2, the Muller C-element, with its held net `state`, its state bench and its switching test |
 | 4 | ks_sablxor2's schematic and the energy method, `kappa-slice energy` |
 | 5 | ks_sablxor2 drawn on 16 sites, with its pair match and the no-balance fault |
+| 6 | the Liberty of precharged cells, with ks_sablxor2 at tt and ss and its datasheet beside sky130_fd_sc_hd__xor2_1 |
 
 ## 2. Two commands on a fresh machine
 
@@ -61,8 +62,8 @@ point, and the Makefile calls the same program as `PYTHONPATH=src python3 -m kap
 | `kappa-slice techlef --rules rules/t16.py -o build/cells` | the LEF of SITE ks_t16, and the kit's sky130_fd_sc_hd__nom.tlef with the site added |
 | `kappa-slice char ks_inv_2 --corner tt -o build/lib` | the characterisation of one cell at one corner |
 | `kappa-slice lib --corner tt,ss -j 8` | lib/kslib__tt_025C_1v80.lib and lib/kslib__ss_100C_1v60.lib |
-| `kappa-slice datasheet ks_inv_2 -o doc/datasheets` | the cell's datasheet beside sky130_fd_sc_hd__inv_2 |
-| `kappa-slice cells [--static]` | every cell, or with `--static` the cells that the static characteriser models (no precharged cell) |
+| `kappa-slice datasheet ks_inv_2 -o doc/datasheets` | the cell's datasheet beside sky130_fd_sc_hd__inv_2 (ks_sablxor2: beside sky130_fd_sc_hd__xor2_1) |
+| `kappa-slice cells` | every cell |
 | `kappa-slice pairs ks_sablxor2` | the true/false capacitance and input-rail coupling of build/extracted/CELL.spice |
 | `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic` | the 16-transition energy, a table a corner (section 8.2) |
 | `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss` | the same for a kit cell, on its extraction |
@@ -85,7 +86,7 @@ Besides `make` and `make test`, the Makefile has the targets below.
 | `make gds` | draws GDS, LEF, CDL and Verilog of every cell and the site and technology LEF, and nothing else |
 | `make views` | copies the drawn LEF and Verilog into the committed lef/ and verilog/ |
 | `make extract` | runs `signoff extract signoff/kslib.toml` on every cell |
-| `make lib` | runs `kappa-slice char` for every static cell and corner under `make -j$(nproc)`, then `kappa-slice lib`, then `make views` |
+| `make lib` | runs `kappa-slice char` for every cell and corner under `make -j$(nproc)`, then `kappa-slice lib`, then `make views` |
 
 `kappa-slice char` prints two lines for a cell that it characterises.
 
@@ -152,7 +153,7 @@ verilog/CELL.v carries a specify block with the middle point of the tt tables (s
 
 Each cell group in lib/ opens with a comment naming the commit and date of its characterisation and the
 sha256 of its inputs. The inputs are the schematic, the GDS, the cell module, characterise.py,
-liberty.py, logic.py, the corner and the grid. `make` keeps a group whose inputs are unchanged. CI never
+liberty.py, logic.py, simulation.py, the corner and the grid. `make` keeps a group whose inputs are unchanged. CI never
 characterises. Instead, signoff's arcs check simulates the committed tables again on a fresh extraction.
 
 ### 6.4 Latches
@@ -166,6 +167,35 @@ Each output edge is its own combinational_rise or combinational_fall group, unde
 state that makes it. For ks_c2, A to Y rises when B and falls when !B. Leakage is given for each input
 vector and, where the latch holds, for each state (`when : "A&!B&IQ"`). For a held state, a transient
 sets the state, and its node voltages seed the DC point where the power is read.
+
+### 6.5 Precharged cells
+
+A precharged cell (ks_sablxor2) names `FUNCTION`, `PRECHARGE` and `LEGAL` in its cell module. Its
+outputs rest while CLK = 0. While CLK = 1 its data inputs may only rise, and a vector that `LEGAL`
+refuses, such as A = A_N = 1, is never simulated. Its Liberty function says what its Verilog model says,
+precharge included, as `(CLK & ((A & B_N) | (A_N & B)))`.
+
+The arcs are of two kinds, as below.
+
+| arc | side states | edges | Liberty groups |
+|---|---|---|---|
+| CLK to an output | each legal data vector that evaluates the output | CLK rising (evaluation) and falling (precharge) | one combinational group and one internal_power group a data vector, each under its `when` |
+| a data input to an output | the other inputs with CLK = 1, where the input's rise moves the output | the input rising | one combinational_rise group under `when` of its side states |
+
+Each transient starts at a DC point in precharge with the side state's data. An evaluating edge of a
+data input then follows one step of CLK to 1. CLK's falling edge follows an evaluation that lasts a whole
+settling window of the load, so that the output starts at its rail. Every arc checks that the output is
+within 2% of its rail when the input edge starts.
+
+A data input's rise capacitance comes from its arcs. Its fall capacitance comes from its fall back to the
+spacer in precharge, one transient a slew, in which the outputs must stay at rest. Leakage is given for
+each legal data vector in precharge and for each vector that evaluates an output while CLK = 1. A vector
+that leaves the outputs at rest while CLK = 1 floats the sense nodes, so it has no steady leakage and is
+not listed. Where a data edge starts in such a vector, its window takes the leakage of the vector after
+the edge.
+
+verilog/CELL.v gives each CLK path the slowest of its data vectors at the middle point, and each data
+path its one delay.
 
 ## 7. ks_c2, the Muller C-element
 
