@@ -84,9 +84,14 @@ The table below gives findings F1 to F15 of the first review and what shows each
        ``tests/test_energy.py::test_sabl_keys_allow_the_spacer`` requires that the spacer (0,0) is
        legal and (1,1) is not, and that every input state of the energy bench, at every instant, is
        legal. ``::test_dual_rail_never_one_one_and_values_in_evaluation`` requires that the bench
-       drives the spacer in precharge and the value 1 ns after CLK rises. signoff's logic check of
-       ks_sablxor2 under these keys, and Liberty with the same protocol, come with step 6.
-       ks_sablnand2 comes with step 8.
+       drives the spacer in precharge and the value 1 ns after CLK rises. Step 6 characterises
+       ks_sablxor2 under the same protocol. Its cell module names ``PRECHARGE = "!CLK"`` and the same
+       ``LEGAL``, and every vector that the characteriser simulates is legal
+       (``tests/test_precharged.py::test_no_illegal_vector_is_simulated``). A side state with
+       A = A_N = 1 is refused before ngspice starts
+       (``::test_illegal_vector_refused_before_any_run``). In ``signoff run``, the logic, liberty and
+       arcs checks pass every ks_sablxor2 item at tt and ss under these keys. ks_sablnand2 comes with
+       step 8.
    * - F6
      - A locked figure that no bench printed.
      - ``tests/test_spec_names.py::test_project_names_every_figure_and_target`` requires that every
@@ -101,8 +106,8 @@ The table below gives findings F1 to F15 of the first review and what shows each
        ``kslib:spec:c2_state``, once every ks_c2 item of those checks passed in ``signoff run
        signoff/kslib.toml``. Every ``ks_c2p*`` row stays. Step 5 dropped the ks_sablxor2 rows of drc,
        lvs, pex, lef, original and abutment, the rows sablxor2_nsd and sablxor2_ned and the fault row
-       sablxor2_no_balance. ks_sablxor2's logic, liberty and arcs rows stay until the dynamic
-       characteriser. Item ``lock:pending`` passes.
+       sablxor2_no_balance. Step 6 dropped ks_sablxor2's logic, liberty and arcs rows, once every
+       ks_sablxor2 item of those checks passed. Item ``lock:pending`` passes.
    * - F8
      - Benches holding cells from later steps voided their own figures.
      - There is one bench per SABL cell. ``energy_sablxor2_dc`` (step 4) is a command bench with
@@ -117,8 +122,8 @@ The table below gives findings F1 to F15 of the first review and what shows each
    * - F9
      - The first steps were several issues each.
      - The steps of architecture section 14 are one issue each. Steps 1, 2 (the characteriser), 3
-       (ks_c2), 4 (the energy method) and 5 (ks_sablxor2 drawn) each landed alone. The house-style
-       repair that followed step 5 landed alone too.
+       (ks_c2), 4 (the energy method), 5 (ks_sablxor2 drawn) and 6 (Liberty of precharged cells) each
+       landed alone. The house-style repair that followed step 5 landed alone too.
    * - F10
      - The slice's default routing stalls the router.
      - Step 13 brings the fix. The slice routes every net itself and writes regular ROUTED nets, with
@@ -139,8 +144,12 @@ The table below gives findings F1 to F15 of the first review and what shows each
        simulation, and that a changed schematic makes it stale.
        ``tests/test_datasheet.py::test_committed_datasheet_follows_lib`` fails a committed datasheet
        that lib/ has moved past. As measured, ks_inv_2 takes 24.4 s at tt and 21.3 s at ss, of which
-       about 6.6 s a session is the model load. Extrapolated to twelve cells, characterisation takes
-       30 to 80 CPU minutes (``runs/ci-time.md``, section 2, Characterisation).
+       about 6.6 s a session is the model load, and ks_sablxor2 takes 433 s at tt and 485 s at ss.
+       Extrapolated to twelve cells from these, characterisation takes 35 to 80 CPU minutes
+       (``runs/ci-time.md``, section 2, Characterisation). The precharged tables are checked against
+       runs that share no code with the characteriser. ``tests/test_sablxor2_crosscheck.py`` compares
+       CLK to X at one grid point with its own deck, and the data arcs' evaluation energy with the
+       16-transition bench's supply integral over the evaluation.
    * - F12
      - Fault rebuilds were unbounded.
      - ``make gds`` draws only, with no Liberty and no extraction. In the fault copy of the run at

@@ -234,34 +234,61 @@ characteriser as at 0461420). Its tables hash as the committed ones. Each of its
 one more input step of 0.5 ns. `make lib` with all three cells at both corners took 91 s wall under
 make -j8. The fragments of ks_inv_2 and ks_tap were characterised again, as characterise.py changed.
 
-### 2.2 Extrapolated to twelve cells
+### 2.2 ks_sablxor2, the first precharged cell
 
-The figures of this section are extrapolated, not measured. An arc state is one arc under one side
-state, which is 98 transients in one session. The table below counts the arc states of each cell from
-the cells' functions in the architecture's section 4 (Cells).
+ks_sablxor2 was measured with `/usr/bin/time -v env PYTHONPATH=src python3 -m kappa_slice.cli char
+ks_sablxor2 --corner C -o build/lib`, at tt and ss at once on the quiet 8-core machine, on 2026-12-20 at
+commit 7958d6c. The table below gives both runs.
+
+| corner | wall | CPU (user + system) | largest resident set | sessions | transients |
+|---|---|---|---|---|---|
+| tt | 432.6 s | 431.3 s | 260 MB | 13 | 825 |
+| ss | 484.5 s | 478.6 s | 260 MB | 13 | 825 |
+
+The 825 transients of a corner are the 784 arc points, 28 data inputs falling in precharge and 13
+leakage states. Each data arc holds 49 points of one edge, and each CLK arc 196 points, two data vectors
+by two edges. The sessions' times below were taken from the file times of the run folders
+build/lib/CORNER/ks_sablxor2/.
+
+| session | tt | ss |
+|---|---|---|
+| arc_CLK_X, 196 transients | 89 s | 98 s |
+| arc_CLK_Y, 196 transients | 102 s | 120 s |
+| each of the 8 data arcs, 49 transients | 22 to 29 s | 25 to 33 s |
+| release, 28 transients | 18 s | 14 s |
+| leakage_states and leakage | 16 s | 13 s |
+
+Less 6.6 s of model load a session, a transient of ks_sablxor2 takes about 0.42 s at tt and 0.48 s at
+ss, about six times the inverter's 75 ms. The extracted netlist holds 18 devices and 102
+capacitors, and CLK's falling edge first waits out a whole evaluation into the load.
+
+`make lib` runs the two corners' fragments at once with the other cells. Its wall time is therefore
+that of ks_sablxor2 at ss, about 8 minutes. The other cells' fragments take 21 to 76 s each (section
+2.1).
+
+### 2.3 Extrapolated to twelve cells
+
+The figures of this section are extrapolated, not measured. An arc state is 98 transients: one arc
+under one side state with both edges, or two data arcs of one edge. The table below counts the arc
+states of each cell from the cells' functions in the architecture's section 4 (Cells). The counts of
+ks_inv_2, ks_c2 and ks_sablxor2 are those of their characterisation.
 
 | cell | arc states a corner |
 |---|---|
 | ks_inv_2 | 1 |
 | ks_buf_8 | 1 |
 | ks_cd2 | 2 |
-| ks_c2 | about 2 to 4 |
-| ks_c2p | about 3 |
-| ks_dnand2 | about 4 (CLK and two inputs) |
-| ks_dcvslxor2 | about 8 |
-| ks_sablnand2 | about 20 |
-| ks_sablxor2 | about 24 (CLK under each legal data state, each data pin under the other pair's states, two outputs) |
+| ks_c2 | 2 |
+| ks_c2p | about 2 to 3 |
+| ks_dnand2 | about 2 (CLK under one data vector, two data arcs) |
+| ks_dcvslxor2 | about 8 to 16 (each rail pair switching together, under the other pair's two values, two outputs) |
+| ks_sablnand2 | about 7 (CLK under one data vector to X and three to Y, six data arcs) |
+| ks_sablxor2 | 8 (CLK under two data vectors an output, eight data arcs) |
 | ks_tie, ks_tap and ks_fill | 0 |
 
-This is about 67 arc states a corner, 134 for tt and ss, and 13,000 transients. The table below gives
-the CPU time that three costs a transient give for them.
-
-| cost | where it comes from | CPU time |
-|---|---|---|
-| 75 ms a transient | the inverter, measured above | 16 CPU minutes |
-| 0.3 s a grid point for 24 devices | the review's probe | 66 CPU minutes |
-| 0.2 s a transient | ks_c2, measured above | 43 CPU minutes |
-
-About 15 minutes of model loads (134 sessions) come on top. So characterisation takes 30 to 80 CPU
-minutes in all, 5 to 15 minutes of wall time under `make -j8` and 15 to 40 under `make -j2`. Each cell is
-measured when it is characterised (steps 3, 6, 8 to 12), and the figure here is replaced.
+This is about 33 to 42 arc states a corner, 66 to 84 for tt and ss, and 6,500 to 8,200 transients. At
+the 0.42 to 0.48 s of a ks_sablxor2 transient they take 45 to 66 CPU minutes, and at the 0.2 s of a ks_c2
+transient 22 to 27. About 110 sessions add about 12 CPU minutes of model loads. So characterisation takes
+35 to 80 CPU minutes in all. Under `make -j8` the wall time is set by the largest fragment, one of the
+three dual-rail cells at ss, at about 8 to 15 minutes. Under `make -j2` it is 20 to 45 minutes. Each cell
+is measured when it is characterised (steps 8 to 12), and the figure here is replaced.
