@@ -32,7 +32,7 @@ changed.
 
 `make test` runs `make gds`, pytest and `signoff run signoff/kslib.toml`, and then prints the open items.
 The last line before the open items is signoff's verdict, which section 3 explains. In the latest run
-recorded in runs/ci-time.md (step 5, at commit d6f6d9b) the verdict was `SIGNOFF OPEN`.
+recorded in runs/ci-time.md (step 6, at commit 52ae85a) the verdict was `SIGNOFF OPEN`.
 
 ## 3. What it needs
 
@@ -196,6 +196,11 @@ the edge.
 
 verilog/CELL.v gives each CLK path the slowest of its data vectors at the middle point, and each data
 path its one delay.
+
+The energy booked on a CLK arc holds the data valid through precharge, which charges the DPDN's inner
+nodes as well. In the 16-transition bench the data return to the spacer as CLK falls, so its cycle takes
+less. The Liberty books no energy for a CLK cycle that moves no output, nor for a data input's fall in
+precharge.
 
 ## 7. ks_c2, the Muller C-element
 

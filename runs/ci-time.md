@@ -203,6 +203,41 @@ The table below gives its times. The verdict was SIGNOFF OPEN, with every open i
 | pytest | 170 s (427 passed, 4 xfailed) |
 | faults, as printed by `signoff run` | 20 s |
 
+### 1.8 Step 6 (Liberty of precharged cells), at commit 52ae85a
+
+Step 6 was run at commit 52ae85a on 8 cores only. The 2-core run was not made for this step. The table
+below gives its times. The verdict was SIGNOFF OPEN, with every open item on signoff/pending.
+
+| what | 8 cores |
+|---|---|
+| whole `.ci/run` (pip install, `make gds`, pytest, signoff, pending) | 277 s |
+| pytest | 223 s (456 passed, 4 xfailed) |
+
+pytest grew by tests/test_precharged.py (24 tests, under 1 s) and tests/test_sablxor2_crosscheck.py (4
+tests, about 60 s with its two ngspice decks and two bench runs), and by two tests of
+tests/test_characterise.py and the datasheet freshness test's case for ks_sablxor2. Two tests of
+tests/test_cells.py went with the static characteriser.
+
+The signoff checks of the same run took the times below, as printed by `signoff run`. logic, liberty and
+arcs now judge ks_sablxor2 at tt and ss as well.
+
+| check | 8 cores |
+|---|---|
+| lock | 0 s |
+| rebuilt | 1 s |
+| original | 2 s |
+| liberty | 2 s |
+| pex | 2 s |
+| lvs | 2 s |
+| lef | 3 s |
+| logic | 7 s |
+| drc | 8 s |
+| spec | 10 s |
+| arcs | 11 s |
+| abutment | 12 s |
+| faults | 19 s |
+| routed | 0 s |
+
 ## 2. Characterisation
 
 CI never characterises (design review F11). `make test` and `.ci/run` call `make gds`, not `make lib`.
