@@ -94,11 +94,13 @@ def _latch_result():
     table = [[0.1]]
     result = ch.CellResult("ks_c2", TT, spec, {"!A&!B": 1.0, "A&B": 2.0}, (0.1,), (0.01,))
     for arc, d in zip(spec.arcs, (0.11, 0.22)):
-        result.timing.append({"pin": arc.pin, "out": "Y", "sense": arc.sense, "cell_rise": [[d]],
-                              "rise_transition": table, "cell_fall": [[d + 0.5]], "fall_transition": table,
-                              "rise_power": table, "fall_power": table,
-                              "when_rise": ch.when_of(arc.sides_for(True), [q for q in "AB" if q != arc.pin]),
-                              "when_fall": ch.when_of(arc.sides_for(False), [q for q in "AB" if q != arc.pin])})
+        others = [q for q in "AB" if q != arc.pin]
+        groups = [("combinational_rise", ch.when_of(arc.sides_for(True), others),
+                   {"cell_rise": [[d]], "rise_transition": table}),
+                  ("combinational_fall", ch.when_of(arc.sides_for(False), others),
+                   {"cell_fall": [[d + 0.5]], "fall_transition": table})]
+        result.timing.append({"pin": arc.pin, "out": "Y", "sense": arc.sense, "groups": groups,
+                              "powers": [(None, {"rise_power": table, "fall_power": table})]})
     result.cap = {"A": (0.002, 0.002), "B": (0.002, 0.002)}
     return result
 

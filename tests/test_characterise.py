@@ -245,9 +245,10 @@ def _result():
     size = len(TT.grid[0])
     grid = [[0.01 * (i + 1) + 0.001 * j for j in range(size)] for i in range(size)]
     result = ch.CellResult("ks_inv_2", TT, spec, {"!A": 0.004, "A": 0.67}, *TT.grid)
-    result.timing.append({"pin": "A", "out": "Y", "sense": "negative_unate", "cell_rise": grid,
-                          "rise_transition": grid, "cell_fall": grid, "fall_transition": grid,
-                          "rise_power": grid, "fall_power": grid})
+    tables = {"cell_rise": grid, "rise_transition": grid, "cell_fall": grid, "fall_transition": grid}
+    result.timing.append({"pin": "A", "out": "Y", "sense": "negative_unate",
+                          "groups": [("combinational", None, tables)],
+                          "powers": [(None, {"rise_power": grid, "fall_power": grid})]})
     result.cap["A"] = (0.0048, 0.0047)
     return result
 

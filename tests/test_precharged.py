@@ -72,9 +72,7 @@ def test_illegal_vector_refused_before_any_run(spec, monkeypatch, tmp_path):
     arc = ch.Arc("A", "X", "positive_unate", [illegal], {True: [illegal], False: []}, "data")
     with pytest.raises(ch.CharError, match="A&A_N&!B&B_N&CLK is not legal"):
         ch.measure_arc(spec, arc, TT, tmp_path / "none.spice", tmp_path, {}, slews=(0.1,), loads=(0.01,))
-    clock = ch.Arc("CLK", "X", "positive_unate", [{"A": 1, "A_N": 1, "B": 0, "B_N": 1}],
-                   {True: [], False: []}, "clock")
-    clock.edge_sides = {True: clock.sides, False: clock.sides}
+    clock = ch.Arc("CLK", "X", "positive_unate", [{"A": 1, "A_N": 1, "B": 0, "B_N": 1}], role="clock")
     with pytest.raises(ch.CharError, match="is not legal"):
         ch.points(spec, clock, slews=(0.1,), loads=(0.01,))
     assert runs == []

@@ -267,14 +267,21 @@ def unate_sides(function: logic.Expr, pin: str, others: list[str], out: str, cel
     return sides, (senses.pop() if senses else None)
 
 
+def clock_pin(cell: str, precharge: str) -> str:
+    """The one pin that a PRECHARGE condition reads, the clock."""
+    pins = logic.parse(precharge).pins()
+    if len(pins) != 1:
+        raise CharError(f"{cell}: PRECHARGE {precharge!r} must read one input, the clock")
+    return pins.pop()
+
+
 def precharge_of(cell: str, precharge: str, legal: str, inputs: list[str],
                  functions: dict[str, logic.Expr]) -> Precharge:
     # The precharge condition reads one input, the clock, and holds at one of its levels.
-    condition = logic.parse(precharge)
-    pins = condition.pins()
-    if len(pins) != 1 or not pins <= set(inputs):
+    clock = clock_pin(cell, precharge)
+    if clock not in inputs:
         raise CharError(f"{cell}: PRECHARGE {precharge!r} must read one input, the clock")
-    (clock,) = pins
+    condition = logic.parse(precharge)
     levels = [condition.eval({clock: level}) for level in (0, 1)]
     if levels[0] == levels[1]:
         raise CharError(f"{cell}: PRECHARGE {precharge!r} does not depend on {clock}")
@@ -322,7 +329,7 @@ def precharged_arcs(functions: dict[str, logic.Expr], inputs: list[str], prechar
             raise CharError(f"{cell}: {clock} moves {out} in no legal data vector")
         if len(senses) > 1:
             raise CharError(f"{cell}: {clock} to {out} is not unate")
-        arcs.append(Arc(clock, out, senses.pop(), sides, {True: sides, False: sides}, "clock"))
+        arcs.append(Arc(clock, out, senses.pop(), sides, role="clock"))
 
         # data arcs
         def evaluating(before, after):
@@ -385,6 +392,16 @@ def _precharged_path(spec: CellSpec, target: dict[str, int],
     return [{**target, clock: 1 - evaluate}, target]
 
 
+def _ramp(slew: float) -> float:
+    """s: a straight ramp from rail to rail whose 20-80% time is slew ns, so slew / 0.6."""
+    return slew * 1e-9 / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
+
+
+def _max_step(ramp: float, tstop: float) -> float:
+    """s: the largest transient step, a tenth of the ramp within 2000 steps a window."""
+    return max(min(ramp / 10, tstop / 2000), 0.2e-12)
+
+
 def _moves_an_output(spec: CellSpec, sequence) -> bool:
     """Some output's function changes along the setting steps; a latch's state path keeps its state."""
     if spec.latch is not None:
@@ -398,14 +415,13 @@ def points(spec: CellSpec, arc: Arc, slews, loads) -> list[Point]:
     for rise in (True, False):
         for side, side_state in enumerate(arc.sides_for(rise)):
             sequence = tuple(_before_edge(spec, arc, side_state, rise))
+            moves = _moves_an_output(spec, sequence)
             for i, slew in enumerate(slews):
-                # A straight ramp from rail to rail whose 20-80% time is the slew, so the whole ramp
-                # takes slew / 0.6.
-                ramp = slew * 1e-9 / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
+                ramp = _ramp(slew)
                 for j, load in enumerate(loads):
                     # A setting step that moves an output into the load lasts a settling window.
                     settle_ns = SETTLE_BASE_NS + spec.settle_ns_per_pf * load
-                    step = settle_ns if _moves_an_output(spec, sequence) else STEP_NS
+                    step = settle_ns if moves else STEP_NS
                     t0 = (T_START_NS + (len(sequence) - 1) * step) * 1e-9
                     out.append(Point(k, side, i, j, rise, t0, ramp, t0 + ramp + settle_ns * 1e-9,
                                      sequence, step))
@@ -488,7 +504,7 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, arc_points
         lines.append(f"alter cload_{output.lower()} = {spice_number(loads[point.j] * 1e-12)}")
 
         # transient
-        max_step = max(min(point.ramp / 10, point.tstop / 2000), 0.2e-12)
+        max_step = _max_step(point.ramp, point.tstop)
         lines.append(f"tran {spice_number(max_step)} {spice_number(point.tstop)} 0 {spice_number(max_step)}")
 
         # delay, slew, settling and input charge
@@ -680,13 +696,13 @@ def release_deck(spec: CellSpec, corner: Corner, netlist: Path, slews) -> tuple[
         if start is None:
             raise CharError(f"{spec.name}: no legal vector in precharge lets {pin} fall")
         for slew in slews:
-            ramp = slew * 1e-9 / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
+            ramp = _ramp(slew)
             t0 = T_START_NS * 1e-9
             tstop = t0 + ramp + SETTLE_BASE_NS * 1e-9
             for name in spec.inputs:
                 edge = (t0, ramp, False) if name == pin else None
                 lines.append(f"alter @v{name.lower()}[pwl] = {_seq_pwl((start,), name, vdd, edge)}")
-            max_step = max(min(ramp / 10, tstop / 2000), 0.2e-12)
+            max_step = _max_step(ramp, tstop)
             lines.append(f"tran {spice_number(max_step)} {spice_number(tstop)} 0 {spice_number(max_step)}")
             lines.append(f"meas tran qin integ i(v{pin.lower()}) from={spice_number(t0)} "
                          f"to={spice_number(tstop)}")
@@ -865,7 +881,8 @@ class CellResult:
     leakage: dict[str, float]                  # nW by when
     slews: tuple = ()                          # ns, index_1 of the tables
     loads: tuple = ()                          # pF, index_2
-    timing: list = field(default_factory=list)  # dicts: pin, out, sense, cell_rise, rise_transition, ...
+    # dicts of pin, out, sense, groups [(timing_type, when, tables)] and powers [(when, tables)]
+    timing: list = field(default_factory=list)
     cap: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> (rise, fall) pF
     cap_spread: dict[str, float] = field(default_factory=dict)          # pin -> (max - min) / median
 
@@ -901,14 +918,21 @@ def characterise(spec: CellSpec, corner: Corner, netlist: Path, folder: Path,
         rise_power = less_load(mean(measured.energy[raising_edge]))
         e_fall = mean(measured.energy[not raising_edge])
         timing = {"pin": arc.pin, "out": arc.out, "sense": arc.sense,
-                  "cell_rise": cell_rise, "rise_transition": rise_transition, "cell_fall": cell_fall,
-                  "fall_transition": fall_transition, "rise_power": rise_power, "fall_power": e_fall}
+                  "powers": [(None, {"rise_power": rise_power, "fall_power": e_fall})]}
 
-        # latch: when of each edge
-        if arc.edge_sides is not None:
+        # A latch's arc goes out as one group an output edge, under the side states that make it:
+        # OpenSTA reads a latch's plain combinational arc as a D-to-Q arc with no enable, and warns.
+        if spec.latch is not None:
             others = [q for q in spec.inputs if q != arc.pin]
-            timing["when_rise"] = when_of(arc.sides_for(raising_edge), others)
-            timing["when_fall"] = when_of(arc.sides_for(not raising_edge), others)
+            timing["groups"] = [
+                ("combinational_rise", when_of(arc.sides_for(raising_edge), others),
+                 {"cell_rise": cell_rise, "rise_transition": rise_transition}),
+                ("combinational_fall", when_of(arc.sides_for(not raising_edge), others),
+                 {"cell_fall": cell_fall, "fall_transition": fall_transition})]
+        else:
+            tables = {"cell_rise": cell_rise, "rise_transition": rise_transition, "cell_fall": cell_fall,
+                      "fall_transition": fall_transition}
+            timing["groups"] = [("combinational", None, tables)]
         result.timing.append(timing)
 
     # data inputs falling in precharge

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from . import cells, libread, logic, tools
+from . import cells, libread, tools
+from .characterise import CharError, clock_pin
 from .libcmd import slowest
 from .simulation import Corner, load_corners
 
@@ -391,10 +392,10 @@ def _clock(cell: str) -> str:
     module = cells.module(cell)
     if not hasattr(module, "PRECHARGE"):
         raise DatasheetError(f"{cell} is not precharged")
-    pins = logic.parse(module.PRECHARGE).pins()
-    if len(pins) != 1:
-        raise DatasheetError(f"{cell}: PRECHARGE {module.PRECHARGE!r} reads {len(pins)} pins, not the clock alone")
-    return pins.pop()
+    try:
+        return clock_pin(cell, module.PRECHARGE)
+    except CharError as e:
+        raise DatasheetError(str(e)) from None
 
 
 def _output_delays(side: Side, out: str, related: list[str], edge: str) -> tuple[float, float] | None:
@@ -452,16 +453,16 @@ def energy_report(root: Path, path: str, leading: tuple[str, ...]) -> tuple[dict
     while top > 0 and lines[top - 1].startswith("|"):
         top -= 1
     header = [c.strip() for c in lines[top].strip("|").split("|")]
-    cells_ = [c.strip() for c in lines[row].strip("|").split("|")]
-    if len(header) != len(cells_):
-        raise DatasheetError(f"{path}:{row + 1}: {len(cells_)} cells under a header of {len(header)}")
+    row_cells = [c.strip() for c in lines[row].strip("|").split("|")]
+    if len(header) != len(row_cells):
+        raise DatasheetError(f"{path}:{row + 1}: {len(row_cells)} cells under a header of {len(header)}")
 
     # the run: the last sentence above the table that names a commit
     paragraph = next((line for line in reversed(lines[:top]) if " at commit " in line), None)
     if paragraph is None:
         raise DatasheetError(f"{path}: no sentence above line {top + 1} names the run's commit")
     run = next(sentence for sentence in re.split(r"(?<=\.) (?=[A-Z`])", paragraph) if " at commit " in sentence)
-    return dict(zip(header, cells_)), run
+    return dict(zip(header, row_cells)), run
 
 
 def _report_figure(row: dict[str, str], column: str, path: str) -> str:

@@ -6,7 +6,7 @@ from __future__ import annotations
 import datetime
 from pathlib import Path
 
-from . import cells, libread, logic, rules, simulation, spice, tools
+from . import cells, libread, rules, simulation, spice, tools
 from . import characterise as ch
 from .simulation import Corner
 from .liberty import MIDDLE, SPECIFY_CORNER, assemble, cell_group, committed_group, lib_path, provenance
@@ -110,9 +110,7 @@ def specify(name: str, root: Path) -> tuple[list[str], str | None]:
     if cell is None:
         return [], None
     module = cells.module(name)
-    clock = None
-    if hasattr(module, "PRECHARGE"):
-        (clock,) = logic.parse(module.PRECHARGE).pins()
+    clock = ch.clock_pin(name, module.PRECHARGE) if hasattr(module, "PRECHARGE") else None
     lines, point = [], None
     for pin in cell.pins.values():
         # tables by related pin

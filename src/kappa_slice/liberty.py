@@ -171,7 +171,7 @@ def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str
     # outputs
     for o in spec.outputs:
         timings = [t for t in result.timing if t["out"] == o]
-        groups = [(t, group) for t in timings for group in timing_groups(t)]
+        groups = [(t, group) for t in timings for group in t["groups"]]
         max_transition = max(max(max(row) for row in tables[kind]) for _, (_, _, tables) in groups
                              for kind in ("rise_transition", "fall_transition") if kind in tables)
         function = "IQ" if spec.latch is not None else f"({_liberty_function(spec.functions[o])})"
@@ -183,7 +183,7 @@ def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str
 
         # internal energy
         for t in timings:
-            for when, tables in power_groups(t):
+            for when, tables in t["powers"]:
                 out += [f"{indent3}internal_power () {{", f'{indent4}related_pin : "{t["pin"]}";']
                 if when is not None:
                     out.append(f'{indent4}when : "{when}";')
@@ -207,29 +207,6 @@ def cell_group(name: str, area_um2: float, ports: list[str], pins: dict[str, str
         out.append(f"{indent2}}}")
     out.append(f"{indent1}}}")
     return "\n".join(out) + "\n"
-
-
-def timing_groups(timing: dict) -> list[tuple[str, str | None, dict]]:
-    """(timing_type, when, tables) of each timing group of one arc."""
-    if "groups" in timing:
-        return timing["groups"]
-
-    # A latch's arc goes out as one group an output edge, under the side states that make it:
-    # OpenSTA reads a latch's plain combinational arc as a D-to-Q arc with no enable, and warns.
-    if "when_rise" in timing:
-        return [("combinational_rise", timing["when_rise"],
-                 {kind: timing[kind] for kind in ("cell_rise", "rise_transition")}),
-                ("combinational_fall", timing["when_fall"],
-                 {kind: timing[kind] for kind in ("cell_fall", "fall_transition")})]
-    return [("combinational", None, {kind: timing[kind] for kind in
-                                     ("cell_rise", "rise_transition", "cell_fall", "fall_transition")})]
-
-
-def power_groups(timing: dict) -> list[tuple[str | None, dict]]:
-    """(when, tables) of each internal_power group of one arc."""
-    if "powers" in timing:
-        return timing["powers"]
-    return [(None, {"rise_power": timing["rise_power"], "fall_power": timing["fall_power"]})]
 
 
 def _liberty_function(expression: logic.Expr) -> str:
