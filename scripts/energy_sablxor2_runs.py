@@ -101,7 +101,9 @@ def main() -> None:
         "",
         f"The figures below come from `kappa-slice energy {CELL} --mode dc --corner tt,ss`, on the "
         "schematic with `--schematic` and on the Magic extraction of the drawn cell without it, "
-        f"{made}. Each output carries 2 fF.",
+        f"{made}. Each output carries 2 fF. Each cycle's window starts as CLK falls and the inputs "
+        "return to the spacer, so it holds one whole precharge, the one after the previous evaluation, "
+        "and then one evaluation.",
         "",
         "| corner | netlist | Emin fJ | Emax fJ | mean fJ | NED % | NSD % |",
         "|---|---|---|---|---|---|---|",

@@ -204,6 +204,10 @@ def main() -> None:
         "50 ps. The energies of the CLK source and of the input sources are integrated apart and are "
         "not added.",
         "",
+        "Each cycle's window starts as CLK falls and the dual-rail inputs return to the spacer, so it "
+        "holds one whole precharge, the one after the previous evaluation, and then one evaluation. "
+        "The new values arrive 1 ns after CLK rises at the middle of the cycle.",
+        "",
         "ks_sablxor2 and its copy without MBAL each run in their own copy of signoff/, cells/, benches/ "
         "and src/, where signoff supplies the models (libs.tech/combined), the corner and the schematic. "
         "tests/nombal.py makes the copy without MBAL by applying tests/study/sablxor2_no_mbal.patch to "

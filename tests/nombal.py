@@ -13,7 +13,6 @@ PATCH = ROOT / "tests/study/sablxor2_no_mbal.patch"
 PARTS = ("signoff", "cells", "benches", "src")   # what `signoff sim` and the energy bench read
 BENCH = "energy_sablxor2_dc"
 SIM   = ["signoff", "sim", "signoff/kslib.toml", BENCH, "--schematic"]
-FIG   = re.compile(rf"^{BENCH} (\w+): (.*)$", re.M)
 
 
 # --- copies -------------------------------------------------------------------------------
@@ -42,15 +41,18 @@ def copy_without_mbal(dst: Path) -> Path:
 
 # --- signoff runs -------------------------------------------------------------------------
 
-def signoff_energy(project: Path, *extra: str) -> tuple[dict[str, dict[str, float]], str]:
+def signoff_energy(project: Path, *extra: str,
+                   bench: str = BENCH) -> tuple[dict[str, dict[str, float]], str]:
     """The figures of each corner that printed them, and the run's output."""
-    result = subprocess.run([*SIM, *extra], cwd=project, capture_output=True, text=True, timeout=3600)
+    command = ["signoff", "sim", "signoff/kslib.toml", bench, "--schematic", *extra]
+    result = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=3600)
     text = result.stdout + result.stderr
-    figures = {c: {k: float(v) for k, v in (kv.split("=") for kv in line.split(", "))}
-               for c, line in FIG.findall(text)}
+    line = re.compile(rf"^{bench} (\w+): (.*)$", re.M)
+    figures = {c: {k: float(v) for k, v in (kv.split("=") for kv in found.split(", "))}
+               for c, found in line.findall(text)}
     return figures, text
 
 
-def command_log(project: Path, corner: str) -> Path:
+def command_log(project: Path, corner: str, bench: str = BENCH) -> Path:
     """The command bench's log of one corner, which holds the energy table."""
-    return project / f"build/signoff/kslib.sim.{BENCH}/spec/{BENCH}/{corner}/command.log"
+    return project / f"build/signoff/kslib.sim.{bench}/spec/{bench}/{corner}/command.log"

@@ -127,11 +127,11 @@ def test_evaluation_energy(corner, tmp_path, monkeypatch):
     # bench deck at the table's slew and load
     monkeypatch.setattr(energy, "EDGE_NS", slew / 0.6)
     template = (ROOT / energy.TEMPLATE).read_text()
-    start = (energy.PERIOD_NS / 2 + energy.DATA_AFTER_CLK_NS) * 1e-9
+    start = (energy.PERIOD_NS["differential"] / 2 + energy.DATA_AFTER_CLK_NS) * 1e-9
     for old, new in SPLIT:
         assert template.count(old) == 1, f"{energy.TEMPLATE} no longer holds {old!r}"
         template = template.replace(old, new.format(start=f"{start:.6e}"))
-    pins = energy.pins_of(simulation.subckt_ports(NETLIST, CELL), CELL)
+    pins = energy.pins_of(simulation.subckt_ports(NETLIST, CELL), CELL, energy.kind_of(CELL))
     header = [f'.lib "{model_file}" {entry["process"]}', f'.include "{NETLIST}"', f".temp {entry['temp']}"]
     deck = energy.cell_deck(template, CELL, pins, header, vdd, load * 1e-12, f"crosscheck at {name}")
     text = simulation.run_ngspice(deck, tmp_path, "bench")

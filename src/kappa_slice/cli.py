@@ -133,6 +133,7 @@ def cmd_energy(args) -> None:
     from concurrent.futures import ThreadPoolExecutor
     root = _root()
     energy.check_mode(args.mode)
+    energy.kind_of(args.name)
     load = energy.parse_load(args.load)
 
     # signoff's command bench: one corner, and the figures as name = value lines
@@ -230,7 +231,7 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("energy", help="16-transition energy of one cell, a table a corner")
     command.add_argument("name")
-    command.add_argument("--mode", default="dc", help="dc; powerclock is not built yet")
+    command.add_argument("--mode", default="dc", help="dc or powerclock")
     command.add_argument("--corner", default="tt,ss")
     command.add_argument("--schematic", action="store_true",
                          help="simulate cells/CELL.spice, not the extraction")

@@ -12,7 +12,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import simulation, tools
+from . import cells, simulation, tools
 from .simulation import SimulationError, spice_number
 
 TEMPLATE = "benches/energy16.sp"
@@ -26,9 +26,10 @@ CYCLES   = len(SEQUENCE) + 1        # the warm-up, then one cycle a value
 
 EDGE_NS           = 0.05
 DATA_AFTER_CLK_NS = 1.0
-PERIOD_NS         = 20.0            # differential and static cells
-DYNAMIC_PERIOD_NS = 10.0            # single-rail clocked cells
 TSTEP_NS, TMAX_NS = 0.005, 0.01     # transient step and largest step
+
+# period in ns of each kind that a cell module declares
+PERIOD_NS = {"differential": 20.0, "dynamic": 10.0, "static": 20.0}
 TAIL_NS           = 0.5             # simulated past the last cycle, so that its end is inside
 LOAD_F            = 2e-15
 
@@ -74,6 +75,7 @@ class Pins:
     outputs: list[str]
     clock:   str | None
     inputs:  list[tuple[str, ...]]   # two logical inputs, each (P,) or (P, P_N)
+    kind:    str                     # as the cell's module declares it
 
     @property
     def dual(self) -> bool:
@@ -81,18 +83,34 @@ class Pins:
 
     @property
     def period_ns(self) -> float:
-        return DYNAMIC_PERIOD_NS if self.clock and not self.dual else PERIOD_NS
+        return PERIOD_NS[self.kind]
 
     @property
-    def kind(self) -> str:
+    def style(self) -> str:
         if self.clock:
             return "dual-rail, precharged" if self.dual else "single-rail, precharged"
-        return "dual-rail, static" if self.dual else "single-rail, static"
+        return "dual-rail, no clock" if self.dual else "single-rail, no clock"
 
 
-def pins_of(ports: list[str], cell: str) -> Pins:
+def kind_of(cell: str) -> str:
+    """The cell's kind: a kit cell is static, and a kslib cell's module declares it."""
+    if cell.startswith(KIT_PREFIX):
+        return "static"
+    try:
+        kind = cells.kind(cell)
+    except cells.UnknownCell as e:
+        raise EnergyError(str(e)) from None
+    if kind not in PERIOD_NS:
+        raise EnergyError(f"{cell} is a {kind} cell, and the energy bench measures only "
+                          f"{', '.join(PERIOD_NS)} cells")
+    return kind
+
+
+def pins_of(ports: list[str], cell: str, kind: str) -> Pins:
     # CLK precharges while low. P with P_N is one dual-rail input, and any other pin is a
     # single-rail input.
+    if kind not in PERIOD_NS:
+        raise EnergyError(f"{cell}: unknown kind {kind!r}; the kinds are {', '.join(PERIOD_NS)}")
     if "VPWR" not in ports or "VGND" not in ports:
         raise EnergyError(f"{cell}: no VPWR or no VGND among its ports {' '.join(ports)}")
     outputs = [port for port in ports if port in OUTPUTS]
@@ -112,7 +130,14 @@ def pins_of(ports: list[str], cell: str) -> Pins:
         raise EnergyError(f"{cell}: {len(inputs)} logical inputs "
                           f"({' '.join('/'.join(rails) for rails in inputs)}); "
                           "the 16-transition method is for 2-input gates")
-    return Pins(list(ports), outputs, clock, inputs)
+    pins = Pins(list(ports), outputs, clock, inputs, kind)
+
+    # the declared kind against the ports
+    dual_ports = {"differential": pins.dual, "dynamic": bool(clock) and not pins.dual,
+                  "static": not clock}
+    if not dual_ports[kind]:
+        raise EnergyError(f"{cell} is declared {kind}, but its ports make it {pins.style}")
+    return pins
 
 
 def transitions() -> list[tuple[str, str]]:
@@ -125,8 +150,12 @@ def cycle_values() -> list[str]:
     return [SEQUENCE[0], *SEQUENCE]
 
 
-def levels(pins: Pins) -> dict[str, list[tuple[float, int]]]:
+def levels(pins: Pins, mode: str = "dc") -> dict[str, list[tuple[float, int]]]:
     """Each driven pin's level changes as (start of the edge in ns, 0 or 1), the DC level first."""
+    check_mode(mode)
+    if mode == "powerclock":
+        return powerclock_levels(pins)
+
     # Cycle c starts at c T with CLK falling, and CLK rises at T/2. Dual-rail inputs of a clocked
     # cell sit at the spacer (0, 0) until 1 ns after CLK rises and then take the cycle's value. A
     # cell without CLK takes each value at that same instant. This project changes the single-rail
@@ -163,6 +192,59 @@ def levels(pins: Pins) -> dict[str, list[tuple[float, int]]]:
     return changes
 
 
+def powerclock_levels(pins: Pins) -> dict[str, list[tuple[float, int]]]:
+    # The cycle's four quarters are wait, ramp up, hold and ramp down. CLK is 0 through wait and
+    # ramp up and 1 through hold and ramp down. Dual-rail inputs, of a cell with or without CLK,
+    # sit at the spacer through wait and hold the cycle's value from the start of ramp up to the
+    # end of ramp down. Single-rail inputs change at the start of ramp up.
+    period = pins.period_ns
+    quarter = period / 4
+    values = cycle_values()
+    changes: dict[str, list[tuple[float, int]]] = {}
+
+    # clock
+    if pins.clock:
+        events = [(0.0, 0)]
+        for c in range(CYCLES):
+            events += [(c * period, 0), (c * period + 2 * quarter, 1)]
+        changes[pins.clock] = events
+
+    # inputs
+    for i, rails in enumerate(pins.inputs):
+        bit = [int(value[i]) for value in values]
+        if len(rails) == 2:
+            true_events, false_events = [(0.0, 0)], [(0.0, 0)]
+            for c in range(CYCLES):
+                data_at = c * period + quarter
+                true_events += [(c * period, 0), (data_at, bit[c])]
+                false_events += [(c * period, 0), (data_at, 1 - bit[c])]
+            changes[rails[0]], changes[rails[1]] = true_events, false_events
+        else:
+            events = [(0.0, bit[0])]
+            for c in range(CYCLES):
+                events.append((c * period + quarter, bit[c]))
+            changes[rails[0]] = events
+    return changes
+
+
+def supply(mode: str, vdd: float, period_ns: float, cycles: int = CYCLES) -> str:
+    """The vvpwr card: a DC source, or the power clock's trapezoid of four equal quarters."""
+    check_mode(mode)
+    if not vdd > 0:
+        raise EnergyError(f"supply voltage {vdd:g} V: the corner needs one above zero")
+    if mode == "dc":
+        return f"vvpwr VPWR 0 {spice_number(vdd)}"
+    quarter = period_ns / 4
+    points = []
+    for c in range(cycles):
+        start = c * period_ns
+        points += [(start, 0.0), (start + quarter, 0.0), (start + 2 * quarter, vdd),
+                   (start + 3 * quarter, vdd)]
+    points.append((cycles * period_ns, 0.0))
+    text = " ".join(f"{spice_number(at)}n {spice_number(volts)}" for at, volts in points)
+    return f"vvpwr VPWR 0 pwl({text})"
+
+
 def pwl(events: list[tuple[float, int]], vdd: float) -> str:
     # Each change ramps over EDGE_NS from the start of its edge.
     level = events[0][1]
@@ -188,10 +270,17 @@ def fill(template: str, fields: dict[str, str]) -> str:
     return FIELD.sub(lambda match: fields[match.group(1)], template)
 
 
+def read_at_ns(mode: str, period_ns: float) -> float:
+    """When the outputs are read, from the window's start: 0.1 ns before evaluation ends."""
+    check_mode(mode)
+    return (period_ns if mode == "dc" else 0.75 * period_ns) - 0.1
+
+
 def deck(template: str, title: str, header: list[str], cell: str, nodes: list[str], supply: str,
          loads: list[str], sources: list[str], p_clk: str, p_in: str, period_ns: float,
-         outputs: list[str], cycles: int = CYCLES) -> str:
+         outputs: list[str], cycles: int = CYCLES, mode: str = "dc") -> str:
     return fill(template, {
+        "OUT_AT":    f"{spice_number(read_at_ns(mode, period_ns))}e-9",
         "OUT_MEAS":  "\n".join(f"  meas tran o_{o.lower()} find v({o}) at=$&to" for o in outputs),
         "OUT_ECHO":  "".join(f" v_{o}=$&o_{o.lower()}" for o in outputs),
         "TITLE":     title,
@@ -212,9 +301,9 @@ def deck(template: str, title: str, header: list[str], cell: str, nodes: list[st
 
 
 def cell_deck(template: str, cell: str, pins: Pins, header: list[str], vdd: float, load_f: float,
-              title: str) -> str:
+              title: str, mode: str = "dc") -> str:
     nodes = [SUPPLY_NODES.get(port, port) for port in pins.ports]
-    driven = levels(pins)
+    driven = levels(pins, mode)
     sources = [f"v{pin.lower()} {pin} 0 {pwl(events, vdd)}" for pin, events in driven.items()]
 
     # The CLK source's and the input sources' energies are integrated apart from the supply's and
@@ -224,15 +313,15 @@ def cell_deck(template: str, cell: str, pins: Pins, header: list[str], vdd: floa
     p_in = "-(" + " + ".join(f"v({pin})*i(v{pin.lower()})" for pin in inputs) + ")"
 
     loads = [f"cload_{o.lower()} {o} 0 {load_f:.6g}" for o in pins.outputs]
-    return deck(template, title, header, cell, nodes, f"vvpwr VPWR 0 {spice_number(vdd)}", loads,
-                sources, p_clk, p_in, pins.period_ns, pins.outputs)
+    return deck(template, title, header, cell, nodes, supply(mode, vdd, pins.period_ns), loads,
+                sources, p_clk, p_in, pins.period_ns, pins.outputs, mode=mode)
 
 
 # --- running and reading -----------------------------------------------------------------------
 
 def read_log(text: str, where: str, outputs: list[str], cycles: int = CYCLES) -> list[dict[str, float]]:
-    # e, eclk and ein are in J, and each output's v_OUT is in V.
-    keys = ["e", "eclk", "ein"] + [f"v_{o}" for o in outputs]
+    # e, eclk and ein are in J, q in C, and each output's v_OUT is in V.
+    keys = ["e", "q", "eclk", "ein"] + [f"v_{o}" for o in outputs]
     try:
         records = simulation.read_records(text, cycles, keys, where)
     except SimulationError as e:
@@ -269,6 +358,10 @@ class Result:
         return [record["e"] * 1e15 for record in self.measured]
 
     @property
+    def q_fc(self) -> list[float]:
+        return [record["q"] * 1e15 for record in self.measured]
+
+    @property
     def figures(self) -> dict[str, float]:
         return figures(self.e_fj)
 
@@ -278,14 +371,16 @@ class Result:
         outputs = ", ".join(self.pins.outputs)
         lines = [f"{self.cell}, mode {self.mode}, corner {self.corner} ({self.vdd:.2f} V, "
                  f"{self.temp:g} C): {self.source}",
-                 f"  {self.pins.kind}; {self.pins.period_ns:g} ns a cycle; "
+                 f"  {self.pins.kind} cell, {self.pins.style}; {self.pins.period_ns:g} ns a cycle; "
                  f"{self.load_f * 1e15:g} fF on {outputs}",
-                 f"  {'k':>3}  {'AB':>5}  {'E_k fJ':>10}  {'CLK fJ':>9}  {'inputs fJ':>9}  "
-                 f"{outputs} at end"]
+                 f"  supply: {supply_words(self.mode, self.vdd, self.pins.period_ns)}",
+                 f"  window: {phase(self.pins, self.mode)}",
+                 f"  {'k':>3}  {'AB':>5}  {'E_k fJ':>10}  {'Q_k fC':>9}  {'CLK fJ':>9}  "
+                 f"{'inputs fJ':>9}  {outputs} at {read_at_ns(self.mode, self.pins.period_ns):g} ns"]
         for k, ((a, b), record) in enumerate(zip(transitions(), self.measured), 1):
             clock = f"{record['eclk'] * 1e15:>9.4f}" if self.pins.clock else f"{'no CLK':>9}"
-            lines.append(f"  {k:>3}  {a}>{b}  {record['e'] * 1e15:>10.4f}  {clock}  "
-                         f"{record['ein'] * 1e15:>9.4f}  {self.bits(record)}")
+            lines.append(f"  {k:>3}  {a}>{b}  {record['e'] * 1e15:>10.4f}  {record['q'] * 1e15:>9.4f}  "
+                         f"{clock}  {record['ein'] * 1e15:>9.4f}  {self.bits(record)}")
 
         # figures and source means
         if self.pins.clock:
@@ -317,11 +412,35 @@ class Result:
         for (a, b), record in zip(transitions(), self.measured):
             for key, name in (("e", "e"), ("eclk", "e_clk"), ("ein", "e_in")):
                 writer.writerow([name, f"{a}>{b}", f"{record[key] * 1e15:.6g}", "fJ"])
+            writer.writerow(["q", f"{a}>{b}", f"{record['q'] * 1e15:.6g}", "fC"])
             for o in self.pins.outputs:
                 writer.writerow([f"v_{o}", f"{a}>{b}", f"{record[f'v_{o}']:.6g}", "V"])
         for name, value in self.figures.items():
             writer.writerow([name, "", f"{value:.6g}", "%" if name.endswith("_pct") else "fJ"])
         return text.getvalue()
+
+
+def supply_words(mode: str, vdd: float, period_ns: float) -> str:
+    if mode == "dc":
+        return f"DC {vdd:.2f} V"
+    return (f"power clock from 0 to {vdd:.2f} V in four quarters of {period_ns / 4:g} ns "
+            "(wait, ramp up, hold, ramp down)")
+
+
+def phase(pins: Pins, mode: str) -> str:
+    """Where each cycle's window starts, and what it holds."""
+    if mode == "powerclock":
+        start = "each starts with the wait quarter"
+        if pins.clock:
+            start += (", as CLK falls" + (" and the inputs return to the spacer" if pins.dual else ""))
+            return f"{start}; precharge on ramp up, evaluation on hold, recovery on ramp down"
+        if pins.dual:
+            start += ", as the inputs return to the spacer"
+        return f"{start}; the inputs take the cycle's value as ramp up starts"
+    if pins.clock:
+        closing = "the inputs return to the spacer" if pins.dual else "the inputs change"
+        return f"each starts as CLK falls and {closing}; one whole precharge, then one evaluation"
+    return f"each starts {pins.period_ns / 2 + DATA_AFTER_CLK_NS:g} ns before the inputs change"
 
 
 def _mean_fj(energies_j) -> float:
@@ -333,12 +452,12 @@ def simulate(cell: str, mode: str, corner: str, vdd: float, temp: float, header:
              netlist: Path, source: str, folder: Path, load_f: float, root: Path) -> Result:
     """One corner in one ngspice session, as energy16.sp and energy16.log in folder."""
     check_mode(mode)
-    pins = pins_of(subckt_ports(netlist, cell), cell)
+    pins = pins_of(subckt_ports(netlist, cell), cell, kind_of(cell))
     template = root / TEMPLATE
     if not template.is_file():
         raise EnergyError(f"{template} does not exist")
     title = f"{cell}, mode {mode}, corner {corner}: {source}"
-    text = cell_deck(template.read_text(), cell, pins, header, vdd, load_f, title)
+    text = cell_deck(template.read_text(), cell, pins, header, vdd, load_f, title, mode)
     try:
         log = simulation.run_ngspice(text, folder, "energy16")
     except SimulationError as e:
@@ -350,9 +469,6 @@ def simulate(cell: str, mode: str, corner: str, vdd: float, temp: float, header:
 
 
 def check_mode(mode: str) -> None:
-    if mode == "powerclock":
-        raise EnergyError("--mode powerclock is not built yet; "
-                          "the *_pc rows stay open on signoff/pending")
     if mode not in MODES:
         raise EnergyError(f"unknown mode {mode}; the modes are {', '.join(MODES)}")
 

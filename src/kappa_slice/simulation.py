@@ -81,8 +81,20 @@ def load_corners(root: Path, names: list[str] | None = None) -> list[Corner]:
         limits = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise SimulationError(f"{path}: {e}") from None
-    have = {c["name"]: Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
-            for c in limits.get("corner", [])}
+    have = {}
+    for row in limits.get("corner", []):
+        name = row.get("name", "?")
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in row:
+                raise SimulationError(f"{path}: corner {name} has no {key}")
+        try:
+            vdd, temp = float(row["vdd"]), float(row["temp"])
+        except (TypeError, ValueError):
+            raise SimulationError(f"{path}: corner {name}: vdd {row['vdd']!r} or temp "
+                                  f"{row['temp']!r} is not a number") from None
+        if not vdd > 0:
+            raise SimulationError(f"{path}: corner {name} has a supply voltage of {vdd:g} V")
+        have[name] = Corner(name, row["process"], vdd, temp)
     if not have:
         raise SimulationError(f"{path} names no corner")
     if names is None:

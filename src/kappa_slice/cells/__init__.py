@@ -14,6 +14,10 @@ MODULES = {
 }
 
 
+# The kind that each module declares as KIND. The energy bench takes its period from it.
+KINDS = ("differential", "dynamic", "static", "physical")
+
+
 class UnknownCell(Exception):
     pass
 
@@ -27,3 +31,12 @@ def module(name: str):
 
 def names() -> list[str]:
     return sorted(MODULES)
+
+
+def kind(name: str) -> str:
+    declared = getattr(module(name), "KIND", None)
+    if declared is None:
+        raise UnknownCell(f"{name}: its module kappa_slice.cells.{MODULES[name]} declares no KIND")
+    if declared not in KINDS:
+        raise UnknownCell(f"{name}: KIND {declared!r} is not one of {', '.join(KINDS)}")
+    return declared

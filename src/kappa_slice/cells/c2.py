@@ -9,6 +9,7 @@ from ..template import T16, frame
 
 SCHEMATIC = "cells/ks_c2.spice"
 SITES     = 9
+KIND      = "static"
 PINS      = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
 # Liberty latch
 # IQ follows A while A = B, and Y = IQ. The characteriser and the Liberty writer read it.

@@ -9,6 +9,7 @@ from ..template import frame
 
 SCHEMATIC = "cells/ks_inv_2.spice"
 SITES     = 3
+KIND      = "static"
 PINS      = {"A": "INPUT", "Y": "OUTPUT"}
 # Liberty function
 # The Verilog model and the characteriser read it.

@@ -10,6 +10,7 @@ from ..template import frame
 
 SCHEMATIC = "cells/ks_sablxor2.spice"
 SITES     = 16
+KIND      = "differential"
 PINS      = {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "CLK": "INPUT",
              "X": "OUTPUT", "Y": "OUTPUT"}
 # Liberty function, precharge and legal inputs

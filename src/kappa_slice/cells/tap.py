@@ -9,6 +9,7 @@ from ..template import frame
 
 SCHEMATIC  = "cells/ks_tap.spice"
 SITES      = 1
+KIND       = "physical"
 PINS: dict[str, str] = {}
 WELLTAP    = True
 TAP_LENGTH = 1020                      # each tap's length along y in nm, room for two licon1 cuts
