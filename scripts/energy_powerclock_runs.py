@@ -246,6 +246,18 @@ def main() -> None:
     no_mbal = results[("schematic", "without")]["powerclock"]
     no_mbal_nsd = min(no_mbal[c]["figures"]["nsd_pct"] for c in CORNERS)
 
+    # signoff's figures against the table's
+    gap = 0.0
+    for corner in CORNERS:
+        line = next((found for found in signoff_lines if found.startswith(f"energy_sablxor2_pc {corner}:")), None)
+        if line is None:
+            die(f"signoff sim printed no figures at {corner}")
+        for key in ("nsd_pct", "ned_pct"):
+            found = re.search(rf"\b{key}=([-0-9.e]+)", line)
+            if not found:
+                die(f"signoff sim printed no {key} at {corner}")
+            gap = max(gap, abs(float(found.group(1)) - drawn[corner]["figures"][key]))
+
     # grids, effects and transitions of the drawn cell
     grids, effect_rows = [], []
     for corner in CORNERS:
@@ -333,8 +345,8 @@ def main() -> None:
         mbal_verdict,
         "",
         "The lines below are what `signoff sim signoff/kslib.toml energy_sablxor2_pc` printed "
-        f"{made}. They come from signoff's own extraction and header, which give figures that differ "
-        "from the table's in the third decimal place.",
+        f"{made}. They come from signoff's own extraction and header, and their NSD and NED differ "
+        f"from the extracted cell's in the table by at most {gap:.4f} percentage points.",
         "",
         *[f"    {line}" for line in signoff_lines],
         "",
