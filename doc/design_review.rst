@@ -336,8 +336,12 @@ and R5 and R8 minor. Revision 4 takes each fix. The table below gives R4 to R8 a
        the targets of 20 minutes on 8 cores and 45 on 2.
    * - R8
      - The power-clock rows could not see a missing MBAL.
-     - Step 8 brings the fix. sablxor2_nsd_pc and sablxor2_ned_pc (0.2% and 0.5%) run with and
-       without MBAL in power-clock mode. Both rows stay on ``signoff/pending`` until then.
+     - sablxor2_nsd_pc and sablxor2_ned_pc are 0.2% and 0.5%. ``signoff sim signoff/kslib.toml
+       energy_sablxor2_pc --schematic`` on a copy without MBAL (``tests/study/sablxor2_no_mbal.patch``)
+       gives NSD over 0.2% at tt and ss, and on the schematic with MBAL NSD within it. Both are held
+       by ``tests/test_energy.py::test_powerclock_no_mbal_copy_fails_nsd_row`` and
+       ``test_powerclock_schematic_meets_rows``. ``runs/energy-powerclock.md`` gives the figures of
+       the schematic and the extraction, each with and without MBAL, in both modes.
 
 6. Measured on the drawn ks_sablxor2
 ====================================
@@ -362,15 +366,21 @@ table below gives M1 to M5 and what shows each fix.
    * - M2
      - NED at ss passes by the window's phase. The bench's windows start the closing edges at the
        boundary and give 0.467%, and windows that end them there give 0.514%.
-     - The bench keeps the plan's phase, and no limit or phase has moved. The reports
-       ``runs/energy-schematic.md`` and ``runs/energy-sablxor2.md`` do not state the phase yet. The
-       power clock of step 8 rewrites the energy bench and its reports.
+     - The bench keeps the plan's phase, and no limit or phase has moved. Each table that
+       ``kappa-slice energy`` prints states its window in a line of its own
+       (``tests/test_energy.py::test_powerclock_table_states_supply_and_window``), and
+       ``runs/energy-schematic.md``, ``runs/energy-sablxor2.md`` and ``runs/energy-powerclock.md``
+       state it in their text.
    * - M3
      - The drawn cell is over both power-clock rows on a held-out deck (NSD 0.21% and NED 0.78% at
        tt).
-     - Steps 8 and 9 bring the fix. Step 8 runs the project's power-clock bench and names the nodes
-       behind a missed row, and step 9 mends the drawing. sablxor2_nsd_pc and sablxor2_ned_pc stay on
-       ``signoff/pending`` until then.
+     - Step 8 measured it, and step 9 brings the fix. ``signoff sim signoff/kslib.toml
+       energy_sablxor2_pc`` gives NSD 0.213% and NED 0.787% at tt, and 0.206% and 0.742% at ss.
+       ``runs/energy-powerclock.md`` names what is behind it. The present and the previous value
+       of A set most of the spread, and a copy of the extraction without the six capacitors between
+       A or A_N and the floating nodes u, v and cm meets both rows at tt and ss. sablxor2_nsd_pc and
+       sablxor2_ned_pc stay on ``signoff/pending`` with these figures until step 9 draws the cell
+       again.
    * - M4
      - A plain enhanced SABL NAND misses its own row on the schematic (NSD 0.54% at tt).
      - Step 15 brings the fix, with a study of balancing devices before ks_sablnand2 is drawn. Its

@@ -19,6 +19,7 @@ each step built so far.
 | 5 | ks_sablxor2 drawn on 16 sites, with its pair match and the no-balance fault |
 | 6 | the Liberty of precharged cells, with ks_sablxor2 at tt and ss and its datasheet beside sky130_fd_sc_hd__xor2_1 |
 | 7 | the routed block build/allcells, which signoff's routed check judges (section 9) |
+| 8 | the power clock, `kappa-slice energy --mode powerclock`, with ks_sablxor2's power-clock rows and its study (section 8.9) |
 
 ## 2. Two commands on a fresh machine
 
@@ -71,12 +72,15 @@ point, and the Makefile calls the same program as `PYTHONPATH=src python3 -m kap
 | `kappa-slice cells` | every cell |
 | `kappa-slice pairs ks_sablxor2` | the true/false capacitance and input-rail coupling of build/extracted/CELL.spice |
 | `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic` | the 16-transition energy, a table a corner (section 8.2) |
+| `kappa-slice energy ks_sablxor2 --mode powerclock --corner tt,ss` | the same under the power clock (section 8.9) |
 | `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss` | the same for a kit cell, on its extraction |
 | `signoff sim signoff/kslib.toml state_c2 --schematic` | the state bench on the schematic |
 | `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` | signoff's energy bench, which runs the same code |
+| `signoff sim signoff/kslib.toml energy_sablxor2_pc` | signoff's power-clock bench on the extracted cell |
 | `python3 scripts/state_c2_runs.py` | runs/state-c2.md, the state bench on ks_c2, schematic and extracted, real and with the keeper cut |
 | `python3 scripts/energy_schematic_runs.py` | runs/energy-schematic.md, the schematic with and without MBAL, and the kit's xor2_1 |
 | `python3 scripts/energy_sablxor2_runs.py` | runs/energy-sablxor2.md, the schematic against the extraction, the pairs and the fault |
+| `python3 scripts/energy_powerclock_runs.py` | runs/energy-powerclock.md, ks_sablxor2 with and without MBAL in both modes, and the nodes behind its spread |
 | `python3 scripts/allcells_runs.py` | runs/allcells.md, the routed block and signoff's routed check |
 
 Each of these commands exits 2 with one line naming what is missing or wrong, and leaves no half-written
@@ -251,29 +255,37 @@ The cell's signoff keys are precharge = "!CLK" and legal = "!(A & A_N) & !(B & B
 
 ### 8.2 The energy command
 
-`kappa-slice energy CELL --mode dc --corner tt,ss [--schematic] [--load 2f]` simulates the netlist that
-`signoff extract signoff/kslib.toml CELL` writes. With `--schematic` it simulates cells/CELL.spice
-instead. A kit cell is named in full and is extracted from the kit's GDS. The command runs one ngspice
-session a corner, with one thread, in build/energy/CELL/MODE/CORNER/ (energy16.sp, energy16.log,
-values.csv).
+`kappa-slice energy CELL --mode dc|powerclock --corner tt,ss [--schematic] [--load 2f]` simulates the
+netlist that `signoff extract signoff/kslib.toml CELL` writes. With `--schematic` it simulates
+cells/CELL.spice instead. A kit cell is named in full and is extracted from the kit's GDS. The command
+runs one ngspice session a corner, with one thread, in build/energy/CELL/MODE/CORNER/ (energy16.sp,
+energy16.log, values.csv).
 
 The method is that of "Resistance against power analysis of adiabatic, dynamic and differential
-logics", section III. The bench runs 18 cycles
-of 20 ns (10 ns for a single-rail clocked cell), the first a warm-up and the rest in the de Bruijn
-order. Edges are 50 ps. The inputs carry the spacer in precharge and the new dual-rail values 1 ns after
-CLK rises. Every output carries 2 fF. E_k is the energy that VPWR (with VPB tied to it) delivers over
-the cycle that ends transition k. The CLK source and the input sources are integrated apart.
+logics", section III. The bench runs 18 cycles, the first a warm-up and the rest in the de Bruijn
+order. The cycle follows the kind that the cell's module declares as KIND: 20 ns for a differential or
+a static cell, 10 ns for a single-rail dynamic one. A kit cell is static. Edges are 50 ps and every
+output carries 2 fF. E_k is the energy that VPWR (with VPB tied to it) delivers over the cycle that
+ends transition k, and Q_k is the charge that it delivers. The CLK source and the input sources are
+integrated apart.
 
-The command prints a table a corner. The output below is from `kappa-slice energy ks_sablxor2 --corner
-tt --schematic` at commit d0d805f on 2026-12-20, with the same energy code as at the next commits. Rows 3
-to 15 are left out here.
+In DC mode each cycle's window starts as CLK falls and the dual-rail inputs return to the spacer, so
+it holds one whole precharge, the one after the previous evaluation, and then one evaluation. The new
+dual-rail values arrive 1 ns after CLK rises at the middle of the cycle. A cell without CLK takes its
+inputs at that same instant. The outputs are read 0.1 ns before the cycle ends.
+
+The command prints a table a corner, and the table states the supply and the window. The output below
+is from `kappa-slice energy ks_sablxor2 --corner tt --schematic` at commit fae56ef on
+2026-12-20. Rows 3 to 15 are left out here.
 
         ks_sablxor2, mode dc, corner tt (1.80 V, 25 C): schematic cells/ks_sablxor2.spice
-          dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
-            k     AB      E_k fJ     CLK fJ  inputs fJ  X, Y at end
-            1  00>00     27.3427     0.2765     1.2592  0 1
-            2  00>01     27.3421     0.2773     1.2593  1 0
-           16  11>00     27.3434     0.2767     1.2585  0 1
+          differential cell, dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+          supply: DC 1.80 V
+          window: each starts as CLK falls and the inputs return to the spacer; one whole precharge, then one evaluation
+            k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X, Y at 19.9 ns
+            1  00>00     27.3427    15.1904     0.2765     1.2592  0 1
+            2  00>01     27.3421    15.1901     0.2773     1.2593  1 0
+           16  11>00     27.3434    15.1908     0.2767     1.2585  0 1
           Emin   27.3416 fJ
           Emax   27.3435 fJ
           mean   27.3425 fJ
@@ -283,7 +295,8 @@ to 15 are left out here.
           CLK source, mean of the 16 cycles     0.2766 fJ
           input sources, mean of the 16 cycles  1.2591 fJ
 
-`--mode powerclock` exits 2, because the power-clock mode is not built yet.
+A module without KIND, a physical cell such as ks_tap, an unknown mode, a corner without a supply
+voltage and a session that stops before its last cycle each end the command with one line and exit 2.
 
 ### 8.3 signoff's energy bench
 
@@ -325,14 +338,17 @@ on the next ones out, both halves alike. CLK is a pin on both halves.
 ### 8.5 After extraction
 
 The output below is from `kappa-slice energy ks_sablxor2 --corner tt` on
-build/extracted/ks_sablxor2.spice at commit 5f93645 on 2026-12-20. Rows 3 to 15 are left out here.
+build/extracted/ks_sablxor2.spice at commit fae56ef on 2026-12-20. Rows 3 to 15 are left out
+here.
 
         ks_sablxor2, mode dc, corner tt (1.80 V, 25 C): extracted build/extracted/ks_sablxor2.spice (signoff extract)
-          dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
-            k     AB      E_k fJ     CLK fJ  inputs fJ  X, Y at end
-            1  00>00     49.0544     0.6866     1.8497  0 1
-            2  00>01     49.1929     0.6927     1.8502  1 0
-           16  11>00     49.1336     0.5228     2.8300  0 1
+          differential cell, dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+          supply: DC 1.80 V
+          window: each starts as CLK falls and the inputs return to the spacer; one whole precharge, then one evaluation
+            k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X, Y at 19.9 ns
+            1  00>00     49.0544    27.2525     0.6866     1.8497  0 1
+            2  00>01     49.1929    27.3294     0.6927     1.8502  1 0
+           16  11>00     49.1336    27.2965     0.5228     2.8300  0 1
           Emin   49.0506 fJ
           Emax   49.2067 fJ
           mean   49.1140 fJ
@@ -366,6 +382,88 @@ cross one met1 track, and that track lies under met1 of other nets. detailed_rou
 with no access point for A. The cell joins the block when it is drawn again with every signal pin
 across three free met1 tracks, and until then the row `kslib:routed:uses/ks_sablxor2` stays on
 signoff/pending.
+
+### 8.9 The power clock
+
+With `--mode powerclock` the supply VPWR, and VPB with it, is a trapezoid of four equal quarters of the
+cycle: a wait at 0 V, a ramp up to the corner's supply (1.8 V at tt, 1.6 V at ss), a hold and a ramp
+down. The first paper states only that its supplies are trapezoidal, at 50 MHz for differential gates
+and 100 MHz for dynamic ones. The phases below are the project's own.
+
+- CLK is 0 through wait and ramp up, so the precharge follows the rising supply, and 1 through hold
+  and ramp down.
+- Dual-rail inputs sit at the spacer through wait and hold the cycle's value from the start of ramp up
+  to the end of ramp down. A dual-rail cell without CLK sees the spacer too.
+- Single-rail inputs take the cycle's value as ramp up starts.
+- The window starts with the wait quarter, as CLK falls and the inputs return to the spacer. E_k
+  integrates -v i over the whole window, so the energy returned on the ramp down counts against what
+  was drawn.
+- The outputs are read 0.1 ns before the hold quarter ends, since the ramp down takes every node
+  to 0 V.
+
+The output below is from `kappa-slice energy ks_sablxor2 --mode powerclock --corner tt,ss` on the
+extraction at commit fae56ef on 2026-12-20. Rows 3 to 15 of each corner are left out here.
+
+        ks_sablxor2, mode powerclock, corner tt (1.80 V, 25 C): extracted build/extracted/ks_sablxor2.spice (signoff extract)
+          differential cell, dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+          supply: power clock from 0 to 1.80 V in four quarters of 5 ns (wait, ramp up, hold, ramp down)
+          window: each starts with the wait quarter, as CLK falls and the inputs return to the spacer; precharge on ramp up, evaluation on hold, recovery on ramp down
+            k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X, Y at 14.9 ns
+            1  00>00     27.9166    17.3694     5.6558    -0.3875  0 1
+            2  00>01     27.9856    17.3841     5.6562    -0.3740  1 0
+           16  11>00     27.8466    17.3345     5.4929     0.6074  0 1
+          Emin   27.8466 fJ
+          Emax   28.0680 fJ
+          mean   27.9655 fJ
+          sigma  0.059885 fJ
+          NED    0.7888 %
+          NSD    0.2141 %
+          CLK source, mean of the 16 cycles     5.5747 fJ
+          input sources, mean of the 16 cycles  -0.3023 fJ
+
+        ks_sablxor2, mode powerclock, corner ss (1.60 V, 100 C): extracted build/extracted/ks_sablxor2.spice (signoff extract)
+          differential cell, dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+          supply: power clock from 0 to 1.60 V in four quarters of 5 ns (wait, ramp up, hold, ramp down)
+          window: each starts with the wait quarter, as CLK falls and the inputs return to the spacer; precharge on ramp up, evaluation on hold, recovery on ramp down
+            k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X, Y at 14.9 ns
+            1  00>00     23.6496    16.3942     4.4238    -0.3027  0 1
+            2  00>01     23.7028    16.4010     4.4234    -0.2880  1 0
+           16  11>00     23.5987    16.3746     4.2939     0.4793  0 1
+          Emin   23.5987 fJ
+          Emax   23.7757 fJ
+          mean   23.6958 fJ
+          sigma  0.048831 fJ
+          NED    0.7445 %
+          NSD    0.2061 %
+          CLK source, mean of the 16 cycles     4.3588 fJ
+          input sources, mean of the 16 cycles  -0.2377 fJ
+
+The bench energy_sablxor2_pc in signoff/kslib.toml runs the same code as `kappa-slice energy
+ks_sablxor2 --mode powerclock --signoff` for the rows sablxor2_nsd_pc (0.2%) and sablxor2_ned_pc
+(0.5%). The drawn cell misses both, as the table above shows, and both rows stay on signoff/pending
+with their figures until ks_sablxor2 is drawn again.
+
+runs/energy-powerclock.md gives the study, which scripts/energy_powerclock_runs.py writes. It holds the
+schematic and the extraction, each with and without MBAL, in both modes at tt and ss. It also holds the
+16 energies of the extracted cell by previous and present input, a probe that removes groups of wiring
+capacitors from a copy of the extraction, and the kit's xor2_1 under the power clock. The table below
+gives its NSD in percent.
+
+| netlist | MBAL | tt, DC | tt, power clock | ss, DC | ss, power clock |
+|---|---|---|---|---|---|
+| schematic | with | 0.0017 | 0.0550 | 0.0027 | 0.0200 |
+| schematic | without | 0.4091 | 0.4502 | 0.4210 | 0.2894 |
+| extracted | with | 0.1036 | 0.2141 | 0.1637 | 0.2061 |
+| extracted | without | 0.7128 | 0.6659 | 0.7981 | 0.5860 |
+
+The study finds the following.
+
+- On the schematic, MBAL keeps NSD under the power clock at 0.055% (tt), and without it NSD is over
+  the row at both corners. tests/test_energy.py holds both on every `make test`.
+- On the drawn cell, the present and the previous value of A set most of the spread. Removing the six
+  wiring capacitors between A or A_N and the floating DPDN nodes u, v and cm from a copy of the
+  extraction brings both rows within their limits at tt and ss. A couples to these nodes with
+  0.0223 fF and A_N with 0.0584 fF.
 
 ## 9. The routed block allcells
 
@@ -435,13 +533,13 @@ The repository holds the following.
 |---|---|
 | rules/t16.py | the rule table, with the kit rules and their deck locators, the GDS layers and the template constants |
 | cells/*.spice | schematics, written from the circuit |
-| benches/*.sp | SPICE benches state_c2 (signoff's spec row c2_state), switch_c2 (tests) and energy16 (the template of `kappa-slice energy` and energy_sablxor2_dc) |
-| scripts/ | state_c2_runs.py, energy_schematic_runs.py, energy_sablxor2_runs.py and allcells_runs.py, the generators of runs/state-c2.md, runs/energy-schematic.md, runs/energy-sablxor2.md and runs/allcells.md; allcells.tcl (OpenROAD) and allcells_gds.py (KLayout), the routed block's scripts |
+| benches/*.sp | SPICE benches state_c2 (signoff's spec row c2_state), switch_c2 (tests) and energy16 (the template of `kappa-slice energy`, energy_sablxor2_dc and energy_sablxor2_pc) |
+| scripts/ | state_c2_runs.py, energy_schematic_runs.py, energy_sablxor2_runs.py, energy_powerclock_runs.py and allcells_runs.py, the generators of runs/state-c2.md, runs/energy-schematic.md, runs/energy-sablxor2.md, runs/energy-powerclock.md and runs/allcells.md; allcells.tcl (OpenROAD) and allcells_gds.py (KLayout), the routed block's scripts |
 | src/kappa_slice/ | cli, rules, rulecheck, spice, draw, template, build, views, bins, tools, cells/, characterise, simulation, liberty, libcmd, libread, logic, datasheet, energy, pairs, symmetry, block |
 | signoff/ | kslib.toml (ours), and kslib.limits.toml and pending (locked copies) |
 | lef/, verilog/ | committed small views, generated by `make views`, and signoff checks that they equal a fresh drawing |
 | lib/ | committed Liberty, generated by `make lib`, which signoff's arcs check simulates |
-| tests/ | pytest. tests/misses.md lists cases that fail and stay in. tests/nombal.py and tests/study/ make the study copy without MBAL. tests/faults/ holds the planted faults that `signoff run` applies to copies. tests/fixtures/drt/ holds excerpts of drt's violation report. |
+| tests/ | pytest. tests/misses.md lists cases that fail and stay in. tests/nombal.py and tests/study/ make the study copy without MBAL. tests/faults/ holds the planted faults that `signoff run` applies to copies, and tests/planted/ the deliberate bugs that pytest applies to copies. tests/fixtures/drt/ holds excerpts of drt's violation report. |
 | doc/design_review.rst | the design-review findings and the test or run that shows each fix |
 | doc/datasheets/ | datasheets of each cell beside its nearest sky130_fd_sc_hd cell (steps 6 and 16) |
 | runs/ | short reports, each naming its command, commit and date |

@@ -364,3 +364,11 @@ transient 22 to 27. About 110 sessions add about 12 CPU minutes of model loads. 
 35 to 80 CPU minutes in all. Under `make -j8` the wall time is set by the largest fragment, one of the
 three dual-rail cells at ss, at about 8 to 15 minutes. Under `make -j2` it is 20 to 45 minutes. Each cell
 is measured when it is characterised (steps 8 to 12), and the figure here is replaced.
+
+### 2.4 Every fragment again, step 8
+
+Step 8 added KIND to every cell module and a check of the corners to src/kappa_slice/simulation.py.
+Both are among each fragment's inputs, so `make lib` at commit cb8d197 with these changes
+characterised all eight fragments again. It took 614 s wall under make -j8 on the quiet 8-core machine.
+Every table came out as before, and only the line that names the commit and the inputs' hash changed
+in each group.

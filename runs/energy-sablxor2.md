@@ -5,7 +5,7 @@ ks_sablxor2 is a sense-amplifier based XOR/XNOR with dual-rail inputs. While CLK
 
 ## 1. Energy over the 16 transitions
 
-The figures below come from `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss`, on the schematic with `--schematic` and on the Magic extraction of the drawn cell without it, at commit 1473089 on 2026-12-20. Each output carries 2 fF.
+The figures below come from `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss`, on the schematic with `--schematic` and on the Magic extraction of the drawn cell without it, at commit fae56ef on 2026-12-20. Each output carries 2 fF. Each cycle's window starts as CLK falls and the inputs return to the spacer, so it holds one whole precharge, the one after the previous evaluation, and then one evaluation.
 
 | corner | netlist | Emin fJ | Emax fJ | mean fJ | NED % | NSD % |
 |---|---|---|---|---|---|---|
@@ -20,7 +20,7 @@ The extracted cell meets the rows sablxor2_nsd (0.2%) and sablxor2_ned (0.5%). I
 
 Each net's wiring capacitance, to every other net and to the supplies, is summed from the extraction's capacitors. Device capacitance is in the models and is not counted. The mismatch is |C_true - C_false| over the larger.
 
-The table below gives each true and false pair, as `kappa-slice pairs ks_sablxor2` reports it for build/extracted/ks_sablxor2.spice at commit 1473089 on 2026-12-20.
+The table below gives each true and false pair, as `kappa-slice pairs ks_sablxor2` reports it for build/extracted/ks_sablxor2.spice at commit fae56ef on 2026-12-20.
 
 | true | false | C true fF | C false fF | mismatch % |
 |---|---|---|---|---|
@@ -46,6 +46,6 @@ Each rail pair couples to sx + sy and to X + Y within 0.01 fF.
 
 tests/faults/sablxor2_no_balance.patch removes MBAL from the schematic and the drawing of a copy. signoff builds the copy with `make gds`, extracts it and runs the energy bench.
 
-The line below is the verdict of `signoff run signoff/kslib.toml --only faults -v` at commit 1473089 on 2026-12-20.
+The line below is the verdict of `signoff run signoff/kslib.toml --only faults -v` at commit fae56ef on 2026-12-20.
 
     pass sablxor2_no_balance: caught by spec:sablxor2_nsd: 0.798083 % (at most 0.2) at ss; 2 values from 0.71288 to 0.79808, 2 outside

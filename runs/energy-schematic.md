@@ -9,6 +9,8 @@ ks_sablxor2 is a sense-amplifier based XOR/XNOR with dual-rail inputs. While CLK
 
 Each netlist runs the method of "Resistance against power analysis of adiabatic, dynamic and differential logics", section III, in one ngspice session of benches/energy16.sp, which src/kappa_slice/energy.py fills. The session runs 18 cycles of 20 ns. The first is a warm-up, and the inputs then follow a de Bruijn order. E_k is the energy that VPWR, with VPB tied to it, delivers over the cycle that ends transition k. Every output carries 2 fF and every edge takes 50 ps. The energies of the CLK source and of the input sources are integrated apart and are not added.
 
+Each cycle's window starts as CLK falls and the dual-rail inputs return to the spacer, so it holds one whole precharge, the one after the previous evaluation, and then one evaluation. The new values arrive 1 ns after CLK rises at the middle of the cycle.
+
 ks_sablxor2 and its copy without MBAL each run in their own copy of signoff/, cells/, benches/ and src/, where signoff supplies the models (libs.tech/combined), the corner and the schematic. tests/nombal.py makes the copy without MBAL by applying tests/study/sablxor2_no_mbal.patch to it. The project itself is never patched.
 
 sky130_fd_sc_hd__xor2_1 runs on the netlist that `signoff extract signoff/kslib.toml sky130_fd_sc_hd__xor2_1` writes from the kit's GDS. Its inputs A and B change once a cycle, 1 ns after the SABL cell's CLK would rise.
@@ -17,7 +19,7 @@ The corners are tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 ## 3. Figures
 
-The figures below come from `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` for ks_sablxor2 and its copy, and from `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss` for the kit cell, at commit 1473089 on 2026-12-20. The verdicts hold them against the limits that the rows sablxor2_nsd and sablxor2_ned had when the schematic was studied, NSD 0.5% and NED 2.0%. signoff/kslib.limits.toml now sets NSD 0.2% and NED 0.5%, which `signoff run` applies to the extracted cell.
+The figures below come from `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` for ks_sablxor2 and its copy, and from `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss` for the kit cell, at commit fae56ef on 2026-12-20. The verdicts hold them against the limits that the rows sablxor2_nsd and sablxor2_ned had when the schematic was studied, NSD 0.5% and NED 2.0%. signoff/kslib.limits.toml now sets NSD 0.2% and NED 0.5%, which `signoff run` applies to the extracted cell.
 
 | netlist | corner | Emin fJ | Emax fJ | mean fJ | NED % | NSD % | against the study's limits |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +40,7 @@ tests/test_energy.py::test_signoff_sim_schematic_meets_rows runs the same `signo
 
 ## 4. The command against signoff's bench
 
-`kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic` reads the models by `.lib libs.tech/combined/sky130.lib.spice CORNER`, while signoff's header includes the same kit's continuous parameter files. The schematic, the template and the code are the same. The table below sets the output of `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic` against that of `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic`, at commit 1473089 on 2026-12-20.
+`kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic` reads the models by `.lib libs.tech/combined/sky130.lib.spice CORNER`, while signoff's header includes the same kit's continuous parameter files. The schematic, the template and the code are the same. The table below sets the output of `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss --schematic` against that of `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic`, at commit fae56ef on 2026-12-20.
 
 | corner | mean fJ, command | mean fJ, signoff sim | difference % | NSD %, command | NSD %, signoff sim |
 |---|---|---|---|---|---|
@@ -51,28 +53,30 @@ Each table is the bench's own output, read from signoff's command.log of the cor
 
 ### 5.1 ks_sablxor2, schematic
 
-The tables below are the output of `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic`, at commit 1473089 on 2026-12-20.
+The tables below are the output of `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic`, at commit fae56ef on 2026-12-20.
 
 ```
 ks_sablxor2, mode dc, corner tt (1.80 V, 25 C): signoff's netlist cells.spice
-  dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
-    k     AB      E_k fJ     CLK fJ  inputs fJ  X, Y at end
-    1  00>00     27.3420     0.2770     1.2597  0 1
-    2  00>01     27.3431     0.2765     1.2585  1 0
-    3  01>00     27.3432     0.2765     1.2596  0 1
-    4  00>10     27.3425     0.2761     1.2588  1 0
-    5  10>00     27.3424     0.2764     1.2591  0 1
-    6  00>11     27.3436     0.2758     1.2592  0 1
-    7  11>01     27.3422     0.2769     1.2590  1 0
-    8  01>01     27.3426     0.2758     1.2595  1 0
-    9  01>10     27.3426     0.2766     1.2587  1 0
-   10  10>01     27.3425     0.2767     1.2589  1 0
-   11  01>11     27.3425     0.2764     1.2591  0 1
-   12  11>10     27.3430     0.2760     1.2591  1 0
-   13  10>10     27.3421     0.2761     1.2592  1 0
-   14  10>11     27.3433     0.2758     1.2591  0 1
-   15  11>11     27.3422     0.2763     1.2590  0 1
-   16  11>00     27.3432     0.2763     1.2594  0 1
+  differential cell, dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+  supply: DC 1.80 V
+  window: each starts as CLK falls and the inputs return to the spacer; one whole precharge, then one evaluation
+    k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X, Y at 19.9 ns
+    1  00>00     27.3420    15.1900     0.2770     1.2597  0 1
+    2  00>01     27.3431    15.1906     0.2765     1.2585  1 0
+    3  01>00     27.3432    15.1907     0.2765     1.2596  0 1
+    4  00>10     27.3425    15.1903     0.2761     1.2588  1 0
+    5  10>00     27.3424    15.1902     0.2764     1.2591  0 1
+    6  00>11     27.3436    15.1909     0.2758     1.2592  0 1
+    7  11>01     27.3422    15.1902     0.2769     1.2590  1 0
+    8  01>01     27.3426    15.1903     0.2758     1.2595  1 0
+    9  01>10     27.3426    15.1903     0.2766     1.2587  1 0
+   10  10>01     27.3425    15.1903     0.2767     1.2589  1 0
+   11  01>11     27.3425    15.1903     0.2764     1.2591  0 1
+   12  11>10     27.3430    15.1905     0.2760     1.2591  1 0
+   13  10>10     27.3421    15.1901     0.2761     1.2592  1 0
+   14  10>11     27.3433    15.1907     0.2758     1.2591  0 1
+   15  11>11     27.3422    15.1901     0.2763     1.2590  0 1
+   16  11>00     27.3432    15.1907     0.2763     1.2594  0 1
   Emin   27.3420 fJ
   Emax   27.3436 fJ
   mean   27.3427 fJ
@@ -85,24 +89,26 @@ ks_sablxor2, mode dc, corner tt (1.80 V, 25 C): signoff's netlist cells.spice
 
 ```
 ks_sablxor2, mode dc, corner ss (1.60 V, 100 C): signoff's netlist cells.spice
-  dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
-    k     AB      E_k fJ     CLK fJ  inputs fJ  X, Y at end
-    1  00>00     21.5472     0.2309     0.9101  0 1
-    2  00>01     21.5475     0.2309     0.9108  1 0
-    3  01>00     21.5475     0.2309     0.9101  0 1
-    4  00>10     21.5470     0.2310     0.9100  1 0
-    5  10>00     21.5480     0.2305     0.9094  0 1
-    6  00>11     21.5488     0.2300     0.9094  0 1
-    7  11>01     21.5475     0.2302     0.9106  1 0
-    8  01>01     21.5475     0.2310     0.9106  1 0
-    9  01>10     21.5473     0.2308     0.9106  1 0
-   10  10>01     21.5486     0.2299     0.9102  1 0
-   11  01>11     21.5479     0.2309     0.9098  0 1
-   12  11>10     21.5474     0.2310     0.9107  1 0
-   13  10>10     21.5477     0.2306     0.9100  1 0
-   14  10>11     21.5477     0.2305     0.9096  0 1
-   15  11>11     21.5479     0.2306     0.9101  0 1
-   16  11>00     21.5481     0.2308     0.9099  0 1
+  differential cell, dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+  supply: DC 1.60 V
+  window: each starts as CLK falls and the inputs return to the spacer; one whole precharge, then one evaluation
+    k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X, Y at 19.9 ns
+    1  00>00     21.5472    13.4670     0.2309     0.9101  0 1
+    2  00>01     21.5475    13.4672     0.2309     0.9108  1 0
+    3  01>00     21.5475    13.4672     0.2309     0.9101  0 1
+    4  00>10     21.5470    13.4669     0.2310     0.9100  1 0
+    5  10>00     21.5480    13.4675     0.2305     0.9094  0 1
+    6  00>11     21.5488    13.4680     0.2300     0.9094  0 1
+    7  11>01     21.5475    13.4672     0.2302     0.9106  1 0
+    8  01>01     21.5475    13.4672     0.2310     0.9106  1 0
+    9  01>10     21.5473    13.4671     0.2308     0.9106  1 0
+   10  10>01     21.5486    13.4678     0.2299     0.9102  1 0
+   11  01>11     21.5479    13.4675     0.2309     0.9098  0 1
+   12  11>10     21.5474    13.4671     0.2310     0.9107  1 0
+   13  10>10     21.5477    13.4673     0.2306     0.9100  1 0
+   14  10>11     21.5477    13.4673     0.2305     0.9096  0 1
+   15  11>11     21.5479    13.4675     0.2306     0.9101  0 1
+   16  11>00     21.5481    13.4675     0.2308     0.9099  0 1
   Emin   21.5470 fJ
   Emax   21.5488 fJ
   mean   21.5477 fJ
@@ -115,28 +121,30 @@ ks_sablxor2, mode dc, corner ss (1.60 V, 100 C): signoff's netlist cells.spice
 
 ### 5.2 ks_sablxor2 without MBAL, schematic copy
 
-The tables below are the output of `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` in the copy, at commit 1473089 on 2026-12-20.
+The tables below are the output of `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` in the copy, at commit fae56ef on 2026-12-20.
 
 ```
 ks_sablxor2, mode dc, corner tt (1.80 V, 25 C): signoff's netlist cells.spice
-  dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
-    k     AB      E_k fJ     CLK fJ  inputs fJ  X, Y at end
-    1  00>00     23.9867     0.2760     0.7983  0 1
-    2  00>01     24.0403     0.2756     1.1346  1 0
-    3  01>00     24.3153     0.2752     0.9419  0 1
-    4  00>10     24.2412     0.2747     0.7473  1 0
-    5  10>00     24.0672     0.2751     0.7827  0 1
-    6  00>11     24.0749     0.2756     1.1104  0 1
-    7  11>01     24.2367     0.2749     0.7485  1 0
-    8  01>01     24.0649     0.2756     0.7835  1 0
-    9  01>10     24.0740     0.2761     1.1113  1 0
-   10  10>01     24.3164     0.2743     0.9416  1 0
-   11  01>11     24.2414     0.2745     0.7475  0 1
-   12  11>10     24.1536     0.2758     1.0559  1 0
-   13  10>10     24.2388     0.2742     0.7481  1 0
-   14  10>11     24.1525     0.2750     1.0570  0 1
-   15  11>11     24.2391     0.2745     0.7480  0 1
-   16  11>00     24.1518     0.2758     1.0570  0 1
+  differential cell, dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+  supply: DC 1.80 V
+  window: each starts as CLK falls and the inputs return to the spacer; one whole precharge, then one evaluation
+    k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X, Y at 19.9 ns
+    1  00>00     23.9867    13.3260     0.2760     0.7983  0 1
+    2  00>01     24.0403    13.3557     0.2756     1.1346  1 0
+    3  01>00     24.3153    13.5085     0.2752     0.9419  0 1
+    4  00>10     24.2412    13.4674     0.2747     0.7473  1 0
+    5  10>00     24.0672    13.3707     0.2751     0.7827  0 1
+    6  00>11     24.0749    13.3749     0.2756     1.1104  0 1
+    7  11>01     24.2367    13.4648     0.2749     0.7485  1 0
+    8  01>01     24.0649    13.3694     0.2756     0.7835  1 0
+    9  01>10     24.0740    13.3745     0.2761     1.1113  1 0
+   10  10>01     24.3164    13.5091     0.2743     0.9416  1 0
+   11  01>11     24.2414    13.4674     0.2745     0.7475  0 1
+   12  11>10     24.1536    13.4187     0.2758     1.0559  1 0
+   13  10>10     24.2388    13.4660     0.2742     0.7481  1 0
+   14  10>11     24.1525    13.4181     0.2750     1.0570  0 1
+   15  11>11     24.2391    13.4661     0.2745     0.7480  0 1
+   16  11>00     24.1518    13.4177     0.2758     1.0570  0 1
   Emin   23.9867 fJ
   Emax   24.3164 fJ
   mean   24.1622 fJ
@@ -149,24 +157,26 @@ ks_sablxor2, mode dc, corner tt (1.80 V, 25 C): signoff's netlist cells.spice
 
 ```
 ks_sablxor2, mode dc, corner ss (1.60 V, 100 C): signoff's netlist cells.spice
-  dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
-    k     AB      E_k fJ     CLK fJ  inputs fJ  X, Y at end
-    1  00>00     19.0016     0.2323     0.6194  0 1
-    2  00>01     19.0862     0.2321     0.8768  1 0
-    3  01>00     19.3067     0.2317     0.7317  0 1
-    4  00>10     19.2161     0.2322     0.5800  1 0
-    5  10>00     19.0817     0.2325     0.6060  0 1
-    6  00>11     19.1221     0.2323     0.8542  0 1
-    7  11>01     19.2125     0.2314     0.5804  1 0
-    8  01>01     19.0808     0.2322     0.6059  1 0
-    9  01>10     19.1208     0.2331     0.8550  1 0
-   10  10>01     19.3071     0.2317     0.7309  1 0
-   11  01>11     19.2160     0.2321     0.5798  0 1
-   12  11>10     19.1817     0.2321     0.8146  1 0
-   13  10>10     19.2146     0.2321     0.5802  1 0
-   14  10>11     19.1802     0.2328     0.8159  0 1
-   15  11>11     19.2145     0.2322     0.5804  0 1
-   16  11>00     19.1802     0.2328     0.8161  0 1
+  differential cell, dual-rail, precharged; 20 ns a cycle; 2 fF on X, Y
+  supply: DC 1.60 V
+  window: each starts as CLK falls and the inputs return to the spacer; one whole precharge, then one evaluation
+    k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X, Y at 19.9 ns
+    1  00>00     19.0016    11.8760     0.2323     0.6194  0 1
+    2  00>01     19.0862    11.9289     0.2321     0.8768  1 0
+    3  01>00     19.3067    12.0667     0.2317     0.7317  0 1
+    4  00>10     19.2161    12.0100     0.2322     0.5800  1 0
+    5  10>00     19.0817    11.9261     0.2325     0.6060  0 1
+    6  00>11     19.1221    11.9513     0.2323     0.8542  0 1
+    7  11>01     19.2125    12.0079     0.2314     0.5804  1 0
+    8  01>01     19.0808    11.9255     0.2322     0.6059  1 0
+    9  01>10     19.1208    11.9505     0.2331     0.8550  1 0
+   10  10>01     19.3071    12.0669     0.2317     0.7309  1 0
+   11  01>11     19.2160    12.0100     0.2321     0.5798  0 1
+   12  11>10     19.1817    11.9886     0.2321     0.8146  1 0
+   13  10>10     19.2146    12.0091     0.2321     0.5802  1 0
+   14  10>11     19.1802    11.9876     0.2328     0.8159  0 1
+   15  11>11     19.2145    12.0091     0.2322     0.5804  0 1
+   16  11>00     19.1802    11.9876     0.2328     0.8161  0 1
   Emin   19.0016 fJ
   Emax   19.3071 fJ
   mean   19.1702 fJ
@@ -179,28 +189,30 @@ ks_sablxor2, mode dc, corner ss (1.60 V, 100 C): signoff's netlist cells.spice
 
 ### 5.3 sky130_fd_sc_hd__xor2_1, extracted
 
-The tables below are the output of `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss`, at commit 1473089 on 2026-12-20.
+The tables below are the output of `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss`, at commit fae56ef on 2026-12-20.
 
 ```
 sky130_fd_sc_hd__xor2_1, mode dc, corner tt (1.80 V, 25 C): extracted build/extracted/sky130_fd_sc_hd__xor2_1.spice (signoff extract)
-  single-rail, static; 20 ns a cycle; 2 fF on X
-    k     AB      E_k fJ     CLK fJ  inputs fJ  X at end
-    1  00>00      0.0003     no CLK     0.0000  0
-    2  00>01     14.5935     no CLK     6.8275  1
-    3  01>00     20.6213     no CLK    -5.8790  0
-    4  00>10     13.8818     no CLK     7.7495  1
-    5  10>00     21.6644     no CLK    -6.2300  0
-    6  00>11     -4.5409     no CLK    16.1282  0
-    7  11>01     24.3629     no CLK    -7.6522  1
-    8  01>01      0.0504     no CLK    -0.0146  1
-    9  01>10      0.8981     no CLK     1.0365  1
-   10  10>01      3.4132     no CLK    -1.1529  1
-   11  01>11     -0.5867     no CLK     8.5395  0
-   12  11>10     21.5883     no CLK    -5.7111  1
-   13  10>10      0.0468     no CLK     0.0064  1
-   14  10>11      0.9485     no CLK     6.9407  0
-   15  11>11      0.1125     no CLK     0.0197  0
-   16  11>00     29.0650     no CLK   -11.4388  0
+  static cell, single-rail, no clock; 20 ns a cycle; 2 fF on X
+  supply: DC 1.80 V
+  window: each starts 11 ns before the inputs change
+    k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X at 19.9 ns
+    1  00>00      0.0003     0.0001     no CLK     0.0000  0
+    2  00>01     14.5935     8.1075     no CLK     6.8275  1
+    3  01>00     20.6213    11.4563     no CLK    -5.8790  0
+    4  00>10     13.8818     7.7121     no CLK     7.7495  1
+    5  10>00     21.6644    12.0358     no CLK    -6.2300  0
+    6  00>11     -4.5409    -2.5227     no CLK    16.1282  0
+    7  11>01     24.3629    13.5349     no CLK    -7.6522  1
+    8  01>01      0.0504     0.0280     no CLK    -0.0146  1
+    9  01>10      0.8981     0.4990     no CLK     1.0365  1
+   10  10>01      3.4132     1.8962     no CLK    -1.1529  1
+   11  01>11     -0.5867    -0.3259     no CLK     8.5395  0
+   12  11>10     21.5883    11.9935     no CLK    -5.7111  1
+   13  10>10      0.0468     0.0260     no CLK     0.0064  1
+   14  10>11      0.9485     0.5270     no CLK     6.9407  0
+   15  11>11      0.1125     0.0625     no CLK     0.0197  0
+   16  11>00     29.0650    16.1472     no CLK   -11.4388  0
   Emin   -4.5409 fJ
   Emax   29.0650 fJ
   mean   9.1325 fJ
@@ -213,24 +225,26 @@ sky130_fd_sc_hd__xor2_1, mode dc, corner tt (1.80 V, 25 C): extracted build/extr
 
 ```
 sky130_fd_sc_hd__xor2_1, mode dc, corner ss (1.60 V, 100 C): extracted build/extracted/sky130_fd_sc_hd__xor2_1.spice (signoff extract)
-  single-rail, static; 20 ns a cycle; 2 fF on X
-    k     AB      E_k fJ     CLK fJ  inputs fJ  X at end
-    1  00>00      0.0004     no CLK     0.0000  0
-    2  00>01     12.1645     no CLK     5.4436  1
-    3  01>00     16.5891     no CLK    -4.5690  0
-    4  00>10     11.7028     no CLK     6.0741  1
-    5  10>00     17.2829     no CLK    -4.8075  0
-    6  00>11     -3.0158     no CLK    12.7508  0
-    7  11>01     19.5851     no CLK    -5.8433  1
-    8  01>01      0.0602     no CLK    -0.0163  1
-    9  01>10      0.9159     no CLK     0.7503  1
-   10  10>01      2.7224     no CLK    -0.8777  1
-   11  01>11     -0.0004     no CLK     6.5903  0
-   12  11>10     17.5472     no CLK    -4.4092  1
-   13  10>10      0.0505     no CLK     0.0060  1
-   14  10>11      1.1137     no CLK     5.3989  0
-   15  11>11      0.1174     no CLK     0.0185  0
-   16  11>00     23.4658     no CLK    -8.7262  0
+  static cell, single-rail, no clock; 20 ns a cycle; 2 fF on X
+  supply: DC 1.60 V
+  window: each starts 11 ns before the inputs change
+    k     AB      E_k fJ     Q_k fC     CLK fJ  inputs fJ  X at 19.9 ns
+    1  00>00      0.0004     0.0003     no CLK     0.0000  0
+    2  00>01     12.1645     7.6028     no CLK     5.4436  1
+    3  01>00     16.5891    10.3682     no CLK    -4.5690  0
+    4  00>10     11.7028     7.3142     no CLK     6.0741  1
+    5  10>00     17.2829    10.8018     no CLK    -4.8075  0
+    6  00>11     -3.0158    -1.8849     no CLK    12.7508  0
+    7  11>01     19.5851    12.2407     no CLK    -5.8433  1
+    8  01>01      0.0602     0.0376     no CLK    -0.0163  1
+    9  01>10      0.9159     0.5724     no CLK     0.7503  1
+   10  10>01      2.7224     1.7015     no CLK    -0.8777  1
+   11  01>11     -0.0004    -0.0003     no CLK     6.5903  0
+   12  11>10     17.5472    10.9670     no CLK    -4.4092  1
+   13  10>10      0.0505     0.0316     no CLK     0.0060  1
+   14  10>11      1.1137     0.6961     no CLK     5.3989  0
+   15  11>11      0.1174     0.0734     no CLK     0.0185  0
+   16  11>00     23.4658    14.6661     no CLK    -8.7262  0
   Emin   -3.0158 fJ
   Emax   23.4658 fJ
   mean   7.5189 fJ
