@@ -12,7 +12,14 @@ ROOT  = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/study/sablxor2_no_mbal.patch"
 PARTS = ("signoff", "cells", "benches", "src")   # what `signoff sim` and the energy bench read
 BENCH = "energy_sablxor2_dc"
-SIM   = ["signoff", "sim", "signoff/kslib.toml", BENCH, "--schematic"]
+
+
+def sim_command(bench: str = BENCH) -> list[str]:
+    """signoff's run of one bench on the schematic."""
+    return ["signoff", "sim", "signoff/kslib.toml", bench, "--schematic"]
+
+
+SIM = sim_command()
 
 
 # --- copies -------------------------------------------------------------------------------
@@ -44,8 +51,7 @@ def copy_without_mbal(dst: Path) -> Path:
 def signoff_energy(project: Path, *extra: str,
                    bench: str = BENCH) -> tuple[dict[str, dict[str, float]], str]:
     """The figures of each corner that printed them, and the run's output."""
-    command = ["signoff", "sim", "signoff/kslib.toml", bench, "--schematic", *extra]
-    result = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=3600)
+    result = subprocess.run([*sim_command(bench), *extra], cwd=project, capture_output=True, text=True, timeout=3600)
     text = result.stdout + result.stderr
     line = re.compile(rf"^{bench} (\w+): (.*)$", re.M)
     figures = {c: {k: float(v) for k, v in (kv.split("=") for kv in found.split(", "))}

@@ -27,11 +27,11 @@ CYCLES   = len(SEQUENCE) + 1        # the warm-up, then one cycle a value
 EDGE_NS           = 0.05
 DATA_AFTER_CLK_NS = 1.0
 TSTEP_NS, TMAX_NS = 0.005, 0.01     # transient step and largest step
+TAIL_NS           = 0.5             # simulated past the last cycle, so that its end is inside
+LOAD_F            = 2e-15
 
 # period in ns of each kind that a cell module declares
 PERIOD_NS = {"differential": 20.0, "dynamic": 10.0, "static": 20.0}
-TAIL_NS           = 0.5             # simulated past the last cycle, so that its end is inside
-LOAD_F            = 2e-15
 
 CLOCK        = "CLK"
 OUTPUTS      = ("X", "Y")
@@ -133,9 +133,8 @@ def pins_of(ports: list[str], cell: str, kind: str) -> Pins:
     pins = Pins(list(ports), outputs, clock, inputs, kind)
 
     # the declared kind against the ports
-    dual_ports = {"differential": pins.dual, "dynamic": bool(clock) and not pins.dual,
-                  "static": not clock}
-    if not dual_ports[kind]:
+    fits = {"differential": pins.dual, "dynamic": bool(clock) and not pins.dual, "static": not clock}
+    if not fits[kind]:
         raise EnergyError(f"{cell} is declared {kind}, but its ports make it {pins.style}")
     return pins
 
@@ -152,15 +151,23 @@ def cycle_values() -> list[str]:
 
 def levels(pins: Pins, mode: str = "dc") -> dict[str, list[tuple[float, int]]]:
     """Each driven pin's level changes as (start of the edge in ns, 0 or 1), the DC level first."""
+    # Cycle c starts at c T with CLK falling, and CLK rises at T/2 in both modes. On a DC supply
+    # the dual-rail inputs of a clocked cell sit at the spacer (0, 0) until 1 ns after CLK rises
+    # and then take the cycle's value. A cell without CLK takes each value at that same instant,
+    # and this project changes the single-rail inputs of a clocked cell at the start of the cycle,
+    # in precharge. Under the power clock the quarters are wait, ramp up, hold and ramp down. Every
+    # dual-rail input sits at the spacer through wait, and every input takes the cycle's value as
+    # ramp up starts.
     check_mode(mode)
-    if mode == "powerclock":
-        return powerclock_levels(pins)
-
-    # Cycle c starts at c T with CLK falling, and CLK rises at T/2. Dual-rail inputs of a clocked
-    # cell sit at the spacer (0, 0) until 1 ns after CLK rises and then take the cycle's value. A
-    # cell without CLK takes each value at that same instant. This project changes the single-rail
-    # inputs of a clocked cell at the start of the cycle, in precharge.
-    period, half = pins.period_ns, pins.period_ns / 2
+    period = pins.period_ns
+    if mode == "dc":
+        spacer    = bool(pins.clock)
+        dual_at   = period / 2 + DATA_AFTER_CLK_NS
+        single_at = 0.0 if pins.clock else dual_at
+    else:
+        spacer    = True
+        dual_at   = period / 4
+        single_at = period / 4
     values = cycle_values()
     changes: dict[str, list[tuple[float, int]]] = {}
 
@@ -168,62 +175,24 @@ def levels(pins: Pins, mode: str = "dc") -> dict[str, list[tuple[float, int]]]:
     if pins.clock:
         events = [(0.0, 0)]
         for c in range(CYCLES):
-            events += [(c * period, 0), (c * period + half, 1)]
+            events += [(c * period, 0), (c * period + period / 2, 1)]
         changes[pins.clock] = events
 
     # inputs
     for i, rails in enumerate(pins.inputs):
         bit = [int(value[i]) for value in values]
-        if len(rails) == 2 and pins.clock:
+        if len(rails) == 2 and spacer:
             true_events, false_events = [(0.0, 0)], [(0.0, 0)]
             for c in range(CYCLES):
-                data_at = c * period + half + DATA_AFTER_CLK_NS
-                true_events += [(c * period, 0), (data_at, bit[c])]
-                false_events += [(c * period, 0), (data_at, 1 - bit[c])]
+                true_events += [(c * period, 0), (c * period + dual_at, bit[c])]
+                false_events += [(c * period, 0), (c * period + dual_at, 1 - bit[c])]
             changes[rails[0]], changes[rails[1]] = true_events, false_events
         else:
-            events = [(0.0, bit[0])]
-            for c in range(CYCLES):
-                start = c * period if pins.clock else c * period + half + DATA_AFTER_CLK_NS
-                events.append((start, bit[c]))
+            at = dual_at if len(rails) == 2 else single_at
+            events = [(0.0, bit[0])] + [(c * period + at, bit[c]) for c in range(CYCLES)]
             changes[rails[0]] = events
             if len(rails) == 2:
-                changes[rails[1]] = [(at, 1 - level) for at, level in events]
-    return changes
-
-
-def powerclock_levels(pins: Pins) -> dict[str, list[tuple[float, int]]]:
-    # The cycle's four quarters are wait, ramp up, hold and ramp down. CLK is 0 through wait and
-    # ramp up and 1 through hold and ramp down. Dual-rail inputs, of a cell with or without CLK,
-    # sit at the spacer through wait and hold the cycle's value from the start of ramp up to the
-    # end of ramp down. Single-rail inputs change at the start of ramp up.
-    period = pins.period_ns
-    quarter = period / 4
-    values = cycle_values()
-    changes: dict[str, list[tuple[float, int]]] = {}
-
-    # clock
-    if pins.clock:
-        events = [(0.0, 0)]
-        for c in range(CYCLES):
-            events += [(c * period, 0), (c * period + 2 * quarter, 1)]
-        changes[pins.clock] = events
-
-    # inputs
-    for i, rails in enumerate(pins.inputs):
-        bit = [int(value[i]) for value in values]
-        if len(rails) == 2:
-            true_events, false_events = [(0.0, 0)], [(0.0, 0)]
-            for c in range(CYCLES):
-                data_at = c * period + quarter
-                true_events += [(c * period, 0), (data_at, bit[c])]
-                false_events += [(c * period, 0), (data_at, 1 - bit[c])]
-            changes[rails[0]], changes[rails[1]] = true_events, false_events
-        else:
-            events = [(0.0, bit[0])]
-            for c in range(CYCLES):
-                events.append((c * period + quarter, bit[c]))
-            changes[rails[0]] = events
+                changes[rails[1]] = [(time, 1 - level) for time, level in events]
     return changes
 
 
