@@ -75,7 +75,7 @@ The table below gives internal energy at the same point. Where several groups ar
 | A or B to X of sky130_fd_sc_hd__xor2_1, rise_power + fall_power | – | 14.6152 to 16.5769 | – | fJ |
 | A to Y of sky130_fd_sc_hd__inv_1, rise_power + fall_power | – | – | 5.3451 | fJ |
 
-The table below gives the energy that the supply delivers in each cycle of the 16-transition bench at tt, as the run reports hold it. For ks_sablxor2, runs/energy-sablxor2.md says: "The figures below come from `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss`, on the schematic with `--schematic` and on the Magic extraction of the drawn cell without it, at commit 1473089 on 2026-12-20." For sky130_fd_sc_hd__xor2_1, runs/energy-schematic.md says: "The figures below come from `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` for ks_sablxor2 and its copy, and from `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss` for the kit cell, at commit 1473089 on 2026-12-20."
+The table below gives the energy that the supply delivers in each cycle of the 16-transition bench at tt, as the run reports hold it. For ks_sablxor2, runs/energy-sablxor2.md says: "The figures below come from `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss`, on the schematic with `--schematic` and on the Magic extraction of the drawn cell without it, at commit fae56ef on 2026-12-20." For sky130_fd_sc_hd__xor2_1, runs/energy-schematic.md says: "The figures below come from `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` for ks_sablxor2 and its copy, and from `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss` for the kit cell, at commit fae56ef on 2026-12-20."
 
 | figure | kslib ks_sablxor2 | kit sky130_fd_sc_hd__xor2_1 | kit sky130_fd_sc_hd__inv_1 | unit |
 |---|---|---|---|---|
@@ -146,7 +146,7 @@ The table below gives internal energy at the same point. Where several groups ar
 | A or B to X of sky130_fd_sc_hd__xor2_1, rise_power + fall_power | – | 12.4697 to 13.7615 | – | fJ |
 | A to Y of sky130_fd_sc_hd__inv_1, rise_power + fall_power | – | – | 4.7557 | fJ |
 
-The table below gives the energy that the supply delivers in each cycle of the 16-transition bench at ss, as the run reports hold it. For ks_sablxor2, runs/energy-sablxor2.md says: "The figures below come from `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss`, on the schematic with `--schematic` and on the Magic extraction of the drawn cell without it, at commit 1473089 on 2026-12-20." For sky130_fd_sc_hd__xor2_1, runs/energy-schematic.md says: "The figures below come from `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` for ks_sablxor2 and its copy, and from `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss` for the kit cell, at commit 1473089 on 2026-12-20."
+The table below gives the energy that the supply delivers in each cycle of the 16-transition bench at ss, as the run reports hold it. For ks_sablxor2, runs/energy-sablxor2.md says: "The figures below come from `kappa-slice energy ks_sablxor2 --mode dc --corner tt,ss`, on the schematic with `--schematic` and on the Magic extraction of the drawn cell without it, at commit fae56ef on 2026-12-20." For sky130_fd_sc_hd__xor2_1, runs/energy-schematic.md says: "The figures below come from `signoff sim signoff/kslib.toml energy_sablxor2_dc --schematic` for ks_sablxor2 and its copy, and from `kappa-slice energy sky130_fd_sc_hd__xor2_1 --corner tt,ss` for the kit cell, at commit fae56ef on 2026-12-20."
 
 | figure | kslib ks_sablxor2 | kit sky130_fd_sc_hd__xor2_1 | kit sky130_fd_sc_hd__inv_1 | unit |
 |---|---|---|---|---|
