@@ -368,7 +368,8 @@ table below gives M1 to M5 and what shows each fix.
        boundary and give 0.467%, and windows that end them there give 0.514%.
      - The bench keeps the plan's phase, and no limit or phase has moved. Each table that
        ``kappa-slice energy`` prints states its window in a line of its own
-       (``tests/test_energy.py::test_powerclock_table_states_supply_and_window``), and
+       (``tests/test_energy.py::test_good_log_gives_table`` and
+       ``test_powerclock_table_states_supply_and_window``), and
        ``runs/energy-schematic.md``, ``runs/energy-sablxor2.md`` and ``runs/energy-powerclock.md``
        state it in their text.
    * - M3

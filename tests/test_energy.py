@@ -379,6 +379,9 @@ def test_good_log_gives_table(tmp_path, monkeypatch, capsys):
     rc, out = run_with_log(tmp_path, monkeypatch, capsys, good_records() + ["KS end 18"])
     assert rc == 0
     assert "NSD    0.0000 %" in out.out and "=" not in out.out
+    assert "  supply: DC 1.80 V\n" in out.out
+    assert "  window: each starts as CLK falls and the inputs return to the spacer; one whole " \
+           "precharge, then one evaluation\n" in out.out
     assert (tmp_path / "out/ks_sablxor2/dc/tt/values.csv").is_file()
     assert not (tmp_path / "out/ks_sablxor2/dc/.tt.partial").exists()
 

@@ -35,7 +35,7 @@ schematic, its drawing or the characteriser changed.
 `make test` runs `make allcells` (which draws first), pytest and `signoff run signoff/kslib.toml`, and
 then prints the open items.
 The last line before the open items is signoff's verdict, which section 3 explains. In the latest run
-recorded in runs/ci-time.md (step 7, at commits e688862 and e6b8731) the verdict was `SIGNOFF OPEN`.
+recorded in runs/ci-time.md (step 8, at commit 1c8e585) the verdict was `SIGNOFF OPEN`.
 
 ## 3. What it needs
 

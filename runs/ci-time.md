@@ -275,6 +275,40 @@ check now judges the block's uses, lvs and drc items.
 | abutment | 17 s | 20 s |
 | faults | 27 s | 22 s |
 
+### 1.10 Step 8 (the power clock), at commit 1c8e585
+
+Step 8 was run at commit 1c8e585 on 8 cores. The table below gives its times. The verdict was SIGNOFF
+OPEN, with every open item on signoff/pending, and `.ci/run` exited 0.
+
+| what | 8 cores |
+|---|---|
+| whole `.ci/run` (pip install, `make allcells`, pytest, signoff, pending) | 298 s |
+| pytest | 236 s (542 passed, 4 xfailed) |
+
+pytest grew by the power-clock tests of tests/test_energy.py and by tests/test_powerclock_study.py.
+Their slowest part is the fixture that runs signoff's power-clock bench on the schematic with and
+without MBAL, which took 15.7 s when timed alone with `pytest --durations` at commit 440bbb1. The
+spec check now also runs energy_sablxor2_pc at tt and ss on the extracted cell.
+
+The signoff checks of the same run took the times below, as printed by `signoff run`.
+
+| check | 8 cores |
+|---|---|
+| lock | 0 s |
+| original | 1 s |
+| rebuilt | 1 s |
+| lvs | 2 s |
+| pex | 2 s |
+| lef | 4 s |
+| liberty | 4 s |
+| drc | 10 s |
+| spec | 13 s |
+| logic | 13 s |
+| routed | 13 s |
+| arcs | 17 s |
+| faults | 19 s |
+| abutment | 19 s |
+
 ## 2. Characterisation
 
 CI never characterises (design review F11). `make test` and `.ci/run` call `make gds`, not `make lib`.
