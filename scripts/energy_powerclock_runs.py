@@ -82,10 +82,10 @@ def run(args: list[str], cwd: Path, what: str) -> str:
 
 def extracted_copy_without_mbal(folder: Path) -> Path:
     """A project copy with the fault patch, drawn again; its extraction follows on first use."""
-    nombal.copy_project(folder, PARTS)
-    result = subprocess.run(["git", "apply", str(FAULT)], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        die(f"git apply {FAULT.name}: {result.stderr.strip()}")
+    try:
+        nombal.copy_patched(folder, FAULT, PARTS)
+    except RuntimeError as e:
+        die(str(e))
     run([sys.executable, "-m", "kappa_slice.cli", "cell", CELL, "--rules", "rules/t16.py", "-o",
          "build/cells"], folder, "drawing the copy without MBAL")
     return folder
@@ -102,7 +102,8 @@ def values(path: Path) -> dict[str, dict[str, float]]:
             table[name][transition] = float(value)
         elif not transition:
             table["figures"][name] = float(value)
-    if len(table["e"]) != 16 or len(table["q"]) != 16 or set(table["figures"]) != set(energy.FIGURES) | {"sigma_fj"}:
+    figures = set(energy.FIGURES) | {"sigma_fj"}
+    if len(table["e"]) != 16 or len(table["q"]) != 16 or set(table["figures"]) != figures:
         die(f"{path}: not 16 energies, 16 charges and the figures")
     return table
 
@@ -249,7 +250,8 @@ def main() -> None:
     # signoff's figures against the table's
     gap = 0.0
     for corner in CORNERS:
-        line = next((found for found in signoff_lines if found.startswith(f"energy_sablxor2_pc {corner}:")), None)
+        head = f"energy_sablxor2_pc {corner}:"
+        line = next((found for found in signoff_lines if found.startswith(head)), None)
         if line is None:
             die(f"signoff sim printed no figures at {corner}")
         for key in ("nsd_pct", "ned_pct"):
@@ -277,12 +279,13 @@ def main() -> None:
     # probe rows
     probe_rows = []
     for (name, corner), figures in zip(probes, stripped):
-        probe_rows.append(f"| {name} | {figures['dropped']} | {corner.name} | {figures['mean_fj']:.3f} | "
-                          f"{figures['ned_pct']:.4f} | {figures['nsd_pct']:.4f} |")
+        probe_rows.append(f"| {name} | {figures['dropped']} | {corner.name} | "
+                          f"{figures['mean_fj']:.3f} | {figures['ned_pct']:.4f} | "
+                          f"{figures['nsd_pct']:.4f} |")
     by_probe = {(name, corner.name): figures for (name, corner), figures in zip(probes, stripped)}
     under = [name for name in REMOVED
-             if all(by_probe[(name, c)]["nsd_pct"] <= nsd_max and by_probe[(name, c)]["ned_pct"] <= ned_max
-                    for c in CORNERS)]
+             if all(by_probe[(name, c)]["nsd_pct"] <= nsd_max
+                    and by_probe[(name, c)]["ned_pct"] <= ned_max for c in CORNERS)]
 
     dpdn = {rail: sum(capacitance.between(rail, net) for net in ("u", "v", "cm")) * 1e15
             for rail in ("A", "A_N")}

@@ -32,12 +32,18 @@ def copy_project(dst: Path, parts: tuple[str, ...] = PARTS) -> Path:
     return dst
 
 
+def copy_patched(dst: Path, patch: Path, parts: tuple[str, ...] = PARTS) -> Path:
+    """A project copy under dst with one patch applied."""
+    copy_project(dst, parts)
+    result = subprocess.run(["git", "apply", str(patch)], cwd=dst, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"git apply {patch.name} failed: {result.stderr.strip()}")
+    return dst
+
+
 def copy_without_mbal(dst: Path) -> Path:
     """A project copy under dst with the study patch applied."""
-    copy_project(dst)
-    result = subprocess.run(["git", "apply", str(PATCH)], cwd=dst, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"git apply {PATCH.name} failed: {result.stderr.strip()}")
+    copy_patched(dst, PATCH)
 
     # MBAL gone from the schematic
     schematic = (dst / "cells/ks_sablxor2.spice").read_text()

@@ -357,7 +357,8 @@ def test_load_refused(text):
 # --- the command: a garbled log, an unknown cell or mode ----------------------------------
 
 def good_records(e=27.34e-15, n=energy.CYCLES) -> list[str]:
-    return [f"KS {c} e={e:.6g} q={e / 1.8:.6g} eclk=2.7e-16 ein=1.26e-15 v_X={1.8 * (c % 2)} v_Y={1.8 * (1 - c % 2)}"
+    return [f"KS {c} e={e:.6g} q={e / 1.8:.6g} eclk=2.7e-16 ein=1.26e-15 v_X={1.8 * (c % 2)} "
+            f"v_Y={1.8 * (1 - c % 2)}"
             for c in range(n)]
 
 
@@ -429,7 +430,8 @@ def test_module_without_kind_is_refused(monkeypatch, capsys):
     monkeypatch.delattr(sablxor2, "KIND")
     assert cli.main(["energy", "ks_sablxor2", "--mode", "powerclock", "--schematic"]) == 2
     err = capsys.readouterr().err.strip().splitlines()
-    assert len(err) == 1 and "ks_sablxor2: its module kappa_slice.cells.sablxor2 declares no KIND" in err[0]
+    assert len(err) == 1
+    assert "ks_sablxor2: its module kappa_slice.cells.sablxor2 declares no KIND" in err[0]
 
 
 def test_physical_cell_is_refused(monkeypatch, capsys):
@@ -441,7 +443,8 @@ def test_physical_cell_is_refused(monkeypatch, capsys):
 
 @pytest.mark.parametrize("edit, why", [
     (lambda text: text.replace("vdd = 1.6\n", "", 1), "corner ss has no vdd"),
-    (lambda text: text.replace("vdd = 1.6\n", "vdd = 0.0\n", 1), "corner ss has a supply voltage of 0 V"),
+    (lambda text: text.replace("vdd = 1.6\n", "vdd = 0.0\n", 1),
+     "corner ss has a supply voltage of 0 V"),
     (lambda text: text.replace("vdd = 1.6\n", 'vdd = "high"\n', 1), "is not a number"),
 ])
 def test_corner_without_supply_voltage(tmp_path, monkeypatch, capsys, edit, why):

@@ -275,39 +275,40 @@ check now judges the block's uses, lvs and drc items.
 | abutment | 17 s | 20 s |
 | faults | 27 s | 22 s |
 
-### 1.10 Step 8 (the power clock), at commit 1c8e585
+### 1.10 Step 8 (the power clock), at commits 1c8e585 and 44a0d49
 
-Step 8 was run at commit 1c8e585 on 8 cores. The table below gives its times. The verdict was SIGNOFF
-OPEN, with every open item on signoff/pending, and `.ci/run` exited 0.
+Step 8 was run on 8 cores at commit 1c8e585 and on 2 cores at commit 44a0d49, which adds the test of
+the DC table's supply and window lines and this section. The table below gives their times. Both
+verdicts were SIGNOFF OPEN, with every open item on signoff/pending, and `.ci/run` exited 0 each time.
 
-| what | 8 cores |
-|---|---|
-| whole `.ci/run` (pip install, `make allcells`, pytest, signoff, pending) | 298 s |
-| pytest | 236 s (542 passed, 4 xfailed) |
+| what | 8 cores (1c8e585) | 2 cores (44a0d49) |
+|---|---|---|
+| whole `.ci/run` (pip install, `make allcells`, pytest, signoff, pending) | 298 s | 432 s |
+| pytest | 236 s (542 passed, 4 xfailed) | 343 s (542 passed, 4 xfailed) |
 
 pytest grew by the power-clock tests of tests/test_energy.py and by tests/test_powerclock_study.py.
 Their slowest part is the fixture that runs signoff's power-clock bench on the schematic with and
 without MBAL, which took 15.7 s when timed alone with `pytest --durations` at commit 440bbb1. The
 spec check now also runs energy_sablxor2_pc at tt and ss on the extracted cell.
 
-The signoff checks of the same run took the times below, as printed by `signoff run`.
+The signoff checks of the same runs took the times below, as printed by `signoff run`.
 
-| check | 8 cores |
-|---|---|
-| lock | 0 s |
-| original | 1 s |
-| rebuilt | 1 s |
-| lvs | 2 s |
-| pex | 2 s |
-| lef | 4 s |
-| liberty | 4 s |
-| drc | 10 s |
-| spec | 13 s |
-| logic | 13 s |
-| routed | 13 s |
-| arcs | 17 s |
-| faults | 19 s |
-| abutment | 19 s |
+| check | 8 cores | 2 cores |
+|---|---|---|
+| lock | 0 s | 1 s |
+| original | 1 s | 3 s |
+| rebuilt | 1 s | 1 s |
+| lvs | 2 s | 6 s |
+| pex | 2 s | 6 s |
+| lef | 4 s | 5 s |
+| liberty | 4 s | 5 s |
+| drc | 10 s | 10 s |
+| spec | 13 s | 47 s |
+| logic | 13 s | 36 s |
+| routed | 13 s | 27 s |
+| arcs | 17 s | 46 s |
+| faults | 19 s | 19 s |
+| abutment | 19 s | 27 s |
 
 ## 2. Characterisation
 
