@@ -261,15 +261,16 @@ def main() -> None:
             gap = max(gap, abs(float(found.group(1)) - drawn[corner]["figures"][key]))
 
     # grids, effects and transitions of the drawn cell
-    grids, effect_rows = [], []
+    grids, effect_rows, top = [], [], {}
     for corner in CORNERS:
         table = drawn[corner]
         grids += [f"At {corner}, E_k in fJ:", "", *grid(table, "e"), "",
                   f"At {corner}, Q_k in fC:", "", *grid(table, "q"), ""]
-        for name, de, dq in effects(table):
+        ranked = effects(table)
+        top[corner] = ranked[:2]
+        for name, de, dq in ranked:
             mean = table["figures"]["mean_fj"]
             effect_rows.append(f"| {corner} | {name} | {de:+.4f} | {100 * de / mean:+.3f} | {dq:+.4f} |")
-    top = {corner: effects(drawn[corner])[:2] for corner in CORNERS}
     extremes = []
     for corner in CORNERS:
         e = drawn[corner]["e"]
