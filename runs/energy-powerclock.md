@@ -5,7 +5,7 @@ ks_sablxor2 is a sense-amplifier based XOR/XNOR with dual-rail inputs and the al
 
 ## 1. Schematic and extraction, with and without MBAL
 
-The table below comes from `kappa-slice energy ks_sablxor2 --mode MODE --corner tt,ss` with MODE dc and powerclock, at commit 9405752 on 2026-12-20. The schematic runs with `--schematic`. The copy without MBAL is tests/study/sablxor2_no_mbal.patch on a copy of the project for the schematic, and tests/faults/sablxor2_no_balance.patch on a copy drawn again and extracted with `signoff extract` for the extraction.
+The table below comes from `kappa-slice energy ks_sablxor2 --mode MODE --corner tt,ss` with MODE dc and powerclock, at commit 5f1447e on 2026-12-20. The schematic runs with `--schematic`. The copy without MBAL is tests/study/sablxor2_no_mbal.patch on a copy of the project for the schematic, and tests/faults/sablxor2_no_balance.patch on a copy drawn again and extracted with `signoff extract` for the extraction.
 
 | netlist | MBAL | corner | mode | mean fJ | NED % | NSD % |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The table below comes from `kappa-slice energy ks_sablxor2 --mode MODE --corner 
 The drawn cell misses sablxor2_nsd_pc (0.2%) and sablxor2_ned_pc (0.5%) under the power clock. Its worst corner gives NSD 0.2141% and NED 0.7888%.
 Without MBAL the schematic's NSD under the power clock is at least 0.2894%, over the 0.2% of sablxor2_nsd_pc at both corners.
 
-The lines below are what `signoff sim signoff/kslib.toml energy_sablxor2_pc` printed at commit 9405752 on 2026-12-20. They come from signoff's own extraction and header, and their NSD and NED differ from the extracted cell's in the table by at most 0.0023 percentage points.
+The lines below are what `signoff sim signoff/kslib.toml energy_sablxor2_pc` printed at commit 5f1447e on 2026-12-20. They come from signoff's own extraction and header, and their NSD and NED differ from the extracted cell's in the table by at most 0.0023 percentage points.
 
     energy_sablxor2_pc tt: ned_pct=0.78701, nsd_pct=0.21338, emin_fj=27.848, emax_fj=28.068, mean_fj=27.966
     energy_sablxor2_pc ss: ned_pct=0.74217, nsd_pct=0.20571, emin_fj=23.619, emax_fj=23.795, mean_fj=23.715
@@ -38,7 +38,7 @@ The lines below are what `signoff sim signoff/kslib.toml energy_sablxor2_pc` pri
 
 ## 2. The 16 transitions of the extracted cell
 
-The tables below give E_k and Q_k of the extracted cell under the power clock, from the same run of `kappa-slice energy ks_sablxor2 --mode powerclock --corner tt,ss` at commit 9405752 on 2026-12-20. The previous input AB runs down and the present input AB runs across.
+The tables below give E_k and Q_k of the extracted cell under the power clock, from the same run of `kappa-slice energy ks_sablxor2 --mode powerclock --corner tt,ss` at commit 5f1447e on 2026-12-20. The previous input AB runs down and the present input AB runs across.
 
 At tt, E_k in fJ:
 
@@ -129,7 +129,7 @@ The probe below removes one group of wiring capacitors from a copy of the extrac
 
 Removing 'every wiring capacitor', or 'A or A_N to any net', or 'A or A_N to u, v, cm' brings both rows within their limits at tt and ss.
 
-The next table gives each input rail's coupling capacitance in build/extracted/ks_sablxor2.spice at commit 9405752 on 2026-12-20, to the nets that swing with the supply, to ground, to CLK and to the nodes of the pull-down network. Device capacitance is in the models and is not counted.
+The next table gives each input rail's coupling capacitance in build/extracted/ks_sablxor2.spice at commit 5f1447e on 2026-12-20, to the nets that swing with the supply, to ground, to CLK and to the nodes of the pull-down network. Device capacitance is in the models and is not counted.
 
 | rail | VPWR + VPB fF | VGND + VNB fF | CLK fF | dx fF | dy fF | u fF | v fF | cm fF | total fF |
 |---|---|---|---|---|---|---|---|---|---|
@@ -153,7 +153,7 @@ The next table gives each true and false pair's wiring capacitance from `kappa-s
 
 ## 4. The kit's sky130_fd_sc_hd__xor2_1
 
-The table below comes from `kappa-slice energy sky130_fd_sc_hd__xor2_1 --mode MODE --corner tt,ss` with MODE dc and powerclock, on its extraction by `signoff extract`, at commit 9405752 on 2026-12-20. Under the power clock its inputs take the cycle's value as ramp up starts, and its cycle is 20 ns.
+The table below comes from `kappa-slice energy sky130_fd_sc_hd__xor2_1 --mode MODE --corner tt,ss` with MODE dc and powerclock, on its extraction by `signoff extract`, at commit 5f1447e on 2026-12-20. Under the power clock its inputs take the cycle's value as ramp up starts, and its cycle is 20 ns.
 
 | corner | mode | Emin fJ | Emax fJ | mean fJ | NED % | NSD % |
 |---|---|---|---|---|---|---|
