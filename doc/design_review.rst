@@ -411,9 +411,12 @@ and R13 minor. The table below gives R9 to R13 and what shows each fix.
        ``kappa-slice allcells --cells ks_tap,ks_inv_2,ks_c2,ks_sablxor2`` ends with
        ``[ERROR DRT-0073] No access point for sablxor2_0/A (ks_sablxor2).`` (``runs/allcells.md``,
        section 2). ``tests/test_block.py::test_pin_without_access_names_drt_0073`` lays met1 OBS
-       over ks_inv_2's A pin in a copy of its LEF and requires the same line, naming the cell. Step 9
-       draws the cell again with every signal pin across three met1 tracks and brings the LEF test
-       that counts them.
+       over ks_inv_2's A pin in a copy of its LEF and requires the same line, naming the cell. The
+       LEF writes each signal pin's own li1 and met1 as its PORT and only other nets' metal as OBS
+       (``tests/test_lef.py::test_pin_writes_its_own_metal``). ks_inv_2's A pin spans the tracks
+       at 1.87, 2.21 and 2.55 um (``tests/test_lef.py::test_inv_2_a_pin_spans_three_tracks``).
+       Step 9 draws ks_sablxor2 again with every signal pin across three met1 tracks and brings the
+       LEF test that counts them for every cell.
    * - R10
      - One command bench cannot see several cells, so ``pairs_cells`` over every dual-rail cell has
        no netlist for all but one.

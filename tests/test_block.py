@@ -316,7 +316,7 @@ def test_pin_without_access_names_drt_0073(tmp_path):
     shutil.copytree(CELLS, cells_dir)
     lef = cells_dir / "ks_inv_2.lef"
     text = lef.read_text()
-    assert "RECT 0.145 1.825 0.435 2.775 ;" in text
+    assert "RECT 0.145 1.745 0.435 2.775 ;" in text
     lef.write_text(text.replace("  OBS\n", "  OBS\n      LAYER met1 ;\n"
                                            "        RECT 0.000 1.500 1.380 3.100 ;\n", 1))
     out = tmp_path / "out"

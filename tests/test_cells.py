@@ -69,15 +69,15 @@ def test_inv_2_devices_as_schematic(table):
 
 
 # committed ks_inv_2: shapes and labels in drawing order
-INV_2_DIGEST = "7e7b2b1273b3512aed527453d85b46c9ffa9b01bd504f0c63179ac464ff25b94"
+INV_2_DIGEST = "c33f032a997ee5d926740171d1b1525e5c5dbbc034c8b12756e34b3e9fe741a4"
 
 
 def test_inv_2_unchanged(table):
     import hashlib
     from kappa_slice import views
-    canvas, _, module = draw("ks_inv_2", table)
+    canvas, schematic, module = draw("ks_inv_2", table)
     assert hashlib.sha256(repr((canvas.shapes, canvas.labels)).encode()).hexdigest() == INV_2_DIGEST
-    assert views.lef_text(canvas, module.PINS) == (ROOT / "lef/ks_inv_2.lef").read_text()
+    assert views.lef_text(canvas, schematic, module.PINS) == (ROOT / "lef/ks_inv_2.lef").read_text()
 
 
 def test_c2_devices_as_schematic(table):
@@ -91,14 +91,14 @@ def test_c2_devices_as_schematic(table):
 
 
 def test_c2_state_labelled_not_a_pin(table):
-    canvas, _, module = draw("ks_c2", table)
+    canvas, schematic, module = draw("ks_c2", table)
     (lab,) = [l for l in canvas.labels if l[1] == "state"]
     layer, _, x, y = lab
     assert layer == "li1.label"
     assert any(r[0] <= x <= r[2] and r[1] <= y <= r[3] for r in canvas.on("li1.drawing"))
     assert "state" not in canvas.pins and "state" not in module.PINS
     from kappa_slice import views
-    assert "PIN state" not in views.lef_text(canvas, module.PINS)
+    assert "PIN state" not in views.lef_text(canvas, schematic, module.PINS)
 
 
 def test_c2_keeper_pitch_and_offset(table):

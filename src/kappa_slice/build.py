@@ -148,7 +148,7 @@ def write_views(names: list[str], table: RuleTable, root: Path, out: Path) -> li
         for canvas, schematic, module in drawn:
             cell = canvas.name
             views.write_gds(canvas, staging / f"{cell}.gds")
-            (staging / f"{cell}.lef").write_text(views.lef_text(canvas, module.PINS,
+            (staging / f"{cell}.lef").write_text(views.lef_text(canvas, schematic, module.PINS,
                                                                 tap=getattr(module, "WELLTAP", False)))
             (staging / f"{cell}.cdl").write_text(views.cdl_text(schematic, module.PINS, module.SCHEMATIC))
             (staging / f"{cell}.v").write_text(verilog(cell, schematic, module, root))

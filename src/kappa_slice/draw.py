@@ -422,13 +422,19 @@ def diffusion_row(canvas: Canvas, kind: str, y0: int, w: int, x_first: int, item
 # --- contacts and vias -----------------------------------------------------------------------
 
 def li1_over_column(canvas: Canvas, cuts: list[Rect], left: int = 0, right: int = 0,
-                    down_to: int | None = None, up_to: int | None = None) -> Rect:
-    """li.5 beyond the end cuts, left and right beyond the sides, stretched to down_to and up_to."""
+                    down_to: int | None = None, up_to: int | None = None, ends: int | None = None) -> Rect:
+    """ends (li.5 by default) beyond the end cuts, left and right beyond the sides, stretched to
+    down_to and up_to."""
     enc = canvas.table.nm("li.5")
+    if ends is None:
+        ends = enc
+    elif ends < enc and min(left, right) < enc:
+        raise DrawError(f"{canvas.name}: li1 over a contact column ends {ends} nm past its cuts "
+                        f"without li.5 = {enc} nm on both sides")
     x0 = min(r[0] for r in cuts) - left
     x1 = max(r[2] for r in cuts) + right
-    y0 = min(r[1] for r in cuts) - enc
-    y1 = max(r[3] for r in cuts) + enc
+    y0 = min(r[1] for r in cuts) - ends
+    y1 = max(r[3] for r in cuts) + ends
     if down_to is not None:
         y0 = min(y0, down_to)
     if up_to is not None:

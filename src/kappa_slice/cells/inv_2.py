@@ -36,7 +36,9 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     enc = table.nm("li.5")
 
     # sources to the rails
-    li1_over_column(canvas, n_row.contacts[xs], right=enc, down_to=0)
+    # The VGND column is enclosed left and right, not above its top cut, so that A's pin below
+    # it reaches a third met1 track.
+    source_n = li1_over_column(canvas, n_row.contacts[xs], left=enc, right=enc, down_to=0, ends=0)
     li1_over_column(canvas, p_row.contacts[xs], right=enc, up_to=t16.height)
 
     # Y pin over both drains
@@ -56,7 +58,7 @@ def draw(canvas: Canvas, schematic: Subckt) -> None:
     canvas.rect("poly.drawing", pad[0], pad[1], gate[2], pad[3])
 
     # A pin on the first track
-    src_top = max(r[3] for r in n_row.contacts[xs]) + enc
+    src_top = source_n[3]
     src_bot = min(r[1] for r in p_row.contacts[xs]) - enc
     a = (t16.track_off - lw, src_top + table.nm("li.3"), cut[2] + enc, src_bot - table.nm("li.3"))
     canvas.pin("A", "li1", a, at=(t16.track_off, yc))

@@ -121,6 +121,7 @@ Every cell is drawn on the template t16, whose features are given below.
 | npc | one band for poly contacts, 2.065 to 2.535 um unless the cell asks for its own (1.24 to 2.965 um in ks_c2) |
 | markers | areaid.sc (81/4) and prBoundary (235/4) over the cell |
 | pins | li1 (67/16 with 67/5 text), over a vertical li1 track (0.46 um pitch, offset 0.23 um) |
+| LEF pins | each signal pin's own li1 and met1 as PORT shapes, other nets' metal as OBS, and VPWR and VGND as their met1 rails |
 | body pins | VPB (nwell) and VNB (substrate) |
 | nfet width | at least 0.42 um, the narrowest nfet_01v8 with a model bin at every corner |
 | gate length | 0.15 um, but 1.0 um for a keeper's long gate |

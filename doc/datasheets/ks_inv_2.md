@@ -22,7 +22,7 @@ The kit's figures come from its own characterisation, with its own models and ne
 
 ## 4. tt at 1.80 V and 25 C
 
-Our figures are read from lib/kslib__tt_025C_1v80.lib, cell ks_inv_2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit cb8d197+changes on 2026-12-20; inputs sha256 a325a5c0e28c8a8d". The kit's figures are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, cell sky130_fd_sc_hd__inv_2. Both files give nom_voltage 1.8 V and nom_temperature 25 C. Both take delay at 50% of the input and 50% of the output, and slew from 20% to 80% with slew_derate_from_library 1.
+Our figures are read from lib/kslib__tt_025C_1v80.lib, cell ks_inv_2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 95cd3d2+changes on 2026-12-20; inputs sha256 cd6b30a52e7a325d". The kit's figures are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, cell sky130_fd_sc_hd__inv_2. Both files give nom_voltage 1.8 V and nom_temperature 25 C. Both take delay at 50% of the input and 50% of the output, and slew from 20% to 80% with slew_derate_from_library 1.
 Table figures are at index 3 of 7 on both axes, input slew 0.122474 to 0.1224745 ns, load 0.012873 to 0.01287305 pF (12.873 to 12.87305 fF), as read from each table. Our file and the kit's agree there within 0.1%.
 
 The table below gives both cells' figures at tt.
@@ -30,23 +30,23 @@ The table below gives both cells' figures at tt.
 | figure | kslib ks_inv_2 | kit sky130_fd_sc_hd__inv_2 | unit |
 |---|---|---|---|
 | area | 7.5072 | 3.7536 | um2 |
-| A capacitance | 4.8395194 | 4.459 | fF |
-| A rise_capacitance | 4.8395889 | 4.642 | fF |
-| A fall_capacitance | 4.83945 | 4.276 | fF |
-| delay A to Y, Y rising (cell_rise) | 0.096089 (96.089 ps) | 0.1075488 (107.5488 ps) | ns (ps) |
-| delay A to Y, Y falling (cell_fall) | 0.066903 (66.903 ps) | 0.0689207 (68.9207 ps) | ns (ps) |
-| slew A to Y, Y rising (rise_transition) | 0.073823 (73.823 ps) | 0.0722948 (72.2948 ps) | ns (ps) |
-| slew A to Y, Y falling (fall_transition) | 0.048566 (48.566 ps) | 0.0495335 (49.5335 ps) | ns (ps) |
-| energy A to Y, rise_power | 13.4345793 | 32.8509 | fJ |
-| energy A to Y, fall_power | -2.2262343 | -24.9378 | fJ |
-| energy A to Y, rise_power + fall_power | 11.208345 | 7.9131 | fJ |
+| A capacitance | 4.8555583 | 4.459 | fF |
+| A rise_capacitance | 4.8556889 | 4.642 | fF |
+| A fall_capacitance | 4.8554278 | 4.276 | fF |
+| delay A to Y, Y rising (cell_rise) | 0.096096 (96.096 ps) | 0.1075488 (107.5488 ps) | ns (ps) |
+| delay A to Y, Y falling (cell_fall) | 0.066909 (66.909 ps) | 0.0689207 (68.9207 ps) | ns (ps) |
+| slew A to Y, Y rising (rise_transition) | 0.073816 (73.816 ps) | 0.0722948 (72.2948 ps) | ns (ps) |
+| slew A to Y, Y falling (fall_transition) | 0.048561 (48.561 ps) | 0.0495335 (49.5335 ps) | ns (ps) |
+| energy A to Y, rise_power | 13.4369283 | 32.8509 | fJ |
+| energy A to Y, fall_power | -2.2298001 | -24.9378 | fJ |
+| energy A to Y, rise_power + fall_power | 11.2071282 | 7.9131 | fJ |
 | leakage, when !A | 3.93997 | 0.5535 | pW |
 | leakage, when A | 669.986 | 7.9423 | pW |
 | leakage, cell mean (cell_leakage_power) | 336.962985 | 4.247907 | pW |
 
 ## 5. ss at 1.60 V and 100 C
 
-Our figures are read from lib/kslib__ss_100C_1v60.lib, cell ks_inv_2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit cb8d197+changes on 2026-12-20; inputs sha256 c662fa4cdef33548". The kit's figures are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, cell sky130_fd_sc_hd__inv_2. Both files give nom_voltage 1.6 V and nom_temperature 100 C. Both take delay at 50% of the input and 50% of the output, and slew from 20% to 80% with slew_derate_from_library 1.
+Our figures are read from lib/kslib__ss_100C_1v60.lib, cell ks_inv_2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 95cd3d2+changes on 2026-12-20; inputs sha256 e87f42fcba50a6d0". The kit's figures are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, cell sky130_fd_sc_hd__inv_2. Both files give nom_voltage 1.6 V and nom_temperature 100 C. Both take delay at 50% of the input and 50% of the output, and slew from 20% to 80% with slew_derate_from_library 1.
 Table figures are at index 3 of 7 on both axes, input slew 0.2236068 to 0.223607 ns, load 0.0187745 to 0.01877453 pF (18.7745 to 18.77453 fF), as read from each table. Our file and the kit's agree there within 0.1%.
 
 The table below gives both cells' figures at ss.
@@ -54,16 +54,16 @@ The table below gives both cells' figures at ss.
 | figure | kslib ks_inv_2 | kit sky130_fd_sc_hd__inv_2 | unit |
 |---|---|---|---|
 | area | 7.5072 | 3.7536 | um2 |
-| A capacitance | 4.757625 | 4.455 | fF |
-| A rise_capacitance | 4.7576812 | 4.609 | fF |
-| A fall_capacitance | 4.7575687 | 4.3 | fF |
-| delay A to Y, Y rising (cell_rise) | 0.17554 (175.54 ps) | 0.2203999 (220.3999 ps) | ns (ps) |
-| delay A to Y, Y falling (cell_fall) | 0.142105 (142.105 ps) | 0.1773087 (177.3087 ps) | ns (ps) |
-| slew A to Y, Y rising (rise_transition) | 0.131181 (131.181 ps) | 0.1522885 (152.2885 ps) | ns (ps) |
-| slew A to Y, Y falling (fall_transition) | 0.09081 (90.81 ps) | 0.0998459 (99.8459 ps) | ns (ps) |
-| energy A to Y, rise_power | 10.9336183 | 33.9643 | fJ |
-| energy A to Y, fall_power | -1.4454953 | -27.3246 | fJ |
-| energy A to Y, rise_power + fall_power | 9.488123 | 6.6397 | fJ |
+| A capacitance | 4.7736 | 4.455 | fF |
+| A rise_capacitance | 4.7736562 | 4.609 | fF |
+| A fall_capacitance | 4.7735437 | 4.3 | fF |
+| delay A to Y, Y rising (cell_rise) | 0.175551 (175.551 ps) | 0.2203999 (220.3999 ps) | ns (ps) |
+| delay A to Y, Y falling (cell_fall) | 0.142114 (142.114 ps) | 0.1773087 (177.3087 ps) | ns (ps) |
+| slew A to Y, Y rising (rise_transition) | 0.13117 (131.17 ps) | 0.1522885 (152.2885 ps) | ns (ps) |
+| slew A to Y, Y falling (fall_transition) | 0.090803 (90.803 ps) | 0.0998459 (99.8459 ps) | ns (ps) |
+| energy A to Y, rise_power | 10.9360183 | 33.9643 | fJ |
+| energy A to Y, fall_power | -1.4484361 | -27.3246 | fJ |
+| energy A to Y, rise_power + fall_power | 9.4875822 | 6.6397 | fJ |
 | leakage, when !A | 13.8462 | 1102.6489 | pW |
 | leakage, when A | 3143.8 | 8046.2881 | pW |
 | leakage, cell mean (cell_leakage_power) | 1578.8231 | 4574.468 | pW |
