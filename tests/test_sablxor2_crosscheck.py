@@ -104,6 +104,75 @@ def test_clock_delay_and_slew(corner, tmp_path):
     check([(f, lib, ours, bound(lib)) for f, lib, ours in rows], name)
 
 
+# --- precharge after a whole evaluation ---------------------------------------------------
+
+# Each output's precharge edge under the side state that evaluates it, at the two fastest slews and
+# the smallest load. CLK stays high for half of the 20 ns cycle, so that every internal node has
+# settled before it falls; the other output carries 1 fF.
+PRECHARGE_WHEN   = {"X": "A&!A_N&!B&B_N", "Y": "!A&A_N&!B&B_N"}
+PRECHARGE_POINTS = ((0, 0), (1, 0))
+EVALUATE         = 10e-9               # s, CLK high
+PRECHARGE_TAIL   = 5e-9                # s, after CLK falls
+
+PRECHARGE_DECK = """\
+* kslib crosscheck: ks_sablxor2 CLK to {out} falling at {corner} ({process}, {vdd} V, {temp} C), slew {slew} ns
+{head}vpwr pwr 0 {vdd}
+va a 0 {a}
+van an 0 {an}
+vb b 0 0
+vbn bn 0 {vdd}
+vclk clk 0 pwl(0 0 {t1:.6e} 0 {t1e:.6e} {vdd} {t2:.6e} {vdd} {t2e:.6e} 0)
+xd a an b bn clk 0 0 pwr pwr x y ks_sablxor2
+cx x 0 {cx:.6e}
+cy y 0 {cy:.6e}
+.tran 1p {tstop:.6e} 0 {tmax:.6e}
+.meas tran tphl trig v(clk) val={v50} fall=1 targ v({node}) val={v50} fall=1
+.meas tran high find v({node}) at={t2:.6e}
+.meas tran low find v({node}) at={tstop:.6e}
+.end
+"""
+
+
+# listed misses (tests/misses.md)
+PRECHARGE_MISSES = {("X", 0, 0), ("Y", 0, 0), ("X", 1, 0)}
+
+
+def _precharge_cases():
+    params = []
+    for out in PRECHARGE_WHEN:
+        for i, j in PRECHARGE_POINTS:
+            marks = [pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): the precharge "
+                                       "arcs are characterised after a 1 ns evaluation")
+                     ] if (out, i, j) in PRECHARGE_MISSES else []
+            params.append(pytest.param(out, i, j, marks=marks, id=f"{out}-{i}-{j}"))
+    return params
+
+
+@pytest.mark.parametrize("corner", ["ss"], indirect=True)
+@pytest.mark.parametrize("out,i,j", _precharge_cases())
+def test_precharge_after_evaluation(corner, out, i, j, tmp_path):
+    """cell_fall of CLK to X and to Y after a 10 ns evaluation, within 5% or 2 ps, in ns."""
+    name, entry, model_file, cell = corner
+    vdd = float(entry["vdd"])
+    table = cell.pins[out].timing("CLK", PRECHARGE_WHEN[out]).tables["cell_fall"]
+    slew, load = table.index_1[i], table.index_2[j] * 1e-12
+    ramp = slew / 0.6 * 1e-9
+    t1 = 1e-9
+    t2 = t1 + ramp + EVALUATE
+    head = DECK_HEAD.format(models=model_file, process=entry["process"], netlist=NETLIST, temp=entry["temp"])
+    deck = PRECHARGE_DECK.format(
+        head=head, out=out, corner=name, process=entry["process"], vdd=vdd, temp=entry["temp"], slew=slew,
+        a=vdd if out == "X" else 0, an=0 if out == "X" else vdd, node=out.lower(),
+        cx=load if out == "X" else 1e-15, cy=load if out == "Y" else 1e-15,
+        t1=t1, t1e=t1 + ramp, t2=t2, t2e=t2 + ramp, tstop=t2 + ramp + PRECHARGE_TAIL, tmax=TMAX,
+        v50=0.5 * vdd)
+    m = run_deck(deck, tmp_path, ("tphl", "high", "low"))
+    assert m["high"] > 0.98 * vdd and m["low"] < 0.02 * vdd, f"{name}: {out} did not evaluate and precharge: {m}"
+
+    liberty = table.at(i, j)
+    check([(f"CLK to {out} cell_fall [{i}][{j}]", liberty, m["tphl"] * 1e9, max(0.05 * liberty, 2e-3))], name)
+
+
 # --- evaluation energy against the energy bench -------------------------------------------
 
 # The bench's cycle opens in precharge with the data at the spacer; CLK rises half a period in, and
