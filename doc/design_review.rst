@@ -9,7 +9,8 @@ This document maps each finding of the design review of the plan to the test or 
 fix. The findings are those of *kappa-slice: design review of the plan*, which reviews *kappa-slice:
 architecture*. They are findings F1 to F15 of the first review, cases S1 to S3 of the second review, R1
 to R3 of the review of revision 3, R4 to R8 of the review of revision 4, M1 to M5 measured on the drawn
-ks_sablxor2, and R9 to R13 of the review of revision 5.
+ks_sablxor2, and R9 to R13 of the review of revision 5. Section 8 gives faults found in the library
+after those reviews.
 
 Each row gives the finding in a line and the test or run that shows the fix holds. Where the fix is not
 made yet, the row gives the step of the plan (architecture section 14, revision 5) that will bring it.
@@ -433,3 +434,20 @@ and R13 minor. The table below gives R9 to R13 and what shows each fix.
    * - R13
      - A delay hand check of C V / 2 I fails a buffer as good as the kit's buf_8.
      - The check is dropped from step 11. signoff's arcs check simulates every Liberty delay again.
+
+8. Found after the reviews
+==========================
+
+The table below gives each fault found in the library after the reviews and what shows its fix.
+
+.. list-table:: Faults found after the reviews
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - id
+     - fault
+     - test or run that shows the fix
+   * - L1
+     - ks_sablxor2's precharge delays at ss were up to 5.5% fast, taken after a 1 ns evaluation.
+     - ``tests/test_sablxor2_crosscheck.py::test_precharge_after_evaluation`` simulates a 10 ns
+       evaluation, and ``tests/test_precharged.py::test_inner_node_still_moving_fails`` checks settling.

@@ -78,16 +78,20 @@ def test_illegal_vector_refused_before_any_run(spec, monkeypatch, tmp_path):
     assert runs == []
 
 
-def test_setting_steps(spec):
-    """The clock's falling edge comes after an evaluation that settles into the load."""
+@pytest.mark.parametrize("load", [0.2, 0.25, 0.5])
+def test_setting_steps(spec, load):
+    """The clock's falling edge follows a whole evaluation, or a longer settling window."""
     clock = spec.arcs[0]
-    load = 0.2
     rising, falling = (ch.points(spec, clock, slews=(0.1,), loads=(load,))[k] for k in (0, 2))
     assert rising.rise and [v["CLK"] for v in rising.seq] == [0]
+    assert rising.t0 == pytest.approx(ch.T_START_NS * 1e-9)
     assert not falling.rise and [v["CLK"] for v in falling.seq] == [0, 1]
     settle_ns = ch.SETTLE_BASE_NS + spec.settle_ns_per_pf * load
-    assert falling.step == pytest.approx(settle_ns)
-    assert falling.t0 == pytest.approx((ch.T_START_NS + settle_ns) * 1e-9)
+    step = max(settle_ns, ch.EVALUATE_NS)
+    assert (settle_ns < ch.EVALUATE_NS) == (load < 0.225)
+    assert falling.step == pytest.approx(step)
+    assert falling.t0 == pytest.approx((ch.T_START_NS + step) * 1e-9)
+    assert falling.tstop == pytest.approx(falling.t0 + falling.ramp + settle_ns * 1e-9)
 
     # a data edge after the clock's step, which moves no output
     (data,) = ch.points(spec, spec.arcs[1], slews=(0.1,), loads=(load,))
@@ -135,6 +139,80 @@ def test_window_takes_the_known_leakage(spec):
     assert one.energy[True][0][0][0] - two.energy[True][0][0][0] == pytest.approx(1e-9 * window * 1e12)
     with pytest.raises(ch.CharError, match="no leakage"):
         ch.reduce_arc(spec, arc, TT, [point], {0: record}, {}, (0.1,), (0.01,))
+
+
+# --- inner nodes before a clock edge --------------------------------------------------------
+
+NETLIST = """\
+.subckt ks_sablxor2 A A_N B B_N CLK VGND VNB VPB VPWR X Y
+XMA dx A cm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMB cm B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+C0 dx VGND 0.1f
+.ends
+"""
+
+
+def _clock_record(moves: tuple[float, float]) -> dict[str, float]:
+    # CLK falls at tt: X falls from 1.8 V
+    record = {"tin": 1e-10, "tout": 4e-10, "ts1": 2e-10, "ts2": 5e-10, "vstart": 1.8, "vend": 0.0,
+              "qin": 1e-15, "qvpwr": -10e-15, "qvpb": 0.0}
+    return {**record, "dn0": moves[0], "dn1": moves[1]}
+
+
+def test_clock_deck_probes_inner_nodes(spec, tmp_path):
+    """Each inner node at the edge and one span before it, in the clock's deck and no other."""
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(NETLIST)
+    clock, data = spec.arcs[0], spec.arcs[1]
+    falling = ch.points(spec, clock, slews=(0.1,), loads=(0.01,))[2]
+    deck = ch.arc_deck(spec, clock, TT, netlist, [falling], (0.01,))
+    before = falling.t0 - ch.NODE_SPAN_NS * 1e-9
+    for n, node in enumerate(("dx", "cm")):
+        assert f"meas tran na{n} find v(xdut.{node}) at={simulation.spice_number(before)}" in deck
+        assert f"meas tran nb{n} find v(xdut.{node}) at={simulation.spice_number(falling.t0)}" in deck
+    assert " dn0=$&dn0 dn1=$&dn1\"" in deck and "dn2" not in deck
+    data_deck = ch.arc_deck(spec, data, TT, netlist, ch.points(spec, data, slews=(0.1,), loads=(0.01,)),
+                            (0.01,))
+    assert "xdut.dx" not in data_deck and "dn0" not in data_deck
+
+
+@pytest.mark.parametrize("moves", [(0.0, 0.035), (0.035, 0.0), (-0.035, 0.01), (0.01, -0.035)])
+def test_inner_nodes_settled(spec, moves):
+    """2% of 1.8 V is 36 mV: a node that moves 35 mV in either sense, with the other still, passes."""
+    clock = spec.arcs[0]
+    falling = ch.points(spec, clock, slews=(0.1,), loads=(0.01,))[2]
+    leak = {"!A&A_N&B&!B_N&CLK": 1.0, "!A&A_N&B&!B_N&!CLK": 1.0}
+    result = ch.reduce_arc(spec, clock, TT, [falling], {falling.k: _clock_record(moves)}, leak, (0.1,),
+                           (0.01,), ("dx", "cm"))
+    assert result.delay[False][0][0][0] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("moves,node", [((0.0, 0.037), "cm"), ((0.037, 0.0), "dx"),
+                                        ((0.02, -0.04), "cm"), ((-0.04, 0.02), "dx")])
+def test_inner_node_still_moving_fails(spec, moves, node):
+    """37 mV is past 2% of 1.8 V; the message names the node that moves most, in either order."""
+    clock = spec.arcs[0]
+    falling = ch.points(spec, clock, slews=(0.1,), loads=(0.01,))[2]
+    leak = {"!A&A_N&B&!B_N&CLK": 1.0, "!A&A_N&B&!B_N&!CLK": 1.0}
+    with pytest.raises(ch.CharError, match=f"inner node {node} moves"):
+        ch.reduce_arc(spec, clock, TT, [falling], {falling.k: _clock_record(moves)}, leak, (0.1,),
+                      (0.01,), ("dx", "cm"))
+
+
+def test_inner_node_record_missing_fails(spec, tmp_path, monkeypatch):
+    """A record of the clock's deck without an inner node's movement is refused."""
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(NETLIST)
+    clock = spec.arcs[0]
+    count = len(ch.points(spec, clock, slews=(0.1,), loads=(0.01,)))
+    whole = " ".join(f"{key}={value}" for key, value in _clock_record((0.0, 0.0)).items())
+    short = whole.replace(" dn1=0.0", "")
+    log = "".join(f"KS {k} {short if k == 0 else whole}\n" for k in range(count)) + f"KS end {count}\n"
+    runs = []
+    monkeypatch.setattr(ch, "run_ngspice", lambda deck, folder, stem: runs.append(deck) or log)
+    with pytest.raises(simulation.SimulationError, match="record 0.*dn1"):
+        ch.measure_arc(spec, clock, TT, netlist, tmp_path, {}, slews=(0.1,), loads=(0.01,))
+    assert len(runs) == 1
 
 
 # --- Liberty ------------------------------------------------------------------------------

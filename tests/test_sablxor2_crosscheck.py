@@ -133,23 +133,8 @@ cy y 0 {cy:.6e}
 """
 
 
-# listed misses (tests/misses.md)
-PRECHARGE_MISSES = {("X", 0, 0), ("Y", 0, 0), ("X", 1, 0)}
-
-
-def _precharge_cases():
-    params = []
-    for out in PRECHARGE_WHEN:
-        for i, j in PRECHARGE_POINTS:
-            marks = [pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): the precharge "
-                                       "arcs are characterised after a 1 ns evaluation")
-                     ] if (out, i, j) in PRECHARGE_MISSES else []
-            params.append(pytest.param(out, i, j, marks=marks, id=f"{out}-{i}-{j}"))
-    return params
-
-
 @pytest.mark.parametrize("corner", ["ss"], indirect=True)
-@pytest.mark.parametrize("out,i,j", _precharge_cases())
+@pytest.mark.parametrize("out,i,j", [(out, i, j) for out in PRECHARGE_WHEN for i, j in PRECHARGE_POINTS])
 def test_precharge_after_evaluation(corner, out, i, j, tmp_path):
     """cell_fall of CLK to X and to Y after a 10 ns evaluation, within 5% or 2 ps, in ns."""
     name, entry, model_file, cell = corner
@@ -167,7 +152,8 @@ def test_precharge_after_evaluation(corner, out, i, j, tmp_path):
         t1=t1, t1e=t1 + ramp, t2=t2, t2e=t2 + ramp, tstop=t2 + ramp + PRECHARGE_TAIL, tmax=TMAX,
         v50=0.5 * vdd)
     m = run_deck(deck, tmp_path, ("tphl", "high", "low"))
-    assert m["high"] > 0.98 * vdd and m["low"] < 0.02 * vdd, f"{name}: {out} did not evaluate and precharge: {m}"
+    assert m["high"] > 0.98 * vdd and m["low"] < 0.02 * vdd, (
+        f"{name}: {out} did not evaluate and precharge: {m}")
 
     liberty = table.at(i, j)
     check([(f"CLK to {out} cell_fall [{i}][{j}]", liberty, m["tphl"] * 1e9, max(0.05 * liberty, 2e-3))], name)

@@ -25,6 +25,8 @@ STEP_RAMP_NS     = 0.05    # each setting step's ramp, 0 to 100%
 LEAK_SETTLE_NS   = 20.0    # after a latch's last setting step, before its leakage is read
 SETTLE_BASE_NS   = 1.0     # window after the input ramp: base, plus per pF of load
 SETTLE_NS_PER_PF = 40.0
+EVALUATE_NS      = 10.0    # a precharged cell's evaluation before its clock's precharge edge
+NODE_SPAN_NS     = 1.0     # inner nodes move less than SETTLE_PCT over this span before a clock edge
 
 POWER_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 SUPPLIES    = ("VPWR", "VPB")   # the sources whose energy is booked; VGND and VNB sit at 0 V
@@ -410,6 +412,10 @@ def _moves_an_output(spec: CellSpec, sequence) -> bool:
                for o in spec.outputs for m in range(1, len(sequence)))
 
 
+def _clock_arc(spec: CellSpec, arc: Arc) -> bool:
+    return spec.precharge is not None and arc.pin == spec.precharge.clock
+
+
 def points(spec: CellSpec, arc: Arc, slews, loads) -> list[Point]:
     out, k = [], 0
     for rise in (True, False):
@@ -420,8 +426,13 @@ def points(spec: CellSpec, arc: Arc, slews, loads) -> list[Point]:
                 ramp = _ramp(slew)
                 for j, load in enumerate(loads):
                     # A setting step that moves an output into the load lasts a settling window.
+                    # A precharged cell's pull-down nodes settle long after its outputs, and the
+                    # charge left on them speeds up the precharge, so its clock edge follows a
+                    # whole evaluation.
                     settle_ns = SETTLE_BASE_NS + spec.settle_ns_per_pf * load
                     step = settle_ns if moves else STEP_NS
+                    if _clock_arc(spec, arc) and len(sequence) > 1:
+                        step = max(step, EVALUATE_NS)
                     t0 = (T_START_NS + (len(sequence) - 1) * step) * 1e-9
                     out.append(Point(k, side, i, j, rise, t0, ramp, t0 + ramp + settle_ns * 1e-9,
                                      sequence, step))
@@ -493,6 +504,7 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, arc_points
     lines[0] += f": {len(arc_points)} transients"
     half, low, high = vdd * DELAY_PCT / 100, vdd * SLEW_LO_PCT / 100, vdd * SLEW_HI_PCT / 100
     output, pin = arc.out, arc.pin
+    nodes = inner_nodes(netlist, spec.name) if _clock_arc(spec, arc) else []
     for point in arc_points:
         out_rises = point.rise == (arc.sense == "positive_unate")
 
@@ -522,6 +534,19 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, arc_points
             f"to={spice_number(point.tstop)}",
         ]
 
+        # Times are echoed from the edge's start, as echo keeps six digits: 0.1 ps at 10 ns.
+        lines += [f"let {time} = {time} - {spice_number(point.t0)}"
+                  for time in ("tin", "tout", "ts1", "ts2")]
+
+        # inner nodes' movement over the span before the edge
+        node_items = []
+        before = max(point.t0 - NODE_SPAN_NS * 1e-9, 0.0)
+        for n, node in enumerate(nodes):
+            lines += [f"meas tran na{n} find v(xdut.{node}) at={spice_number(before)}",
+                      f"meas tran nb{n} find v(xdut.{node}) at={spice_number(point.t0)}",
+                      f"let dn{n} = nb{n} - na{n}"]
+            node_items.append(f"dn{n}=$&dn{n}")
+
         # supply charge
         supply_items = []
         for supply in SUPPLIES:
@@ -532,7 +557,7 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, arc_points
 
         # record
         lines.append(f'echo "KS {point.k} tin=$&tin tout=$&tout ts1=$&ts1 ts2=$&ts2 vstart=$&vstart '
-                     f'vend=$&vend qin=$&qin {" ".join(supply_items)}"')
+                     f'vend=$&vend qin=$&qin {" ".join(supply_items + node_items)}"')
         lines.append("destroy all")
     lines += [f'echo "KS end {len(arc_points)}"', "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -677,8 +702,10 @@ def measure_arc(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, folder:
     # records
     keys = ["tin", "tout", "ts1", "ts2", "vstart", "vend", "qin"] + [f"q{s.lower()}" for s in SUPPLIES
                                                          if s in spec.ports]
+    nodes = inner_nodes(netlist, spec.name) if _clock_arc(spec, arc) else []
+    keys += [f"dn{n}" for n in range(len(nodes))]
     records = read_records(text, len(arc_points), keys, str(folder / f"{stem}.sp"))
-    return reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads)
+    return reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads, nodes)
 
 
 def release_deck(spec: CellSpec, corner: Corner, netlist: Path, slews) -> tuple[str, list[tuple[str, float]]]:
@@ -735,7 +762,8 @@ def measure_release(spec: CellSpec, corner: Corner, netlist: Path, folder: Path,
     return out
 
 
-def reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads) -> ArcResult:
+def reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads, nodes=()) -> ArcResult:
+    """nodes: the inner nodes whose movement before the edge the records hold as dn0, dn1 and on."""
     vdd = corner.vdd
 
     # empty tables
@@ -755,6 +783,15 @@ def reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads) ->
             raise CharError(f"{spec.name} {arc.pin}->{arc.out} at {corner.name}: the output is at "
                             f"{record['vstart']:.3f} V, not within {SETTLE_PCT}% of {start} V, when the "
                             f"input edge starts at slew {slews[point.i]} ns, load {loads[point.j]} pF")
+
+        # settled inner nodes
+        moved = [(abs(record[f"dn{n}"]), node) for n, node in enumerate(nodes)]
+        if moved and max(moved)[0] > vdd * SETTLE_PCT / 100:
+            volts, node = max(moved)
+            raise CharError(f"{spec.name} {arc.pin}->{arc.out} at {corner.name}: inner node {node} moves "
+                            f"{volts * 1e3:.1f} mV in the {NODE_SPAN_NS} ns before the input edge, more "
+                            f"than {SETTLE_PCT}% of the rail, at slew {slews[point.i]} ns, load "
+                            f"{loads[point.j]} pF")
 
         # settled output
         target = vdd if out_rises else 0.0

@@ -195,9 +195,11 @@ The arcs are of two kinds, as below.
 | a data input to an output | the other inputs with CLK = 1, where the input's rise moves the output | the input rising | one combinational_rise group under `when` of its side states |
 
 Each transient starts at a DC point in precharge with the side state's data. An evaluating edge of a
-data input then follows one step of CLK to 1. CLK's falling edge follows an evaluation that lasts a whole
-settling window of the load, so that the output starts at its rail. Every arc checks that the output is
-within 2% of its rail when the input edge starts.
+data input then follows one step of CLK to 1. CLK's falling edge follows an evaluation of 10 ns, half the
+cycle, or a whole settling window of the load where that is longer. Charge left on the pull-down
+network would make the precharge faster than in use, so each CLK arc checks that no inner node of the
+cell moves more than 2% of the rail in the nanosecond before its edge. Every arc checks that the output
+is within 2% of its rail when the input edge starts.
 
 A data input's rise capacitance comes from its arcs. Its fall capacitance comes from its fall back to the
 spacer in precharge, one transient a slew, in which the outputs must stay at rest. Leakage is given for

@@ -12,7 +12,6 @@ too.
 | 3 | tests/test_symmetry.py::test_pair_agrees[dx/dy-li1] | drawn li1 of dx and dy |
 | 4 | tests/test_symmetry.py::test_pair_agrees[A/A_N-li1] | drawn li1 of A and A_N |
 | 5 | tests/test_symmetry.py::test_pair_agrees[A/A_N-poly] | drawn poly of A and A_N |
-| 6 | tests/test_sablxor2_crosscheck.py::test_precharge_after_evaluation[X-0-0-ss], [Y-0-0-ss] and [X-1-0-ss] | ks_sablxor2's precharge delay at ss against lib/ |
 
 ## 2. licon.15 in the two-deck check
 
@@ -43,18 +42,3 @@ pin on each half. A is balanced in met1 instead (runs/energy-sablxor2.md, sectio
 A has 291600 nm² of poly and A_N 376200 nm². The reason is as for li1 (section 4). A has one poly line
 across the legs, and A_N a line out to a poly contact on each half.
 
-## 6. ks_sablxor2's precharge arcs at ss
-
-The test holds CLK high for 10 ns before it falls, and compares the precharge delay with lib/ within 5%
-or 2 ps. The characteriser holds CLK high for one settling window of the load (1.02 ns at 0.5 fF), and
-some internal nodes are still 16 to 53 mV above ground when it falls. The precharge then has less
-charge to deliver, and the table is faster than the cell.
-
-The test gave these figures at ss (ks_sablxor2 from `signoff extract`, lib/ at 90c09f2).
-
-| case | test | lib/ | difference |
-|---|---|---|---|
-| X, [0][0] (0.01 ns, 0.5 fF) | 336.6 ps | 319.1 ps | +5.5% |
-| Y, [0][0] | 336.2 ps | 319.0 ps | +5.4% |
-| X, [1][0] (0.028 ns, 0.5 fF) | 344.0 ps | 327.4 ps | +5.1% |
-| Y, [1][0] | 343.6 ps | 327.3 ps | +5.0%, within the bound |

@@ -24,7 +24,7 @@ The kit's figures come from its own characterisation, with its own models and ne
 
 ## 4. tt at 1.80 V and 25 C
 
-Our Liberty figures are read from lib/kslib__tt_025C_1v80.lib, cell ks_sablxor2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit cb8d197+changes on 2026-12-20; inputs sha256 4389b0959fe53d10". The kit's are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, cells sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__inv_1. Both files give nom_voltage 1.8 V and nom_temperature 25 C, delay at 50% of the input and 50% of the output, and slew from 20% to 80%.
+Our Liberty figures are read from lib/kslib__tt_025C_1v80.lib, cell ks_sablxor2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 660c6d4+changes on 2026-12-20; inputs sha256 6aef36059481b341". The kit's are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, cells sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__inv_1. Both files give nom_voltage 1.8 V and nom_temperature 25 C, delay at 50% of the input and 50% of the output, and slew from 20% to 80%.
 
 The table below gives the area and the input capacitance at tt.
 
@@ -36,7 +36,7 @@ The table below gives the area and the input capacitance at tt.
 | A_N capacitance | 2.7898875 | – | – | fF |
 | B capacitance | 1.0715708 | 4.339 | – | fF |
 | B_N capacitance | 1.0737458 | – | – | fF |
-| CLK capacitance | 4.1581944 | – | – | fF |
+| CLK capacitance | 4.1583875 | – | – | fF |
 | A capacitance of sky130_fd_sc_hd__inv_1 | – | – | 2.302 | fF |
 
 The table below gives delay and slew at index 3 of 7 on both axes of each table. Where several groups lead into one output edge, the slowest is given, with its own slew.
@@ -45,16 +45,16 @@ The table below gives delay and slew at index 3 of 7 on both axes of each table.
 |---|---|---|---|---|
 | delay, CLK to X, X rising (evaluation), slowest data vector | 0.409232 (409.232 ps) | – | – | ns (ps) |
 | slew, CLK to X, X rising (evaluation), slowest data vector | 0.164359 (164.359 ps) | – | – | ns (ps) |
-| delay, CLK to X, X falling (precharge), slowest data vector | 0.35721 (357.21 ps) | – | – | ns (ps) |
-| slew, CLK to X, X falling (precharge), slowest data vector | 0.09875 (98.75 ps) | – | – | ns (ps) |
-| delay, A, A_N, B, B_N to X, X rising, slowest input | 0.396858 (396.858 ps) | – | – | ns (ps) |
-| slew, A, A_N, B, B_N to X, X rising, slowest input | 0.164328 (164.328 ps) | – | – | ns (ps) |
+| delay, CLK to X, X falling (precharge), slowest data vector | 0.35713 (357.13 ps) | – | – | ns (ps) |
+| slew, CLK to X, X falling (precharge), slowest data vector | 0.09903 (99.03 ps) | – | – | ns (ps) |
+| delay, A, A_N, B, B_N to X, X rising, slowest input | 0.396859 (396.859 ps) | – | – | ns (ps) |
+| slew, A, A_N, B, B_N to X, X rising, slowest input | 0.164327 (164.327 ps) | – | – | ns (ps) |
 | delay, CLK to Y, Y rising (evaluation), slowest data vector | 0.408355 (408.355 ps) | – | – | ns (ps) |
-| slew, CLK to Y, Y rising (evaluation), slowest data vector | 0.164172 (164.172 ps) | – | – | ns (ps) |
-| delay, CLK to Y, Y falling (precharge), slowest data vector | 0.35676 (356.76 ps) | – | – | ns (ps) |
-| slew, CLK to Y, Y falling (precharge), slowest data vector | 0.09863 (98.63 ps) | – | – | ns (ps) |
-| delay, A, A_N, B, B_N to Y, Y rising, slowest input | 0.396058 (396.058 ps) | – | – | ns (ps) |
-| slew, A, A_N, B, B_N to Y, Y rising, slowest input | 0.164134 (164.134 ps) | – | – | ns (ps) |
+| slew, CLK to Y, Y rising (evaluation), slowest data vector | 0.164171 (164.171 ps) | – | – | ns (ps) |
+| delay, CLK to Y, Y falling (precharge), slowest data vector | 0.35668 (356.68 ps) | – | – | ns (ps) |
+| slew, CLK to Y, Y falling (precharge), slowest data vector | 0.09893 (98.93 ps) | – | – | ns (ps) |
+| delay, A, A_N, B, B_N to Y, Y rising, slowest input | 0.396056 (396.056 ps) | – | – | ns (ps) |
+| slew, A, A_N, B, B_N to Y, Y rising, slowest input | 0.164135 (164.135 ps) | – | – | ns (ps) |
 | delay, A or B to X of sky130_fd_sc_hd__xor2_1, X rising, slowest arc | – | 0.2199123 (219.9123 ps) | – | ns (ps) |
 | slew, A or B to X of sky130_fd_sc_hd__xor2_1, X rising, slowest arc | – | 0.1769053 (176.9053 ps) | – | ns (ps) |
 | delay, A to Y of sky130_fd_sc_hd__inv_1, Y rising | – | – | 0.1211221 (121.1221 ps) | ns (ps) |
@@ -68,9 +68,9 @@ The table below gives internal energy at the same point. Where several groups ar
 
 | figure | kslib ks_sablxor2 | kit sky130_fd_sc_hd__xor2_1 | kit sky130_fd_sc_hd__inv_1 | unit |
 |---|---|---|---|---|
-| CLK to X, rise_power + fall_power (one evaluation and precharge), 2 data vectors | 48.136507 to 48.1366528 | – | – | fJ |
+| CLK to X, rise_power + fall_power (one evaluation and precharge), 2 data vectors | 48.126895 to 48.1282468 | – | – | fJ |
 | A, A_N, B, B_N to X, rise_power, 4 inputs | 19.8288165 to 19.9891245 | – | – | fJ |
-| CLK to Y, rise_power + fall_power (one evaluation and precharge), 2 data vectors | 48.0204412 to 48.020605 | – | – | fJ |
+| CLK to Y, rise_power + fall_power (one evaluation and precharge), 2 data vectors | 48.0119884 to 48.0142798 | – | – | fJ |
 | A, A_N, B, B_N to Y, rise_power, 4 inputs | 19.7357565 to 19.8820965 | – | – | fJ |
 | A or B to X of sky130_fd_sc_hd__xor2_1, rise_power + fall_power | – | 14.6152 to 16.5769 | – | fJ |
 | A to Y of sky130_fd_sc_hd__inv_1, rise_power + fall_power | – | – | 5.3451 | fJ |
@@ -95,7 +95,7 @@ The table below gives leakage at tt, over the states that each file lists.
 
 ## 5. ss at 1.60 V and 100 C
 
-Our Liberty figures are read from lib/kslib__ss_100C_1v60.lib, cell ks_sablxor2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit cb8d197+changes on 2026-12-20; inputs sha256 c5b6d86e6cf2d3f2". The kit's are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, cells sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__inv_1. Both files give nom_voltage 1.6 V and nom_temperature 100 C, delay at 50% of the input and 50% of the output, and slew from 20% to 80%.
+Our Liberty figures are read from lib/kslib__ss_100C_1v60.lib, cell ks_sablxor2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 660c6d4+changes on 2026-12-20; inputs sha256 9261289ac1e3de30". The kit's are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, cells sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__inv_1. Both files give nom_voltage 1.6 V and nom_temperature 100 C, delay at 50% of the input and 50% of the output, and slew from 20% to 80%.
 
 The table below gives the area and the input capacitance at ss.
 
@@ -107,25 +107,25 @@ The table below gives the area and the input capacitance at ss.
 | A_N capacitance | 2.7627547 | – | – | fF |
 | B capacitance | 1.0497844 | 4.382 | – | fF |
 | B_N capacitance | 1.0519656 | – | – | fF |
-| CLK capacitance | 4.1073687 | – | – | fF |
+| CLK capacitance | 4.1079578 | – | – | fF |
 | A capacitance of sky130_fd_sc_hd__inv_1 | – | – | 2.24 | fF |
 
 The table below gives delay and slew at index 3 of 7 on both axes of each table. Where several groups lead into one output edge, the slowest is given, with its own slew.
 
 | figure | kslib ks_sablxor2 | kit sky130_fd_sc_hd__xor2_1 | kit sky130_fd_sc_hd__inv_1 | unit |
 |---|---|---|---|---|
-| delay, CLK to X, X rising (evaluation), slowest data vector | 0.801721 (801.721 ps) | – | – | ns (ps) |
+| delay, CLK to X, X rising (evaluation), slowest data vector | 0.801717 (801.717 ps) | – | – | ns (ps) |
 | slew, CLK to X, X rising (evaluation), slowest data vector | 0.295899 (295.899 ps) | – | – | ns (ps) |
-| delay, CLK to X, X falling (precharge), slowest data vector | 0.57838 (578.38 ps) | – | – | ns (ps) |
-| slew, CLK to X, X falling (precharge), slowest data vector | 0.18154 (181.54 ps) | – | – | ns (ps) |
+| delay, CLK to X, X falling (precharge), slowest data vector | 0.5787 (578.7 ps) | – | – | ns (ps) |
+| slew, CLK to X, X falling (precharge), slowest data vector | 0.18168 (181.68 ps) | – | – | ns (ps) |
 | delay, A, A_N, B, B_N to X, X rising, slowest input | 0.772781 (772.781 ps) | – | – | ns (ps) |
 | slew, A, A_N, B, B_N to X, X rising, slowest input | 0.29593 (295.93 ps) | – | – | ns (ps) |
-| delay, CLK to Y, Y rising (evaluation), slowest data vector | 0.799761 (799.761 ps) | – | – | ns (ps) |
+| delay, CLK to Y, Y rising (evaluation), slowest data vector | 0.799758 (799.758 ps) | – | – | ns (ps) |
 | slew, CLK to Y, Y rising (evaluation), slowest data vector | 0.295556 (295.556 ps) | – | – | ns (ps) |
-| delay, CLK to Y, Y falling (precharge), slowest data vector | 0.57778 (577.78 ps) | – | – | ns (ps) |
-| slew, CLK to Y, Y falling (precharge), slowest data vector | 0.18137 (181.37 ps) | – | – | ns (ps) |
-| delay, A, A_N, B, B_N to Y, Y rising, slowest input | 0.771021 (771.021 ps) | – | – | ns (ps) |
-| slew, A, A_N, B, B_N to Y, Y rising, slowest input | 0.29558 (295.58 ps) | – | – | ns (ps) |
+| delay, CLK to Y, Y falling (precharge), slowest data vector | 0.57809 (578.09 ps) | – | – | ns (ps) |
+| slew, CLK to Y, Y falling (precharge), slowest data vector | 0.1815 (181.5 ps) | – | – | ns (ps) |
+| delay, A, A_N, B, B_N to Y, Y rising, slowest input | 0.771025 (771.025 ps) | – | – | ns (ps) |
+| slew, A, A_N, B, B_N to Y, Y rising, slowest input | 0.295578 (295.578 ps) | – | – | ns (ps) |
 | delay, A or B to X of sky130_fd_sc_hd__xor2_1, X rising, slowest arc | – | 0.4461657 (446.1657 ps) | – | ns (ps) |
 | slew, A or B to X of sky130_fd_sc_hd__xor2_1, X rising, slowest arc | – | 0.3728657 (372.8657 ps) | – | ns (ps) |
 | delay, A to Y of sky130_fd_sc_hd__inv_1, Y rising | – | – | 0.2474183 (247.4183 ps) | ns (ps) |
@@ -139,9 +139,9 @@ The table below gives internal energy at the same point. Where several groups ar
 
 | figure | kslib ks_sablxor2 | kit sky130_fd_sc_hd__xor2_1 | kit sky130_fd_sc_hd__inv_1 | unit |
 |---|---|---|---|---|
-| CLK to X, rise_power + fall_power (one evaluation and precharge), 2 data vectors | 38.285409 to 38.2854106 | – | – | fJ |
+| CLK to X, rise_power + fall_power (one evaluation and precharge), 2 data vectors | 38.2813146 to 38.2813242 | – | – | fJ |
 | A, A_N, B, B_N to X, rise_power, 4 inputs | 15.7173927 to 15.8470087 | – | – | fJ |
-| CLK to Y, rise_power + fall_power (one evaluation and precharge), 2 data vectors | 38.1946026 to 38.194761 | – | – | fJ |
+| CLK to Y, rise_power + fall_power (one evaluation and precharge), 2 data vectors | 38.1904762 to 38.190625 | – | – | fJ |
 | A, A_N, B, B_N to Y, rise_power, 4 inputs | 15.6404327 to 15.7631367 | – | – | fJ |
 | A or B to X of sky130_fd_sc_hd__xor2_1, rise_power + fall_power | – | 12.4697 to 13.7615 | – | fJ |
 | A to Y of sky130_fd_sc_hd__inv_1, rise_power + fall_power | – | – | 4.7557 | fJ |
