@@ -310,6 +310,19 @@ The signoff checks of the same runs took the times below, as printed by `signoff
 | faults | 19 s | 19 s |
 | abutment | 19 s | 27 s |
 
+### 1.11 Precharge after a whole evaluation, at commit da3a392
+
+This run was made on 8 cores at commit da3a392, in which the characteriser holds a precharged cell's
+clock high for 10 ns before its precharge edge. The verdict was SIGNOFF OPEN, with every open item on
+signoff/pending, and `.ci/run` exited 0. The table below gives its times.
+
+| what | 8 cores |
+|---|---|
+| whole `.ci/run` (pip install, `make allcells`, pytest, signoff, pending) | 271 s |
+| pytest | 219 s (564 passed, 4 xfailed) |
+
+The signoff checks took from 0 s (lock) to 15 s (faults) each, as printed by `signoff run`.
+
 ## 2. Characterisation
 
 CI never characterises (design review F11). `make test` and `.ci/run` call `make gds`, not `make lib`.
@@ -407,3 +420,10 @@ Both are among each fragment's inputs, so `make lib` at commit cb8d197 with thes
 characterised all eight fragments again. It took 614 s wall under make -j8 on the quiet 8-core machine.
 Every table came out as before, and only the line that names the commit and the inputs' hash changed
 in each group.
+
+### 2.5 Every fragment again, precharge after a whole evaluation
+
+The characteriser is among each fragment's inputs, so `make lib` at commit 660c6d4 with the changes of
+da3a392 characterised all eight fragments again. It took 394 s wall under make -j8 on the quiet 8-core
+machine. Only ks_sablxor2's tables moved by more than rounding: its CLK fall tables at ss by up to
+5.4%. Those of ks_inv_2 and ks_c2 moved by at most 0.015%, as times are now echoed from the edge's start.
