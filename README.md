@@ -16,7 +16,7 @@ each step built so far.
 | 2 | the characteriser, with the Liberty of both cells at tt and ss |
 | 3 | ks_c2, the Muller C-element, with its held net `state`, its state bench and its switching test |
 | 4 | ks_sablxor2's schematic and the energy method, `kappa-slice energy` |
-| 5 | ks_sablxor2 drawn on 16 sites, with its pair match and the no-balance fault |
+| 5 | ks_sablxor2 drawn on 16 sites, with the no-balance fault. Its A/A_N and dx/dy pairs miss cells_pairs (runs/energy-sablxor2.md). |
 | 6 | the Liberty of precharged cells, with ks_sablxor2 at tt and ss and its datasheet beside sky130_fd_sc_hd__xor2_1 |
 | 7 | the routed block build/allcells, which signoff's routed check judges (section 9) |
 | 8 | the power clock, `kappa-slice energy --mode powerclock`, with ks_sablxor2's power-clock rows and its study (section 8.9) |
@@ -221,6 +221,8 @@ precharge.
 ### 7.1 Function and size
 
 Y follows A when A = B and holds otherwise. The cell is nine sites wide, 4.14 by 5.44 um, 22.52 um2.
+At power-up the cell holds 0 only when both inputs are low. Powered up with A != B it can come up
+holding 1, while the Verilog model starts at 0.
 
 ### 7.2 Circuit
 
@@ -255,6 +257,10 @@ MBAL between dx and dy, and output inverters. Every nfet is 0.42 um wide but the
 
 The cell's signoff keys are precharge = "!CLK" and legal = "!(A & A_N) & !(B & B_N)", so the spacer
 0,0 is legal.
+
+Every figure and check here is for nominal devices. With local device mismatch the energy spread is
+several times larger (design review M5), and the sense amplifier can resolve to the wrong output, most
+often when the A pair arrives before the B pair.
 
 ### 8.2 The energy command
 
