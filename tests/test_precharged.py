@@ -152,6 +152,10 @@ C0 dx VGND 0.1f
 """
 
 
+# leakage of CLK to X's first side state, before and after the edge
+CLOCK_LEAK = {"!A&A_N&B&!B_N&CLK": 1.0, "!A&A_N&B&!B_N&!CLK": 1.0}
+
+
 def _clock_record(moves: tuple[float, float]) -> dict[str, float]:
     # CLK falls at tt: X falls from 1.8 V
     record = {"tin": 1e-10, "tout": 4e-10, "ts1": 2e-10, "ts2": 5e-10, "vstart": 1.8, "vend": 0.0,
@@ -181,8 +185,7 @@ def test_inner_nodes_settled(spec, moves):
     """2% of 1.8 V is 36 mV: a node that moves 35 mV in either sense, with the other still, passes."""
     clock = spec.arcs[0]
     falling = ch.points(spec, clock, slews=(0.1,), loads=(0.01,))[2]
-    leak = {"!A&A_N&B&!B_N&CLK": 1.0, "!A&A_N&B&!B_N&!CLK": 1.0}
-    result = ch.reduce_arc(spec, clock, TT, [falling], {falling.k: _clock_record(moves)}, leak, (0.1,),
+    result = ch.reduce_arc(spec, clock, TT, [falling], {falling.k: _clock_record(moves)}, CLOCK_LEAK, (0.1,),
                            (0.01,), ("dx", "cm"))
     assert result.delay[False][0][0][0] == pytest.approx(0.3)
 
@@ -193,9 +196,8 @@ def test_inner_node_still_moving_fails(spec, moves, node):
     """37 mV is past 2% of 1.8 V; the message names the node that moves most, in either order."""
     clock = spec.arcs[0]
     falling = ch.points(spec, clock, slews=(0.1,), loads=(0.01,))[2]
-    leak = {"!A&A_N&B&!B_N&CLK": 1.0, "!A&A_N&B&!B_N&!CLK": 1.0}
     with pytest.raises(ch.CharError, match=f"inner node {node} moves"):
-        ch.reduce_arc(spec, clock, TT, [falling], {falling.k: _clock_record(moves)}, leak, (0.1,),
+        ch.reduce_arc(spec, clock, TT, [falling], {falling.k: _clock_record(moves)}, CLOCK_LEAK, (0.1,),
                       (0.01,), ("dx", "cm"))
 
 

@@ -416,6 +416,11 @@ def _clock_arc(spec: CellSpec, arc: Arc) -> bool:
     return spec.precharge is not None and arc.pin == spec.precharge.clock
 
 
+def _probed_nodes(spec: CellSpec, arc: Arc, netlist: Path) -> list[str]:
+    """The inner nodes whose movement before the edge an arc's records hold: a clock arc's only."""
+    return inner_nodes(netlist, spec.name) if _clock_arc(spec, arc) else []
+
+
 def points(spec: CellSpec, arc: Arc, slews, loads) -> list[Point]:
     out, k = [], 0
     for rise in (True, False):
@@ -504,7 +509,7 @@ def arc_deck(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, arc_points
     lines[0] += f": {len(arc_points)} transients"
     half, low, high = vdd * DELAY_PCT / 100, vdd * SLEW_LO_PCT / 100, vdd * SLEW_HI_PCT / 100
     output, pin = arc.out, arc.pin
-    nodes = inner_nodes(netlist, spec.name) if _clock_arc(spec, arc) else []
+    nodes = _probed_nodes(spec, arc, netlist)
     for point in arc_points:
         out_rises = point.rise == (arc.sense == "positive_unate")
 
@@ -702,7 +707,7 @@ def measure_arc(spec: CellSpec, arc: Arc, corner: Corner, netlist: Path, folder:
     # records
     keys = ["tin", "tout", "ts1", "ts2", "vstart", "vend", "qin"] + [f"q{s.lower()}" for s in SUPPLIES
                                                          if s in spec.ports]
-    nodes = inner_nodes(netlist, spec.name) if _clock_arc(spec, arc) else []
+    nodes = _probed_nodes(spec, arc, netlist)
     keys += [f"dn{n}" for n in range(len(nodes))]
     records = read_records(text, len(arc_points), keys, str(folder / f"{stem}.sp"))
     return reduce_arc(spec, arc, corner, arc_points, records, leak_nw, slews, loads, nodes)

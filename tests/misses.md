@@ -41,4 +41,3 @@ pin on each half. A is balanced in met1 instead (runs/energy-sablxor2.md, sectio
 
 A has 291600 nm² of poly and A_N 376200 nm². The reason is as for li1 (section 4). A has one poly line
 across the legs, and A_N a line out to a poly contact on each half.
-

@@ -22,7 +22,7 @@ The kit's figures come from its own characterisation, with its own models and ne
 
 ## 4. tt at 1.80 V and 25 C
 
-Our figures are read from lib/kslib__tt_025C_1v80.lib, cell ks_inv_2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 660c6d4+changes on 2026-12-20; inputs sha256 612bb4570639189d". The kit's figures are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, cell sky130_fd_sc_hd__inv_2. Both files give nom_voltage 1.8 V and nom_temperature 25 C. Both take delay at 50% of the input and 50% of the output, and slew from 20% to 80% with slew_derate_from_library 1.
+Our figures are read from lib/kslib__tt_025C_1v80.lib, cell ks_inv_2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 0e1bdb3+changes on 2026-12-20; inputs sha256 06dba745f9a333d8". The kit's figures are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, cell sky130_fd_sc_hd__inv_2. Both files give nom_voltage 1.8 V and nom_temperature 25 C. Both take delay at 50% of the input and 50% of the output, and slew from 20% to 80% with slew_derate_from_library 1.
 Table figures are at index 3 of 7 on both axes, input slew 0.122474 to 0.1224745 ns, load 0.012873 to 0.01287305 pF (12.873 to 12.87305 fF), as read from each table. Our file and the kit's agree there within 0.1%.
 
 The table below gives both cells' figures at tt.
@@ -46,7 +46,7 @@ The table below gives both cells' figures at tt.
 
 ## 5. ss at 1.60 V and 100 C
 
-Our figures are read from lib/kslib__ss_100C_1v60.lib, cell ks_inv_2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 660c6d4+changes on 2026-12-20; inputs sha256 5baaa457f2e33aa0". The kit's figures are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, cell sky130_fd_sc_hd__inv_2. Both files give nom_voltage 1.6 V and nom_temperature 100 C. Both take delay at 50% of the input and 50% of the output, and slew from 20% to 80% with slew_derate_from_library 1.
+Our figures are read from lib/kslib__ss_100C_1v60.lib, cell ks_inv_2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 0e1bdb3+changes on 2026-12-20; inputs sha256 e7a9ade1eff53de7". The kit's figures are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, cell sky130_fd_sc_hd__inv_2. Both files give nom_voltage 1.6 V and nom_temperature 100 C. Both take delay at 50% of the input and 50% of the output, and slew from 20% to 80% with slew_derate_from_library 1.
 Table figures are at index 3 of 7 on both axes, input slew 0.2236068 to 0.223607 ns, load 0.0187745 to 0.01877453 pF (18.7745 to 18.77453 fF), as read from each table. Our file and the kit's agree there within 0.1%.
 
 The table below gives both cells' figures at ss.

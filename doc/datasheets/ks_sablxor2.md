@@ -24,7 +24,7 @@ The kit's figures come from its own characterisation, with its own models and ne
 
 ## 4. tt at 1.80 V and 25 C
 
-Our Liberty figures are read from lib/kslib__tt_025C_1v80.lib, cell ks_sablxor2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 660c6d4+changes on 2026-12-20; inputs sha256 6aef36059481b341". The kit's are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, cells sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__inv_1. Both files give nom_voltage 1.8 V and nom_temperature 25 C, delay at 50% of the input and 50% of the output, and slew from 20% to 80%.
+Our Liberty figures are read from lib/kslib__tt_025C_1v80.lib, cell ks_sablxor2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 0e1bdb3+changes on 2026-12-20; inputs sha256 64ab02d57e1a42f0". The kit's are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, cells sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__inv_1. Both files give nom_voltage 1.8 V and nom_temperature 25 C, delay at 50% of the input and 50% of the output, and slew from 20% to 80%.
 
 The table below gives the area and the input capacitance at tt.
 
@@ -95,7 +95,7 @@ The table below gives leakage at tt, over the states that each file lists.
 
 ## 5. ss at 1.60 V and 100 C
 
-Our Liberty figures are read from lib/kslib__ss_100C_1v60.lib, cell ks_sablxor2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 660c6d4+changes on 2026-12-20; inputs sha256 9261289ac1e3de30". The kit's are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, cells sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__inv_1. Both files give nom_voltage 1.6 V and nom_temperature 100 C, delay at 50% of the input and 50% of the output, and slew from 20% to 80%.
+Our Liberty figures are read from lib/kslib__ss_100C_1v60.lib, cell ks_sablxor2. The run that made them is named in its comment, "characterised by kappa-slice lib at commit 0e1bdb3+changes on 2026-12-20; inputs sha256 1c150116427a845f". The kit's are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, cells sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__inv_1. Both files give nom_voltage 1.6 V and nom_temperature 100 C, delay at 50% of the input and 50% of the output, and slew from 20% to 80%.
 
 The table below gives the area and the input capacitance at ss.
 
